@@ -1,0 +1,21 @@
+romslicer front-end offset at the preamp input, no input
+.include cells/romslicer.sp
+.include cells/comparator.sp
+.include benches/code.inc
+
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+ibias 0 ibias dc 100u
+vclock clk 0 0
+rsourcep inp 0 50
+rsourcen inn 0 50
+xdut inp inn clk code3 code2 code1 code0 ibias q qb vcc vdd 0 romslicer
+
+.control
+set num_threads=1
+op
+let offset_mv = (v(xdut.prep)-v(xdut.pren))*1000
+let common_v = (v(xdut.prep)+v(xdut.pren))/2
+print offset_mv common_v
+.endc
+.end

@@ -1,0 +1,43 @@
+comparator trip point and offset by bisection
+.param cm=0.25 vd=0 step=0
+.include benches/comparator_tb.inc
+
+.control
+set num_threads=1
+save v(q) v(clk) v(vdd)
+
+* trip point, read at the second decision because the first one starts from the operating point
+let low = -0.02
+let high = 0.12
+let count = 0
+while count < 12
+  let mid = (low + high)/2
+  alterparam vd = $&mid
+  reset
+  tran 10p 7.5n
+  let qlast = v(q)[length(v(q))-1]
+  let half = v(vdd)[0]/2
+  if qlast > half
+    set one = 1
+  else
+    set one = 0
+  end
+  setplot const
+  destroy all
+  if $one = 1
+    let high = mid
+  else
+    let low = mid
+  end
+  let count = count + 1
+end
+let trip = (low + high)/2
+let trip_mv = 1000*trip
+echo "trip_mv = $&trip_mv"
+
+* threshold of the mismatch-free typical run at code 8
+let nominal_mv = 41.64
+let offset_mv = trip_mv - nominal_mv
+echo "offset_mv = $&offset_mv"
+.endc
+.end

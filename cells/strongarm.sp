@@ -1,0 +1,34 @@
+.subckt strongarm inp inn outp outn clk vdd gnd
+
+* clock buffer
+xclockn clockb clk gnd gnd sg13_lv_nmos w=4u l=0.13u ; drives the tail and two reset gates in 30 ps
+xclockp clockb clk vdd vdd sg13_lv_pmos w=8u l=0.13u ; drives the tail and two reset gates in 30 ps
+
+* tail, on while clk is high
+xtail tail clockb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; keeps the tail within 40 mV of vdd
+
+* input pair
+xinputn drainn inp tail tail sg13_lv_pmos w=8u l=0.35u ng=2 ; 2.8 um2, 1.3 mV vt sigma
+xinputp drainp inn tail tail sg13_lv_pmos w=8u l=0.35u ng=2 ; 2.8 um2, 1.3 mV vt sigma
+
+* cross-coupled pairs
+xlatchpn outn outp drainn vdd sg13_lv_pmos w=4u l=0.35u ; 1.4 um2, fastest regeneration at 1.08 V
+xlatchpp outp outn drainp vdd sg13_lv_pmos w=4u l=0.35u ; 1.4 um2, fastest regeneration at 1.08 V
+xlatchnn outn outp gnd gnd sg13_lv_nmos w=2u l=0.35u ; 0.7 um2, longer or wider was slower
+xlatchnp outp outn gnd gnd sg13_lv_nmos w=2u l=0.35u ; 0.7 um2, longer or wider was slower
+
+* outputs reset to ground while clk is low
+xresetn outn clockb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; clears the output in 2 ns, least drain load
+xresetp outp clockb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; clears the output in 2 ns, least drain load
+
+* the pair drains are not reset: they settle one vtp above the outputs through the
+* cross-coupled pmos, which starts the next evaluation about 100 ps earlier at 1.08 V
+
+* wiring
+xw1 clockb gnd cparasitic c=3f
+xw2 tail gnd cparasitic c=2f
+xw3 drainn gnd cparasitic c=1f
+xw4 drainp gnd cparasitic c=1f
+xw5 outn gnd cparasitic c=2f
+xw6 outp gnd cparasitic c=2f
+.ends strongarm

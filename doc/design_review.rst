@@ -1,0 +1,66 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the plan.
+Each finding below was shown with a failing case worked by hand from the kit's models.
+The last column names the bench or run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With a fixed series drop in the level shift, slow_cold (vcc 2.6 V, 0.44 V load drop, 0.866 V VBE) leaves the preamp input near 0.05 V. The sink then leaves saturation, the shift passes a quarter of the envelope and every bit decides zero.
+     - Blocks prbs and yield at slow_cold
+     - The sink current is copied from a replica of the squarer load and follower that ends in a resistor divider, with no loop. The preamp input then sits at a fixed fraction of the follower emitter voltage, 0.20 to 0.35 V at every corner.
+     - prbs at every corner; project row preamp_cm_low; shift_gain printed by flatness
+   * - DR2
+     - A clock edge 0.2 ns after the burst sees the envelope already falling (0.57 to 0.81 of its peak). At fast_hot the one level at the edge meets the upper half of the threshold window.
+     - Blocks prbs at fast_hot
+     - The clock rises at the end of the burst at every corner, and the threshold window is taken from the level at that edge.
+     - prbs at fast_hot; prbs400
+   * - DR3
+     - The kit draws npn13G2 mismatch as a 10% emitter-area change per instance. A single-instance quad gives 40 mV sigma of squarer offset, and the worst of 40 samples exceeds the threshold.
+     - Degrades sensitivity and yield
+     - Each quad transistor is built from eight or more separate instances, for about 13 mV sigma at the preamp input.
+     - project row frontend_offset; yield with the front end in the same sample
+   * - DR4
+     - A 10 um2 level-shift sink has 1.7% current mismatch. Across the 1.2 V series drop this is 21 mV of offset sigma.
+     - Degrades sensitivity
+     - Long sinks of about 400 um2.
+     - project row frontend_offset
+   * - DR5
+     - The sinks at the bottom-pair base node sit at 1.5 to 1.7 V, above npn13G2 BVCEO and the thin-oxide limit. The level-shift followers reach 1.74 V of VCE with an overdriven input.
+     - Reliability and bias drift at hot
+     - hv NMOS sinks at the high nodes and a collector resistor on each level-shift follower.
+     - project rows npn_vce and thin_oxide, at every corner with one overdriven burst
+   * - DR6
+     - A StrongARM with its input near 0.44 V and short-channel devices at slow_cold has about 40 mV of overdrive, so the latch regenerates slowly and decision time is at risk.
+     - Threatens decision_time and prbs at slow_cold
+     - Preamp output near 0.3 V, and L of 0.35 um or more in the latch pairs.
+     - decision at slow_cold
+   * - DR7
+     - With a static input every edge decides the same way, and a NOR latch that starts near mid-rail gives a short or early transition that reads as a fast decision.
+     - Can hide a missed decision_time
+     - The timed decision follows an opposite one. The crossing must come after the edge, and no crossing fails the bench.
+     - decision bench; measurement tests with a stuck q and a crossing before the clock
+   * - DR8
+     - When the preamp common mode follows vcc while its ceiling follows vdd, vcc 2.8 V with vdd 1.08 V puts the input at 0.46 V and the pair needs 1.07 V of the 1.08 V supply.
+     - Untested margin
+     - The common mode is referenced as in DR1. The crossing of vcc 2.8 V with vdd 1.08 V is run at slow_cold and fast_hot.
+     - corner crossings run, recorded
+   * - DR9
+     - Code 1 lies inside the offset budget, so about a quarter of parts decide ones with no input. Code 0 is decided by offset, and a mismatch-free schematic sits balanced.
+     - Datasheet
+     - The modes table was corrected.
+     - datasheet plot of threshold against code
+   * - DR10
+     - The CI budget left out the transistor side of the sensitivity bisection, prbs400, the yield front-end run and the build. A prbs run takes 2 to 5 minutes.
+     - CI over its aim
+     - Bisection in parallel rounds and offset by bisection, with a 27-minute budget that counts every item.
+     - CI wall time recorded for each landing

@@ -1,0 +1,48 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was done about it.
+Figures are from the schematic unless an entry says otherwise.
+
+Bias gate on the wrong node
+---------------------------
+The first bias cell tied the reference diode's gate to nbh alone, behind the isolation resistor.
+The operating point converged without a warning to nbh near -7e17 V, because the diode had no DC path that set its gate.
+The gate now sits on ibias, and nbh is reached through a resistor that carries no DC, so nbh equals the diode voltage.
+
+Level-shift follower saturating on edges
+----------------------------------------
+The bypass capacitor across the series resistor pulls an edge current through the follower.
+Through the 2.3 kohm collector resistor this took the follower VCE down to 0.16 V at fast_hot.
+A 1 pF cmim from each collector to vcc now holds the collector during an edge.
+
+Level-shift gain at hot
+-----------------------
+The shift gain is set by the sink's output resistance against the 1.2 V series drop (gain near VA / (VA + 1.2 V)).
+The kit's lv NMOS gives an effective Early voltage of 3 to 5 V at 0.25 to 0.35 V of VDS, whatever its size.
+A self-cascode sink (80/5 under 320/1) raised the gain to 0.91 at typical and 0.93 at slow_cold, but it stays at 0.79 to 0.84 at fast_hot, below the 0.9 of the plan.
+The envelope at fast_hot is smaller by that ratio.
+A lower common mode or a smaller sink makes it worse; a cascoded two-stage shift or a higher preamp common mode are the remaining options, and both change the plan.
+
+Squarer one level below the plan
+--------------------------------
+The squarer gives 104.6 mV at typical for a 40 mV input, against 176 mV in the plan.
+The input network passes 0.86 of the pin signal to the quad bases and 0.775 to the bottom-pair bases, and the cell delivers about 82% of the ideal tanh product for those amplitudes.
+A 2 pF input capacitor gained only 7%. A 1 kohm load gave 131 mV but moved the load drop that the level-shift replica copies, so it was not taken.
+The threshold code was kept at the plan's value, and the margins are those of the prbs runs.
+
+Threshold capacitance on one side
+---------------------------------
+The threshold switches hung capacitance on one preamp output only, and the trip point moved from 42 mV static to 26 mV clocked.
+A dummy array of switched-off sources on the other output balances it, and clocked and static trips now agree.
+
+StrongARM kickback
+------------------
+The latch kicked the preamp outputs up by about 130 mV in common mode.
+A 37 fF cmim on each preamp output holds it to a few millivolts, at the cost of a slower preamp output.
+
+Decision time at slow_cold
+--------------------------
+At 1.08 V and -20 C the threshold sum of the 0.35 um latch devices nearly uses the supply, and regeneration slows to about 150 ps per time constant.
+Dropping the pair-drain reset saved about 100 ps. Longer devices, a larger latch and a larger SR latch were slower.
+The decision time is 1.27 ns against the 1.5 ns limit, above the plan's 1.0 ns.

@@ -1,0 +1,77 @@
+"""Post steps of the benches: read what a run wrote and print its figures.
+
+python3 -m measure.bench BENCH [FOLDER]; FOLDER defaults to $SIGNOFF_DIR.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from measure import edges, netlist, raw, stimulus, waveform
+
+
+def prbs(folder, name):
+    pattern = stimulus.PATTERNS[name]
+    time, wave = waveform.read_wrdata(folder / "chain.txt", ["v(clk)", "v(q)", "v(qb)"])
+    supply = float(wave["v(clk)"].max())
+    decided = edges.decide_bits(time, wave["v(clk)"], wave["v(q)"], wave["v(qb)"],
+                                len(pattern.bits), supply)
+    errors = edges.bit_errors(decided, pattern.bits, pattern.lead_in)
+    text = "".join("x" if bit is None else str(bit) for bit in decided)
+    (folder / "decoded.txt").write_text(f"sent    {''.join(map(str, pattern.bits))}\ndecoded {text}\n")
+    print(f"checked_bits = {pattern.checked}")
+    print(f"bit_errors = {errors}")
+
+
+def yield_(folder, name):
+    bits = stimulus.LEVEL_BITS
+    time, wave = waveform.read_wrdata(folder / "yield.txt", ["v(clk)", "v(qlevel)", "v(qblevel)"])
+    supply = float(wave["v(clk)"].max())
+    decided = edges.decide_bits(time, wave["v(clk)"], wave["v(qlevel)"], wave["v(qblevel)"],
+                                len(bits), supply)
+    errors = edges.bit_errors(decided, bits, 1)
+    print(f"level_errors = {errors}")
+    print(f"decoded = {int(errors == 0)}")
+
+
+def decision(folder, name):
+    time, wave = waveform.read_wrdata(folder / "decision.txt", ["v(clk)", "v(q)"])
+    supply = float(wave["v(clk)"].max())
+    tdec = edges.decision_time(time, wave["v(clk)"], wave["v(q)"], supply)
+    print(f"tdec_ns = {tdec * 1e9:.4f}")
+
+
+def stress(folder, name):
+    devices = netlist.flatten(folder / "run.sp")
+    voltages = raw.read_raw(folder / "stress.raw")
+    worst = netlist.stress(devices, voltages)
+    path, value = worst["vce"]
+    print(f"* highest npn VCE in {path}", file=sys.stderr)
+    print(f"vce_max_v = {value:.4f}")
+    path, value = worst["thin"]
+    print(f"* highest thin-oxide voltage in {path}", file=sys.stderr)
+    print(f"vmos_max_v = {value:.4f}")
+
+
+STEPS = {"prbs": prbs, "prbs400": prbs, "yield": yield_, "decision": decision, "stress": stress}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in STEPS:
+        print(f"usage: python3 -m measure.bench {{{','.join(STEPS)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        STEPS[argv[0]](folder, argv[0])
+    except (edges.MeasureError, waveform.WaveformError, raw.RawError, netlist.NetlistError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
