@@ -46,3 +46,9 @@ Decision time at slow_cold
 At 1.08 V and -20 C the threshold sum of the 0.35 um latch devices nearly uses the supply, and regeneration slows to about 150 ps per time constant.
 Dropping the pair-drain reset saved about 100 ps. Longer devices, a larger latch and a larger SR latch were slower.
 The decision time is 1.27 ns against the 1.5 ns limit, above the plan's 1.0 ns.
+
+Front-end offset over its budget
+--------------------------------
+With eight npn13G2 instances per quad transistor the squarer and level shift gave 15.8 mV sigma of offset at the preamp input (40 samples at typical), against 13 mV.
+The squarer part alone was 15.2 mV, a little above the 14 mV that the area draw of eight instances predicts, because the bottom pair and the followers add their own share.
+Each quad transistor is now sixteen instances. The offset fell to 9.2 mV sigma at slow_cold (feoffset, 40 samples), and the one level at typical fell from 104.6 to 92.7 mV (flatness at tt) from the larger quad capacitance.

@@ -1,0 +1,90 @@
+# romslicer
+
+romslicer is the energy-detection back end of an impulse-radio UWB receiver, designed on IHP SG13G2.
+It takes differential 6 to 8.5 GHz pulse bursts from the LNA and delivers on-off-keyed bits at 250 Mbit/s from 40 mV peak bursts.
+A Gilbert-cell squarer on npn13G2 forms the burst energy, with matched delays in its two input paths so that it squares rather than mixes.
+An RC pole in its loads keeps the envelope, and an emitter-follower level shift hands it down to a 1.2 V clocked comparator: a degenerated PMOS preamp with a 4-bit threshold current, a StrongARM latch and an SR latch.
+A bit is decided at each rising clock edge, which the system places at the end of each burst.
+
+```
+              vcc 2.7 V                                                 |  vdd 1.2 V
+inp ──Cc──┬── Rd (matching delay) ──► quad ──┐                          |
+inn ──Cc──┤                                  ├─► RL‖CL ─► EF ─ Rsh ─────┼─► preamp ─► StrongARM ─► SR latch ─► q, qb
+          └── EF ─ Rdrop ─────────► bottom pair   (500 MHz)   level shift|   code[3:0]    clk
+                                     1 mA tail                          |
+ibias ─► bias: nbh for every vcc sink, 25 uA to the preamp reference
+```
+
+## Results
+
+All figures come from the transistor schematics in ngspice 45, with kit resistors and capacitors, junction areas and estimated wire loads.
+None is from an extracted layout or from a model yet.
+
+RESULTS_TABLE
+
+The threshold code is 8 (code3 high), which puts the trip point at 41.6 mV at the preamp input at typical.
+The plan's threshold window at typical, taken from the comparator offset budget and the one level at the clock edge at fast_hot, is 25 to 52 mV, and code 8 sits nearest its middle.
+The trip point was read from `signoff sim signoff/romslicer.toml decision --corner tt` (trip_mv = 41.643), and the code is held at every corner in `benches/code.inc`.
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| inp, inn | input | vcc | burst input, AC-coupled on chip |
+| clk | input | vdd | decision clock, 50% duty, rising at the end of each burst |
+| code3 to code0 | input | vdd | static threshold code, code3 is the MSB |
+| ibias | input | | 100 uA sourced into the pin |
+| q, qb | output | vdd | decided bit and its complement, held until the next decision |
+| vcc | supply | | 2.7 V (2.6 to 2.8 V) |
+| vdd | supply | | 1.2 V (1.08 to 1.32 V) |
+| gnd | ground | | common to both domains |
+
+A one is a 2 ns burst of a 7.25 GHz carrier at 40 mV peak differential at the pins, driven through 50 ohm on each side, and drives q high.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| squarer | cells/squarer.sp | input coupling and bias, matching delay, input followers, Gilbert cell with sixteen npn13G2 instances per quad transistor, 1 mA tail, RC loads |
+| levelshift | cells/levelshift.sp | followers with collector resistors, bypassed series resistors, self-cascode sinks, and the replica that sets their current |
+| bias | cells/bias.sp | reference diode for nbh, 25 uA sink for the preamp |
+| preamp | cells/preamp.sp | degenerated PMOS pair, resistive loads, binary threshold current with a matching dummy array |
+| strongarm | cells/strongarm.sp | PMOS-input StrongARM latch and its clock buffer |
+| srlatch | cells/srlatch.sp | NOR latch with input buffers |
+| comparator | cells/comparator.sp | preamp, strongarm and srlatch |
+| romslicer | cells/romslicer.sp | wiring of the blocks |
+
+Every vcc-domain sink is an sg13_hv_nmos of 1 um length on the bias line nbh, 50 uA per 20 um of width.
+The level-shift replica senses its current with an sg13_hv_pmos mirror, which the plan did not list for that block. A diode-connected NMOS at the bottom of the replica divider would have added a VGS term to the common mode.
+
+## Benches
+
+| Bench | Deck | Figures |
+|---|---|---|
+| prbs | benches/prbs.sp | whole chain, PRBS7 with 127 checked bits at 250 Mbit/s: bit_errors, power_mw, preamp_cm_v, preamp_cm_min_v, pin_mv |
+| prbs400 | benches/prbs400.sp | the same at 400 Mbit/s with 1.25 ns bursts |
+| flatness | benches/flatness.sp | squarer loaded by the level shift, 40 mV at the pins from 6 to 8.5 GHz: ripple_db, one_mv, shift_gain |
+| offset | benches/offset.sp | comparator trip point by bisection at the chosen code: trip_mv, offset_mv |
+| yield | benches/yield.sp | worst one and zero levels of the front end in the same mismatch sample, then 16 bits of them into the comparator: decoded, margin_mv |
+| decision | benches/decision.sp | trip point, then 1 mV of overdrive after an opposite decision: tdec_ns |
+| noise | benches/noise.sp | input-referred comparator noise, an estimate from .noise: vn_mv |
+| stress | benches/stress.sp | whole chain with one burst ten times overdriven: vce_max_v, vmos_max_v |
+| feoffset | benches/feoffset.sp | squarer and level-shift offset at the preamp input with no input: offset_mv |
+
+The bursts are set to 40 mV at the pins by an AC run of the same circuit before each transient, and each bench prints the pin amplitude it applied.
+The PWL envelopes in benches/stimulus are generated by `python3 -m measure.stimulus`.
+The measurements (PRBS7, bit checking, decision time, device stress) are in the `measure` package, with tests in tests/.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`.
+Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | runs the prbs bench at typical and prints the decoded bits and the errors |
+| `make check` | runs the tests, then `signoff run` on every configuration in signoff/ |
+
+`.ci/run` installs the Python packages (numpy, scipy, pytest and matplotlib from PyPI), runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL.
+The corners and limits are in signoff/romslicer.limits.toml, a copy of the locked file, and the project's own rows are in signoff/romslicer.toml.
+Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
