@@ -70,7 +70,7 @@ alterparam vone = $one
 alterparam vzero = $zero
 alterparam vcm = $&common
 reset
-tran 10p $&leveltstop 0 10p
+tran 20p $&leveltstop
 wrdata yield.txt v(clk) v(qlevel) v(qblevel)
 
 * trip point of the level comparator, for the margin
@@ -78,13 +78,13 @@ let twoperiods = 2*period + burst + 0.2n
 set stop = $&twoperiods
 let readtime = 2*period + burst - 50p
 set readat = $&readtime
-repeat 12
+repeat 10
   let middle = ($low + $high)/2
   set middlevalue = $&middle
   alterparam vone = $middlevalue
   alterparam vzero = $middlevalue
   reset
-  tran 10p $stop 0 10p
+  tran 20p $stop
   meas tran qread find v(qlevel) at=$readat
   if qread > $threshold
     set high = $middlevalue
