@@ -52,3 +52,10 @@ Front-end offset over its budget
 With eight npn13G2 instances per quad transistor the squarer and level shift gave 15.8 mV sigma of offset at the preamp input (40 samples at typical), against 13 mV.
 The squarer part alone was 15.2 mV, a little above the 14 mV that the area draw of eight instances predicts, because the bottom pair and the followers add their own share.
 Each quad transistor is now sixteen instances. The offset fell to 9.2 mV sigma at slow_cold (feoffset, 40 samples), and the one level at typical fell from 104.6 to 92.7 mV (flatness at tt) from the larger quad capacitance.
+
+Thin-oxide overstress in the SR latch
+-------------------------------------
+The stress bench finds 1.39 V at typical and 1.44 V at fast_hot across the upper series PMOS pair of the NOR latch.
+When the reset input rises, the gate-drain capacitance of the reset-gated PMOS lifts the floating node between the two series devices by about 0.17 V above vdd, and q undershoots ground when set and reset fall.
+At fast_hot vdd is itself 1.32 V, so any excursion beyond the rails breaks the limit. The StrongARM outputs also overshoot vdd by about 10 mV there.
+No fix is in yet. A latch whose set and reset act only through NMOS pull-downs, with no series PMOS node left floating, is the candidate.

@@ -110,3 +110,12 @@ def test_bench_decision_prints_the_figure(tmp_path, capsys):
     (tmp_path / "decision.txt").write_text(" time v(clk) v(q)\n" + rows + "\n")
     assert bench.main(["decision", str(tmp_path)]) == 0
     assert "tdec_ns = 0.9000" in capsys.readouterr().out
+
+
+def test_flatness_points_of_a_log():
+    from measure import plots
+    text = ("noise\ncarrier 6e9 Hz, pins 40.01 mV peak: squarer 95.5 mV, level shift 87.4 mV\n"
+            "carrier 8.5e9 Hz, pins 39.98 mV peak: squarer 89.6 mV, level shift 82.1 mV\n")
+    assert plots.flatness_points(text) == [(6.0, 95.5), (8.5, 89.6)]
+    with pytest.raises(ValueError):
+        plots.flatness_points("carrier lines missing")
