@@ -30,8 +30,6 @@ cpren pren 0 50f
 set num_threads=1
 option noinit
 save inp inn sqp sqn prep pren
-set sqmax = 0
-set sqmin = 1e9
 
 * 40 mV peak differential at the pins at each carrier
 foreach f 6e9 6.5e9 7e9 7.25e9 7.5e9 8e9 8.5e9
@@ -58,12 +56,6 @@ foreach f 6e9 6.5e9 7e9 7.25e9 7.5e9 8e9 8.5e9
   let pinmv = pinpeak*1000
   echo "carrier $f Hz, pins $&pinmv mV peak: squarer $&sqmv mV, level shift $&premv mV"
 
-  if sqdc > $sqmax
-    set sqmax = "$&sqdc"
-  end
-  if sqdc < $sqmin
-    set sqmin = "$&sqdc"
-  end
   if $f = 7.25e9
     let one = sqmv
     let gain = predc/sqdc
@@ -72,9 +64,8 @@ foreach f 6e9 6.5e9 7e9 7.25e9 7.5e9 8e9 8.5e9
   end
 end
 
-let ripple_db = 20*log10($sqmax/$sqmin)
 let one_mv = $onemv
 let shift_gain = $shiftgain
-print ripple_db one_mv shift_gain
+print one_mv shift_gain
 .endc
 .end

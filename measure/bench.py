@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure import edges, netlist, raw, stimulus, waveform
+from measure import edges, logs, netlist, raw, stimulus, waveform
 
 
 def prbs(folder, name):
@@ -34,6 +34,15 @@ def yield_(folder, name):
     print(f"decoded = {int(errors == 0)}")
 
 
+def flatness(folder, name):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise logs.LogError(f"{log}: no such file")
+    points = logs.flatness_points(log.read_text())
+    print(f"carriers = {len(points)}")
+    print(f"ripple_db = {edges.ripple_db([level for _, level in points]):.4f}")
+
+
 def decision(folder, name):
     time, wave = waveform.read_wrdata(folder / "decision.txt", ["v(clk)", "v(q)"])
     supply = float(wave["v(clk)"].max())
@@ -53,7 +62,8 @@ def stress(folder, name):
     print(f"vmos_max_v = {value:.4f}")
 
 
-STEPS = {"prbs": prbs, "prbs400": prbs, "yield": yield_, "decision": decision, "stress": stress}
+STEPS = {"prbs": prbs, "prbs400": prbs, "flatness": flatness, "yield": yield_, "decision": decision,
+         "stress": stress}
 
 
 def main(argv=None):
@@ -67,7 +77,8 @@ def main(argv=None):
         return 2
     try:
         STEPS[argv[0]](folder, argv[0])
-    except (edges.MeasureError, waveform.WaveformError, raw.RawError, netlist.NetlistError) as error:
+    except (edges.MeasureError, waveform.WaveformError, raw.RawError, netlist.NetlistError,
+            logs.LogError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,20 +3,10 @@
 python3 -m measure.plots RUN_FOLDER OUT_FOLDER
 """
 
-import re
 import sys
 from pathlib import Path
 
-CARRIER = re.compile(r"^carrier (\S+) Hz, pins (\S+) mV peak: squarer (\S+) mV, level shift (\S+) mV")
-
-
-def flatness_points(log_text):
-    """Carrier frequency (GHz) and squarer DC output (mV) from a flatness run log."""
-    points = [(float(match[1]) / 1e9, float(match[3]))
-              for match in (CARRIER.match(line) for line in log_text.splitlines()) if match]
-    if len(points) < 2:
-        raise ValueError("fewer than two carrier lines in the flatness log")
-    return points
+from measure.logs import flatness_points
 
 
 def plot_flatness(run_folder, out):

@@ -112,10 +112,22 @@ def test_bench_decision_prints_the_figure(tmp_path, capsys):
     assert "tdec_ns = 0.9000" in capsys.readouterr().out
 
 
+FLATNESS_LOG = ("noise\ncarrier 6e9 Hz, pins 40.01 mV peak: squarer 95.5 mV, level shift 87.4 mV\n"
+                "carrier 8.5e9 Hz, pins 39.98 mV peak: squarer 47.75 mV, level shift 82.1 mV\n")
+
+
 def test_flatness_points_of_a_log():
-    from measure import plots
-    text = ("noise\ncarrier 6e9 Hz, pins 40.01 mV peak: squarer 95.5 mV, level shift 87.4 mV\n"
-            "carrier 8.5e9 Hz, pins 39.98 mV peak: squarer 89.6 mV, level shift 82.1 mV\n")
-    assert plots.flatness_points(text) == [(6.0, 95.5), (8.5, 89.6)]
-    with pytest.raises(ValueError):
-        plots.flatness_points("carrier lines missing")
+    from measure import logs
+    assert logs.flatness_points(FLATNESS_LOG) == [(6.0, 95.5), (8.5, 47.75)]
+    with pytest.raises(logs.LogError):
+        logs.flatness_points("carrier lines missing")
+
+
+def test_bench_flatness_prints_the_ripple(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(FLATNESS_LOG)
+    assert bench.main(["flatness", str(tmp_path)]) == 0
+    assert "ripple_db = 6.0206" in capsys.readouterr().out
+
+
+def test_bench_flatness_without_log_fails(tmp_path):
+    assert bench.main(["flatness", str(tmp_path)]) == 1
