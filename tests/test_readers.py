@@ -27,7 +27,7 @@ def test_wrdata_missing_column_fails():
 
 
 def test_ascii_raw():
-    vectors = raw.read_raw(CASES / "tiny.raw")
+    vectors = raw.read_raw(CASES / "tiny_raw.txt")
     assert vectors["v(a)"] == pytest.approx([1.0, 1.5])
     assert vectors["v(xa.n)"] == pytest.approx([2.0, -0.5])
 
@@ -43,7 +43,7 @@ def test_binary_raw(tmp_path):
 
 def test_truncated_raw_fails(tmp_path):
     path = tmp_path / "cut.raw"
-    path.write_text((CASES / "tiny.raw").read_text().split("Values:")[0])
+    path.write_text((CASES / "tiny_raw.txt").read_text().split("Values:")[0])
     with pytest.raises(raw.RawError):
         raw.read_raw(path)
 
