@@ -59,3 +59,9 @@ The stress bench finds 1.39 V at typical and 1.44 V at fast_hot across the upper
 When the reset input rises, the gate-drain capacitance of the reset-gated PMOS lifts the floating node between the two series devices by about 0.17 V above vdd, and q undershoots ground when set and reset fall.
 At fast_hot vdd is itself 1.32 V, so any excursion beyond the rails breaks the limit. The StrongARM outputs also overshoot vdd by about 10 mV there.
 No fix is in yet. A latch whose set and reset act only through NMOS pull-downs, with no series PMOS node left floating, is the candidate.
+
+Small margin for a one at fast_hot
+----------------------------------
+At fast_hot the squarer gives 66.3 mV and the level shift passes 0.82 of it, so a one reaches about 54 mV at the preamp input (flatness at fast_hot in the sign-off run), against a trip point of 44.9 mV at code 8 (`signoff sim signoff/romslicer.toml decision --corner fast_hot`).
+The prbs bench decodes without error there, but the 9 mV left is about one sigma of the front-end offset, so a fixed code leaves little yield at hot.
+The causes are the low one level and the level-shift gain described above. The plan already names a start-up search for the code as the cure beyond the specification.
