@@ -21,7 +21,7 @@ All figures come from the transistor schematics in ngspice 45, with kit resistor
 None is from an extracted layout or from a model yet.
 
 The table gives each row of the specification and of the project at the three corners: slow_cold (ss, vdd 1.08 V, vcc 2.6 V, -20 C, worst-case passives), tt (1.2 V, 2.7 V, 27 C) and fast_hot (ff, 1.32 V, 2.8 V, 85 C, best-case passives).
-Unless the row says otherwise, the figures are from `signoff run signoff/romslicer.toml` (SIGNOFF OPEN; the whole of `.ci/run` took 22 minutes on 8 cores on a clean clone).
+Unless the row says otherwise, the figures are from `signoff run signoff/romslicer.toml` (SIGNOFF OPEN; the whole of `.ci/run` took 22 to 25 minutes on 8 cores on a clean clone).
 
 | Row | Limit | slow_cold | tt | fast_hot | Status |
 |---|---|---|---|---|---|
