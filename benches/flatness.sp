@@ -13,23 +13,19 @@ vacn carriern sourcen dc 0 ac 0.5 180
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
-* front end
-xsq inp inn sqp sqn nbh vcc 0 squarer
-xls sqp sqn prep pren nbh vcc 0 levelshift
-xbias ibias nbh ipre vcc vdd 0 bias
-xwsqp sqp 0 cparasitic c=10f
-xwsqn sqn 0 cparasitic c=10f
-xwnbh nbh 0 cparasitic c=20f
-
-* preamp stand-in, its bias diode and input capacitance
-xmpre ipre ipre vdd vdd sg13_lv_pmos w=2u l=1u
-cprep prep 0 50f
-cpren pren 0 50f
+* whole chain with the clock low, so the level shift drives the preamp and the latch in reset
+.include cells/comparator.sp
+.include cells/romslicer.sp
+.include benches/code.inc
+.include benches/loads.inc
+xdut inp inn 0 code3 code2 code1 code0 ibias q qb vcc vdd 0 romslicer
+xloadq q vdd digitalload
+xloadqb qb vdd digitalload
 
 .control
 set num_threads=1
 option noinit
-save inp inn sqp sqn prep pren
+save inp inn xdut.sqp xdut.sqn xdut.prep xdut.pren
 
 * 40 mV peak differential at the pins at each carrier
 foreach f 6e9 6.5e9 7e9 7.25e9 7.5e9 8e9 8.5e9
@@ -45,8 +41,8 @@ foreach f 6e9 6.5e9 7e9 7.25e9 7.5e9 8e9 8.5e9
 
   * the output pole settles to 0.2% in 2 ns, then a whole number of cycles is averaged
   tran 1p 3.2n 0 2p
-  let sqdiff = v(sqp)-v(sqn)
-  let prediff = v(prep)-v(pren)
+  let sqdiff = v(xdut.sqp)-v(xdut.sqn)
+  let prediff = v(xdut.prep)-v(xdut.pren)
   let pindiff = v(inp)-v(inn)
   meas tran pinpeak max pindiff from=2n to=$average_end
   meas tran sqdc avg sqdiff from=2n to=$average_end

@@ -1,43 +1,52 @@
-comparator trip point and offset by bisection
+comparator offset and trip point by bisection
 .param cm=0.25 vd=0 step=0
 .include benches/comparator_tb.inc
+.csparam chosen={code}
 
 .control
 set num_threads=1
 save v(q) v(clk) v(vdd)
 
-* trip point, read at the second decision because the first one starts from the operating point
-let low = -0.02
-let high = 0.12
-let count = 0
-while count < 12
-  let mid = (low + high)/2
-  alterparam vd = $&mid
-  reset
-  tran 10p 7.5n
-  let qlast = v(q)[length(v(q))-1]
-  let half = v(vdd)[0]/2
-  if qlast > half
-    set one = 1
+* offset at code 0, then the trip point at the chosen code, each read at the
+* second decision because the first one starts from the operating point
+foreach setting 0 $&chosen
+  alterparam code = $setting
+  if $setting = 0
+    let low = -0.04
+    let high = 0.04
   else
-    set one = 0
+    let low = -0.02
+    let high = 0.12
   end
-  setplot const
-  destroy all
-  if $one = 1
-    let high = mid
+  let count = 0
+  while count < 12
+    let mid = (low + high)/2
+    alterparam vd = $&mid
+    reset
+    tran 10p 7.5n
+    let qlast = v(q)[length(v(q))-1]
+    let half = v(vdd)[0]/2
+    if qlast > half
+      set one = 1
+    else
+      set one = 0
+    end
+    setplot const
+    destroy all
+    if $one = 1
+      let high = mid
+    else
+      let low = mid
+    end
+    let count = count + 1
+  end
+  if $setting = 0
+    let offset_mv = 500*(low + high)
   else
-    let low = mid
+    let trip_mv = 500*(low + high)
   end
-  let count = count + 1
 end
-let trip = (low + high)/2
-let trip_mv = 1000*trip
-echo "trip_mv = $&trip_mv"
-
-* threshold of the mismatch-free typical run at code 8
-let nominal_mv = 41.64
-let offset_mv = trip_mv - nominal_mv
 echo "offset_mv = $&offset_mv"
+echo "trip_mv = $&trip_mv"
 .endc
 .end

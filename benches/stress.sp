@@ -1,6 +1,8 @@
 romslicer device voltages with an overdriven burst
 .param period=4n burst=2n tstop=18n
 venv env 0 pwl(0 0 4n 0 4.05n 1 5.95n 1 6n 0 12n 0 12.05n 10 13.95n 10 14n 0)
+.include cells/comparator.sp
+.include cells/romslicer.sp
 .include benches/testbench.inc
 .csparam tstop={tstop}
 

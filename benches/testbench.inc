@@ -1,5 +1,3 @@
-.include cells/comparator.sp
-.include cells/romslicer.sp
 .include benches/code.inc
 .include benches/loads.inc
 .param carrier=7.25g amp=40m

@@ -23,17 +23,6 @@ def prbs(folder, name):
     print(f"bit_errors = {errors}")
 
 
-def yield_(folder, name):
-    bits = stimulus.LEVEL_BITS
-    time, wave = waveform.read_wrdata(folder / "yield.txt", ["v(clk)", "v(qlevel)", "v(qblevel)"])
-    supply = float(wave["v(clk)"].max())
-    decided = edges.decide_bits(time, wave["v(clk)"], wave["v(qlevel)"], wave["v(qblevel)"],
-                                len(bits), supply)
-    errors = edges.bit_errors(decided, bits, 1)
-    print(f"level_errors = {errors}")
-    print(f"decoded = {int(errors == 0)}")
-
-
 def flatness(folder, name):
     log = folder / "run.log"
     if not log.is_file():
@@ -62,7 +51,7 @@ def stress(folder, name):
     print(f"vmos_max_v = {value:.4f}")
 
 
-STEPS = {"prbs": prbs, "prbs400": prbs, "flatness": flatness, "yield": yield_, "decision": decision,
+STEPS = {"prbs": prbs, "prbs400": prbs, "flatness": flatness, "decision": decision,
          "stress": stress}
 
 

@@ -36,7 +36,7 @@ def test_committed_includes_are_current(tmp_path):
     stimulus.main(["--out", str(tmp_path)])
     from pathlib import Path
     committed = Path(__file__).resolve().parents[1] / "benches" / "stimulus"
-    for name in list(stimulus.PATTERNS) + ["yield"]:
+    for name in list(stimulus.PATTERNS) + ["yield_bursts", "yield_levels"]:
         assert (tmp_path / f"{name}.inc").read_text() == (committed / f"{name}.inc").read_text()
 
 
@@ -46,14 +46,13 @@ def test_level_pattern_changes_only_at_bit_starts():
     assert flat == pytest.approx([0, 0, 4e-9, 0, 4.05e-9, 1, 12e-9, 1, 12.05e-9, 0], abs=1e-15)
 
 
-def test_yield_text_holds_both_levels():
-    text = stimulus.yield_text()
+def test_level_text_holds_both_levels():
+    text = stimulus.levels_text()
     assert "{vcm+vone/2}" in text and "{vcm-vzero/2}" in text
-    assert text.count("pwl(") == 3
+    assert text.count("pwl(") == 2
 
 
-def test_yield_deck_reads_the_front_end_bits_that_are_sent():
-    from pathlib import Path
-    deck = (Path(__file__).resolve().parents[1] / "benches" / "yield.sp").read_text()
-    line = next(line for line in deck.splitlines() if line.startswith("compose sent values"))
-    assert [int(value) for value in line.split()[3:]] == stimulus.FRONT_END_BITS
+def test_bursts_follow_the_front_end_bits():
+    text = stimulus.yield_text()
+    highs = [line for line in text.splitlines() if line.startswith("+ ") and line.endswith(" 1")]
+    assert len(highs) == 2 * sum(stimulus.FRONT_END_BITS)
