@@ -3,7 +3,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/romslicer.toml
 
-.PHONY: prbs test check signoff stimulus pending clean
+CROSSINGS := slow_cold,fast_hot_vdd108_vcc260,fast_hot_vdd108_vcc280,slow_cold_bcs_passives,fast_hot_wcs_passives
+CROSSING_ROWS := flatness,one_margin,zero_margin,decision_time,npn_vce,thin_oxide
+
+.PHONY: prbs test check signoff stimulus pending clean crossings sweeps
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -25,6 +28,19 @@ signoff:
 	done; exit $$status
 
 check: test signoff
+
+# outside CI: a row that misses still gets its record, so the sweep's own status is not fatal
+crossings:
+	-signoff sim crossings/romslicer.toml flatness yield decision stress --corner $(CROSSINGS) \
+	  --samples 0 -j 8 --out build/crossings
+	$(PYTHON) -m measure.record rows crossings/romslicer.toml build/crossings/spec/values.csv \
+	  --rows $(CROSSING_ROWS) --corners $(CROSSINGS) --title "Corner crossings" \
+	  --command "make crossings" > doc/crossings.rst
+
+sweeps:
+	-signoff sim signoff/romslicer.toml yield --corner fast_hot,tt --samples 40 -j 8 --out build/sweeps
+	$(PYTHON) -m measure.record samples build/sweeps/spec --bench yield --corners fast_hot,tt --count 40 \
+	  --title "Yield with mismatch at fast_hot and typical" --command "make sweeps" > doc/sweeps.rst
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -1,52 +1,38 @@
-comparator offset and trip point by bisection
+comparator input-referred offset by bisection at code 0
 .param cm=0.25 vd=0 step=0
 .include benches/comparator_tb.inc
-.csparam chosen={code}
 
 .control
 set num_threads=1
 save v(q) v(clk) v(vdd)
+alterparam code = 0
 
-* offset at code 0, then the trip point at the chosen code, each read at the
-* second decision because the first one starts from the operating point
-foreach setting 0 $&chosen
-  alterparam code = $setting
-  if $setting = 0
-    let low = -0.04
-    let high = 0.04
+* read at the second decision, because the first one starts from the operating point
+let low = -0.04
+let high = 0.04
+let count = 0
+while count < 12
+  let mid = (low + high)/2
+  alterparam vd = $&mid
+  reset
+  tran 10p 7.5n
+  let qlast = v(q)[length(v(q))-1]
+  let half = v(vdd)[0]/2
+  if qlast > half
+    set one = 1
   else
-    let low = -0.02
-    let high = 0.12
+    set one = 0
   end
-  let count = 0
-  while count < 12
-    let mid = (low + high)/2
-    alterparam vd = $&mid
-    reset
-    tran 10p 7.5n
-    let qlast = v(q)[length(v(q))-1]
-    let half = v(vdd)[0]/2
-    if qlast > half
-      set one = 1
-    else
-      set one = 0
-    end
-    setplot const
-    destroy all
-    if $one = 1
-      let high = mid
-    else
-      let low = mid
-    end
-    let count = count + 1
-  end
-  if $setting = 0
-    let offset_mv = 500*(low + high)
+  setplot const
+  destroy all
+  if $one = 1
+    let high = mid
   else
-    let trip_mv = 500*(low + high)
+    let low = mid
   end
+  let count = count + 1
 end
+let offset_mv = 500*(low + high)
 echo "offset_mv = $&offset_mv"
-echo "trip_mv = $&trip_mv"
 .endc
 .end
