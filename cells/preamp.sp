@@ -38,17 +38,4 @@ xdswitch2 dummy2 code2 outp gnd sg13_lv_nmos w=1u l=0.13u ; copy of switch 2
 xdswitch1 dummy1 code1 outp gnd sg13_lv_nmos w=0.5u l=0.13u ; copy of switch 1
 xdswitch0 dummy0 code0 outp gnd sg13_lv_nmos w=0.5u l=0.13u ; copy of switch 0
 
-* wiring
-xw1 tail gnd cparasitic c=3f
-xw2 sourcep gnd cparasitic c=1f
-xw3 sourcen gnd cparasitic c=1f
-xw4 ipre gnd cparasitic c=3f
-xw5 drain3 gnd cparasitic c=1f
-xw6 drain2 gnd cparasitic c=1f
-xw7 drain1 gnd cparasitic c=1f
-xw8 drain0 gnd cparasitic c=1f
-xw9 dummy3 gnd cparasitic c=1f
-xw10 dummy2 gnd cparasitic c=1f
-xw11 dummy1 gnd cparasitic c=1f
-xw12 dummy0 gnd cparasitic c=1f
 .ends preamp

@@ -22,13 +22,4 @@ xbn2 qb q gnd gnd sg13_lv_nmos w=1u l=0.13u ; holds qb low
 xbp1 qbstack set vdd vdd sg13_lv_pmos w=4u l=0.13u ; series pair, rise near the fall
 xbp2 qb q qbstack vdd sg13_lv_pmos w=4u l=0.13u ; series pair, rise near the fall
 
-* wiring
-xw1 sb gnd cparasitic c=1f
-xw2 rb gnd cparasitic c=1f
-xw3 set gnd cparasitic c=1f
-xw4 reset gnd cparasitic c=1f
-xw5 qstack gnd cparasitic c=1f
-xw6 qbstack gnd cparasitic c=1f
-xw7 q gnd cparasitic c=2f
-xw8 qb gnd cparasitic c=2f
 .ends srlatch

@@ -24,11 +24,4 @@ xresetp outp clockb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; clears the output in 2
 * the pair drains are not reset: they settle one vtp above the outputs through the
 * cross-coupled pmos, which starts the next evaluation about 100 ps earlier at 1.08 V
 
-* wiring
-xw1 clockb gnd cparasitic c=3f
-xw2 tail gnd cparasitic c=2f
-xw3 drainn gnd cparasitic c=1f
-xw4 drainp gnd cparasitic c=1f
-xw5 outn gnd cparasitic c=2f
-xw6 outp gnd cparasitic c=2f
 .ends strongarm
