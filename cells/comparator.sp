@@ -2,5 +2,4 @@
 xpreamp inp inn preoutp preoutn code3 code2 code1 code0 ipre vdd gnd preamp
 xstrongarm preoutp preoutn latchp latchn clk vdd gnd strongarm
 xsrlatch latchp latchn q qb vdd gnd srlatch
-
 .ends comparator
