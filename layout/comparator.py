@@ -1,0 +1,361 @@
+import os
+import sys
+from pathlib import Path
+
+kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [kit, kit + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+# preamp sizes: (w, l, fingers) in um, fingers of 4 um in the current sources
+UNIT = (4, 0.5)
+REFERENCE = 8
+TAIL = 32
+BITS = [1, 2, 4, 8]
+PAIR = (32, 0.2, 8)
+DEGENERATION = (2, 1.9)
+LOAD = (2, 36, 2)
+FILTER = (5, 5)
+SWITCHES = [(0.5, 0.13), (0.5, 0.13), (1, 0.13), (2, 0.13)]
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
+    "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0),
+    "via4": (66, 0), "m5": (67, 0), "topmetal1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+TRACK = 0.3
+
+
+def um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+class Sheet:
+    """One cell being drawn, in um."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def wire(self, layer, x1, y1, x2, y2, width=TRACK):
+        half = width / 2
+        self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def via(self, x, y, bottom="m1", top="m2"):
+        low, high = METALS.index(bottom), METALS.index(top)
+        for level in range(low, high):
+            self.box(f"via{level + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        for level in range(low, high + 1):
+            # a lone middle pad needs the larger size for its minimum area
+            half = 0.155 if level in (low, high) else 0.195
+            self.box(METALS[level], x - half, y - half, x + half, y + half)
+
+    def label(self, name, layer, x, y):
+        self.cell.shapes(self.layout.layer(LAYERS[layer][0], 25)).insert(db.DText(name, x, y))
+
+    def pcell(self, name, params, x, y, side=1, rotate=0):
+        """A kit PCell at (x, y), or its mirror image about x = 0 for side -1."""
+        child = PCELLS.get((name, tuple(params.items())))
+        if child is None:
+            child = self.layout.create_cell(name, "SG13_dev", params)
+            PCELLS[(name, tuple(params.items()))] = child
+        trans = db.DCplxTrans(1, rotate, False, x, y) if side > 0 else db.DCplxTrans(1, 180 - rotate, True, -x, y)
+        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
+    def place(self, sheet, x, y):
+        self.cell.insert(db.DCellInstArray(sheet.cell.cell_index(), db.DCplxTrans(1, 0, False, x, y)))
+
+
+PCELLS = {}
+
+
+class Mos:
+    """A kit transistor whose active starts at x (its mirror image for side -1) and y.
+
+    Strips are the source and drain columns, counted from the PCell's own left side."""
+
+    def __init__(self, sheet, kind, w, l, ng, x, y, side=1):
+        self.sheet, self.l, self.ng = sheet, l, ng
+        self.finger = round(w / ng, 3)
+        pitch = l + 0.38
+        self.width = ng * pitch + 0.30
+        self.bottom, self.top = y, y + self.finger
+        self.strips = [side * (x + 0.15 + k * pitch) for k in range(ng + 1)]
+        self.gates = [side * (x + 0.34 + k * pitch + l / 2) for k in range(ng)]
+        self.left, self.right = sorted([side * x, side * (x + self.width)])
+        sheet.pcell(kind, {"w": um(w), "l": um(l), "ng": str(ng)}, x, y, side)
+
+    def gate(self, below=False):
+        """Join every gate with a poly bar and first metal; returns the bar's centre height."""
+        sign = -1 if below else 1
+        edge = self.bottom if below else self.top
+        first, last = min(self.gates), max(self.gates)
+        left = min(first - self.l / 2, first - 0.15)
+        right = max(last + self.l / 2, last + 0.15)
+        self.sheet.box("poly", left, edge + sign * 0.15, right, edge + sign * 0.55)
+        for x in self.gates:
+            self.sheet.box("cont", x - 0.08, edge + sign * 0.27, x + 0.08, edge + sign * 0.43)
+        self.sheet.box("m1", first - 0.13, edge + sign * 0.22, last + 0.13, edge + sign * 0.48)
+        return edge + sign * 0.35
+
+    def drop(self, strips, y):
+        """Carry the strips' first metal out of the active to height y, with a via to the second metal there."""
+        edge = self.bottom if y < self.bottom else self.top
+        for k in strips:
+            x = self.strips[k]
+            self.sheet.box("m1", x - 0.08, edge, x + 0.08, y)
+            self.sheet.via(x, y)
+
+    def tap(self, strips, y):
+        """A via to the second metal on each strip, inside the active."""
+        for k in strips:
+            self.sheet.via(self.strips[k], y)
+
+    @property
+    def sources(self):
+        return list(range(0, self.ng + 1, 2))
+
+    @property
+    def drains(self):
+        return list(range(1, self.ng + 1, 2))
+
+
+def ntap(sheet, x, y, top="m2"):
+    """An n-well tie centred at (x, y) with a via stack."""
+    sheet.pcell("ntap1", {"w": "1u", "l": "1u"}, x - 0.5, y - 0.5)
+    sheet.via(x, y, "m1", top)
+
+
+def ptap(sheet, x, y):
+    """A substrate tie centred at (x, y) with a via to the second metal."""
+    sheet.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y - 0.39)
+    sheet.via(x, y)
+
+
+def preamp(layout):
+    sheet = Sheet(layout, "preamp")
+    unit_w, unit_l = UNIT
+    pitch = unit_l + 0.38
+
+    def span(fingers):
+        return fingers * pitch + 0.30
+
+    # heights of the rows and tracks
+    ground, codes = 0.0, [0.9, 1.55, 2.2, 2.85]
+    switch_top, out_low, drain_track = 6.2, 6.8, 7.45
+    bits_bottom = 8.1
+    bits_supply = bits_bottom + unit_w / 2
+    tail_bottom = bits_bottom + unit_w + 1.3
+    tail_supply, ref_track = tail_bottom + 1.2, tail_bottom + 2.8
+    tail_track = tail_bottom + unit_w + 0.6
+    degeneration_y = tail_track + 0.8
+    source_tracks = [degeneration_y + 2.8, degeneration_y + 3.45]
+    out_tracks = {-1: degeneration_y + 4.75, 1: degeneration_y + 4.1}
+    pair_bottom = degeneration_y + 5.4
+    pair_finger = PAIR[0] / PAIR[2]
+    pair_top = pair_bottom + pair_finger
+    input_tracks = {"inp": pair_top + 1.0, "inn": pair_top + 1.65}
+    column = 23.5
+    load_x = column + 1.0
+
+    # current sources and their dummies, one row each side of a well tie
+    x = 0.6 + 0.5
+    bit_devices = {}
+    for bit, fingers in enumerate(BITS):
+        for side in (1, -1):
+            device = Mos(sheet, "pmos", fingers * unit_w, unit_l, fingers, x, bits_bottom, side)
+            bar = device.gate()
+            device.tap(device.sources, bits_supply)
+            device.drop(device.drains, drain_track)
+            sheet.wire("m2", device.strips[0], drain_track, device.strips[-1], drain_track)
+            if side > 0:
+                sheet.via(device.gates[0], bar)
+            else:
+                # dummy gates tied to their sources, off
+                strip = device.strips[0]
+                sheet.box("m1", strip - 0.08, device.top, strip + 0.08, bar + 0.13)
+                sheet.box("m1", min(strip, device.gates[0]), bar - 0.13, max(strip, device.gates[0]), bar + 0.13)
+            bit_devices[bit, side] = device
+        x += span(fingers) + 0.8
+    row_end = x - 0.8 + 0.6 + 0.5
+    ntap(sheet, 0, bits_supply)
+    for side in (1, -1):
+        ntap(sheet, side * row_end, bits_supply)
+    sheet.wire("m2", -row_end, bits_supply, row_end, bits_supply, 0.6)
+
+    # tail halves around the reference, well ties between them
+    reference = Mos(sheet, "pmos", REFERENCE * unit_w, unit_l, REFERENCE, -span(REFERENCE) / 2, tail_bottom)
+    reference.gate(below=True)
+    reference.tap(reference.sources, tail_supply)
+    reference.tap(reference.drains, ref_track)
+    sheet.wire("m2", reference.strips[1], ref_track, reference.strips[-2], ref_track)
+    for gate in reference.gates:
+        sheet.via(gate, tail_bottom - 0.35)
+    sheet.via(0, ref_track, "m2", "m3")
+    sheet.wire("m3", 0, ref_track, 0, tail_bottom - 0.65)
+    sheet.via(0, tail_bottom - 0.65, "m2", "m3")
+    inner_tap = span(REFERENCE) / 2 + 0.6 + 0.5
+    tail_start = inner_tap + 0.5 + 0.6
+    tail_end = tail_start + span(TAIL // 2)
+    for side in (1, -1):
+        ntap(sheet, side * inner_tap, tail_supply)
+        ntap(sheet, side * (tail_end + 1.1), tail_supply)
+        half = Mos(sheet, "pmos", TAIL // 2 * unit_w, unit_l, TAIL // 2, tail_start, tail_bottom, side)
+        half.gate(below=True)
+        for gate in half.gates[::2]:
+            sheet.via(gate, tail_bottom - 0.35)
+        half.tap(half.sources, tail_supply)
+        half.drop(half.drains, tail_track)
+    well_edge = tail_end + 1.1 + 0.75
+    sheet.wire("m2", -(tail_end + 1.1), tail_supply, tail_end + 1.1, tail_supply, 0.6)
+    sheet.wire("m2", -tail_end, tail_track, tail_end, tail_track)
+    sheet.box("m2", -row_end - 0.3, bits_bottom + unit_w + 0.2, row_end + 0.3, tail_bottom - 0.2)
+    for side in (1, -1):
+        sheet.wire("m2", side * row_end, bits_supply, side * (tail_end + 1.1), bits_supply, 0.6)
+        sheet.via(side * (tail_end + 1.1), bits_supply, "m2", "m3")
+        sheet.via(side * (tail_end + 1.1), tail_supply, "m2", "m3")
+        sheet.wire("m3", side * (tail_end + 1.1), bits_supply, side * (tail_end + 1.1), tail_supply)
+    sheet.box("nwell", -well_edge, bits_bottom - 0.31, well_edge, tail_bottom + unit_w + 0.31)
+
+    # switches under their sources, gates to the code bus below
+    for bit, (width, length) in enumerate(SWITCHES):
+        for side in (1, -1):
+            # drain strip under a source strip of the bit, clear of the bit's drain vias
+            source = bit_devices[bit, side]
+            start = source.left if side > 0 else -source.right
+            switch = Mos(sheet, "nmos", width, length, 1, start, switch_top - width, side)
+            bar = switch.gate(below=True)
+            switch.drop([0], drain_track)
+            switch.drop([1], out_low)
+            gate = switch.gates[0]
+            sheet.box("m1", gate - 0.08, bar, gate + 0.08, codes[bit])
+            sheet.via(gate, codes[bit])
+    for bit in range(len(BITS)):
+        sheet.wire("m2", -load_x, codes[bit], load_x, codes[bit])
+    for side in (1, -1):
+        inner = bit_devices[0, side]
+        sheet.wire("m2", (inner.left + inner.right) / 2, out_low, side * column, out_low)
+
+    # substrate ties along the ground track
+    extent = load_x + LOAD[2] * (LOAD[0] + 1.0) + 2.4 + FILTER[0] / 2 + 0.6
+    sheet.wire("m2", -extent, ground, extent, ground, 0.6)
+    for x in range(-32, 33, 8):
+        ptap(sheet, x, ground)
+
+    # degeneration resistors, tail at the inner end
+    width, length, fingers = PAIR
+    quarter = fingers // 2
+    pair_span = quarter * (length + 0.38) + 0.30
+    dummy_span = length + 0.38 + 0.30
+    dummy_start = 0.3 + 2 * pair_span + 1.2
+    tail_column = dummy_start + dummy_span + 0.6 + 0.5
+    width, length = DEGENERATION
+    outer = 10.7
+    for side, track in ((1, source_tracks[1]), (-1, source_tracks[0])):
+        sheet.pcell("rppd", {"w": um(width), "l": um(length)}, outer, degeneration_y, side, rotate=90)
+        inner_end = side * (outer - length - 0.28)
+        outer_end = side * (outer + 0.28)
+        sheet.via(inner_end, degeneration_y + width / 2, "m1", "m3")
+        sheet.wire("m3", inner_end, degeneration_y + width / 2, side * tail_column, degeneration_y + width / 2)
+        sheet.box("m1", outer_end - 0.15, degeneration_y + width - 0.02, outer_end + 0.15, track)
+        sheet.via(outer_end, track)
+
+    # input pair, common centroid: dummy A B B A dummy
+    width, length, fingers = PAIR
+    sources = {"a": [], "b": []}
+    for side in (1, -1):
+        for name, start in (("b", 0.3), ("a", 0.3 + pair_span + 0.6)):
+            device = Mos(sheet, "pmos", width / 2, length, quarter, start, pair_bottom, side)
+            bar = device.gate()
+            middle = device.gates[quarter // 2]
+            track = input_tracks["inn" if name == "b" else "inp"]
+            sheet.box("m1", middle - 0.08, bar, middle + 0.08, track)
+            sheet.via(middle, track)
+            source_track = source_tracks[1] if name == "b" else source_tracks[0]
+            drain_track = out_tracks[-1] if name == "b" else out_tracks[1]
+            device.drop(device.sources, source_track)
+            device.drop(device.drains, drain_track)
+            sources[name] += [device.strips[0], device.strips[-1]]
+        dummy = Mos(sheet, "pmos", pair_finger, length, 1, dummy_start, pair_bottom, side)
+        dummy.gate()
+        # source, drain and gate in one piece of first metal, tied to the well
+        middle = (pair_bottom + pair_top) / 2
+        sheet.box("m1", dummy.left + 0.07, pair_top - 0.3, dummy.right - 0.07, pair_top + 0.48)
+        sheet.box("m1", side * (dummy_start + 0.07), middle - 0.15, side * tail_column, middle + 0.15)
+        sheet.box("m1", side * (dummy_start + 0.07), middle, side * (dummy_start + 0.23), pair_top)
+        ntap(sheet, side * tail_column, middle, "m3")
+        sheet.wire("m3", side * tail_column, middle, side * tail_column, tail_track)
+        sheet.via(side * tail_column, tail_track, "m2", "m3")
+    pair_well = tail_column + 0.75
+    sheet.box("psd", -(dummy_start + dummy_span + 0.18), pair_bottom - 0.3, dummy_start + dummy_span + 0.18, pair_top + 0.3)
+    sheet.box("nwell", -pair_well, pair_bottom - 0.31, pair_well, pair_top + 0.31)
+    sheet.wire("m2", -(outer + 0.28), source_tracks[0], max(sources["a"]), source_tracks[0])
+    sheet.wire("m2", min(sources["b"]), source_tracks[1], outer + 0.28, source_tracks[1])
+    for y in out_tracks.values():
+        sheet.wire("m2", -column, y, column, y)
+    for name, y in input_tracks.items():
+        sheet.wire("m2", -pair_well, y, pair_well, y)
+
+    # loads in two series pieces, out at the bottom of the inner piece
+    width, length, pieces = LOAD
+    piece = length / pieces
+    load_y = out_low + 0.28
+    for side in (1, -1):
+        for k in range(pieces):
+            sheet.pcell("rppd", {"w": um(width), "l": um(piece)}, load_x + k * (width + 1.0), load_y, side)
+        left_end = side * (load_x + 0.02)
+        right_end = side * (load_x + (pieces - 1) * (width + 1.0) + width - 0.02)
+        sheet.box("m1", left_end, load_y + piece + 0.13, right_end, load_y + piece + 0.43)
+        sheet.box("m1", side * column, out_low - 0.15, left_end, out_low + 0.15)
+        sheet.via(side * column, out_low, "m1", "m3")
+        ground_end = side * (load_x + (pieces - 1) * (width + 1.0) + width / 2)
+        sheet.box("m1", ground_end - 0.2, ground, ground_end + 0.2, out_low + 0.15)
+        sheet.via(ground_end, ground)
+        sheet.wire("m3", side * column, out_low, side * column, out_tracks[side])
+        sheet.via(side * column, out_tracks[side], "m2", "m3")
+
+    # kickback filters, top plate on the out column
+    width, length = FILTER
+    filter_x = load_x + pieces * (LOAD[0] + 1.0) + 2.4
+    filter_y = tail_bottom
+    stack_x = filter_x - 1.6
+    for side in (1, -1):
+        sheet.pcell("cmim", {"w": um(width), "l": um(length)}, filter_x, filter_y, side)
+        sheet.pcell("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
+                    stack_x, filter_y + length / 2, side)
+        sheet.box("topmetal1", side * (stack_x - 0.82), filter_y + length / 2 - 0.82,
+                  side * (filter_x + 1.0), filter_y + length / 2 + 0.82)
+        sheet.via(side * column, filter_y + length / 2, "m3", "m4")
+        sheet.wire("m4", side * column, filter_y + length / 2, side * stack_x, filter_y + length / 2)
+        tab = side * (filter_x + width / 2)
+        sheet.box("m5", tab - 0.5, ground, tab + 0.5, filter_y - 0.3)
+        sheet.via(tab, ground, "m2", "m5")
+
+    ports = {"inp": ("m2", pair_well, input_tracks["inp"]), "inn": ("m2", pair_well, input_tracks["inn"]),
+             "outp": ("m3", -column, out_tracks[-1]), "outn": ("m3", column, out_tracks[1]),
+             "ipre": ("m2", 0, tail_bottom - 0.65), "vdd": ("m2", 0, bits_supply), "gnd": ("m2", 0, ground)}
+    ports |= {f"code{bit}": ("m2", 0, codes[bit]) for bit in range(len(BITS))}
+    for name, (layer, x, y) in ports.items():
+        sheet.label(name, layer, x, y)
+    return sheet, ports
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = Sheet(layout, "comparator")
+    block, _ = preamp(layout)
+    top.place(block, 0, 0)
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/comparator.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+
+
+if __name__ == "__main__":
+    main()
