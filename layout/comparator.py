@@ -19,6 +19,15 @@ LOAD = (2, 36, 2)
 FILTER = (5, 5)
 SWITCHES = [(0.5, 0.13), (0.5, 0.13), (1, 0.13), (2, 0.13)]
 
+# strongarm sizes: (w, l, fingers), pairs in single fingers abba
+CLOCK_N = (4, 0.13, 2)
+CLOCK_P = (8, 0.13, 2)
+LATCH_TAIL = (16, 0.13, 4)
+LATCH_INPUT = (8, 0.35, 2)
+CROSS_P = (4, 0.35, 2)
+CROSS_N = (2, 0.35, 2)
+RESET = (0.5, 0.13, 1)
+
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
     "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0),
@@ -346,12 +355,203 @@ def preamp(layout):
     return sheet, ports
 
 
+def pair(sheet, kind, size, y):
+    """Devices a and b in single fingers, in the order abba, mirror-symmetric about x = 0."""
+    w, l, fingers = size
+    order = ("abba" * fingers)[:2 * fingers]
+    span = l + 0.38 + 0.30
+    placed = []
+    for side, names in ((1, order[fingers:]), (-1, order[:fingers][::-1])):
+        for j, name in enumerate(names):
+            placed.append((name, Mos(sheet, kind, w / fingers, l, 1, 0.3 + j * (span + 0.6), y, side)))
+    half = 0.3 + fingers * (span + 0.6) - 0.6
+    return placed, half
+
+
+def strongarm(layout):
+    sheet = Sheet(layout, "strongarm")
+
+    # clock buffer: nmos, clockb track, pmos
+    finger = CLOCK_N[0] / CLOCK_N[2]
+    inverter_n = Mos(sheet, "nmos", CLOCK_N[0], CLOCK_N[1], CLOCK_N[2], -(CLOCK_N[2] * (CLOCK_N[1] + 0.38) + 0.3) / 2, 1.0)
+    clock_low = inverter_n.gate(below=True)
+    ground_low = 1.0 + finger / 2
+    inverter_n.tap(inverter_n.sources, ground_low)
+    clockb_low = inverter_n.top + 0.6
+    inverter_n.drop(inverter_n.drains, clockb_low)
+    finger = CLOCK_P[0] / CLOCK_P[2]
+    bottom = clockb_low + 0.7
+    inverter_p = Mos(sheet, "pmos", CLOCK_P[0], CLOCK_P[1], CLOCK_P[2], -(CLOCK_P[2] * (CLOCK_P[1] + 0.38) + 0.3) / 2, bottom)
+    clock_high = inverter_p.gate()
+    supply_low = bottom + finger / 2
+    inverter_p.tap(inverter_p.sources, supply_low)
+    inverter_p.drop(inverter_p.drains, clockb_low)
+
+    # tail, gate bar facing the buffer's
+    finger = LATCH_TAIL[0] / LATCH_TAIL[2]
+    bottom = inverter_p.top + 1.3
+    tail = Mos(sheet, "pmos", LATCH_TAIL[0], LATCH_TAIL[1], LATCH_TAIL[2], -(LATCH_TAIL[2] * (LATCH_TAIL[1] + 0.38) + 0.3) / 2, bottom)
+    clockb_tail = tail.gate(below=True)
+    supply_high = bottom + finger / 2
+    tail.tap(tail.sources, supply_high)
+    tail_track = tail.top + 0.6
+    tail.drop(tail.drains, tail_track)
+    for device, y in ((inverter_n, clock_low), (inverter_p, clock_high), (tail, clockb_tail)):
+        for gate in device.gates[::2]:
+            sheet.via(gate, y)
+    supply_well = (inverter_p.bottom - 0.31, tail.top + 0.31)
+
+    # input pair in its own well at the tail
+    finger = LATCH_INPUT[0] / LATCH_INPUT[2]
+    bottom = supply_well[1] + 2.2
+    inputs, input_half = pair(sheet, "pmos", LATCH_INPUT, bottom)
+    drain_tracks = {"a": bottom + 0.3 * finger, "b": bottom + 0.7 * finger}
+    input_tracks = {"a": bottom + finger + 1.0, "b": bottom + finger + 1.65}
+    for name, device in inputs:
+        bar = device.gate()
+        sheet.box("m1", device.gates[0] - 0.08, bar, device.gates[0] + 0.08, input_tracks[name])
+        sheet.via(device.gates[0], input_tracks[name])
+        device.drop([0], tail_track + 0.65)
+        device.tap([1], drain_tracks[name])
+    tie = input_half + 0.6 + 0.5
+    for side in (1, -1):
+        ntap(sheet, side * tie, bottom + finger / 2, "m1")
+        sheet.box("m1", side * tie - 0.15, tail_track, side * tie + 0.15, bottom + finger / 2)
+        sheet.via(side * tie, tail_track)
+        sheet.via(side * tie, tail_track + 0.65)
+    sheet.box("nwell", -(tie + 0.75), bottom - 0.31, tie + 0.75, bottom + finger + 0.31)
+    sheet.box("psd", -(input_half + 0.18), bottom - 0.3, input_half + 0.18, bottom + finger + 0.3)
+    input_top = bottom + finger
+
+    # cross-coupled pmos: sources on the pair drains, drains to the out tracks below
+    finger = CROSS_P[0] / CROSS_P[2]
+    out_below = {"a": input_tracks["b"] + 0.65, "b": input_tracks["b"] + 1.3}
+    bottom = out_below["b"] + 0.65
+    crossing_p, cross_half = pair(sheet, "pmos", CROSS_P, bottom)
+    source_tracks = {"a": bottom + 0.25 * finger, "b": bottom + 0.75 * finger}
+    gate_tracks = {"a": bottom + finger + 1.0, "b": bottom + finger + 1.65}
+    clockb_high = bottom + finger + 2.3
+    for name, device in crossing_p:
+        bar = device.gate()
+        gate = device.gates[0]
+        other = gate_tracks["b" if name == "a" else "a"]
+        sheet.box("m1", gate - 0.08, bar, gate + 0.08, other)
+        sheet.via(gate, other)
+        device.tap([0], source_tracks[name])
+        device.drop([1], out_below[name])
+    p_top = bottom + finger
+    p_bottom = bottom
+
+    # cross-coupled nmos and resets, gate bars facing the pmos ones
+    finger = CROSS_N[0] / CROSS_N[2]
+    bottom = clockb_high + 0.9
+    crossing_n, _ = pair(sheet, "nmos", CROSS_N, bottom)
+    ground_high = bottom + RESET[0] / 2
+    out_above = {"a": bottom + finger + 0.6, "b": bottom + finger + 1.25}
+    for name, device in crossing_n:
+        bar = device.gate(below=True)
+        gate = device.gates[0]
+        other = gate_tracks["b" if name == "a" else "a"]
+        sheet.box("m1", gate - 0.08, other, gate + 0.08, bar)
+        sheet.via(gate, other)
+        device.tap([0], ground_high)
+        device.drop([1], out_above[name])
+    reset_x = cross_half + 0.6
+    resets = {}
+    for side, name in ((-1, "a"), (1, "b")):
+        reset = Mos(sheet, "nmos", RESET[0], RESET[1], 1, reset_x, bottom, side)
+        bar = reset.gate(below=True)
+        sheet.box("m1", reset.gates[0] - 0.08, clockb_high, reset.gates[0] + 0.08, bar)
+        sheet.via(reset.gates[0], clockb_high)
+        reset.tap([0], ground_high)
+        reset.drop([1], out_above[name])
+        resets[name] = reset
+    ground_tie = reset_x + 0.81 + 0.6 + 0.39
+    for side in (1, -1):
+        ptap(sheet, side * ground_tie, ground_high)
+        ptap(sheet, side * (inverter_n.right + 0.6 + 0.39), ground_low)
+
+    # side columns: pair drains, outputs, supply
+    drain_column = max(input_half, cross_half) + 2.0
+    out_column = drain_column + 1.0
+    supply_column = out_column + 1.0
+    for name, side in (("a", -1), ("b", 1)):
+        sheet.wire("m3", side * drain_column, drain_tracks[name], side * drain_column, source_tracks[name])
+        for y in (drain_tracks[name], source_tracks[name]):
+            sheet.via(side * drain_column, y, "m2", "m3")
+        sheet.wire("m3", side * out_column, out_below[name], side * out_column, out_above[name])
+        for y in (out_below[name], gate_tracks[name], out_above[name]):
+            sheet.via(side * out_column, y, "m2", "m3")
+        sheet.wire("m3", side * supply_column, supply_low, side * supply_column, p_bottom + finger)
+        for y in (supply_low, supply_high):
+            sheet.via(side * supply_column, y, "m2", "m3")
+    for y in list(drain_tracks.values()) + list(source_tracks.values()):
+        sheet.wire("m2", -drain_column, y, drain_column, y)
+    for y in list(out_below.values()) + list(gate_tracks.values()) + list(out_above.values()):
+        sheet.wire("m2", -out_column, y, out_column, y)
+
+    # pmos well ties on first metal out to the supply columns
+    finger = CROSS_P[0] / CROSS_P[2]
+    tie = cross_half + 0.6 + 0.5
+    for side in (1, -1):
+        ntap(sheet, side * tie, p_bottom + finger / 2, "m1")
+        sheet.box("m1", side * tie, p_bottom + finger / 2 - 0.15, side * supply_column, p_bottom + finger / 2 + 0.15)
+        sheet.via(side * supply_column, p_bottom + finger / 2, "m1", "m3")
+    sheet.box("nwell", -(tie + 0.75), p_bottom - 0.31, tie + 0.75, p_top + 0.31)
+    sheet.box("psd", -(cross_half + 0.18), p_bottom - 0.3, cross_half + 0.18, p_top + 0.3)
+
+    # buffer and tail well with its ties
+    for device, y in ((inverter_p, supply_low), (tail, supply_high)):
+        x = device.right + 0.6 + 0.5
+        for side in (1, -1):
+            ntap(sheet, side * x, y)
+        sheet.wire("m2", -supply_column, y, supply_column, y, 0.6)
+    edge = tail.right + 0.6 + 1.0 + 0.24 + 0.01
+    sheet.box("nwell", -edge, supply_well[0], edge, supply_well[1])
+
+    # clock and clockb
+    sheet.wire("m2", -1.6, clock_low, inverter_n.right, clock_low)
+    sheet.wire("m2", -1.6, clock_high, inverter_p.right, clock_high)
+    sheet.wire("m3", -1.6, clock_low, -1.6, clock_high)
+    for y in (clock_low, clock_high):
+        sheet.via(-1.6, y, "m2", "m3")
+    sheet.wire("m2", inverter_n.left, clockb_low, 1.6, clockb_low)
+    sheet.wire("m2", tail.left, clockb_tail, 1.6, clockb_tail)
+    sheet.wire("m2", -out_column, clockb_high, out_column, clockb_high)
+    sheet.wire("m3", 1.6, clockb_low, 1.6, clockb_high)
+    for y in (clockb_low, clockb_tail, clockb_high):
+        sheet.via(1.6, y, "m2", "m3")
+
+    # tail, inputs and ground
+    for y in (tail_track, tail_track + 0.65):
+        sheet.wire("m2", -(input_half + 1.1), y, input_half + 1.1, y)
+    for y in input_tracks.values():
+        sheet.wire("m2", -supply_column, y, supply_column, y)
+    ground_column = supply_column + 1.0
+    for y in (ground_low, ground_high):
+        sheet.wire("m2", -ground_column, y, ground_column, y, 0.6 if y == ground_low else TRACK)
+    for side in (1, -1):
+        sheet.wire("m3", side * ground_column, ground_low, side * ground_column, ground_high)
+        for y in (ground_low, ground_high):
+            sheet.via(side * ground_column, y, "m2", "m3")
+
+    ports = {"inp": ("m2", -supply_column, input_tracks["a"]), "inn": ("m2", supply_column, input_tracks["b"]),
+             "outn": ("m2", -out_column, out_above["a"]), "outp": ("m2", out_column, out_above["b"]),
+             "clk": ("m2", -1.0, clock_low), "vdd": ("m3", -supply_column, supply_high),
+             "gnd": ("m2", 0, ground_high)}
+    for name, (layer, x, y) in ports.items():
+        sheet.label(name, layer, x, y)
+    return sheet, ports
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
     top = Sheet(layout, "comparator")
     block, _ = preamp(layout)
     top.place(block, 0, 0)
+    block, _ = strongarm(layout)
+    top.place(block, 0, 40)
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/comparator.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
