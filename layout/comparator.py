@@ -28,6 +28,19 @@ CROSS_P = (4, 0.35, 2)
 CROSS_N = (2, 0.35, 2)
 RESET = (0.5, 0.13, 1)
 
+# sr latch, set half from the axis outward: (kind, w, l, drain, gate, source); the reset half is its mirror
+LATCH_HALF = [
+    ("nmos", 1, 0.13, "qb", "set", "gnd"),
+    ("nmos", 1, 0.13, "qb", "q", "gnd"),
+    ("nmos", 1, 0.13, "set", "sb", "gnd"),
+    ("nmos", 1, 0.35, "sb", "s", "gnd"),
+    ("pmos", 0.5, 0.13, "sb", "s", "vdd"),
+    ("pmos", 2, 0.13, "set", "sb", "vdd"),
+    ("pmos", 4, 0.13, "qbstack", "set", "vdd"),
+    ("pmos", 4, 0.13, "qb", "q", "qbstack"),
+]
+LATCH_MIRROR = {"s": "r", "sb": "rb", "set": "reset", "q": "qb", "qb": "q", "qbstack": "qstack"}
+
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
     "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0),
@@ -141,10 +154,10 @@ def ntap(sheet, x, y, top="m2"):
     sheet.via(x, y, "m1", top)
 
 
-def ptap(sheet, x, y):
-    """A substrate tie centred at (x, y) with a via to the second metal."""
+def ptap(sheet, x, y, top="m2"):
+    """A substrate tie centred at (x, y) with a via stack."""
     sheet.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y - 0.39)
-    sheet.via(x, y)
+    sheet.via(x, y, "m1", top)
 
 
 def preamp(layout):
@@ -544,6 +557,77 @@ def strongarm(layout):
     return sheet, ports
 
 
+def srlatch(layout):
+    sheet = Sheet(layout, "srlatch")
+
+    # one row, gate bars below, sources and drains to tracks above
+    devices, x, well = [], 0.9, None
+    for kind, w, l, drain, gate, source in LATCH_HALF:
+        if kind == "pmos" and well is None:
+            well = x + 0.6
+            x += 1.6
+        for side in (1, -1):
+            rename = (lambda net: net) if side > 0 else (lambda net: LATCH_MIRROR.get(net, net))
+            device = Mos(sheet, kind, w, l, 1, x, 0, side)
+            devices.append((device, rename(drain), rename(gate), rename(source)))
+        x += l + 0.38 + 0.30 + 0.8
+    outer = x - 0.8 + 0.6 + 0.5
+    height = max(w for kind, w, *_ in LATCH_HALF if kind == "pmos")
+    top = max(w for _, w, *_ in LATCH_HALF)
+
+    gate_nets = list(dict.fromkeys(gate for *_, gate, _ in devices))
+    strip_nets = list(dict.fromkeys(["gnd", "vdd"] + [net for device, drain, _, source in devices for net in (drain, source)]))
+    gate_y = {net: -0.9 - k * 0.65 for k, net in enumerate(gate_nets)}
+    strip_y = {net: top + 0.6 + k * 0.65 for k, net in enumerate(strip_nets)}
+    reach = {}
+
+    def reached(channel, net, x):
+        reach.setdefault((channel, net), []).append(x)
+
+    for device, drain, gate, source in devices:
+        bar = device.gate(below=True)
+        x = device.gates[0]
+        sheet.box("m1", x - 0.08, gate_y[gate], x + 0.08, bar)
+        sheet.via(x, gate_y[gate])
+        reached("gate", gate, x)
+        for strip, net in ((0, source), (1, drain)):
+            device.drop([strip], strip_y[net])
+            reached("strip", net, device.strips[strip])
+
+    # ties: substrate on the axis, wells at the ends
+    ptap(sheet, 0, 0.39, "m1")
+    sheet.box("m1", -0.15, 0.39, 0.15, strip_y["gnd"])
+    sheet.via(0, strip_y["gnd"])
+    reached("strip", "gnd", 0)
+    for side in (1, -1):
+        ntap(sheet, side * outer, height / 2, "m1")
+        sheet.box("m1", side * outer - 0.15, height / 2, side * outer + 0.15, strip_y["vdd"])
+        sheet.via(side * outer, strip_y["vdd"])
+        reached("strip", "vdd", side * outer)
+        sheet.box("nwell", side * well, -0.31, side * (outer + 0.75), height + 0.31)
+
+    # third-metal risers for the nets that drive gates
+    risers = {}
+    for side, names in ((1, ["sb", "set", "qb"]), (-1, ["rb", "reset", "q"])):
+        for k, net in enumerate(names):
+            x = side * (outer + 1.2 + k * 0.8)
+            risers[net] = x
+            sheet.wire("m3", x, gate_y[net], x, strip_y[net])
+            for channel, y in (("gate", gate_y[net]), ("strip", strip_y[net])):
+                sheet.via(x, y, "m2", "m3")
+                reached(channel, net, x)
+    for (channel, net), xs in reach.items():
+        y = (gate_y if channel == "gate" else strip_y)[net]
+        sheet.wire("m2", min(xs), y, max(xs), y)
+
+    ports = {"s": ("m2", max(reach["gate", "s"]), gate_y["s"]), "r": ("m2", min(reach["gate", "r"]), gate_y["r"]),
+             "q": ("m3", risers["q"], strip_y["q"]), "qb": ("m3", risers["qb"], strip_y["qb"]),
+             "vdd": ("m2", 0, strip_y["vdd"]), "gnd": ("m2", 0, strip_y["gnd"])}
+    for name, (layer, x, y) in ports.items():
+        sheet.label(name, layer, x, y)
+    return sheet, ports
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -552,6 +636,8 @@ def main():
     top.place(block, 0, 0)
     block, _ = strongarm(layout)
     top.place(block, 0, 40)
+    block, _ = srlatch(layout)
+    top.place(block, 0, 90)
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/comparator.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
