@@ -548,6 +548,7 @@ def strongarm(layout):
         for y in (ground_low, ground_high):
             sheet.via(side * ground_column, y, "m2", "m3")
 
+    sheet.rails = {"vdd": [supply_low, supply_high], "gnd": [ground_low, ground_high]}
     ports = {"inp": ("m2", -supply_column, input_tracks["a"]), "inn": ("m2", supply_column, input_tracks["b"]),
              "outn": ("m2", -out_column, out_above["a"]), "outp": ("m2", out_column, out_above["b"]),
              "clk": ("m2", -1.0, clock_low), "vdd": ("m3", -supply_column, supply_high),
@@ -632,12 +633,60 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     top = Sheet(layout, "comparator")
-    block, _ = preamp(layout)
-    top.place(block, 0, 0)
-    block, _ = strongarm(layout)
-    top.place(block, 0, 40)
-    block, _ = srlatch(layout)
-    top.place(block, 0, 90)
+
+    # blocks stacked on the axis of symmetry
+    amplifier, amplifier_ports = preamp(layout)
+    latch, latch_ports = strongarm(layout)
+    memory, memory_ports = srlatch(layout)
+    latch_y = amplifier.cell.dbbox().top - latch.cell.dbbox().bottom + 1.0
+    memory_y = latch_y + latch.cell.dbbox().top - memory.cell.dbbox().bottom + 1.0
+    top.place(amplifier, 0, 0)
+    top.place(latch, 0, latch_y)
+    top.place(memory, 0, memory_y)
+
+    def at(ports, name, dy):
+        layer, x, y = ports[name]
+        return x, y + dy
+
+    # preamp outputs up their columns to the latch inputs
+    for out, into in (("outp", "inp"), ("outn", "inn")):
+        column, low = at(amplifier_ports, out, 0)
+        end, high = at(latch_ports, into, latch_y)
+        top.wire("m3", column, low, column, high)
+        top.via(column, high, "m2", "m3")
+        top.wire("m2", column, high, end, high)
+
+    # latch outputs up their columns to the sr inputs
+    for out, into in (("outn", "r"), ("outp", "s")):
+        column, low = at(latch_ports, out, latch_y)
+        end, high = at(memory_ports, into, memory_y)
+        top.wire("m3", column, low, column, high)
+        top.via(column, high, "m2", "m3")
+        top.wire("m2", column, high, end, high)
+
+    # supply and ground spines
+    _, supply_low = at(amplifier_ports, "vdd", 0)
+    _, supply_high = at(memory_ports, "vdd", memory_y)
+    _, ground_low = at(amplifier_ports, "gnd", 0)
+    _, ground_high = at(memory_ports, "gnd", memory_y)
+    for side in (1, -1):
+        for x, low, high, rails in ((12.0, supply_low, supply_high, latch.rails["vdd"]),
+                                    (10.0, ground_low, ground_high, latch.rails["gnd"])):
+            top.wire("m3", side * x, low, side * x, high)
+            for y in [low, high] + [latch_y + rail for rail in rails]:
+                top.via(side * x, y, "m2", "m3")
+            for y in [high] + [latch_y + rail for rail in rails]:
+                top.wire("m2", 0, y, side * x, y)
+
+    ports = {"inp": at(amplifier_ports, "inp", 0), "inn": at(amplifier_ports, "inn", 0),
+             "clk": at(latch_ports, "clk", latch_y), "ipre": at(amplifier_ports, "ipre", 0),
+             "q": at(memory_ports, "q", memory_y), "qb": at(memory_ports, "qb", memory_y),
+             "vdd": at(amplifier_ports, "vdd", 0), "gnd": at(amplifier_ports, "gnd", 0)}
+    ports |= {f"code{bit}": at(amplifier_ports, f"code{bit}", 0) for bit in range(len(BITS))}
+    for name, (x, y) in ports.items():
+        layer = (amplifier_ports | latch_ports | memory_ports).get(name, amplifier_ports.get(name))[0]
+        top.label(name, layer, x, y)
+
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/comparator.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))
