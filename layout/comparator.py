@@ -178,9 +178,10 @@ def preamp(layout):
     tail_track = tail_bottom + unit_w + 0.6
     degeneration_y = tail_track + 0.8
     source_tracks = [degeneration_y + 2.8, degeneration_y + 3.45]
-    out_tracks = {-1: degeneration_y + 4.75, 1: degeneration_y + 4.1}
-    pair_bottom = degeneration_y + 5.4
+    pair_bottom = degeneration_y + 4.1
     pair_finger = PAIR[0] / PAIR[2]
+    # outputs over the pair, so that both cross the same strips
+    out_tracks = {1: pair_bottom + 0.3 * pair_finger, -1: pair_bottom + 0.7 * pair_finger}
     pair_top = pair_bottom + pair_finger
     input_tracks = {"inp": pair_top + 1.0, "inn": pair_top + 1.65}
     column = 23.5
@@ -302,7 +303,7 @@ def preamp(layout):
             source_track = source_tracks[1] if name == "b" else source_tracks[0]
             drain_track = out_tracks[-1] if name == "b" else out_tracks[1]
             device.drop(device.sources, source_track)
-            device.drop(device.drains, drain_track)
+            device.tap(device.drains, drain_track)
             sources[name] += [device.strips[0], device.strips[-1]]
         dummy = Mos(sheet, "pmos", pair_finger, length, 1, dummy_start, pair_bottom, side)
         dummy.gate()
@@ -319,8 +320,9 @@ def preamp(layout):
     sheet.box("nwell", -pair_well, pair_bottom - 0.31, pair_well, pair_top + 0.31)
     sheet.wire("m2", -(outer + 0.28), source_tracks[0], max(sources["a"]), source_tracks[0])
     sheet.wire("m2", min(sources["b"]), source_tracks[1], outer + 0.28, source_tracks[1])
-    for y in out_tracks.values():
-        sheet.wire("m2", -column, y, column, y)
+    pair_extent = 0.3 + 2 * pair_span + 0.6
+    for side, y in out_tracks.items():
+        sheet.wire("m2", -side * pair_extent, y, side * column, y)
     for name, y in input_tracks.items():
         sheet.wire("m2", -pair_well, y, pair_well, y)
 
@@ -436,31 +438,32 @@ def strongarm(layout):
     sheet.box("psd", -(input_half + 0.18), bottom - 0.3, input_half + 0.18, bottom + finger + 0.3)
     input_top = bottom + finger
 
-    # cross-coupled pmos: sources on the pair drains, drains to the out tracks below
+    # cross-coupled pmos: sources to the pair drains below, drains to tracks over the row
     finger = CROSS_P[0] / CROSS_P[2]
-    out_below = {"a": input_tracks["b"] + 0.65, "b": input_tracks["b"] + 1.3}
-    bottom = out_below["b"] + 0.65
+    source_tracks = {"a": input_tracks["b"] + 1.3, "b": input_tracks["b"] + 1.95}
+    bottom = source_tracks["b"] + 0.65
     crossing_p, cross_half = pair(sheet, "pmos", CROSS_P, bottom)
-    source_tracks = {"a": bottom + 0.25 * finger, "b": bottom + 0.75 * finger}
-    gate_tracks = {"a": bottom + finger + 1.0, "b": bottom + finger + 1.65}
-    clockb_high = bottom + finger + 2.3
+    out_below = {"a": bottom + 0.25 * finger, "b": bottom + 0.75 * finger}
+    # the clockb track lies between the two gate tracks, to keep them apart
+    gate_tracks = {"a": bottom + finger + 1.0, "b": bottom + finger + 2.3}
+    clockb_high = bottom + finger + 1.65
     for name, device in crossing_p:
         bar = device.gate()
         gate = device.gates[0]
         other = gate_tracks["b" if name == "a" else "a"]
         sheet.box("m1", gate - 0.08, bar, gate + 0.08, other)
         sheet.via(gate, other)
-        device.tap([0], source_tracks[name])
-        device.drop([1], out_below[name])
+        device.drop([0], source_tracks[name])
+        device.tap([1], out_below[name])
     p_top = bottom + finger
     p_bottom = bottom
 
     # cross-coupled nmos and resets, gate bars facing the pmos ones
     finger = CROSS_N[0] / CROSS_N[2]
-    bottom = clockb_high + 0.9
+    bottom = gate_tracks["b"] + 0.9
     crossing_n, _ = pair(sheet, "nmos", CROSS_N, bottom)
     ground_high = bottom + RESET[0] / 2
-    out_above = {"a": bottom + finger + 0.6, "b": bottom + finger + 1.25}
+    out_above = {"a": bottom + finger + 0.6, "b": bottom + finger + 1.9}
     for name, device in crossing_n:
         bar = device.gate(below=True)
         gate = device.gates[0]
