@@ -2,8 +2,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/romslicer.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: prbs test check signoff stimulus pending clean
+.PHONY: prbs test check signoff stimulus layout pending clean
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -16,7 +18,11 @@ test:
 stimulus:
 	$(PYTHON) -m measure.stimulus
 
-signoff:
+layout:
+	$(KLAYOUT_PYTHON) layout/comparator.py build/layout/comparator.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png $(LAYERS)
+
+signoff: layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
