@@ -1,6 +1,8 @@
 comparator input-referred noise, an estimate from .noise
 .param cm=0.25 vd=41.6m
 .include cells/comparator.sp
+.include cells/preamp.sp
+.include cells/strongarm.sp
 
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the
 * figure is an estimate: the preamp noise at the trip point, integrated over its own
