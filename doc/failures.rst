@@ -65,3 +65,11 @@ Small margin for a one at fast_hot
 At fast_hot the squarer gives 66.3 mV and the level shift passes 0.82 of it, so a one reaches about 54 mV at the preamp input (flatness at fast_hot in the sign-off run), against a trip point of 44.9 mV at code 8 (`signoff sim signoff/romslicer.toml decision --corner fast_hot`).
 The prbs bench decodes without error there, but the 9 mV left is about one sigma of the front-end offset, so a fixed code leaves little yield at hot.
 The causes are the low one level and the level-shift gain described above. The plan already names a start-up search for the code as the cure beyond the specification.
+
+Decision time of the first extracted core
+-----------------------------------------
+The first drawn comparator gave 1.502 ns of decision time at slow_cold on its extracted netlist, against the 1.5 ns limit (`signoff run signoff/comparator.toml --only pex,spec`).
+Each StrongARM output carried 13.9 fF of wiring, 5.6 fF of it to the other output, because the two outputs ran on neighbouring tracks at the least spacing in three places.
+A regenerating latch sees the capacitance between its outputs about twice.
+The drains of the latch PMOS and of the preamp pair now reach tracks that run over their own rows, and the clockb track lies between the two latch gate tracks.
+The latch outputs came down to 10.8 and 10.6 fF with 2.6 fF between them, and the decision time to 1.432 ns at slow_cold (same command, extracted).
