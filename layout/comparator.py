@@ -21,25 +21,26 @@ SWITCHES = [(0.5, 0.13), (0.5, 0.13), (1, 0.13), (2, 0.13)]
 
 # strongarm sizes: (w, l, fingers), pairs in single fingers abba
 CLOCK_N = (4, 0.13, 2)
-CLOCK_P = (8, 0.13, 2)
+CLOCK_P = (1, 0.13, 1)
 LATCH_TAIL = (16, 0.13, 4)
-LATCH_INPUT = (8, 0.35, 2)
-CROSS_P = (4, 0.35, 2)
-CROSS_N = (2, 0.35, 2)
+LATCH_INPUT = (12, 0.35, 3)
+CROSS_P = (4, 0.2, 2)
+CROSS_N = (2, 0.2, 2)
 RESET = (0.5, 0.13, 1)
 
 # sr latch, set half from the axis outward: (kind, w, l, drain, gate, source); the reset half is its mirror
 LATCH_HALF = [
-    ("nmos", 1, 0.13, "qb", "set", "gnd"),
-    ("nmos", 1, 0.13, "qb", "q", "gnd"),
-    ("nmos", 1, 0.13, "set", "sb", "gnd"),
+    ("nmos", 0.5, 0.13, "qb", "set", "gnd"),
+    ("nmos", 0.3, 0.3, "qb", "q", "gnd"),
+    ("nmos", 0.3, 0.13, "set", "sb", "gnd"),
     ("nmos", 1, 0.35, "sb", "s", "gnd"),
-    ("pmos", 0.5, 0.13, "sb", "s", "vdd"),
-    ("pmos", 2, 0.13, "set", "sb", "vdd"),
-    ("pmos", 4, 0.13, "qbstack", "set", "vdd"),
-    ("pmos", 4, 0.13, "qb", "q", "qbstack"),
+    ("pmos", 0.6, 0.13, "qb", "q", "vdd"),
+    ("pmos", 1, 0.13, "qb", "rb", "vdd"),
+    ("pmos", 0.6, 0.13, "set", "sb", "vdd"),
+    ("pmos", 0.3, 0.13, "sb", "s", "vdd"),
 ]
-LATCH_MIRROR = {"s": "r", "sb": "rb", "set": "reset", "q": "qb", "qb": "q", "qbstack": "qstack"}
+LATCH_MIRROR = {"s": "r", "sb": "rb", "set": "reset", "q": "qb"}
+LATCH_MIRROR |= {value: key for key, value in LATCH_MIRROR.items()}
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
@@ -373,6 +374,8 @@ def preamp(layout):
 def pair(sheet, kind, size, y):
     """Devices a and b in single fingers, in the order abba, mirror-symmetric about x = 0."""
     w, l, fingers = size
+    # an odd count has no common centroid, so its fingers are halved
+    fingers *= 1 + fingers % 2
     order = ("abba" * fingers)[:2 * fingers]
     span = l + 0.38 + 0.30
     placed = []
@@ -380,7 +383,7 @@ def pair(sheet, kind, size, y):
         for j, name in enumerate(names):
             placed.append((name, Mos(sheet, kind, w / fingers, l, 1, 0.3 + j * (span + 0.6), y, side)))
     half = 0.3 + fingers * (span + 0.6) - 0.6
-    return placed, half
+    return placed, half, w / fingers
 
 
 def strongarm(layout):
@@ -396,7 +399,9 @@ def strongarm(layout):
     inverter_n.drop(inverter_n.drains, clockb_low)
     finger = CLOCK_P[0] / CLOCK_P[2]
     bottom = clockb_low + 0.7
-    inverter_p = Mos(sheet, "pmos", CLOCK_P[0], CLOCK_P[1], CLOCK_P[2], -(CLOCK_P[2] * (CLOCK_P[1] + 0.38) + 0.3) / 2, bottom)
+    # first drain strips of the two buffer devices on one line, so that they share the via
+    start = inverter_n.strips[1] - 0.15 - (CLOCK_P[1] + 0.38)
+    inverter_p = Mos(sheet, "pmos", CLOCK_P[0], CLOCK_P[1], CLOCK_P[2], start, bottom)
     clock_high = inverter_p.gate()
     supply_low = bottom + finger / 2
     inverter_p.tap(inverter_p.sources, supply_low)
@@ -417,9 +422,8 @@ def strongarm(layout):
     supply_well = (inverter_p.bottom - 0.31, tail.top + 0.31)
 
     # input pair in its own well at the tail
-    finger = LATCH_INPUT[0] / LATCH_INPUT[2]
     bottom = supply_well[1] + 2.2
-    inputs, input_half = pair(sheet, "pmos", LATCH_INPUT, bottom)
+    inputs, input_half, finger = pair(sheet, "pmos", LATCH_INPUT, bottom)
     drain_tracks = {"a": bottom + 0.3 * finger, "b": bottom + 0.7 * finger}
     input_tracks = {"a": bottom + finger + 1.0, "b": bottom + finger + 1.65}
     for name, device in inputs:
@@ -439,10 +443,10 @@ def strongarm(layout):
     input_top = bottom + finger
 
     # cross-coupled pmos: sources to the pair drains below, drains to tracks over the row
-    finger = CROSS_P[0] / CROSS_P[2]
     source_tracks = {"a": input_tracks["b"] + 1.3, "b": input_tracks["b"] + 1.95}
     bottom = source_tracks["b"] + 0.65
-    crossing_p, cross_half = pair(sheet, "pmos", CROSS_P, bottom)
+    crossing_p, cross_half, finger = pair(sheet, "pmos", CROSS_P, bottom)
+    p_finger = finger
     out_below = {"a": bottom + 0.25 * finger, "b": bottom + 0.75 * finger}
     # the clockb track lies between the two gate tracks, to keep them apart
     gate_tracks = {"a": bottom + finger + 1.0, "b": bottom + finger + 2.3}
@@ -459,9 +463,8 @@ def strongarm(layout):
     p_bottom = bottom
 
     # cross-coupled nmos and resets, gate bars facing the pmos ones
-    finger = CROSS_N[0] / CROSS_N[2]
     bottom = gate_tracks["b"] + 0.9
-    crossing_n, _ = pair(sheet, "nmos", CROSS_N, bottom)
+    crossing_n, _, finger = pair(sheet, "nmos", CROSS_N, bottom)
     ground_high = bottom + RESET[0] / 2
     out_above = {"a": bottom + finger + 0.6, "b": bottom + finger + 1.9}
     for name, device in crossing_n:
@@ -488,9 +491,10 @@ def strongarm(layout):
         ptap(sheet, side * (inverter_n.right + 0.6 + 0.39), ground_low)
 
     # side columns: pair drains, outputs, supply
+    # the output columns start above the drain columns, so they can sit close to the latch
     drain_column = max(input_half, cross_half) + 2.0
-    out_column = drain_column + 1.0
-    supply_column = out_column + 1.0
+    out_column = reset_x + RESET[1] + 0.68 + 0.6
+    supply_column = drain_column + 1.0
     for name, side in (("a", -1), ("b", 1)):
         sheet.wire("m3", side * drain_column, drain_tracks[name], side * drain_column, source_tracks[name])
         for y in (drain_tracks[name], source_tracks[name]):
@@ -507,7 +511,7 @@ def strongarm(layout):
         sheet.wire("m2", -out_column, y, out_column, y)
 
     # pmos well ties on first metal out to the supply columns
-    finger = CROSS_P[0] / CROSS_P[2]
+    finger = p_finger
     tie = cross_half + 0.6 + 0.5
     for side in (1, -1):
         ntap(sheet, side * tie, p_bottom + finger / 2, "m1")
@@ -516,11 +520,10 @@ def strongarm(layout):
     sheet.box("nwell", -(tie + 0.75), p_bottom - 0.31, tie + 0.75, p_top + 0.31)
     sheet.box("psd", -(cross_half + 0.18), p_bottom - 0.3, cross_half + 0.18, p_top + 0.3)
 
-    # buffer and tail well with its ties
-    for device, y in ((inverter_p, supply_low), (tail, supply_high)):
-        x = device.right + 0.6 + 0.5
-        for side in (1, -1):
-            ntap(sheet, side * x, y)
+    # buffer and tail well, tied beside the tail
+    for side in (1, -1):
+        ntap(sheet, side * (tail.right + 1.1), supply_high)
+    for y in (supply_low, supply_high):
         sheet.wire("m2", -supply_column, y, supply_column, y, 0.6)
     edge = tail.right + 0.6 + 1.0 + 0.24 + 0.01
     sheet.box("nwell", -edge, supply_well[0], edge, supply_well[1])
@@ -541,8 +544,8 @@ def strongarm(layout):
     # tail, inputs and ground
     for y in (tail_track, tail_track + 0.65):
         sheet.wire("m2", -(input_half + 1.1), y, input_half + 1.1, y)
-    for y in input_tracks.values():
-        sheet.wire("m2", -supply_column, y, supply_column, y)
+    sheet.wire("m2", -supply_column, input_tracks["a"], input_half, input_tracks["a"])
+    sheet.wire("m2", -input_half, input_tracks["b"], supply_column, input_tracks["b"])
     ground_column = supply_column + 1.0
     for y in (ground_low, ground_high):
         sheet.wire("m2", -ground_column, y, ground_column, y, 0.6 if y == ground_low else TRACK)
@@ -579,10 +582,13 @@ def srlatch(layout):
     height = max(w for kind, w, *_ in LATCH_HALF if kind == "pmos")
     top = max(w for _, w, *_ in LATCH_HALF)
 
-    gate_nets = list(dict.fromkeys(gate for *_, gate, _ in devices))
-    strip_nets = list(dict.fromkeys(["gnd", "vdd"] + [net for device, drain, _, source in devices for net in (drain, source)]))
-    gate_y = {net: -0.9 - k * 0.65 for k, net in enumerate(gate_nets)}
-    strip_y = {net: top + 0.6 + k * 0.65 for k, net in enumerate(strip_nets)}
+    # a net and its mirror share a track where each stays in its own half; q and qb
+    # run between the rails on one side and around set and reset on the other, so
+    # that their neighbours are mirror images
+    gate_order = [["sb"], ["q"], ["set", "reset"], ["qb"], ["rb"], ["s", "r"]]
+    strip_order = [["gnd"], ["q", "qb"], ["vdd"], ["set", "reset"], ["sb", "rb"]]
+    gate_y = {net: -0.9 - k * 0.65 for k, nets in enumerate(gate_order) for net in nets}
+    strip_y = {net: top + 0.6 + k * 0.65 for k, nets in enumerate(strip_order) for net in nets}
     reach = {}
 
     def reached(channel, net, x):
@@ -667,18 +673,19 @@ def main():
         top.via(column, high, "m2", "m3")
         top.wire("m2", column, high, end, high)
 
-    # supply and ground spines
-    _, supply_low = at(amplifier_ports, "vdd", 0)
+    # supply and ground spines outside the output columns
+    column, supply_low = at(amplifier_ports, "vdd", 0)
     _, supply_high = at(memory_ports, "vdd", memory_y)
     _, ground_low = at(amplifier_ports, "gnd", 0)
     _, ground_high = at(memory_ports, "gnd", memory_y)
+    outer = abs(amplifier_ports["outn"][1])
     for side in (1, -1):
-        for x, low, high, rails in ((12.0, supply_low, supply_high, latch.rails["vdd"]),
-                                    (10.0, ground_low, ground_high, latch.rails["gnd"])):
+        for x, low, high, rails in ((outer + 2.5, supply_low, supply_high, latch.rails["vdd"]),
+                                    (outer + 1.5, ground_low, ground_high, latch.rails["gnd"])):
             top.wire("m3", side * x, low, side * x, high)
             for y in [low, high] + [latch_y + rail for rail in rails]:
                 top.via(side * x, y, "m2", "m3")
-            for y in [high] + [latch_y + rail for rail in rails]:
+            for y in [low, high] + [latch_y + rail for rail in rails]:
                 top.wire("m2", 0, y, side * x, y)
 
     ports = {"inp": at(amplifier_ports, "inp", 0), "inn": at(amplifier_ports, "inn", 0),
