@@ -673,15 +673,15 @@ def main():
         top.via(column, high, "m2", "m3")
         top.wire("m2", column, high, end, high)
 
-    # supply and ground spines outside the output columns
+    # supply and ground spines beside the latches, clear of the output columns
     column, supply_low = at(amplifier_ports, "vdd", 0)
     _, supply_high = at(memory_ports, "vdd", memory_y)
     _, ground_low = at(amplifier_ports, "gnd", 0)
     _, ground_high = at(memory_ports, "gnd", memory_y)
-    outer = abs(amplifier_ports["outn"][1])
+    outer = max(latch.cell.dbbox().right, memory.cell.dbbox().right) + 0.6
     for side in (1, -1):
-        for x, low, high, rails in ((outer + 2.5, supply_low, supply_high, latch.rails["vdd"]),
-                                    (outer + 1.5, ground_low, ground_high, latch.rails["gnd"])):
+        for x, low, high, rails in ((outer + 0.7, supply_low, supply_high, latch.rails["vdd"]),
+                                    (outer, ground_low, ground_high, latch.rails["gnd"])):
             top.wire("m3", side * x, low, side * x, high)
             for y in [low, high] + [latch_y + rail for rail in rails]:
                 top.via(side * x, y, "m2", "m3")
