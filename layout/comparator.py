@@ -20,7 +20,7 @@ FILTER = (5, 5)
 SWITCHES = [(0.5, 0.13), (0.5, 0.13), (1, 0.13), (2, 0.13)]
 
 # strongarm sizes: (w, l, fingers), pairs in single fingers abba
-CLOCK_N = (4, 0.13, 2)
+CLOCK_N = (2, 0.13, 1)
 CLOCK_P = (1, 0.13, 1)
 LATCH_TAIL = (16, 0.13, 4)
 LATCH_INPUT = (12, 0.35, 3)
