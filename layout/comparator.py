@@ -106,6 +106,7 @@ class Mos:
     def __init__(self, sheet, kind, w, l, ng, x, y, side=1):
         self.sheet, self.l, self.ng = sheet, l, ng
         self.finger = round(w / ng, 3)
+        # the kit PCell sets its strips l + 0.38 um apart, the first 0.15 um in from the active edge
         pitch = l + 0.38
         self.width = ng * pitch + 0.30
         self.bottom, self.top = y, y + self.finger
