@@ -2,11 +2,13 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/romslicer.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 CROSSINGS := slow_cold,fast_hot_vdd108_vcc260,fast_hot_vdd108_vcc280,slow_cold_bcs_passives,fast_hot_wcs_passives
 CROSSING_ROWS := flatness,one_margin,zero_margin,decision_time,npn_vce,thin_oxide
 
-.PHONY: prbs test check signoff stimulus pending clean crossings sweeps
+.PHONY: prbs test check signoff stimulus layout layout-plot pending clean crossings sweeps
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -19,7 +21,13 @@ test:
 stimulus:
 	$(PYTHON) -m measure.stimulus
 
-signoff:
+layout:
+	$(KLAYOUT_PYTHON) layout/comparator.py build/layout/comparator.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png $(LAYERS)
+
+signoff: layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
