@@ -1,6 +1,5 @@
 comparator input-referred noise, an estimate from .noise
-.param cm=0.25 vd=41.6m
-.include cells/comparator.sp
+.param cm=0.25 vd=0
 .include cells/preamp.sp
 .include cells/strongarm.sp
 
@@ -14,7 +13,7 @@ iref ipre 0 25u
 
 .include benches/code.inc
 
-* input at the trip point through noiseless source resistors, so only the comparator counts
+* input through noiseless source resistors, so only the comparator counts
 vcommon common 0 {cm}
 vhalfp sourcep common dc {vd/2} ac 1
 vhalfn common sourcen dc {vd/2}
@@ -33,8 +32,8 @@ vlatchtail latchtail 0 {vdd-0.04}
 vlatchgatep latchgatep 0 dc 0.3 ac 1
 vlatchgaten latchgaten 0 0.3
 vlatchdrain latchdrain 0 0.4
-xpairp pairdrainp latchgatep latchtail latchtail sg13_lv_pmos w=8u l=0.35u ng=2
-xpairn pairdrainn latchgaten latchtail latchtail sg13_lv_pmos w=8u l=0.35u ng=2
+xpairp pairdrainp latchgatep latchtail latchtail sg13_lv_pmos w=12u l=0.35u ng=3
+xpairn pairdrainn latchgaten latchtail latchtail sg13_lv_pmos w=12u l=0.35u ng=3
 rpairp pairdrainp latchdrain 1k noisy=0
 rpairn pairdrainn latchdrain 1k noisy=0
 cpairp pairdrainp 0 75f
@@ -42,6 +41,14 @@ cpairn pairdrainn 0 75f
 
 .control
 set num_threads=1
+
+* static trip point at the chosen code, where the preamp outputs balance
+dc vhalfp -0.02 0.1 0.0002
+meas dc balance when v(preoutp)=v(preoutn)
+let trip_mv = 1000*balance
+echo "trip_static_mv = $&trip_mv"
+alterparam vd = $&balance
+reset
 op
 let preamp_cm = (v(preoutp) + v(preoutn))/2
 echo "preamp_out_cm_v = $&preamp_cm"

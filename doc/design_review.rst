@@ -64,3 +64,48 @@ The last column names the bench or run of this project that covers it.
      - CI over its aim
      - Bisection in parallel rounds and offset by bisection, with a 27-minute budget that counts every item.
      - CI wall time recorded for each landing
+
+Review of the first release
+---------------------------
+
+The whole chain on the schematic was reviewed from a clean clone, with a nominal PRBS7 run at each corner and a 40-sample yield run at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At fast_hot a one reached 51.9 mV at the preamp input at the clock edge against a 44.9 mV trip point at code 8. A 40-sample yield run there decoded in 15 of 40, while every row passed. The ratio of squarer gain to trip point halves from cold to hot.
+     - Most parts fail at 85 C
+     - R1_FIX
+     - project rows one_margin and zero_margin (30 mV or more at every corner, nominal devices); yield sweep at fast_hot and typical in the sweeps record
+   * - R2
+     - The decision time was 1.278 ns at slow_cold on the schematic against 1.5 ns, and extraction adds wiring to a latch whose time is mostly regeneration.
+     - Threatens decision_time on the extracted core
+     - R2_FIX
+     - decision at slow_cold on the schematic and on the extracted core; the comparator configuration's own row at every corner
+   * - R3
+     - The node between the series PMOS of the NOR latch floated and was lifted 0.17 V above vdd when reset rose, 1.39 V at tt and 1.44 V at fast_hot across a thin-oxide device.
+     - Reliability
+     - R3_FIX
+     - project row thin_oxide
+   * - R4
+     - A clean-clone CI run took 1744 s against the 30-minute aim, before the drawn core, extraction and faults. The yield bench spent about 3.5 minutes a sample simulating an idle front end through its trip bisection.
+     - CI over its aim
+     - The yield bench runs the front end of a sample once, then hands its worst levels to a second deck that holds the comparator alone and shares the sample's mismatch draw. A run fell from 124 s to 42 s at typical. The offset bench bisects once, at code 0.
+     - CI wall time in each landing note; bench CPU table in the README
+   * - R5
+     - The flatness bench loaded the level shift with an ideal 50 fF capacitor in place of the preamp.
+     - Understated load
+     - The flatness bench simulates the whole chain with the clock held low, so the level shift drives the preamp and the latch in reset. The shift gain at typical fell from 0.916 to 0.909.
+     - flatness
+   * - R6
+     - The README gave code 8 as the middle of the plan's window, and the offset bench subtracted a typed-in trip point that a new code would silently invalidate.
+     - Datasheet
+     - The code is chosen from the measured levels at every corner, with the run named in the README. The offset is the trip point at code 0, found by bisection in the same run, so no constant is typed in.
+     - offset; README
