@@ -40,7 +40,8 @@ def decision(folder, name):
 
 
 def stress(folder, name):
-    devices = netlist.flatten(folder / "run.sp")
+    # the testbench's own load inverters are not part of the IP
+    devices = netlist.inside(netlist.flatten(folder / "run.sp"), "xdut")
     voltages = raw.read_raw(folder / "stress.raw")
     worst = netlist.stress(devices, voltages)
     path, value = worst["vce"]

@@ -109,6 +109,14 @@ def flatten(path):
     return devices
 
 
+def inside(devices, instance):
+    """The devices of one instance of the deck, such as the IP under test."""
+    found = [device for device in devices if device.path.startswith(f"{instance}.")]
+    if not found:
+        raise NetlistError(f"no device inside {instance}")
+    return found
+
+
 def stress(devices, voltages):
     """Highest npn VCE and highest voltage between two terminals of a thin-oxide MOS."""
 

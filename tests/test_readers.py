@@ -131,3 +131,12 @@ def test_bench_flatness_prints_the_ripple(tmp_path, capsys):
 
 def test_bench_flatness_without_log_fails(tmp_path):
     assert bench.main(["flatness", str(tmp_path)]) == 1
+
+
+def test_devices_inside_one_instance():
+    devices = netlist.flatten(CASES / "chain.sp")
+    inner = netlist.inside(devices, "xp")
+    assert inner and all(device.path.startswith("xp.") for device in inner)
+    assert len(inner) < len(devices)
+    with pytest.raises(netlist.NetlistError):
+        netlist.inside(devices, "xdut")
