@@ -1,12 +1,12 @@
 .subckt squarer inp inn outp outn nbh vcc gnd
 
 * input coupling and common mode
-xcinp inp inp_ac cap_cmim w=25.8u l=25.8u ; 1 pf, 22 ohm at 7.25 ghz
-xcinn inn inn_ac cap_cmim w=25.8u l=25.8u ; 1 pf, 22 ohm at 7.25 ghz
-xrcm vcc common gnd rppd w=1u l=15u ; 0.2 v below vcc at 50 ua
+xcinp inp inp_ac cap_cmim w=44.7u l=44.7u ; 3 pf against the quad and follower input capacitance
+xcinn inn inn_ac cap_cmim w=44.7u l=44.7u ; 3 pf against the quad and follower input capacitance
+xrcm vcc common gnd rppd w=1u l=18.75u ; 0.25 v below vcc at 50 ua, quad vce against input follower vce
 xmcm common nbh gnd gnd sg13_hv_nmos w=20u l=1u ng=2 ; one unit, 50 ua
-xrbiasp common inp_ac gnd rppd w=0.5u l=9.5u ; 5 kohm, 32 mhz high-pass with 1 pf
-xrbiasn common inn_ac gnd rppd w=0.5u l=9.5u ; 5 kohm, 32 mhz high-pass with 1 pf
+xrbiasp common inp_ac gnd rppd w=0.5u l=9.5u ; 5 kohm, 11 mhz high-pass with 3 pf
+xrbiasn common inn_ac gnd rppd w=0.5u l=9.5u ; 5 kohm, 11 mhz high-pass with 3 pf
 
 * top path, matching delay
 xrdelp inp_ac quadp gnd rppd w=5u l=0.5u ; 40 ohm, matches the follower path delay
@@ -30,76 +30,76 @@ xq6 emitn lown tail gnd npn13G2 Nx=4 ; 0.5 ma, mismatch only second order
 xmtail tail nbh gnd gnd sg13_hv_nmos w=400u l=1u ng=40 ; twenty units, 1 ma
 
 * quad, sixteen instances per transistor for offset
-xq1a outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1b outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1c outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1d outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1e outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1f outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1g outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1h outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1i outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1j outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1k outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1l outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1m outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1n outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1o outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq1p outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2a outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2b outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2c outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2d outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2e outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2f outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2g outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2h outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2i outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2j outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2k outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2l outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2m outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2n outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2o outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq2p outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3a outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3b outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3c outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3d outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3e outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3f outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3g outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3h outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3i outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3j outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3k outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3l outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3m outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3n outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3o outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq3p outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4a outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4b outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4c outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4d outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4e outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4f outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4g outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4h outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4i outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4j outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4k outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4l outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4m outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4n outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4o outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
-xq4p outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 9 mv offset sigma
+xq1a outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1b outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1c outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1d outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1e outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1f outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1g outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1h outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1i outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1j outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1k outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1l outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1m outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1n outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1o outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq1p outn quadp emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2a outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2b outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2c outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2d outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2e outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2f outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2g outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2h outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2i outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2j outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2k outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2l outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2m outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2n outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2o outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq2p outp quadn emitp gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3a outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3b outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3c outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3d outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3e outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3f outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3g outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3h outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3i outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3j outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3k outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3l outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3m outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3n outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3o outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq3p outn quadn emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4a outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4b outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4c outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4d outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4e outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4f outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4g outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4h outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4i outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4j outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4k outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4l outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4m outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4n outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4o outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
+xq4p outp quadp emitn gnd npn13G2 Nx=1 ; 16 instances: front end 10.6 mv offset sigma
 
 * loads, pole near 500 mhz
-xrlp vcc outp gnd rppd w=4u l=12u ; 800 ohm, 0.4 v drop at 0.5 ma
-xrln vcc outn gnd rppd w=4u l=12u ; 800 ohm, 0.4 v drop at 0.5 ma
-xclp outp vcc cap_cmim w=14.8u l=14.8u ; 330 ff, 500 mhz with the quad and route
-xcln outn vcc cap_cmim w=14.8u l=14.8u ; 330 ff, 500 mhz with the quad and route
+xrlp vcc outp gnd rppd w=4u l=15.6u ; 1.03 kohm, 0.52 v drop at 0.5 ma
+xrln vcc outn gnd rppd w=4u l=15.6u ; 1.03 kohm, 0.52 v drop at 0.5 ma
+xclp outp vcc cap_cmim w=11.6u l=11.6u ; 200 ff, 460 mhz with the quad and route
+xcln outn vcc cap_cmim w=11.6u l=11.6u ; 200 ff, 460 mhz with the quad and route
 
 * wiring
 xwinp inp gnd cparasitic c=10f ; pad route

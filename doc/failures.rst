@@ -65,3 +65,71 @@ Small margin for a one at fast_hot
 At fast_hot the squarer gives 66.3 mV and the level shift passes 0.82 of it, so a one reaches about 54 mV at the preamp input (flatness at fast_hot in the sign-off run), against a trip point of 44.9 mV at code 8 (`signoff sim signoff/romslicer.toml decision --corner fast_hot`).
 The prbs bench decodes without error there, but the 9 mV left is about one sigma of the front-end offset, so a fixed code leaves little yield at hot.
 The causes are the low one level and the level-shift gain described above. The plan already names a start-up search for the code as the cure beyond the specification.
+
+One-level margin over the corners
+---------------------------------
+With code 8 the first release left 7 mV between the one level at the preamp input at the clock edge and the trip point at fast_hot, and 15 of 40 mismatch samples decoded there.
+Three causes were found in operating-point and AC runs of the squarer and level shift alone, with the flatness bench's sources and loads (schematic).
+The squarer gain goes as I RL / VT², so it falls by about half from slow_cold to fast_hot while the trip point rises by 13%.
+The 1 pF input capacitors passed only 0.83 of the pin signal to the quad bases, against the capacitance of 32 quad instances on each base node.
+At fast_hot the self-cascode node of the level-shift sink rose to 0.25 V and left 0.09 V across the upper device, so the gate capacitance of the long lower device loaded the output and the shift gain fell to 0.82 at 100 MHz.
+
+The loads went from 800 ohm to 1.03 kohm, with the replica load units lengthened to match and the load capacitors cut to 200 fF to hold the pole (in the same AC runs 460 MHz at tt, 390 MHz at slow_cold, 556 MHz at fast_hot).
+The input capacitors went to 3 pF, the lower sink devices from 80/5 to 160/5, which holds the self-cascode node at 0.16 V at fast_hot, and the shift bypass capacitors from 4.7 to 7 pF.
+The wider lower device costs cascode gain at low frequency, so the shift gain below 1 MHz in the same AC runs is now 0.86 to 0.88 at every corner (0.79 to 0.93 before), against 0.93 to 0.95 at 100 MHz.
+The threshold code stays at 8.
+The figures below are from the schematic, the squarer output and shift gain from `signoff sim signoff/romslicer.toml flatness --corner CORNER` and the levels at the clock edge from `signoff sim signoff/romslicer.toml yield --corner CORNER --samples 0`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Squarer one, mV
+     - Shift gain
+     - One at preamp, mV
+     - Highest zero, mV
+     - Trip, mV
+     - One margin, mV
+     - Zero margin, mV
+   * - slow_cold
+     - 183.1
+     - 0.949
+     - 166.8
+     - -1.0
+     - 39.3
+     - 127.5
+     - 40.2
+   * - tt
+     - 140.0
+     - 0.944
+     - 126.8
+     - -0.7
+     - 42.1
+     - 84.7
+     - 42.8
+   * - fast_hot
+     - 100.8
+     - 0.928
+     - 89.5
+     - -0.6
+     - 45.7
+     - 43.8
+     - 46.3
+
+The least margin is 35.2 mV at code 7 (zero at slow_cold), 40.2 mV at code 8 and 38.7 mV at code 9 (one at fast_hot), from the same yield bench with the code changed in a local copy.
+The front-end offset rose with the load from 9.2 to 10.6 mV sigma (feoffset, 40 samples at slow_cold), because the quad offset scales with I RL as the signal does.
+
+A trip point that follows the squarer over temperature was not reached.
+The trip point moves only as about the 0.3 to 0.5 power of the preamp reference current (the decision bench with its 25 uA reference scaled by 0.8 and 1.25 gave 35.9 to 41.3 mV at slow_cold, 37.7 to 46.8 mV at tt and 40.9 to 49.6 mV at fast_hot).
+Holding it flat would need a reference about 30% lower at fast_hot than at typical, and the mirrors of the constant ibias cannot give that.
+A reference that falls with temperature is a new bias block and is not part of this design.
+
+Follower VCE with the larger load
+---------------------------------
+With the 1.03 kohm loads the level-shift follower reached 1.449 V of VCE at slow_cold during the overdriven burst (stress, schematic), above the 1.4 V limit.
+The squarer output falls by half of I RL below its bias when the cell limits, and the follower emitter follows it.
+The collector resistors went from 2.3 to 3.3 kohm, a 0.5 V drop.
+The input common mode was lowered at the same time to keep the quad out of saturation at hot, but at 0.3 V below vcc the input follower reached 1.366 V at slow_cold, so it sits at 0.25 V below vcc.
+The stress bench now gives 1.331 V at slow_cold (level-shift follower), 1.239 V at tt (input follower) and 1.158 V at fast_hot (bottom pair).
+During the 400 mV burst the quad VCE still falls to -0.08 V at fast_hot and -0.04 V at tt (0.04 V at fast_hot in the first release), so the quad saturates briefly at full overdrive.
+No bench checks the decision that follows such a burst.
