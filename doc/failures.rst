@@ -116,6 +116,7 @@ The figures below are from the schematic, the squarer output and shift gain from
      - 43.8
      - 46.3
 
+With 40 mismatch samples the yield bench decodes in 40 of 40 at fast_hot (least margin 20.8 mV, lowest one 71.2 mV, highest zero 17.3 mV) and 40 of 40 at tt (least margin 22.7 mV), from `signoff sim signoff/romslicer.toml yield --corner CORNER --samples 40` on the schematic.
 The least margin is 35.2 mV at code 7 (zero at slow_cold), 40.2 mV at code 8 and 38.7 mV at code 9 (one at fast_hot), from the same yield bench with the code changed in a local copy.
 The front-end offset rose with the load from 9.2 to 10.6 mV sigma (feoffset, 40 samples at slow_cold), because the quad offset scales with I RL as the signal does.
 
