@@ -268,10 +268,10 @@ def preamp(layout):
         sheet.wire("m2", (inner.left + inner.right) / 2, out_low, side * column, out_low)
 
     # substrate ties along the ground track
-    extent = load_x + LOAD[2] * (LOAD[0] + 1.0) + 2.4 + FILTER[0] / 2 + 0.6
+    extent = load_x + LOAD[2] * (LOAD[0] + 1.0)
     sheet.wire("m2", -extent, ground, extent, ground, 0.6)
-    for x in range(-32, 33, 8):
-        ptap(sheet, x, ground)
+    for k in range(-int(extent / 8), int(extent / 8) + 1):
+        ptap(sheet, 8 * k, ground)
 
     # degeneration resistors, tail at the inner end
     width, length, fingers = PAIR
@@ -346,23 +346,24 @@ def preamp(layout):
         sheet.wire("m3", side * column, out_low, side * column, out_tracks[side])
         sheet.via(side * column, out_tracks[side], "m2", "m3")
 
-    # kickback filters, top plate on the out column
+    # kickback filters over the loads, top plate through a stack on the out column
     width, length = FILTER
-    filter_x = load_x + pieces * (LOAD[0] + 1.0) + 2.4
-    filter_y = tail_bottom
-    stack_x = filter_x - 1.6
+    filter_x = load_x - 0.3
+    filter_y = load_y + piece + 1.6
+    stack_y = filter_y + length + 1.25
     for side in (1, -1):
         sheet.pcell("cmim", {"w": um(width), "l": um(length)}, filter_x, filter_y, side)
         sheet.pcell("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
-                    stack_x, filter_y + length / 2, side)
-        sheet.box("topmetal1", side * (stack_x - 0.82), filter_y + length / 2 - 0.82,
-                  side * (filter_x + 1.0), filter_y + length / 2 + 0.82)
-        sheet.via(side * column, filter_y + length / 2, "m3", "m4")
-        sheet.wire("m4", side * column, filter_y + length / 2, side * stack_x, filter_y + length / 2)
+                    column, stack_y, side)
+        sheet.box("topmetal1", side * (column - 0.82), filter_y + length - 1.0,
+                  side * (filter_x + 1.64), stack_y + 0.82)
+        sheet.wire("m3", side * column, out_tracks[side], side * column, stack_y)
         tab = side * (filter_x + width / 2)
         sheet.box("m5", tab - 0.5, ground, tab + 0.5, filter_y - 0.3)
         sheet.via(tab, ground, "m2", "m5")
 
+    sheet.middle_top = input_tracks["inn"] + 0.15
+    sheet.side_top = stack_y + 0.82
     ports = {"inp": ("m2", pair_well, input_tracks["inp"]), "inn": ("m2", pair_well, input_tracks["inn"]),
              "outp": ("m3", -column, out_tracks[-1]), "outn": ("m3", column, out_tracks[1]),
              "ipre": ("m2", 0, tail_bottom - 0.65), "vdd": ("m2", 0, bits_supply), "gnd": ("m2", 0, ground)}
@@ -648,7 +649,8 @@ def main():
     amplifier, amplifier_ports = preamp(layout)
     latch, latch_ports = strongarm(layout)
     memory, memory_ports = srlatch(layout)
-    latch_y = amplifier.cell.dbbox().top - latch.cell.dbbox().bottom + 1.0
+    # the latch may sink between the filters, as long as its input tracks pass above them
+    latch_y = max(amplifier.middle_top - latch.cell.dbbox().bottom, amplifier.side_top - latch_ports["inp"][2]) + 1.0
     memory_y = latch_y + latch.cell.dbbox().top - memory.cell.dbbox().bottom + 1.0
     top.place(amplifier, 0, 0)
     top.place(latch, 0, latch_y)
