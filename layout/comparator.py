@@ -618,16 +618,17 @@ def srlatch(layout):
         reached("strip", "vdd", side * outer)
         sheet.box("nwell", side * well, -0.31, side * (outer + 0.75), height + 0.31)
 
-    # third-metal risers for the nets that drive gates
-    risers = {}
-    for side, names in ((1, ["sb", "set", "qb"]), (-1, ["rb", "reset", "q"])):
+    # third-metal risers for the nets that drive gates; q and qb rise beside the axis,
+    # since each drives gates in the other half
+    risers = {"qb": 0.5, "q": -0.5}
+    for side, names in ((1, ["sb", "set"]), (-1, ["rb", "reset"])):
         for k, net in enumerate(names):
-            x = side * (outer + 1.2 + k * 0.8)
-            risers[net] = x
-            sheet.wire("m3", x, gate_y[net], x, strip_y[net])
-            for channel, y in (("gate", gate_y[net]), ("strip", strip_y[net])):
-                sheet.via(x, y, "m2", "m3")
-                reached(channel, net, x)
+            risers[net] = side * (outer + 1.2 + k * 0.8)
+    for net, x in risers.items():
+        sheet.wire("m3", x, gate_y[net], x, strip_y[net])
+        for channel, y in (("gate", gate_y[net]), ("strip", strip_y[net])):
+            sheet.via(x, y, "m2", "m3")
+            reached(channel, net, x)
     for (channel, net), xs in reach.items():
         y = (gate_y if channel == "gate" else strip_y)[net]
         sheet.wire("m2", min(xs), y, max(xs), y)

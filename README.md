@@ -18,7 +18,7 @@ ibias ─► bias: nbh for every vcc sink, 25 uA to the preamp reference
 ## Results
 
 All figures come from the transistor schematics in ngspice 45, with kit resistors and capacitors, junction areas and estimated wire loads.
-None is from an extracted layout or from a model yet.
+None is from an extracted layout or from a model yet, except those of the comparator core under Comparator layout.
 
 The table gives each row of the specification and of the project at the three corners: slow_cold (ss, vdd 1.08 V, vcc 2.6 V, -20 C, worst-case passives), tt (1.2 V, 2.7 V, 27 C) and fast_hot (ff, 1.32 V, 2.8 V, 85 C, best-case passives).
 Unless the row says otherwise, the figures are from `signoff run signoff/romslicer.toml` (SIGNOFF OPEN; the whole of `.ci/run` took 22 to 25 minutes on 8 cores on a clean clone).
@@ -86,6 +86,31 @@ A one is a 2 ns burst of a 7.25 GHz carrier at 40 mV peak differential at the pi
 Each current that is copied from ibias in the vcc domain flows in an sg13_hv_nmos of 1 um length on the bias line nbh, 50 uA per 20 um of width.
 The level-shift sinks are lv NMOS self-cascodes, whose current comes from the replica. The replica senses its current with an sg13_hv_pmos mirror, which the plan did not list for that block, because a diode-connected NMOS at the bottom of the replica divider would have added a VGS term to the common mode.
 
+## Comparator layout
+
+The comparator core is drawn by layout/comparator.py, which places the PDK's PCells (library SG13_dev) and draws every wire explicitly.
+`make layout` writes build/layout/comparator.gds and the plot below, and `signoff run signoff/comparator.toml` checks the layout and simulates its extracted netlist.
+
+![Drawn comparator core](doc/comparator_layout.png)
+
+The preamp, the StrongARM latch and the SR latch are stacked on one vertical axis, and each is drawn as two mirror images about that axis.
+The left half carries the inp side (preamp outp, StrongARM outn, SR reset half), so that the two signal paths see matched wiring.
+
+- Preamp: the input pair is split into quarters in the order A B B A with a dummy at each end, in an n-well of its own tied to the tail. The reference, tail and threshold sources are units of 4 um by 0.5 um. The tail halves lie on either side of the reference, and the four threshold sources and their switched-off copies form one row, the copies on the left, with each NMOS switch under its source. The pair drains reach tracks that run over the pair, so that both outputs cross the same strips. Each load is two 18 um pieces of rppd in series, and the kickback filters sit over the loads.
+- StrongARM: the input pair and both cross-coupled pairs are single fingers in the order A B B A on the axis. A device with an odd number of fingers is drawn with twice as many at half the width, because an odd count has no common centroid. The clockb track runs between the two gate tracks of the latch, to keep the outputs apart.
+- SR latch: one row, NMOS devices at the axis and PMOS devices outside, with the set half on the right. q and qb share one track, each in its own half.
+
+Every n-well has its own ties and the substrate is tied along the ground tracks, so the core needs no taps from outside.
+The pins are labelled in the top cell:
+
+| Pin | Layer |
+|---|---|
+| inp, inn, clk, code3 to code0, ipre | Metal2 |
+| q, qb | Metal3 |
+| vdd, gnd | Metal2 |
+
+RESULTS_TABLE
+
 ## Benches
 
 | Bench | Deck | Figures |
@@ -112,7 +137,8 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 | Command | What it does |
 |---|---|
 | `make` | runs the prbs bench at typical and prints the decoded bits and the errors |
-| `make check` | runs the tests, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the comparator core into build/layout/comparator.gds and plots it into doc/comparator_layout.png |
+| `make check` | runs the tests, draws the comparator core, then runs `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest and matplotlib from PyPI), runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL.
 The corners and limits are in signoff/romslicer.limits.toml, a copy of the locked file, and the project's own rows are in signoff/romslicer.toml.
