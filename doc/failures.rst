@@ -73,3 +73,10 @@ Each StrongARM output carried 13.9 fF of wiring, 5.6 fF of it to the other outpu
 A regenerating latch sees the capacitance between its outputs about twice.
 The drains of the latch PMOS and of the preamp pair now reach tracks that run over their own rows, and the clockb track lies between the two latch gate tracks.
 The latch outputs came down to 10.8 and 10.6 fF with 2.6 fF between them, and the decision time to 1.432 ns at slow_cold (same command, extracted).
+
+Buried-layer notch at a well tie
+--------------------------------
+The first ties of the preamp pair's n-well failed NBL.a (1 um least width of nBuLay) in the PDK's DRC deck.
+The deck adds a buried layer inside every n-well wider than 3 um, 1 um in from its edge, and the ntap1 PCell draws its own.
+A tie placed in a corner of the well left the two overlapping in an L with a notch narrower than 1 um.
+Each tie of a wide well now sits at the middle of the well's height, so its buried layer overlaps the added one over its whole height.
