@@ -1,34 +1,37 @@
 .subckt srlatch s r q qb vdd gnd
 
-* input buffers
-xsn1 sb s gnd gnd sg13_lv_nmos w=1u l=0.35u ; low vt, switches early on the slow latch edge
-xsp1 sb s vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; weak, trip point near 0.5 V
-xsn2 set sb gnd gnd sg13_lv_nmos w=1u l=0.13u ; drives one nor input
-xsp2 set sb vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives one nor input
-xrn1 rb r gnd gnd sg13_lv_nmos w=1u l=0.35u ; low vt, switches early on the slow latch edge
-xrp1 rb r vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; weak, trip point near 0.5 V
-xrn2 reset rb gnd gnd sg13_lv_nmos w=1u l=0.13u ; drives one nor input
-xrp2 reset rb vdd vdd sg13_lv_pmos w=2u l=0.13u ; drives one nor input
+* input inverters
+xsn sb s gnd gnd sg13_lv_nmos w=1u l=0.35u ; low vt, trips near 0.5 V on the slow latch edge
+xsp sb s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; weak, keeps the trip point low
+xrn rb r gnd gnd sg13_lv_nmos w=1u l=0.35u ; low vt, trips near 0.5 V on the slow latch edge
+xrp rb r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; weak, keeps the trip point low
 
-* nor latch, q = nor(reset, qb)
-xqn1 q reset gnd gnd sg13_lv_nmos w=1u l=0.13u ; pulls q low on reset
-xqn2 q qb gnd gnd sg13_lv_nmos w=1u l=0.13u ; holds q low
-xqp1 qstack reset vdd vdd sg13_lv_pmos w=4u l=0.13u ; series pair, rise near the fall
-xqp2 q qb qstack vdd sg13_lv_pmos w=4u l=0.13u ; series pair, rise near the fall
+* second inverters for the pull-downs
+xsn2 set sb gnd gnd sg13_lv_nmos w=0.3u l=0.13u ; least load on sb
+xsp2 set sb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; least load on sb
+xrn2 reset rb gnd gnd sg13_lv_nmos w=0.3u l=0.13u ; least load on rb
+xrp2 reset rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; least load on rb
 
-* nor latch, qb = nor(set, q)
-xbn1 qb set gnd gnd sg13_lv_nmos w=1u l=0.13u ; pulls qb low on set
-xbn2 qb q gnd gnd sg13_lv_nmos w=1u l=0.13u ; holds qb low
-xbp1 qbstack set vdd vdd sg13_lv_pmos w=4u l=0.13u ; series pair, rise near the fall
-xbp2 qb q qbstack vdd sg13_lv_pmos w=4u l=0.13u ; series pair, rise near the fall
+* drivers
+xqup q sb vdd vdd sg13_lv_pmos w=1u l=0.13u ; a wider driver gives a faster q edge that kicks the load past the rails
+xqdown q reset gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; as strong as the pull-up
+xbup qb rb vdd vdd sg13_lv_pmos w=1u l=0.13u ; mirror of the q driver
+xbdown qb set gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; mirror of the q driver
+
+* keepers
+xkqn q qb gnd gnd sg13_lv_nmos w=0.3u l=0.3u ; weak, the pull-up overrides it before qb falls
+xkqp q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; holds q at vdd against the driver gate kick at reset
+xkbn qb q gnd gnd sg13_lv_nmos w=0.3u l=0.3u ; weak, the pull-up overrides it before q falls
+xkbp qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; holds qb at vdd against the driver gate kick at reset
+
+* The latch inputs drive inverters only. A driver gate on s or r would load the
+* strongarm by the state of q, and the next decision would lean by about 1 mV.
 
 * wiring
 xw1 sb gnd cparasitic c=1f
 xw2 rb gnd cparasitic c=1f
 xw3 set gnd cparasitic c=1f
 xw4 reset gnd cparasitic c=1f
-xw5 qstack gnd cparasitic c=1f
-xw6 qbstack gnd cparasitic c=1f
-xw7 q gnd cparasitic c=2f
-xw8 qb gnd cparasitic c=2f
+xw5 q gnd cparasitic c=2f
+xw6 qb gnd cparasitic c=2f
 .ends srlatch
