@@ -8,14 +8,14 @@ xclockp clockb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ; slow reset edge, so the t
 xtail tail clockb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; keeps the tail within 40 mV of vdd
 
 * input pair
-xinputn drainn inp tail tail sg13_lv_pmos w=8u l=0.35u ng=2 ; 2.8 um2, 1.3 mV vt sigma
-xinputp drainp inn tail tail sg13_lv_pmos w=8u l=0.35u ng=2 ; 2.8 um2, 1.3 mV vt sigma
+xinputn drainn inp tail tail sg13_lv_pmos w=12u l=0.35u ng=3 ; 4.2 um2, more current into the outputs, 1.1 mV vt sigma
+xinputp drainp inn tail tail sg13_lv_pmos w=12u l=0.35u ng=3 ; 4.2 um2, more current into the outputs, 1.1 mV vt sigma
 
 * cross-coupled pairs
-xlatchpn outn outp drainn vdd sg13_lv_pmos w=4u l=0.35u ; 1.4 um2, fastest regeneration at 1.08 V
-xlatchpp outp outn drainp vdd sg13_lv_pmos w=4u l=0.35u ; 1.4 um2, fastest regeneration at 1.08 V
-xlatchnn outn outp gnd gnd sg13_lv_nmos w=2u l=0.35u ; 0.7 um2, longer or wider was slower
-xlatchnp outp outn gnd gnd sg13_lv_nmos w=2u l=0.35u ; 0.7 um2, longer or wider was slower
+xlatchpn outn outp drainn vdd sg13_lv_pmos w=4u l=0.2u ; short for regeneration at 1.08 V, offset traded
+xlatchpp outp outn drainp vdd sg13_lv_pmos w=4u l=0.2u ; short for regeneration at 1.08 V, offset traded
+xlatchnn outn outp gnd gnd sg13_lv_nmos w=2u l=0.2u ; short for regeneration at 1.08 V, offset traded
+xlatchnp outp outn gnd gnd sg13_lv_nmos w=2u l=0.2u ; short for regeneration at 1.08 V, offset traded
 
 * outputs reset to ground while clk is low
 xresetn outn clockb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ; clears the output in 2 ns, least drain load
