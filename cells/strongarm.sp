@@ -1,7 +1,7 @@
 .subckt strongarm inp inn outp outn clk vdd gnd
 
 * clock buffer
-xclockn clockb clk gnd gnd sg13_lv_nmos w=4u l=0.13u ; starts evaluation, drives the tail and reset gates in 30 ps
+xclockn clockb clk gnd gnd sg13_lv_nmos w=2u l=0.13u ; starts evaluation, narrow so the clk edge kicks clockb less above vdd
 xclockp clockb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ; slow reset edge, so the tail turns off without a kick above vdd
 
 * tail, on while clk is high
