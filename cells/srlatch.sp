@@ -24,8 +24,8 @@ xkqp q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; holds q at vdd against the drive
 xkbn qb q gnd gnd sg13_lv_nmos w=0.3u l=0.3u ; weak, the pull-up overrides it before q falls
 xkbp qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; holds qb at vdd against the driver gate kick at reset
 
-* The latch inputs drive inverters only. A driver gate on s or r would load the
-* strongarm by the state of q, and the next decision would lean by about 1 mV.
+* the latch inputs drive inverters only, because a driver gate on s or r would load
+* the strongarm by the state of q and make the next decision lean by about 1 mV
 
 * wiring
 xw1 sb gnd cparasitic c=1f

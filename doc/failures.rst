@@ -58,10 +58,49 @@ Thin-oxide overstress in the SR latch
 The stress bench finds 1.39 V at typical and 1.44 V at fast_hot across the upper series PMOS pair of the NOR latch.
 When the reset input rises, the gate-drain capacitance of the reset-gated PMOS lifts the floating node between the two series devices by about 0.17 V above vdd, and q undershoots ground when set and reset fall.
 At fast_hot vdd is itself 1.32 V, so any excursion beyond the rails breaks the limit. The StrongARM outputs also overshoot vdd by about 10 mV there.
-No fix is in yet. A latch whose set and reset act only through NMOS pull-downs, with no series PMOS node left floating, is the candidate.
+The latch was later replaced, as described under SR latch with every source on a rail.
 
 Small margin for a one at fast_hot
 ----------------------------------
 At fast_hot the squarer gives 66.3 mV and the level shift passes 0.82 of it, so a one reaches about 54 mV at the preamp input (flatness at fast_hot in the sign-off run), against a trip point of 44.9 mV at code 8 (`signoff sim signoff/romslicer.toml decision --corner fast_hot`).
 The prbs bench decodes without error there, but the 9 mV left is about one sigma of the front-end offset, so a fixed code leaves little yield at hot.
 The causes are the low one level and the level-shift gain described above. The plan already names a start-up search for the code as the cure beyond the specification.
+
+SR latch drivers gated by the latch outputs
+-------------------------------------------
+The first replacement for the NOR latch drove q and qb through one PMOS pull-up and one NMOS pull-down each, with the pull-downs gated straight from the StrongARM outputs.
+The gate capacitance of a pull-down depends on whether its drain is high or low, so the StrongARM load followed the state of q and the next decision leaned towards the opposite bit by about 1 mV.
+At fast_hot the decision bench found a one at the trip point minus 1 mV, and its measure of the decision time found no rising q (`signoff sim signoff/romslicer.toml decision --corner fast_hot`, schematic).
+The StrongARM outputs now drive two inverters only, and the pull-downs are gated from a second pair of inverters. The trip point came back to 44.8 mV at fast_hot, and the second decision no longer depends on the first.
+
+SR latch with every source on a rail
+------------------------------------
+The NOR latch is replaced by cross-coupled keepers that are set by a PMOS pull-up and an NMOS pull-down on each output, with every device source on vdd or ground.
+No internal node is left floating, and q no longer undershoots ground by 117 mV.
+The faster latch also shortens the decision. In the first design the StrongARM output crossed half the supply 0.83 ns after the clock and q 1.28 ns after it at slow_cold, so the NOR latch and its input buffers took 0.44 ns (internal nodes of the decision bench at slow_cold, schematic).
+With the new latch the decision time fell from 1.278 to 1.024 ns at slow_cold (`signoff sim signoff/romslicer.toml decision --corner slow_cold`, schematic).
+
+Decision time, shorter latch pairs
+----------------------------------
+The latch pairs were 0.35 um long for their lower threshold at 1.08 V, but shorter pairs regenerate faster there.
+Dropping the latch pairs from 0.35 to 0.2 um and widening the input pair from 8 to 12 um cut the decision time at slow_cold from 1.024 to 0.777 ns (decision bench, schematic).
+Latch pairs of 0.13 um gave 0.736 ns, but the sharper edges pushed the SR latch inputs further past vdd, so 0.2 um was kept.
+The comparator offset fell from 2.08 to 1.92 mV sigma over 40 samples at slow_cold, because the larger input pair outweighs the smaller latch devices (`signoff sim signoff/romslicer.toml offset --corner slow_cold --samples 40`, schematic).
+
+Rail excursions at fast_hot
+---------------------------
+At fast_hot vdd is itself 1.32 V, so a node that passes either rail by any amount breaks the thin-oxide limit.
+The first design reached 1.4367 V in the stress bench at fast_hot (`signoff sim signoff/romslicer.toml stress --corner fast_hot`, schematic).
+With the new SR latch and the first change below it reached 1.3627 V, and 1.3592 V after the latch-pair change, with every excursion caused by a CMOS edge coupling through gate-drain capacitance.
+The following changes were tried, each in that bench at fast_hot on the schematic:
+
+1. Clock-buffer PMOS of 1 instead of 8 um, so that clockb rises slowly and the tail turns off without being kicked above vdd. The tail overshoot fell from 114 to 28 mV, and the decision did not slow. Kept.
+2. A separate inverter from clk for the reset gates, so that the outputs are released more gently at the start of evaluation. It gave 1.3622 V against 1.3592 V, because the new gate node passed vdd by 39.7 mV itself. Not kept.
+3. A 40 fF cmim from the tail to vdd. It gave 1.3586 V against 1.3592 V, because the clock buffer output still set the figure. Not kept.
+4. Reset NMOS of 0.3 instead of 0.5 um, for less gate charge on the outputs. It gave 1.3604 V, and the outputs were no longer fully reset, so the trip point at slow_cold moved from 40.1 to 41.8 mV (decision bench). Not kept.
+5. Clock-buffer NMOS of 2 instead of 4 um, so that the 50 ps clk edge kicks clockb less. The clockb overshoot fell from 39.2 to 29.0 mV and the figure from 1.3592 to 1.3523 V, for 28 ps of decision time at slow_cold. Kept.
+6. q and qb drivers of half the width, for slower q edges. It gave 1.3510 V, at 58 ps of decision time, and the SR latch input inverters then set the figure at 31 mV past vdd. Not kept.
+
+The figure of 1.3523 V is now set by the testbench load on qb, whose output passes ground by 32 mV on each qb edge, and the worst device of the comparator itself sees 1.3516 V.
+A single kit inverter of the load's size, driven by a ramp at fast_hot, passes vdd at its output by 32.9 mV for a 50 ps ramp, 12.0 mV for 200 ps, 5.0 mV for 500 ps and still 1.2 mV for 2 ns (a lone inverter with ideal ramps, ff, 1.32 V, 85 C, schematic).
+Every CMOS edge of useful speed therefore leaves a residue beyond the rails at vdd = 1.32 V, and the row stays unmet at fast_hot with 1.3523 V. It is met at tt with 1.2452 V and at slow_cold with 1.1832 V.

@@ -30,30 +30,30 @@ Unless the row says otherwise, the figures are from `signoff run signoff/romslic
 | power, mW | 16 or less | | 5.91 | | met |
 | preamp_cm, highest preamp input common mode, V | 1.2 or less | 0.315 | 0.325 | 0.346 | met |
 | flatness, ripple of the squarer DC output from 6 to 8.5 GHz, dB | 3 or less | 0.57 | 0.55 | 0.55 | met |
-| offset_sigma, comparator offset, mV (40 samples) | 8 or less | 2.09 | | | open, schematic only (1) |
+| offset_sigma, comparator offset, mV (40 samples) | 8 or less | 1.91 | | | open, schematic only (1) |
 | yield, share of 40 samples decoding 16 bits of worst levels | 0.95 or more | 1.00 | | | open, schematic only (1) |
-| decision_time, ns at 1 mV overdrive | 1.5 or less | 1.28 | | | open, schematic only (1) |
+| decision_time, ns at 1 mV overdrive | 1.5 or less | 0.81 | | | open, schematic only (1) |
 | model_agreement, % | 15 or less | | | | open, no model yet |
 | noise (stretch), mV rms, estimate from .noise | 1 or less | 0.25 | 0.29 | 0.38 | met |
 | prbs400 (stretch), bit errors at 400 Mbit/s | 0 | | 0 | | met |
 | preamp_cm_low, least preamp input common mode, V | 0.20 or more | 0.310 | 0.319 | 0.338 | met |
 | npn_vce, highest npn13G2 VCE with an overdriven burst, V | 1.4 or less | 1.28 | 1.20 | 1.15 | met |
-| thin_oxide, highest thin-oxide MOS voltage with an overdriven burst, V | 1.32 or less | 1.25 | 1.39 | 1.44 | missed (2) |
+| thin_oxide, highest thin-oxide MOS voltage with an overdriven burst, V | 1.32 or less | 1.18 | 1.25 | 1.35 | missed (2) |
 | frontend_offset, squarer and level-shift offset, mV (40 samples) | 13 or less | 9.2 | | | met |
 
 (1) These rows are held to the extracted comparator core, which is not drawn yet, so sign-off gives them no value. The figures shown are the schematic's, from the same run (`signoff sim signoff/romslicer.toml offset decision yield --corner slow_cold` prints them alone). In the yield run the least margin between a level and the trip point was 23.0 mV, the lowest one 93.6 mV and the highest zero 16.8 mV at the preamp input.
 
-(2) The series PMOS node of the SR latch is lifted above vdd when its reset input rises, and q undershoots ground. At fast_hot vdd is itself 1.32 V, so any excursion beyond the rails breaks the limit.
+(2) From `signoff sim signoff/romslicer.toml stress --corner CORNER`, run after the comparator changes described under Rail excursions at fast_hot in the design failures. At fast_hot vdd is itself 1.32 V, so any excursion beyond the rails breaks the limit, and every CMOS edge of useful speed passes the rails by a few tens of millivolts. The worst device is the testbench load on qb (1.3523 V), and within the comparator the SR latch keepers see 1.3516 V.
 
-The flatness runs of the same sign-off run give the one level at the squarer output at 7.25 GHz and the level-shift gain: 122.6 mV and 0.93 at slow_cold, 92.7 mV and 0.92 at typical, 66.3 mV and 0.82 at fast_hot. At typical the comparator trips at 41.6 mV with code 8 and decides in 0.87 ns at 1 mV of overdrive (`signoff sim signoff/romslicer.toml decision --corner tt`).
+The flatness runs of the same sign-off run give the one level at the squarer output at 7.25 GHz and the level-shift gain: 122.6 mV and 0.93 at slow_cold, 92.7 mV and 0.92 at typical, 66.3 mV and 0.82 at fast_hot. At typical the comparator trips at 42.4 mV with code 8 and decides in 0.47 ns at 1 mV of overdrive (`signoff sim signoff/romslicer.toml decision --corner tt`).
 
 ![Squarer DC output against carrier frequency](doc/flatness.png)
 
 The plot is made by `python3 -m measure.plots build/signoff/romslicer/spec doc` from the flatness runs of that sign-off run.
 
-The threshold code is 8 (code3 high), which puts the trip point at 41.6 mV at the preamp input at typical.
-The plan's threshold window at typical, taken from the comparator offset budget and the one level at the clock edge at fast_hot, is 25 to 52 mV, and code 8 sits nearest its middle.
-The trip point was read from `signoff sim signoff/romslicer.toml decision --corner tt` (trip_mv = 41.643), and the code is held at every corner in `benches/code.inc`.
+The threshold code is 8 (code3 high), which puts the trip point at 42.4 mV at the preamp input at typical.
+The plan's threshold window at typical, taken from the comparator offset budget and the one level at the clock edge at fast_hot, is 25 to 52 mV, and code 8 lies within it.
+The trip point was read from `signoff sim signoff/romslicer.toml decision --corner tt` (trip_mv = 42.429), and the code is held at every corner in `benches/code.inc`.
 
 ## Ports
 
@@ -79,7 +79,7 @@ A one is a 2 ns burst of a 7.25 GHz carrier at 40 mV peak differential at the pi
 | bias | cells/bias.sp | reference diode for nbh, 25 uA sink for the preamp |
 | preamp | cells/preamp.sp | degenerated PMOS pair, resistive loads, binary threshold current with a matching dummy array |
 | strongarm | cells/strongarm.sp | PMOS-input StrongARM latch and its clock buffer |
-| srlatch | cells/srlatch.sp | NOR latch with input buffers |
+| srlatch | cells/srlatch.sp | cross-coupled keepers set through two inverter stages, every source on a rail |
 | comparator | cells/comparator.sp | preamp, strongarm and srlatch |
 | romslicer | cells/romslicer.sp | wiring of the blocks |
 
