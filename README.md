@@ -41,7 +41,7 @@ Unless the row says otherwise, the figures are from `signoff run signoff/romslic
 | thin_oxide, highest thin-oxide MOS voltage with an overdriven burst, V | 1.32 or less | 1.18 | 1.25 | 1.35 | missed (2) |
 | frontend_offset, squarer and level-shift offset, mV (40 samples) | 13 or less | 9.2 | | | met |
 
-(1) These rows are held to the extracted comparator core, which is not drawn yet, so sign-off gives them no value. The figures shown are the schematic's, from the same run (`signoff sim signoff/romslicer.toml offset decision yield --corner slow_cold` prints them alone). In the yield run the least margin between a level and the trip point was 23.0 mV, the lowest one 93.6 mV and the highest zero 16.8 mV at the preamp input.
+(1) These rows are held to the extracted comparator core, which is not drawn yet, so sign-off gives them no value. The figures shown are the schematic's, from `signoff sim signoff/romslicer.toml offset decision yield --corner slow_cold` run after the comparator changes. In the yield run the least margin between a level and the trip point was 25.0 mV, the lowest one 93.6 mV and the highest zero 16.8 mV at the preamp input.
 
 (2) From `signoff sim signoff/romslicer.toml stress --corner CORNER`, run after the comparator changes described under Rail excursions at fast_hot in the design failures. At fast_hot vdd is itself 1.32 V, so any excursion beyond the rails breaks the limit, and every CMOS edge of useful speed passes the rails by a few tens of millivolts. The worst device is the testbench load on qb (1.3523 V), and within the comparator the SR latch keepers see 1.3516 V.
 
