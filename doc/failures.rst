@@ -119,3 +119,11 @@ The first ties of the preamp pair's n-well failed NBL.a (1 um least width of nBu
 The deck adds a buried layer inside every n-well wider than 3 um, 1 um in from its edge, and the ntap1 PCell draws its own.
 A tie placed in a corner of the well left the two overlapping in an L with a notch narrower than 1 um.
 Each tie of a wide well now sits at the middle of the well's height, so its buried layer overlaps the added one over its whole height.
+
+Trip point of the extracted core
+--------------------------------
+With the merged comparator netlists, the extracted core tripped at 46.7 mV at tt and 52.7 mV at fast_hot, against 42.4 and 44.8 mV for the schematic without wire loads (decision bench, `signoff run signoff/comparator.toml --only spec` and `signoff sim signoff/comparator.toml decision --schematic`).
+Removing the extracted capacitors of single nets from that netlist located the cause in the StrongARM outputs: the 4.2 fF from latchp to ground alone moved the trip point by 20 mV, so a tenth of a femtofarad of imbalance there is worth about half a millivolt at the preamp input.
+The two outputs had equal wiring in total, but not equal surroundings, because the interdigitated pairs need each output on its own track at its own height in three places.
+Of the orders of those tracks, the one now drawn (the outn gate track and the outn track above the NMOS pair each farther from their row) puts the trip point at 41.9, 39.8 and 45.1 mV at tt, slow_cold and fast_hot, within 0.5 mV of the schematic's 42.4, 40.0 and 44.8 mV (same commands, extracted and schematic).
+The other orders left it 4 to 8 mV high.

@@ -109,7 +109,25 @@ The pins are labelled in the top cell:
 | q, qb | Metal3 |
 | vdd, gnd | Metal2 |
 
-RESULTS_TABLE
+The figures below are from `signoff run signoff/comparator.toml -j 2` on the drawn core (SIGNOFF PASS). The decision times and trip points are from the decision bench on the extracted netlist, and the schematic figures beside them from `signoff sim signoff/comparator.toml decision --schematic`, which simulates the same netlists without wire loads.
+
+| Check or row | Result |
+|---|---|
+| DRC, the PDK's KLayout deck | 0 violations |
+| LVS | match, 53 devices and 12 ports |
+| wiring capacitance of the extraction (comparator.wiring_fF) | 269.5 fF |
+| area (comparator.area_um2), 61.6 by 67.6 um | 4164 um2 |
+| planted fault latch_inputs_open | caught by lvs |
+
+| Corner | decision_time, extracted, ns | schematic, ns | trip point, extracted, mV | schematic, mV |
+|---|---|---|---|---|
+| slow_cold | 0.966 | 0.669 | 39.8 | 40.0 |
+| tt | 0.580 | 0.393 | 41.9 | 42.4 |
+| fast_hot | 0.418 | 0.303 | 45.1 | 44.8 |
+
+The decision time is held to the specification's 1.5 ns at every corner in signoff/comparator.toml.
+The extraction gives 9.2 fF of wiring on the StrongARM outp and 9.9 fF on its outn, 22.6 and 23.0 fF on the preamp outp and outn, and 7.8 and 8.1 fF on q and qb.
+The rows offset_sigma, yield and decision_time of signoff/romslicer.toml still simulate the schematic, because that configuration does not take the drawn core yet.
 
 ## Benches
 
