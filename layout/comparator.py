@@ -442,7 +442,6 @@ def strongarm(layout):
         sheet.via(side * tie, tail_track + 0.65)
     sheet.box("nwell", -(tie + 0.75), bottom - 0.31, tie + 0.75, bottom + finger + 0.31)
     sheet.box("psd", -(input_half + 0.18), bottom - 0.3, input_half + 0.18, bottom + finger + 0.3)
-    input_top = bottom + finger
 
     # cross-coupled pmos: sources to the pair drains below, drains to tracks over the row
     source_tracks = {"a": input_tracks["b"] + 1.3, "b": input_tracks["b"] + 1.95}
@@ -481,7 +480,6 @@ def strongarm(layout):
         device.tap([0], ground_high)
         device.drop([1], out_above[name])
     reset_x = cross_half + 0.6
-    resets = {}
     for side, name in ((-1, "a"), (1, "b")):
         reset = Mos(sheet, "nmos", RESET[0], RESET[1], 1, reset_x, bottom, side)
         bar = reset.gate(below=True)
@@ -489,8 +487,7 @@ def strongarm(layout):
         sheet.via(reset.gates[0], clockb_high)
         reset.tap([0], ground_high)
         reset.drop([1], out_above[name])
-        resets[name] = reset
-    ground_tie = reset_x + 0.81 + 0.6 + 0.39
+    ground_tie = reset_x + RESET[1] + 0.68 + 0.6 + 0.39
     for side in (1, -1):
         ptap(sheet, side * ground_tie, ground_high)
         ptap(sheet, side * (inverter_n.right + 0.6 + 0.39), ground_low)
