@@ -268,10 +268,10 @@ def preamp(layout):
         sheet.wire("m2", (inner.left + inner.right) / 2, out_low, side * column, out_low)
 
     # substrate ties along the ground track
-    extent = load_x + LOAD[2] * (LOAD[0] + 1.0) + 2.4 + FILTER[0] / 2 + 0.6
+    extent = load_x + LOAD[2] * (LOAD[0] + 1.0)
     sheet.wire("m2", -extent, ground, extent, ground, 0.6)
-    for x in range(-32, 33, 8):
-        ptap(sheet, x, ground)
+    for k in range(-int(extent / 8), int(extent / 8) + 1):
+        ptap(sheet, 8 * k, ground)
 
     # degeneration resistors, tail at the inner end
     width, length, fingers = PAIR
@@ -346,23 +346,24 @@ def preamp(layout):
         sheet.wire("m3", side * column, out_low, side * column, out_tracks[side])
         sheet.via(side * column, out_tracks[side], "m2", "m3")
 
-    # kickback filters, top plate on the out column
+    # kickback filters over the loads, top plate through a stack on the out column
     width, length = FILTER
-    filter_x = load_x + pieces * (LOAD[0] + 1.0) + 2.4
-    filter_y = tail_bottom
-    stack_x = filter_x - 1.6
+    filter_x = load_x - 0.3
+    filter_y = load_y + piece + 1.6
+    stack_y = filter_y + length + 1.25
     for side in (1, -1):
         sheet.pcell("cmim", {"w": um(width), "l": um(length)}, filter_x, filter_y, side)
         sheet.pcell("via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
-                    stack_x, filter_y + length / 2, side)
-        sheet.box("topmetal1", side * (stack_x - 0.82), filter_y + length / 2 - 0.82,
-                  side * (filter_x + 1.0), filter_y + length / 2 + 0.82)
-        sheet.via(side * column, filter_y + length / 2, "m3", "m4")
-        sheet.wire("m4", side * column, filter_y + length / 2, side * stack_x, filter_y + length / 2)
+                    column, stack_y, side)
+        sheet.box("topmetal1", side * (column - 0.82), filter_y + length - 1.0,
+                  side * (filter_x + 1.64), stack_y + 0.82)
+        sheet.wire("m3", side * column, out_tracks[side], side * column, stack_y)
         tab = side * (filter_x + width / 2)
         sheet.box("m5", tab - 0.5, ground, tab + 0.5, filter_y - 0.3)
         sheet.via(tab, ground, "m2", "m5")
 
+    sheet.middle_top = input_tracks["inn"] + 0.15
+    sheet.side_top = stack_y + 0.82
     ports = {"inp": ("m2", pair_well, input_tracks["inp"]), "inn": ("m2", pair_well, input_tracks["inn"]),
              "outp": ("m3", -column, out_tracks[-1]), "outn": ("m3", column, out_tracks[1]),
              "ipre": ("m2", 0, tail_bottom - 0.65), "vdd": ("m2", 0, bits_supply), "gnd": ("m2", 0, ground)}
@@ -441,7 +442,6 @@ def strongarm(layout):
         sheet.via(side * tie, tail_track + 0.65)
     sheet.box("nwell", -(tie + 0.75), bottom - 0.31, tie + 0.75, bottom + finger + 0.31)
     sheet.box("psd", -(input_half + 0.18), bottom - 0.3, input_half + 0.18, bottom + finger + 0.3)
-    input_top = bottom + finger
 
     # cross-coupled pmos: sources to the pair drains below, drains to tracks over the row
     source_tracks = {"a": input_tracks["b"] + 1.3, "b": input_tracks["b"] + 1.95}
@@ -449,8 +449,11 @@ def strongarm(layout):
     crossing_p, cross_half, finger = pair(sheet, "pmos", CROSS_P, bottom)
     p_finger = finger
     out_below = {"a": bottom + 0.25 * finger, "b": bottom + 0.75 * finger}
-    # the clockb track lies between the two gate tracks, to keep them apart
-    gate_tracks = {"a": bottom + finger + 1.0, "b": bottom + finger + 2.3}
+    # the clockb track lies between the two gate tracks, to keep them apart. The order of
+    # the a and b tracks here and above the nmos sets the balance of the two outputs: this
+    # one keeps the extracted trip point within 0.5 mV of the schematic's, where the other
+    # orders moved it by 4 to 8 mV
+    gate_tracks = {"a": bottom + finger + 2.3, "b": bottom + finger + 1.0}
     clockb_high = bottom + finger + 1.65
     for name, device in crossing_p:
         bar = device.gate()
@@ -464,10 +467,10 @@ def strongarm(layout):
     p_bottom = bottom
 
     # cross-coupled nmos and resets, gate bars facing the pmos ones
-    bottom = gate_tracks["b"] + 0.9
+    bottom = max(gate_tracks.values()) + 0.9
     crossing_n, _, finger = pair(sheet, "nmos", CROSS_N, bottom)
     ground_high = bottom + RESET[0] / 2
-    out_above = {"a": bottom + finger + 0.6, "b": bottom + finger + 1.9}
+    out_above = {"a": bottom + finger + 1.9, "b": bottom + finger + 0.6}
     for name, device in crossing_n:
         bar = device.gate(below=True)
         gate = device.gates[0]
@@ -477,7 +480,6 @@ def strongarm(layout):
         device.tap([0], ground_high)
         device.drop([1], out_above[name])
     reset_x = cross_half + 0.6
-    resets = {}
     for side, name in ((-1, "a"), (1, "b")):
         reset = Mos(sheet, "nmos", RESET[0], RESET[1], 1, reset_x, bottom, side)
         bar = reset.gate(below=True)
@@ -485,8 +487,7 @@ def strongarm(layout):
         sheet.via(reset.gates[0], clockb_high)
         reset.tap([0], ground_high)
         reset.drop([1], out_above[name])
-        resets[name] = reset
-    ground_tie = reset_x + 0.81 + 0.6 + 0.39
+    ground_tie = reset_x + RESET[1] + 0.68 + 0.6 + 0.39
     for side in (1, -1):
         ptap(sheet, side * ground_tie, ground_high)
         ptap(sheet, side * (inverter_n.right + 0.6 + 0.39), ground_low)
@@ -506,10 +507,12 @@ def strongarm(layout):
         sheet.wire("m3", side * supply_column, supply_low, side * supply_column, p_bottom + finger)
         for y in (supply_low, supply_high):
             sheet.via(side * supply_column, y, "m2", "m3")
-    for y in list(drain_tracks.values()) + list(source_tracks.values()):
-        sheet.wire("m2", -drain_column, y, drain_column, y)
-    for y in list(out_below.values()) + list(gate_tracks.values()) + list(out_above.values()):
-        sheet.wire("m2", -out_column, y, out_column, y)
+    # each track stops short of the other side's column, so that no column crosses the other net
+    for tracks, column, inner in ((drain_tracks, drain_column, input_half), (source_tracks, drain_column, cross_half),
+                                  (out_below, out_column, cross_half), (gate_tracks, out_column, cross_half),
+                                  (out_above, out_column, cross_half)):
+        sheet.wire("m2", -column, tracks["a"], inner, tracks["a"])
+        sheet.wire("m2", -inner, tracks["b"], column, tracks["b"])
 
     # pmos well ties on first metal out to the supply columns
     finger = p_finger
@@ -583,10 +586,10 @@ def srlatch(layout):
     height = max(w for kind, w, *_ in LATCH_HALF if kind == "pmos")
     top = max(w for _, w, *_ in LATCH_HALF)
 
-    # a net and its mirror share a track where each stays in its own half; q and qb
-    # run between the rails on one side and around set and reset on the other, so
-    # that their neighbours are mirror images
-    gate_order = [["sb"], ["q"], ["set", "reset"], ["qb"], ["rb"], ["s", "r"]]
+    # a net and its mirror share a track where each stays in its own half; s and r lie
+    # beside set and reset, which rise with them, and q and qb beside sb and rb, so
+    # that each net's neighbours are the mirror images of its partner's
+    gate_order = [["sb"], ["q"], [], ["qb"], ["rb"], ["set", "reset"], ["s", "r"]]
     strip_order = [["gnd"], ["q", "qb"], ["vdd"], ["set", "reset"], ["sb", "rb"]]
     gate_y = {net: -0.9 - k * 0.65 for k, nets in enumerate(gate_order) for net in nets}
     strip_y = {net: top + 0.6 + k * 0.65 for k, nets in enumerate(strip_order) for net in nets}
@@ -617,16 +620,17 @@ def srlatch(layout):
         reached("strip", "vdd", side * outer)
         sheet.box("nwell", side * well, -0.31, side * (outer + 0.75), height + 0.31)
 
-    # third-metal risers for the nets that drive gates
-    risers = {}
-    for side, names in ((1, ["sb", "set", "qb"]), (-1, ["rb", "reset", "q"])):
+    # third-metal risers for the nets that drive gates; q and qb rise beside the axis,
+    # since each drives gates in the other half
+    risers = {"qb": 0.5, "q": -0.5}
+    for side, names in ((1, ["sb", "set"]), (-1, ["rb", "reset"])):
         for k, net in enumerate(names):
-            x = side * (outer + 1.2 + k * 0.8)
-            risers[net] = x
-            sheet.wire("m3", x, gate_y[net], x, strip_y[net])
-            for channel, y in (("gate", gate_y[net]), ("strip", strip_y[net])):
-                sheet.via(x, y, "m2", "m3")
-                reached(channel, net, x)
+            risers[net] = side * (outer + 1.2 + k * 0.8)
+    for net, x in risers.items():
+        sheet.wire("m3", x, gate_y[net], x, strip_y[net])
+        for channel, y in (("gate", gate_y[net]), ("strip", strip_y[net])):
+            sheet.via(x, y, "m2", "m3")
+            reached(channel, net, x)
     for (channel, net), xs in reach.items():
         y = (gate_y if channel == "gate" else strip_y)[net]
         sheet.wire("m2", min(xs), y, max(xs), y)
@@ -648,7 +652,8 @@ def main():
     amplifier, amplifier_ports = preamp(layout)
     latch, latch_ports = strongarm(layout)
     memory, memory_ports = srlatch(layout)
-    latch_y = amplifier.cell.dbbox().top - latch.cell.dbbox().bottom + 1.0
+    # the latch may sink between the filters, as long as its input tracks pass above them
+    latch_y = max(amplifier.middle_top - latch.cell.dbbox().bottom, amplifier.side_top - latch_ports["inp"][2]) + 1.0
     memory_y = latch_y + latch.cell.dbbox().top - memory.cell.dbbox().bottom + 1.0
     top.place(amplifier, 0, 0)
     top.place(latch, 0, latch_y)
