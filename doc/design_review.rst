@@ -82,17 +82,17 @@ The whole chain on the schematic was reviewed from a clean clone, with a nominal
    * - R1
      - At fast_hot a one reached 51.9 mV at the preamp input at the clock edge against a 44.9 mV trip point at code 8. A 40-sample yield run there decoded in 15 of 40, while every row passed. The ratio of squarer gain to trip point halves from cold to hot.
      - Most parts fail at 85 C
-     - R1_FIX
+     - The squarer loads went to 1.03 kohm with 200 fF, the input coupling to 3 pF, the lower level-shift sink devices to 800 um2 and the shift bypass to 7 pF. The one level at the clock edge rose to 167, 127 and 89 mV at slow_cold, tt and fast_hot. Code 8 was kept, because it gives the largest least margin of codes 7 to 9 on the extracted core (35.6, 40.3 and 38.2 mV). A trip point that follows the squarer gain over temperature needs a reference that falls with temperature, a new bias block, so it was not built.
      - project rows one_margin and zero_margin (30 mV or more at every corner, nominal devices); yield sweep at fast_hot and typical in the sweeps record
    * - R2
      - The decision time was 1.278 ns at slow_cold on the schematic against 1.5 ns, and extraction adds wiring to a latch whose time is mostly regeneration.
      - Threatens decision_time on the extracted core
-     - R2_FIX
+     - The NOR latch and its buffers took 0.44 ns and were replaced (R3). The StrongARM latch pairs went to 0.2 um and the input pair to 12 um, and the clock buffer was narrowed. The schematic gives 0.805 ns at slow_cold and the extracted core 0.966 ns. The plan's 0.35 um for the latch pairs (DR6) was given up for this, at 1.6 to 1.9 mV of offset sigma.
      - decision at slow_cold on the schematic and on the extracted core; the comparator configuration's own row at every corner
    * - R3
      - The node between the series PMOS of the NOR latch floated and was lifted 0.17 V above vdd when reset rose, 1.39 V at tt and 1.44 V at fast_hot across a thin-oxide device.
      - Reliability
-     - R3_FIX
+     - The SR latch is a pair of cross-coupled keepers, set and reset through two inverter stages, with the source of every device on a rail. The floating node is gone. At fast_hot vdd is itself 1.32 V and every CMOS edge of useful speed passes a rail by a few tens of millivolts, so the row still misses there after six recorded attempts and stays open with its figure.
      - project row thin_oxide
    * - R4
      - A clean-clone CI run took 1744 s against the 30-minute aim, before the drawn core, extraction and faults. The yield bench spent about 3.5 minutes a sample simulating an idle front end through its trip bisection.

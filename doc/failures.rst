@@ -23,6 +23,7 @@ The kit's lv NMOS gives an effective Early voltage of 3 to 5 V at 0.25 to 0.35 V
 A self-cascode sink (80/5 under 320/1) raised the gain to 0.91 at typical and 0.93 at slow_cold, but it stays at 0.79 to 0.84 at fast_hot, below the 0.9 of the plan.
 The envelope at fast_hot is smaller by that ratio.
 A lower common mode or a smaller sink makes it worse; a cascoded two-stage shift or a higher preamp common mode are the remaining options, and both change the plan.
+The Early-voltage reading was wrong at fast_hot. The self-cascode node had risen there and left the upper device too little VDS, as found under One-level margin over the corners, where the lower devices were widened.
 
 Squarer one level below the plan
 --------------------------------
@@ -30,6 +31,7 @@ The squarer gives 104.6 mV at typical for a 40 mV input, against 176 mV in the p
 The input network passes 0.86 of the pin signal to the quad bases and 0.775 to the bottom-pair bases, and the cell delivers about 82% of the ideal tanh product for those amplitudes.
 A 2 pF input capacitor gained only 7%. A 1 kohm load gave 131 mV but moved the load drop that the level-shift replica copies, so it was not taken.
 The threshold code was kept at the plan's value, and the margins are those of the prbs runs.
+Both changes were taken later, with the replica units lengthened to follow the load, as described under One-level margin over the corners.
 
 Threshold capacitance on one side
 ---------------------------------
@@ -46,6 +48,7 @@ Decision time at slow_cold
 At 1.08 V and -20 C the threshold sum of the 0.35 um latch devices nearly uses the supply, and regeneration slows to about 150 ps per time constant.
 Dropping the pair-drain reset saved about 100 ps. Longer devices, a larger latch and a larger SR latch were slower.
 The decision time is 1.27 ns against the 1.5 ns limit, above the plan's 1.0 ns.
+It was brought down later by a new SR latch and shorter latch pairs, as described in the entries below.
 
 Front-end offset over its budget
 --------------------------------
@@ -64,7 +67,7 @@ Small margin for a one at fast_hot
 ----------------------------------
 At fast_hot the squarer gives 66.3 mV and the level shift passes 0.82 of it, so a one reaches about 54 mV at the preamp input (flatness at fast_hot in the sign-off run), against a trip point of 44.9 mV at code 8 (`signoff sim signoff/romslicer.toml decision --corner fast_hot`).
 The prbs bench decodes without error there, but the 9 mV left is about one sigma of the front-end offset, so a fixed code leaves little yield at hot.
-The causes are the low one level and the level-shift gain described above. The plan already names a start-up search for the code as the cure beyond the specification.
+The causes are the low one level and the level-shift gain described above. They were mended at their cause, as described under One-level margin over the corners.
 
 SR latch drivers gated by the latch outputs
 -------------------------------------------
