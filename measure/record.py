@@ -129,11 +129,16 @@ def samples_record(folder, bench, corners, count):
     for corner in corners:
         runs = sample_figures(folder, bench, corner)
         decoded = [figures["decoded"] for figures in runs.values() if "decoded" in figures]
-        margins = [figures["margin_mv"] for figures in runs.values() if "margin_mv" in figures]
         failed = count - len(decoded)
-        worst = f"{min(margins):.1f}" if margins else "no value"
-        table.append([corner, f"{int(sum(decoded))} of {count}", str(failed), worst])
-    return list_table(["Corner", "Decoded", "Runs without a figure", "Least margin, mV"], table)
+
+        def extreme(name, pick):
+            values = [figures[name] for figures in runs.values() if name in figures]
+            return f"{pick(values):.1f}" if values else "no value"
+
+        table.append([corner, f"{int(sum(decoded))} of {count}", str(failed), extreme("margin_mv", min),
+                      extreme("one_mv", min), extreme("zero_mv", max)])
+    return list_table(["Corner", "Decoded", "Runs without a figure", "Least margin, mV", "Lowest one, mV",
+                       "Highest zero, mV"], table)
 
 
 def main(argv=None):

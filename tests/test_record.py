@@ -67,10 +67,11 @@ def test_corner_table_reads_the_configuration(config):
 
 
 def test_samples_count_decodes_and_runs_without_figures(tmp_path):
-    for number, text in [(1, "decoded = 1\nmargin_mv = 12.5\n"), (2, "decoded = 0\nmargin_mv = -3.0\n"), (3, "")]:
+    for number, text in [(1, "decoded = 1\nmargin_mv = 12.5\none_mv = 80.0\nzero_mv = 4.0\n"),
+                         (2, "decoded = 0\nmargin_mv = -3.0\none_mv = 95.0\nzero_mv = 9.5\n"), (3, "")]:
         run = tmp_path / "yield" / f"fast_hot_sample_{number}"
         run.mkdir(parents=True)
         (run / "command.log").write_text(text)
     text = "\n".join(record.samples_record(tmp_path, "yield", ["fast_hot"], 3))
-    assert "1 of 3" in text and "-3.0" in text
+    assert "1 of 3" in text and "-3.0" in text and "80.0" in text and "9.5" in text
     assert "     - 1\n" in text
