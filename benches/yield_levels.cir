@@ -9,9 +9,16 @@ vcc vcc 0 {vcc}
 ibias 0 ibias dc 100u
 xbias ibias nbh ipre vcc vdd 0 bias
 
-* the levels through the output resistance of the level shift
-rlevelp levelp inp 5k
-rleveln leveln inn 5k
+* the levels through the output network of the level shift: follower emitter resistance, then the
+* shift resistance with its bypass. A bare 5 kohm left a 0.9 ns memory with the preamp input
+* capacitance that the bypassed shift does not have, and counted again the memory that the
+* front-end run already measures.
+rfollowerp levelp emitterp 150
+rfollowern leveln emittern 150
+rshiftp emitterp inp 5k
+rshiftn emittern inn 5k
+cbypassp emitterp inp 15p
+cbypassn emittern inn 15p
 
 vclock clocksource 0 pulse(0 {vdd} {burst-25p} 50p 50p {period/2-50p} {period})
 rclock clocksource clk 50

@@ -199,3 +199,12 @@ Removing the extracted capacitors of single nets from that netlist located the c
 The two outputs had equal wiring in total, but not equal surroundings, because the interdigitated pairs need each output on its own track at its own height in three places.
 Of the orders of those tracks, the one now drawn (the outn gate track and the outn track above the NMOS pair each farther from their row) puts the trip point at 41.9, 39.8 and 45.1 mV at tt, slow_cold and fast_hot, within 0.5 mV of the schematic's 42.4, 40.0 and 44.8 mV (same commands, extracted and schematic).
 The other orders left it 4 to 8 mV high.
+
+Memory in the yield bench's level source
+----------------------------------------
+With the larger one level, 2 of 40 samples failed the 16-bit pattern at slow_cold on the extracted core, both with 5 errors and a positive static margin of 18.8 and 21.4 mV (`signoff sim signoff/romslicer.toml yield --corner slow_cold --samples 40`).
+The 5 errors were the 5 zeros that follow a one. The comparator deck fed its levels through a bare 5 kohm, which with the preamp input capacitance left a 0.9 ns time constant, so about 11% of a 160 mV step was still there at the next edge.
+The same sample decoded without error with a 60 mV one level or with a 2.5 kohm source.
+The level shift has no such memory, because its shift resistors are bypassed and driven from a follower. An AC run of the front end at slow_cold, with the comparator as its load, gives a differential output impedance of 7.0 kohm at 1 MHz, 0.6 kohm at 35 MHz and 0.22 kohm at 200 MHz. The memory that the level shift does have is in the front-end run of the same sample, whose worst zero is a zero that follows a one.
+The comparator deck now drives its levels through 150 ohm of follower resistance and 5 kohm bypassed by 15 pF on each side, about 300 ohm differential above 200 MHz, more than the level shift's own.
+The failed sample then decoded, with its trip point moved from 38.5 to 38.0 mV.
