@@ -107,6 +107,7 @@ The following changes were tried, each in that bench at fast_hot on the schemati
 The figure of 1.3523 V is now set by the testbench load on qb, whose output passes ground by 32 mV on each qb edge, and the worst device of the comparator itself sees 1.3516 V.
 A single kit inverter of the load's size, driven by a ramp at fast_hot, passes vdd at its output by 32.9 mV for a 50 ps ramp, 12.0 mV for 200 ps, 5.0 mV for 500 ps and still 1.2 mV for 2 ns (a lone inverter with ideal ramps, ff, 1.32 V, 85 C, schematic).
 Every CMOS edge of useful speed therefore leaves a residue beyond the rails at vdd = 1.32 V, and the row stays unmet at fast_hot with 1.3523 V. It is met at tt with 1.2452 V and at slow_cold with 1.1832 V.
+The attempts that were not kept, and the track change under Inverter input beside its output, are recorded one to a file in doc/attempts, which the thin_oxide row names.
 
 Decision time of the first extracted core
 -----------------------------------------
@@ -208,3 +209,10 @@ The same sample decoded without error with a 60 mV one level or with a 2.5 kohm 
 The level shift has no such memory, because its shift resistors are bypassed and driven from a follower. An AC run of the front end at slow_cold, with the comparator as its load, gives a differential output impedance of 7.0 kohm at 1 MHz, 0.6 kohm at 35 MHz and 0.22 kohm at 200 MHz. The memory that the level shift does have is in the front-end run of the same sample, whose worst zero is a zero that follows a one.
 The comparator deck now drives its levels through 150 ohm of follower resistance and 5 kohm bypassed by 15 pF on each side, about 300 ohm differential above 200 MHz, more than the level shift's own.
 The failed sample then decoded, with its trip point moved from 38.5 to 38.0 mV.
+
+Inverter input beside its output
+--------------------------------
+The first whole sign-off run on the drawn core gave 1.340 V of thin_oxide at tt and 1.407 V at fast_hot (`.ci/run` on a clean clone, extracted), against 1.245 and 1.352 V on the schematic.
+The reset node of the SR latch dipped to -0.14 V and rose to 1.278 V at tt, because its track ran beside rb, the input of its own inverter, in both the gate and the strip tracks, with 4.26 fF between them against about 5 fF to the rails.
+set and reset now run between q and qb on the gate side and below vdd on the strip side, and their third-metal risers are twice as far from those of sb and rb.
+The wiring between rb and reset fell to 0.70 fF, the figure to 1.278 V at tt, 1.164 V at slow_cold and 1.387 V at fast_hot, and the decision time at slow_cold from 0.966 to 0.880 ns (stress and the comparator's decision bench, extracted).

@@ -586,11 +586,11 @@ def srlatch(layout):
     height = max(w for kind, w, *_ in LATCH_HALF if kind == "pmos")
     top = max(w for _, w, *_ in LATCH_HALF)
 
-    # a net and its mirror share a track where each stays in its own half; s and r lie
-    # beside set and reset, which rise with them, and q and qb beside sb and rb, so
-    # that each net's neighbours are the mirror images of its partner's
-    gate_order = [["sb"], ["q"], [], ["qb"], ["rb"], ["set", "reset"], ["s", "r"]]
-    strip_order = [["gnd"], ["q", "qb"], ["vdd"], ["set", "reset"], ["sb", "rb"]]
+    # a net and its mirror share a track where each stays in its own half, and each net's
+    # neighbours are the mirror images of its partner's. set and reset never run beside
+    # sb and rb, their own inverter inputs, whose edges kicked them past the rails.
+    gate_order = [["sb"], ["q"], ["set", "reset"], ["qb"], ["rb"], [], ["s", "r"]]
+    strip_order = [["gnd"], ["q", "qb"], ["set", "reset"], ["vdd"], ["sb", "rb"]]
     gate_y = {net: -0.9 - k * 0.65 for k, nets in enumerate(gate_order) for net in nets}
     strip_y = {net: top + 0.6 + k * 0.65 for k, nets in enumerate(strip_order) for net in nets}
     reach = {}
@@ -625,7 +625,7 @@ def srlatch(layout):
     risers = {"qb": 0.5, "q": -0.5}
     for side, names in ((1, ["sb", "set"]), (-1, ["rb", "reset"])):
         for k, net in enumerate(names):
-            risers[net] = side * (outer + 1.2 + k * 0.8)
+            risers[net] = side * (outer + 1.2 + k * 1.6)
     for net, x in risers.items():
         sheet.wire("m3", x, gate_y[net], x, strip_y[net])
         for channel, y in (("gate", gate_y[net]), ("strip", strip_y[net])):
