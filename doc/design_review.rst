@@ -87,12 +87,12 @@ The whole chain on the schematic was reviewed from a clean clone, with a nominal
    * - R2
      - The decision time was 1.278 ns at slow_cold on the schematic against 1.5 ns, and extraction adds wiring to a latch whose time is mostly regeneration.
      - Threatens decision_time on the extracted core
-     - The NOR latch and its buffers took 0.44 ns and were replaced (R3). The StrongARM latch pairs went to 0.2 um and the input pair to 12 um, and the clock buffer was narrowed. The schematic gives 0.805 ns at slow_cold and the extracted core 0.966 ns. The plan's 0.35 um for the latch pairs (DR6) was given up for this, at 1.6 to 1.9 mV of offset sigma.
+     - The NOR latch and its buffers took 0.44 ns and were replaced (R3). The StrongARM latch pairs went to 0.2 um and the input pair to 12 um, and the clock buffer was narrowed. The schematic gives 0.805 ns at slow_cold and the extracted core 0.880 ns. The plan's 0.35 um for the latch pairs (DR6) was given up for this, at 1.6 to 1.9 mV of offset sigma.
      - decision at slow_cold on the schematic and on the extracted core; the comparator configuration's own row at every corner
    * - R3
      - The node between the series PMOS of the NOR latch floated and was lifted 0.17 V above vdd when reset rose, 1.39 V at tt and 1.44 V at fast_hot across a thin-oxide device.
      - Reliability
-     - The SR latch is a pair of cross-coupled keepers, set and reset through two inverter stages, with the source of every device on a rail. The floating node is gone. At fast_hot vdd is itself 1.32 V and every CMOS edge of useful speed passes a rail by a few tens of millivolts, so the row still misses there after six recorded attempts and stays open with its figure.
+     - The SR latch is a pair of cross-coupled keepers, set and reset through two inverter stages, with the source of every device on a rail. The floating node is gone. In the drawn core set and reset are kept away from the tracks of their own inverter inputs. The row is met at tt (1.278 V) and slow_cold (1.164 V), extracted. At fast_hot vdd is itself 1.32 V and every CMOS edge of useful speed passes a rail by a few tens of millivolts, so the row still misses there (1.387 V) after the attempts recorded in doc/attempts, and stays open with its figure.
      - project row thin_oxide
    * - R4
      - A clean-clone CI run took 1744 s against the 30-minute aim, before the drawn core, extraction and faults. The yield bench spent about 3.5 minutes a sample simulating an idle front end through its trip bisection.

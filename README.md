@@ -10,50 +10,83 @@ A bit is decided at each rising clock edge, which the system places at the end o
               vcc 2.7 V                                                 |  vdd 1.2 V
 inp ──Cc──┬── Rd (matching delay) ──► quad ──┐                          |
 inn ──Cc──┤                                  ├─► RL‖CL ─► EF ─ Rsh ─────┼─► preamp ─► StrongARM ─► SR latch ─► q, qb
-          └── EF ─ Rdrop ─────────► bottom pair   (500 MHz)   level shift|   code[3:0]    clk
+          └── EF ─ Rdrop ─────────► bottom pair   (460 MHz)   level shift|   code[3:0]    clk
                                      1 mA tail                          |
 ibias ─► bias: nbh for every vcc sink, 25 uA to the preamp reference
 ```
 
 ## Results
 
-All figures come from the transistor schematics in ngspice 45, with kit resistors and capacitors, junction areas and estimated wire loads.
-None is from an extracted layout or from a model yet, except those of the comparator core under Comparator layout.
+The squarer, level shift and bias are simulated as transistor schematics with junction areas and estimated wire loads.
+The comparator core (preamp, StrongARM latch and SR latch) is drawn, and every bench that holds it simulates its extracted netlist, except the noise estimate, which needs the preamp and latch apart.
+All figures are from ngspice 45 with the PDK's resistors and capacitors. None comes from a model.
 
-The table gives each row of the specification and of the project at the three corners: slow_cold (ss, vdd 1.08 V, vcc 2.6 V, -20 C, worst-case passives), tt (1.2 V, 2.7 V, 27 C) and fast_hot (ff, 1.32 V, 2.8 V, 85 C, best-case passives).
-Unless the row says otherwise, the figures are from `signoff run signoff/romslicer.toml` (SIGNOFF OPEN; the whole of `.ci/run` took 22 to 25 minutes on 8 cores on a clean clone).
+The table gives each row of the specification and of the project at the three corners: slow_cold (ss, vdd 1.08 V, vcc 2.6 V, -20 C, worst-case passives and npn13G2), tt (1.2 V, 2.7 V, 27 C) and fast_hot (ff, 1.32 V, 2.8 V, 85 C, best-case passives and npn13G2).
+The figures are from the run of `.ci/run` on a clean clone of a15f3a3 (`signoff run signoff/romslicer.toml`, SIGNOFF OPEN, and `signoff run signoff/comparator.toml`, SIGNOFF PASS), which took 1459 s on 8 cores.
 
-| Row | Limit | slow_cold | tt | fast_hot | Status |
-|---|---|---|---|---|---|
-| prbs_tt, bit errors in 127 bits at 250 Mbit/s | 0 | | 0 | | met |
-| prbs, the same at every corner | 0 | 0 | 0 | 0 | met |
-| power, mW | 16 or less | | 5.91 | | met |
-| preamp_cm, highest preamp input common mode, V | 1.2 or less | 0.315 | 0.325 | 0.346 | met |
-| flatness, ripple of the squarer DC output from 6 to 8.5 GHz, dB | 3 or less | 0.57 | 0.55 | 0.55 | met |
-| offset_sigma, comparator offset, mV (40 samples) | 8 or less | 1.91 | | | open, schematic only (1) |
-| yield, share of 40 samples decoding 16 bits of worst levels | 0.95 or more | 1.00 | | | open, schematic only (1) |
-| decision_time, ns at 1 mV overdrive | 1.5 or less | 0.81 | | | open, schematic only (1) |
-| model_agreement, % | 15 or less | | | | open, no model yet |
-| noise (stretch), mV rms, estimate from .noise | 1 or less | 0.25 | 0.29 | 0.38 | met |
-| prbs400 (stretch), bit errors at 400 Mbit/s | 0 | | 0 | | met |
-| preamp_cm_low, least preamp input common mode, V | 0.20 or more | 0.310 | 0.319 | 0.338 | met |
-| npn_vce, highest npn13G2 VCE with an overdriven burst, V | 1.4 or less | 1.28 | 1.20 | 1.15 | met |
-| thin_oxide, highest thin-oxide MOS voltage with an overdriven burst, V | 1.32 or less | 1.18 | 1.25 | 1.35 | missed (2) |
-| frontend_offset, squarer and level-shift offset, mV (40 samples) | 13 or less | 9.2 | | | met |
+| Row | Limit | slow_cold | tt | fast_hot | View | Status |
+|---|---|---|---|---|---|---|
+| prbs_tt, bit errors in 127 bits at 250 Mbit/s | 0 |  | 0 |  | schematic front end, extracted core | met |
+| prbs, the same at every corner | 0 | 0 | 0 | 0 | schematic front end, extracted core | met |
+| power, mW | 16 or less |  | 5.79 |  | schematic front end, extracted core | met |
+| preamp_cm, highest preamp input common mode, V | 1.2 or less | 0.315 | 0.316 | 0.326 | schematic front end, extracted core | met |
+| flatness, ripple of the squarer DC output from 6 to 8.5 GHz, dB | 3 or less | 0.65 | 0.61 | 0.59 | schematic front end, extracted core, clock low | met |
+| offset_sigma, comparator offset, mV sigma (1) | 8 or less | 1.63 |  |  | extracted core | met |
+| yield, share of 40 samples decoding 16 bits of their worst levels (1) | 0.95 or more | 1.00 |  |  | extracted core, front end of the same sample | met |
+| decision_time, ns at 1 mV overdrive | 1.5 or less | 0.880 |  |  | extracted core | met |
+| model_agreement, % | 15 or less |  |  |  | | open, no model yet |
+| noise (stretch), mV rms, estimate from .noise | 1 or less | 0.23 | 0.27 | 0.39 | preamp and latch schematics | met (stretch) |
+| prbs400 (stretch), bit errors at 400 Mbit/s | 0 |  | 0 |  | schematic front end, extracted core | met (stretch) |
+| preamp_cm_low, least preamp input common mode, V | 0.20 or more | 0.309 | 0.309 | 0.316 | schematic front end, extracted core | met |
+| npn_vce, highest npn13G2 VCE with an overdriven burst, V | 1.4 or less | 1.331 | 1.238 | 1.158 | schematic front end, extracted core | met |
+| thin_oxide, highest thin-oxide MOS voltage in the IP with an overdriven burst, V (2) | 1.32 or less | 1.164 | 1.278 | 1.387 | schematic front end, extracted core | open, missed at fast_hot |
+| frontend_offset, squarer and level-shift offset, mV sigma (1) | 13 or less | 10.6 |  |  | schematic front end | met |
+| one_margin, least one level less the trip point, mV | 30 or more | 127.2 | 85.4 | 44.6 | schematic front end, extracted core | met |
+| zero_margin, trip point less the highest zero level, mV | 30 or more | 40.8 | 42.3 | 45.7 | schematic front end, extracted core | met |
+| decision_time of the core alone, signoff/comparator.toml, ns | 1.5 or less | 0.880 | 0.566 | 0.407 | extracted core | met |
 
-(1) These rows are held to the extracted comparator core. The core is drawn (see Comparator layout), but the models configuration does not take its extracted netlist yet, so sign-off gives them no value. The figures shown are the schematic's, from `signoff sim signoff/romslicer.toml offset decision yield --corner slow_cold` run after the comparator changes. In the yield run the least margin between a level and the trip point was 25.0 mV, the lowest one 93.6 mV and the highest zero 16.8 mV at the preamp input.
+(1) From 40 mismatch samples at slow_cold. The offset is the trip point at code 0, found by bisection in each run.
 
-(2) From `signoff sim signoff/romslicer.toml stress --corner CORNER`, run after the comparator changes described under Rail excursions at fast_hot in the design failures. At fast_hot vdd is itself 1.32 V, so any excursion beyond the rails breaks the limit, and every CMOS edge of useful speed passes the rails by a few tens of millivolts. The worst device is the testbench load on qb (1.3523 V), and within the comparator the SR latch keepers see 1.3516 V.
+(2) The row is open and listed in signoff/pending. At fast_hot vdd is itself 1.32 V, so a node that passes either rail by any amount breaks the limit, and every CMOS edge of useful speed does by a few tens of millivolts. The attempts are described under Rail excursions at fast_hot and Inverter input beside its output in doc/failures.rst, and each one that did not close the row is recorded in doc/attempts, which the row names as out of reach.
 
-The flatness runs of the same sign-off run give the one level at the squarer output at 7.25 GHz and the level-shift gain: 122.6 mV and 0.93 at slow_cold, 92.7 mV and 0.92 at typical, 66.3 mV and 0.82 at fast_hot. At typical the comparator trips at 42.4 mV with code 8 and decides in 0.47 ns at 1 mV of overdrive (`signoff sim signoff/romslicer.toml decision --corner tt`).
+The squarer gives a one level of 183.1, 140.0 and 100.8 mV at its output at 7.25 GHz at slow_cold, tt and fast_hot, and the level shift passes 0.945, 0.939 and 0.923 of it (flatness bench, whole chain with the clock held low).
 
 ![Squarer DC output against carrier frequency](doc/flatness.png)
 
-The plot is made by `python3 -m measure.plots build/signoff/romslicer/spec doc` from the flatness runs of that sign-off run.
+The plot is made by `python3 -m measure.plots build/signoff/romslicer/spec doc` from the flatness runs of the same sign-off run.
 
-The threshold code is 8 (code3 high), which puts the trip point at 42.4 mV at the preamp input at typical.
-The plan's threshold window at typical, taken from the comparator offset budget and the one level at the clock edge at fast_hot, is 25 to 52 mV, and code 8 lies within it.
-The trip point was read from `signoff sim signoff/romslicer.toml decision --corner tt` (trip_mv = 42.429), and the code is held at every corner in `benches/code.inc`.
+## Threshold code
+
+The code is 8 (code3 high), held at every corner in benches/code.inc.
+It was chosen at typical as the code with the largest least margin over the three corners, from nominal runs of the yield bench on the drawn core (`signoff sim signoff/romslicer.toml yield --corner slow_cold,tt,fast_hot --samples 0`, with the code changed in benches/code.inc).
+Those runs were made before the last change of the SR latch tracks, which moved the trip points by 0.3 mV or less.
+
+| Code | Least margin, mV | Where |
+|---|---|---|
+| 7 | 35.6 | zero, slow_cold |
+| 8 | 40.3 | zero, slow_cold |
+| 9 | 38.2 | one, fast_hot |
+
+At code 8 the trip point sits in this window of levels at the preamp input at the clock edge (nominal yield runs of the same CI run).
+
+| Corner | Highest zero, mV | Trip point, mV | Least one, mV |
+|---|---|---|---|
+| slow_cold | -1.1 | 39.7 | 166.9 |
+| tt | -0.8 | 41.4 | 126.8 |
+| fast_hot | -0.8 | 44.9 | 89.5 |
+
+The threshold LSB is about 5.0, 5.4 and 5.8 mV at the three corners (half the difference of the trip points at codes 7 and 9, decision bench on the schematic).
+Codes 1 to 3 lie within the offset spread of the front end and comparator together, so a part can decide ones with no input, and at code 0 the offset alone decides.
+
+## Mismatch, sweeps and crossings
+
+With 40 mismatch samples the whole of each sample is drawn, front end and extracted comparator together, and the comparator is then fed the worst levels of its own front end.
+The yield row decodes in 40 of 40 samples at slow_cold in the CI run, and the sweep in doc/sweeps.rst (`make sweeps`) in 40 of 40 at fast_hot and at typical.
+The front-end offset at the preamp input is 10.6 mV sigma, and the comparator offset 1.63 mV sigma, both at slow_cold.
+
+doc/crossings.rst (`make crossings`) holds the flatness, margin, decision-time and device-voltage rows at slow_cold, at fast_hot with vdd 1.08 V and vcc 2.6 or 2.8 V, and with slow transistors against best-case passives and fast transistors against worst-case passives.
+Every row is met there except thin_oxide with fast transistors at vdd 1.32 V, for the reason given above.
+At the supply crossings the preamp input common mode is 0.334 V at slow_cold and 0.318 V at fast_hot with vcc 2.8 V and vdd 1.08 V, and 0.290 V at fast_hot with vcc 2.6 V and vdd 1.08 V (operating point of the feoffset bench, schematic).
 
 ## Ports
 
@@ -74,22 +107,23 @@ A one is a 2 ns burst of a 7.25 GHz carrier at 40 mV peak differential at the pi
 
 | Block | File | Contents |
 |---|---|---|
-| squarer | cells/squarer.sp | input coupling and bias, matching delay, input followers, Gilbert cell with sixteen npn13G2 instances per quad transistor, 1 mA tail, RC loads |
+| squarer | cells/squarer.sp | 3 pF input coupling and bias, matching delay, input followers, Gilbert cell with sixteen npn13G2 instances per quad transistor, 1 mA tail, 1.03 kohm loads with 200 fF |
 | levelshift | cells/levelshift.sp | followers with collector resistors, bypassed series resistors, self-cascode sinks, and the replica that sets their current |
 | bias | cells/bias.sp | reference diode for nbh, 25 uA sink for the preamp |
 | preamp | cells/preamp.sp | degenerated PMOS pair, resistive loads, binary threshold current with a matching dummy array |
 | strongarm | cells/strongarm.sp | PMOS-input StrongARM latch and its clock buffer |
 | srlatch | cells/srlatch.sp | cross-coupled keepers set through two inverter stages, every source on a rail |
-| comparator | cells/comparator.sp | preamp, strongarm and srlatch |
+| comparator | cells/comparator.sp | preamp, strongarm and srlatch, drawn as one core |
 | romslicer | cells/romslicer.sp | wiring of the blocks |
 
 Each current that is copied from ibias in the vcc domain flows in an sg13_hv_nmos of 1 um length on the bias line nbh, 50 uA per 20 um of width.
 The level-shift sinks are lv NMOS self-cascodes, whose current comes from the replica. The replica senses its current with an sg13_hv_pmos mirror, which the plan did not list for that block, because a diode-connected NMOS at the bottom of the replica divider would have added a VGS term to the common mode.
+The comparator files carry no estimated wire loads, because the drawn core's extraction provides them.
 
 ## Comparator layout
 
 The comparator core is drawn by layout/comparator.py, which places the PDK's PCells (library SG13_dev) and draws every wire explicitly.
-`make layout` writes build/layout/comparator.gds and the plot below, and `signoff run signoff/comparator.toml` checks the layout and simulates its extracted netlist.
+`make layout` writes build/layout/comparator.gds and `make layout-plot` the plot below. `signoff run signoff/comparator.toml` checks the layout and simulates its extracted netlist, and signoff/romslicer.toml simulates that netlist in every bench that holds the comparator.
 
 ![Drawn comparator core](doc/comparator_layout.png)
 
@@ -109,55 +143,61 @@ The pins are labelled in the top cell:
 | q, qb | Metal3 |
 | vdd, gnd | Metal2 |
 
-The figures below are from `signoff run signoff/comparator.toml -j 2` on the drawn core (SIGNOFF PASS). The decision times and trip points are from the decision bench on the extracted netlist, and the schematic figures beside them from `signoff sim signoff/comparator.toml decision --schematic`, which simulates the same netlists without wire loads.
+The figures below are from the same CI run, `signoff run signoff/comparator.toml` on the drawn core (SIGNOFF PASS). The decision times and trip points are from the decision bench on the extracted netlist. The schematic figures beside them are from `signoff sim signoff/comparator.toml decision --schematic`, which simulates the same netlists without wire loads.
 
 | Check or row | Result |
 |---|---|
 | DRC, the PDK's KLayout deck | 0 violations |
 | LVS | match, 53 devices and 12 ports |
-| wiring capacitance of the extraction (comparator.wiring_fF) | 269.5 fF |
+| wiring capacitance of the extraction (comparator.wiring_fF) | 266.2 fF |
 | area (comparator.area_um2), 61.6 by 67.6 um | 4164 um2 |
-| planted fault latch_inputs_open | caught by lvs |
+| planted fault latch_inputs_open | caught by LVS |
 
 | Corner | decision_time, extracted, ns | schematic, ns | trip point, extracted, mV | schematic, mV |
 |---|---|---|---|---|
-| slow_cold | 0.966 | 0.669 | 39.8 | 40.0 |
-| tt | 0.580 | 0.393 | 41.9 | 42.4 |
-| fast_hot | 0.418 | 0.303 | 45.1 | 44.8 |
+| slow_cold | 0.880 | 0.669 | 40.1 | 40.0 |
+| tt | 0.566 | 0.393 | 41.7 | 42.4 |
+| fast_hot | 0.407 | 0.303 | 45.0 | 44.8 |
 
 The decision time is held to the specification's 1.5 ns at every corner in signoff/comparator.toml.
-The extraction gives 9.2 fF of wiring on the StrongARM outp and 9.9 fF on its outn, 22.6 and 23.0 fF on the preamp outp and outn, and 7.8 and 8.1 fF on q and qb.
-The rows offset_sigma, yield and decision_time of signoff/romslicer.toml still simulate the schematic, because that configuration does not take the drawn core yet.
 
 ## Benches
 
-| Bench | Deck | Figures |
-|---|---|---|
-| prbs | benches/prbs.sp | whole chain, PRBS7 with 127 checked bits at 250 Mbit/s: bit_errors, power_mw, preamp_cm_v, preamp_cm_min_v, pin_mv |
-| prbs400 | benches/prbs400.sp | the same at 400 Mbit/s with 1.25 ns bursts |
-| flatness | benches/flatness.sp | squarer loaded by the level shift, 40 mV at the pins from 6 to 8.5 GHz: ripple_db (by the post step), one_mv, shift_gain |
-| offset | benches/offset.sp | comparator trip point by bisection at the chosen code: trip_mv, offset_mv |
-| yield | benches/yield.sp | worst one and zero levels of the front end in the same mismatch sample, then 16 bits of them into the comparator: decoded, margin_mv |
-| decision | benches/decision.sp | trip point, then 1 mV of overdrive after an opposite decision: tdec_ns |
-| noise | benches/noise.sp | input-referred comparator noise, an estimate from .noise: vn_mv |
-| stress | benches/stress.sp | whole chain with one burst ten times overdriven: vce_max_v, vmos_max_v |
-| feoffset | benches/feoffset.sp | squarer and level-shift offset at the preamp input with no input: offset_mv |
+| Bench | Deck | Figures | CPU minutes a run |
+|---|---|---|---|
+| prbs | benches/prbs.sp | whole chain, PRBS7 with 127 checked bits at 250 Mbit/s: bit_errors, power_mw, preamp_cm_v, preamp_cm_min_v, pin_mv | 12.4 |
+| prbs400 | benches/prbs400.sp | the same at 400 Mbit/s with 1.25 ns bursts (typical) | 7.5 |
+| flatness | benches/flatness.sp | whole chain with the clock low, 40 mV at the pins from 6 to 8.5 GHz: ripple_db (by the post step), one_mv, shift_gain | 1.4 |
+| offset | benches/offset.sp | comparator trip point at code 0 by bisection: offset_mv | 0.6 |
+| yield | measure/yieldbench.py with benches/yield_frontend.cir and benches/yield_levels.cir | front end of one sample with 40 mV bursts, then 16 bits of its worst levels into its comparator, and the trip point by bisection: decoded, one_mv, zero_mv, trip_mv, one_margin_mv, zero_margin_mv | 1.4 |
+| decision | benches/decision.sp | trip point, then 1 mV of overdrive after an opposite decision: tdec_ns | 0.8 |
+| noise | benches/noise.sp | static trip point at the chosen code, then input-referred comparator noise, an estimate from .noise: vn_mv | 0.02 |
+| stress | benches/stress.sp | whole chain with one burst ten times overdriven, devices of the IP only: vce_max_v, vmos_max_v | 0.6 |
+| feoffset | benches/feoffset.sp | squarer and level-shift offset at the preamp input with no input: offset_mv | 0.02 |
 
+The sign-off run of signoff/romslicer.toml makes about 140 CPU minutes of runs, most of them the 40 samples each of yield and offset at slow_cold and the four prbs runs.
+The yield bench is a command bench with two decks that include the same sample header, so the front end and the comparator carry one mismatch draw.
+The comparator deck drives its levels through the level shift's output network (150 ohm, then 5 kohm bypassed by 15 pF on each side), because the front-end run already holds the memory of the real chain.
+A CPU minute is one minute of one ngspice thread, read from the file times of the run folders of the same CI run at slow_cold, with all eight cores busy.
 The bursts are set to 40 mV at the pins by an AC run of the same circuit before each transient, and each bench prints the pin amplitude it applied.
 The PWL envelopes in benches/stimulus are generated by `python3 -m measure.stimulus`.
-The measurements (PRBS7, bit checking, decision time, ripple, device stress) are in the `measure` package, with tests in tests/.
+The measurements (PRBS7, bit checking, levels at the clock edges, decision time, ripple, device stress) are in the `measure` package, with tests in tests/.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45, KLayout, Magic and Netgen, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | runs the prbs bench at typical and prints the decoded bits and the errors |
-| `make layout` | draws the comparator core into build/layout/comparator.gds and plots it into doc/comparator_layout.png |
+| `make layout` | draws the comparator core into build/layout/comparator.gds |
+| `make layout-plot` | draws the core and plots it into doc/comparator_layout.png |
 | `make check` | runs the tests, draws the comparator core, then runs `signoff run` on every configuration in signoff/ |
+| `make sweeps` | 40-sample yield at fast_hot and typical, recorded in doc/sweeps.rst (outside CI) |
+| `make crossings` | the corner crossings, recorded in doc/crossings.rst (outside CI) |
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest and matplotlib from PyPI), runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL.
-The corners and limits are in signoff/romslicer.limits.toml, a copy of the locked file, and the project's own rows are in signoff/romslicer.toml.
-Design failures and their fixes are kept in doc/failures.rst, and the review of the plan in doc/design_review.rst.
+`.ci/run` installs make and patch from Debian and the Python packages (numpy, scipy, pytest and matplotlib from PyPI), runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL.
+The corners and limits are in signoff/romslicer.limits.toml, a copy of the locked file, and the project's own rows are in signoff/romslicer.toml and signoff/comparator.toml.
+The planted faults are the matching-delay resistors drawn ten times too long (caught by one_margin) and a via left out between the preamp outputs and the StrongARM inputs in the layout script (caught by LVS).
+Design failures and their fixes are kept in doc/failures.rst, and the reviews of the plan and of the first release in doc/design_review.rst.
