@@ -2,18 +2,7 @@ import numpy as np
 import pytest
 
 from measure import edges, yieldbench
-
-SUPPLY = 1.2
-PERIOD = 4e-9
-BURST = 2e-9
-
-
-def clock(time, count):
-    value = np.zeros_like(time)
-    for k in range(count):
-        rise = BURST + k * PERIOD
-        value += np.clip((time - rise) / 50e-12 + 0.5, 0, 1) - np.clip((time - rise - PERIOD / 2) / 50e-12 + 0.5, 0, 1)
-    return SUPPLY * value
+from test_edges import BURST, PERIOD, SUPPLY, clock_wave as clock
 
 
 def test_levels_are_read_at_the_clock_edges():
