@@ -1,4 +1,3 @@
-.include cells/comparator.sp
 .include benches/code.inc
 .include benches/loads.inc
 

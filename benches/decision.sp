@@ -1,5 +1,6 @@
 comparator decision time at 1 mV overdrive after an opposite decision
 .param cm=0.25 vd=0 step=0
+.include cells/comparator.sp
 .include benches/comparator_tb.inc
 
 .control

@@ -1,5 +1,6 @@
 comparator input-referred offset by bisection at code 0
 .param cm=0.25 vd=0 step=0
+.include cells/comparator.sp
 .include benches/comparator_tb.inc
 
 .control

@@ -1,6 +1,6 @@
 .include benches/code.inc
 .include benches/loads.inc
-.param carrier=7.25g amp=40m
+.param carrier=7.25g amp=40m clockhigh={vdd}
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
@@ -15,7 +15,7 @@ rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
 * clock rising at the end of each burst
-vclock clocksource 0 pulse(0 {vdd} {burst-25p} 50p 50p {period/2-50p} {period})
+vclock clocksource 0 pulse(0 {clockhigh} {burst-25p} 50p 50p {period/2-50p} {period})
 rclock clocksource clk 50
 
 xdut inp inn clk code3 code2 code1 code0 ibias q qb vcc vdd 0 romslicer

@@ -36,7 +36,7 @@ def test_committed_includes_are_current(tmp_path):
     stimulus.main(["--out", str(tmp_path)])
     from pathlib import Path
     committed = Path(__file__).resolve().parents[1] / "benches" / "stimulus"
-    for name in list(stimulus.PATTERNS) + ["yield_bursts", "yield_levels"]:
+    for name in list(stimulus.PATTERNS) + ["yield_bursts", "yield_levels", "sensitivity_bursts"]:
         assert (tmp_path / f"{name}.inc").read_text() == (committed / f"{name}.inc").read_text()
 
 
@@ -53,6 +53,13 @@ def test_level_text_holds_both_levels():
 
 
 def test_bursts_follow_the_front_end_bits():
-    text = stimulus.yield_text()
+    text = stimulus.bursts_text()
     highs = [line for line in text.splitlines() if line.startswith("+ ") and line.endswith(" 1")]
     assert len(highs) == 2 * sum(stimulus.FRONT_END_BITS)
+
+
+def test_sensitivity_bursts_follow_the_level_bits():
+    text = stimulus.bursts_text(stimulus.LEVEL_BITS, "sensitivity")
+    highs = [line for line in text.splitlines() if line.startswith("+ ") and line.endswith(" 1")]
+    assert len(highs) == 2 * sum(stimulus.LEVEL_BITS) == 16
+    assert ".param bursttstop=7.02e-08" in text

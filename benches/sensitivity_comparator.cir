@@ -1,0 +1,95 @@
+* comparator fed through the output network of the level shift: trip point, then the instant at
+* which it samples, found by stepping the input from a one to a zero near the second decision
+.include benches/code.inc
+.include benches/loads.inc
+.param vcm=0.31 vd=0 above=0 below=0 tstep=20n
+.csparam supply={vdd}
+
+vdd vdd 0 {vdd}
+vcc vcc 0 {vcc}
+ibias 0 ibias dc 100u
+xbias ibias nbh ipre vcc vdd 0 bias
+
+* the trip point plus above until tstep, then less below
+vlevelp levelp 0 pwl(0 {vcm+(vd+above)/2} {tstep-10p} {vcm+(vd+above)/2} {tstep+10p} {vcm+(vd-below)/2})
+vleveln leveln 0 pwl(0 {vcm-(vd+above)/2} {tstep-10p} {vcm-(vd+above)/2} {tstep+10p} {vcm-(vd-below)/2})
+rfollowerp levelp emitterp 150
+rfollowern leveln emittern 150
+rshiftp emitterp inp 5k
+rshiftn emittern inn 5k
+cbypassp emitterp inp 15p
+cbypassn emittern inn 15p
+
+* clock rising through mid-supply at 2 ns and 6 ns
+vclock clocksource 0 pulse(0 {vdd} 1.975n 50p 50p 1.95n 4n)
+rclock clocksource clk 50
+
+xlevel inp inn clk code3 code2 code1 code0 ipre q qb vdd 0 comparator
+xloadq q vdd digitalload
+xloadqb qb vdd digitalload
+
+.save v(q)
+
+.control
+set num_threads=1
+let halfsupply = supply/2
+
+* trip point with a constant input, read at the second decision
+let low = -0.02
+let high = 0.12
+repeat 12
+  let middle = (low + high)/2
+  alterparam vd = $&middle
+  reset
+  tran 10p 7.5n
+  meas tran qread find v(q) at=7.5n
+  if qread > halfsupply
+    set one = 1
+  else
+    set one = 0
+  end
+  setplot const
+  destroy all
+  if $one = 1
+    let high = middle
+  else
+    let low = middle
+  end
+end
+let trip = (low + high)/2
+let trip_mv = 1000*trip
+echo "trip_mv = $&trip_mv"
+
+* sampling instant: a step after it leaves a one, a step before it a zero; the step down to
+* three times the overdrive crosses later, and the two times give the pole and the instant
+if crossings > 0
+  alterparam vd = $&trip
+  alterparam above = 5m
+  foreach below 5m 15m
+    alterparam below = $below
+    let early = 4.3e-9
+    let late = 6.5e-9
+    repeat 10
+      let middle = (early + late)/2
+      alterparam tstep = $&middle
+      reset
+      tran 5p 7.5n
+      meas tran qread find v(q) at=7.5n
+      if qread > halfsupply
+        set one = 1
+      else
+        set one = 0
+      end
+      setplot const
+      destroy all
+      if $one = 1
+        let late = middle
+      else
+        let early = middle
+      end
+    end
+    let crossing_ps = 1e12*((early + late)/2 - 6e-9)
+    echo "crossing below $below: $&crossing_ps ps"
+  end
+end
+.endc

@@ -1,0 +1,318 @@
+"""Sensitivity bench: the least burst amplitude that decodes 16 bits, on the transistors and on the model.
+
+Run by signoff as a command bench. The block runs of the same corner give the model its parameters,
+and the whole chain is bisected beside them in parallel rounds.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from measure import edges, stimulus, waveform
+from measure.yieldbench import BenchError, cell_includes, check_log
+
+CARRIER = 7.25e9
+HIGHEST = 0.040
+RESOLUTION = 0.001
+ROUND = 3
+WORKERS = 6
+CODE = re.compile(r"^\.param\s+code\s*=\s*(\d+)\s*$", re.M)
+TRIP = re.compile(r"^trip_mv = (\S+)\s*$", re.M)
+CROSSING = re.compile(r"^crossing below (\S+): (\S+) ps\s*$", re.M)
+STEPS = {"5m": (0.005, 0.005), "15m": (0.005, 0.015)}
+
+# envelope of the front-end block run, benches/sensitivity_frontend.cir
+STEP = 1.025e-9
+WINDOWS = {"none": (0.5e-9, 1.0e-9), "low": (3.5e-9, 4.5e-9), "high": (7.0e-9, 8.0e-9)}
+
+
+def integral(time, value, start, stop):
+    """Integral from start to stop, with both ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise edges.MeasureError(f"window {start:g} to {stop:g} s outside the run")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 8:
+        raise edges.MeasureError(f"too few samples from {start:g} to {stop:g} s")
+    span = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(span, time, value), span))
+
+
+def mean_over(time, value, window, frequency=CARRIER):
+    """Time average over the whole carrier cycles that end a window."""
+    start, stop = window
+    cycles = math.floor((stop - start) * frequency)
+    if cycles < 1:
+        raise edges.MeasureError(f"window {start:g} to {stop:g} s holds no whole carrier cycle")
+    return integral(time, value, stop - cycles / frequency, stop) / (cycles / frequency)
+
+
+def amplitude_over(time, value, window):
+    """Peak of a sine from its rms over whole cycles."""
+    centred = value - mean_over(time, value, window)
+    return math.sqrt(2 * mean_over(time, centred ** 2, window))
+
+
+def knee_fit(first, second):
+    """Conversion gain and knee of u = k a^2 / (1 + (a/knee)^2) through two (amplitude, level) points."""
+    (a1, u1), (a2, u2) = sorted([first, second])
+    if not 0 < a1 < a2 or u1 <= 0 or u2 <= 0:
+        raise edges.MeasureError(f"squarer levels {u1:g} V at {a1:g} V and {u2:g} V at {a2:g} V do not rise")
+    slope = (a1 ** 2 / u1 - a2 ** 2 / u2) / (a1 ** 2 - a2 ** 2)
+    inverse_gain = a1 ** 2 / u1 - slope * a1 ** 2
+    if slope <= 0 or inverse_gain <= 0:
+        raise edges.MeasureError("the squarer does not compress between the two amplitudes")
+    return 1 / inverse_gain, math.sqrt(inverse_gain / slope)
+
+
+def time_constant(time, value, start, stop, initial, final):
+    """Equivalent time constant of a step from its settling area, which the carrier ripple averages out."""
+    if final == initial:
+        raise edges.MeasureError("the step has no height")
+    return (stop - start) - (integral(time, value, start, stop) - initial * (stop - start)) / (final - initial)
+
+
+def frontend_parameters(time, pins, squarer, shifted, common):
+    """Squarer gain, knee and pole and the level-shift gain from the front-end block run."""
+    offset = mean_over(time, squarer, WINDOWS["none"])
+    points = []
+    for name in ("low", "high"):
+        amplitude = amplitude_over(time, pins, WINDOWS[name])
+        points.append((amplitude, mean_over(time, squarer, WINDOWS[name]) - offset))
+    gain, knee = knee_fit(*points)
+    tau = time_constant(time, squarer, STEP, WINDOWS["low"][0], offset, points[0][1] + offset)
+    if tau <= 0:
+        raise edges.MeasureError(f"time constant {tau:g} s")
+    shift_offset = mean_over(time, shifted, WINDOWS["none"])
+    shift_gain = (mean_over(time, shifted, WINDOWS["high"]) - shift_offset) / points[1][1]
+    return {
+        "common": mean_over(time, common, WINDOWS["high"]),
+        "squarer_gain": gain,
+        "squarer_knee": knee,
+        "squarer_pole": 1 / (2 * math.pi * tau),
+        "shift_gain": shift_gain,
+        "shift_offset": shift_offset,
+        "low_amplitude": points[0][0],
+        "high_amplitude": points[1][0],
+    }
+
+
+def comparator_dynamics(crossings):
+    """Pole and sampling instant of a comparator that filters its input with one pole.
+
+    crossings maps (above, below) to the step time, from the clock edge, at which a step from the
+    trip point plus above to the trip point less below turns the decision. The filtered step then
+    reaches the trip point exactly at the sampling instant, tau ln((above + below)/below) after it.
+    """
+    if len(crossings) != 2:
+        raise edges.MeasureError(f"{len(crossings)} step crossings, need 2")
+    (first, early), (second, late) = sorted(crossings.items(), key=lambda item: item[1])
+    spans = [math.log((above + below) / below) for above, below in (first, second)]
+    if spans[0] <= spans[1]:
+        raise edges.MeasureError("the earlier crossing must come from the smaller undershoot")
+    tau = (late - early) / (spans[0] - spans[1])
+    return tau, early + tau * spans[0]
+
+
+def interior(low, high, count):
+    return [low + (high - low) * k / (count + 1) for k in range(1, count + 1)]
+
+
+def least_decoding(trial, high=HIGHEST, resolution=RESOLUTION, count=ROUND):
+    """Bracket the least decoding amplitude in rounds of count trials, to within resolution.
+
+    No burst decodes a pattern with ones, so zero is the failing end. The top is tried in the first
+    round. Returns the failing and decoding ends and every trial.
+    """
+    low, verified, tried = 0.0, False, {}
+    while not verified or high - low > resolution:
+        points = interior(low, high, count) if verified else interior(low, high, count - 1) + [high]
+        results = trial(points)
+        if len(results) != len(points):
+            raise BenchError(f"{len(results)} results for {len(points)} amplitudes")
+        tried.update(zip(points, (bool(result) for result in results)))
+        ordered = sorted(tried.items())
+        passing = [amplitude for amplitude, decoded in ordered if decoded]
+        if not passing:
+            raise BenchError(f"no amplitude up to {high * 1e3:g} mV decodes")
+        failing_above = [amplitude for amplitude, decoded in ordered if not decoded and amplitude > passing[0]]
+        if failing_above:
+            raise BenchError(f"{failing_above[0] * 1e3:.3f} mV fails above {passing[0] * 1e3:.3f} mV, "
+                             "so decoding is not monotonic in amplitude")
+        low = max([0.0] + [amplitude for amplitude, decoded in ordered if not decoded])
+        high, verified = passing[0], True
+    return low, high, tried
+
+
+def threshold_code(text):
+    found = CODE.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} code parameters in benches/code.inc")
+    code = int(found[0])
+    if not 0 < code < 16:
+        raise BenchError(f"code {code} gives no trip-point step")
+    return code
+
+
+def step_crossings(log_text):
+    found = CROSSING.findall(log_text)
+    if sorted(below for below, _ in found) != sorted(STEPS):
+        raise BenchError(f"step crossings {found} in a comparator log")
+    return {STEPS[below]: float(value) * 1e-12 for below, value in found}
+
+
+def trip_point(log_text):
+    found = TRIP.findall(log_text)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} trip point lines in a comparator log")
+    return float(found[0]) * 1e-3
+
+
+def run_deck(folder, name, lines):
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    check_log(log, name)
+    return log
+
+
+class Bench:
+    def __init__(self, folder, root, common, supply):
+        self.folder, self.root, self.common, self.supply = folder, root, common, supply
+
+    def frontend(self):
+        run_deck(self.folder, "frontend", ["romslicer sensitivity, front end", *self.common,
+                                           f".include {self.root / 'benches' / 'sensitivity_frontend.cir'}"])
+        names = ["pins", "squarer", "shifted", "common"]
+        time, wave = waveform.read_wrdata(self.folder / "frontend.txt", names)
+        return frontend_parameters(time, *(wave[name] for name in names))
+
+    def decision(self, code):
+        """The decision bench's own deck at one code: trip point and decision time."""
+        name = f"decision_code{code}"
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        deck = (self.root / "benches" / "decision.sp").read_text().splitlines()
+        own = [line for line in deck[1:] if line.strip() not in (".include cells/comparator.sp", ".end")]
+        at = own.index(".include benches/comparator_tb.inc") + 1
+        log = run_deck(folder, name, [f"romslicer sensitivity, decision at code {code}", *self.common,
+                                      *own[:at], f".param code={code}", *own[at:]])
+        time, wave = waveform.read_wrdata(folder / "decision.txt", ["v(clk)", "v(q)"])
+        return trip_point(log), edges.decision_time(time, wave["v(clk)"], wave["v(q)"], self.supply)
+
+    def sampler(self, code, common, crossings):
+        """Trip point through the level-shift network at the chain's common mode, and the step crossings."""
+        name = f"sampler_code{code}"
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        log = run_deck(folder, name, [
+            f"romslicer sensitivity, comparator at code {code}", *self.common,
+            f".include {self.root / 'benches' / 'sensitivity_comparator.cir'}",
+            f".param code={code} vcm={common:.6g}", f".csparam crossings={int(crossings)}"])
+        return trip_point(log), step_crossings(log) if crossings else {}
+
+    def chain(self, amplitude):
+        name = f"chain_{amplitude * 1e6:.0f}uv"
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        run_deck(folder, name, [
+            f"romslicer sensitivity, whole chain at {amplitude * 1e3:.3f} mV", *self.common,
+            f".csparam target={amplitude:.6g}",
+            f".include {self.root / 'benches' / 'sensitivity_chain.cir'}"])
+        time, wave = waveform.read_wrdata(folder / "chain.txt", ["v(clk)", "v(q)", "v(qb)"])
+        bits = stimulus.LEVEL_BITS
+        decided = edges.decide_bits(time, wave["v(clk)"], wave["v(q)"], wave["v(qb)"], len(bits), self.supply)
+        return edges.bit_errors(decided, bits, 1) == 0
+
+
+def write_parameters(path, values):
+    lines = ["# generated by python3 -m measure.sensitivity from the block runs of this folder",
+             "# noise is 0 here because the transistor runs it is compared with are noiseless"]
+    lines += [f"{name} {value:.8g}" for name, value in values.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    from measure import model
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    root = Path.cwd()
+    code = threshold_code((root / "benches" / "code.inc").read_text())
+    common = [f".include {header}", f".include {netlist}", *cell_includes(root, netlist)]
+    bench = Bench(folder, root, common, supply)
+
+    # block runs beside the first round of the chain
+    def comparator(front):
+        return bench.sampler(code, front.result()["common"], True), bench.sampler(0, front.result()["common"], False)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        frontend = pool.submit(bench.frontend)
+        samplers = pool.submit(comparator, frontend)
+        decision = pool.submit(bench.decision, code)
+        low, high, tried = least_decoding(lambda points: list(pool.map(bench.chain, points)))
+        front = frontend.result()
+        (trip, crossings), (offset, _) = samplers.result()
+        decision_trip, decision_time = decision.result()
+    tau, sample_delay = comparator_dynamics(crossings)
+
+    parameters = {
+        "squarer_gain": front["squarer_gain"],
+        "squarer_knee": front["squarer_knee"],
+        "squarer_pole": front["squarer_pole"],
+        "shift_gain": front["shift_gain"],
+        "shift_offset": front["shift_offset"],
+        "trip_offset": offset,
+        "trip_step": (trip - offset) / code,
+        "comparator_pole": 1 / (2 * math.pi * tau),
+        "sample_delay": sample_delay,
+        "decision_time": decision_time,
+        "noise": 0.0,
+    }
+    print(f"squarer_gain = {front['squarer_gain']:.4f}")
+    print(f"squarer_knee_mv = {front['squarer_knee'] * 1e3:.3f}")
+    print(f"squarer_pole_mhz = {front['squarer_pole'] * 1e-6:.1f}")
+    print(f"shift_gain = {front['shift_gain']:.4f}")
+    print(f"shift_offset_mv = {front['shift_offset'] * 1e3:.3f}")
+    print(f"common_v = {front['common']:.4f}")
+    print(f"trip_mv = {trip * 1e3:.3f}")
+    print(f"offset_mv = {offset * 1e3:.3f}")
+    print(f"comparator_pole_mhz = {parameters['comparator_pole'] * 1e-6:.1f}")
+    print(f"sample_delay_ps = {sample_delay * 1e12:.1f}")
+    print(f"decision_trip_mv = {decision_trip * 1e3:.3f}")
+    print(f"decision_ns = {decision_time * 1e9:.4f}")
+    print(f"transistor_runs = {len(tried)}")
+    print(f"transistor_fail_mv = {low * 1e3:.3f}")
+    print(f"transistor_mv = {high * 1e3:.3f}")
+    parameters_path = folder / "model.params"
+    write_parameters(parameters_path, parameters)
+
+    # the model, bisected the same way
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    model.compile_bench(model_folder)
+    model_low, model_high, _ = least_decoding(
+        lambda points: [model.decodes(parameters_path, amplitude, model_folder) for amplitude in points])
+
+    print(f"model_fail_mv = {model_low * 1e3:.3f}")
+    print(f"model_mv = {model_high * 1e3:.3f}")
+    print(f"error_pct = {abs(model_high - high) / high * 100:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, ValueError, BenchError, edges.MeasureError, waveform.WaveformError) as error:
+        print(f"sensitivity: {error}", file=sys.stderr)
+        sys.exit(1)

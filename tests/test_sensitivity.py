@@ -1,0 +1,166 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import edges, sensitivity
+from measure.yieldbench import BenchError
+
+CARRIER = sensitivity.CARRIER
+
+
+def uneven_time(stop, step=3e-12):
+    steps = np.tile([step, 0.5 * step, 1.5 * step], int(stop / (3 * step)) + 1)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def squarer_level(amplitude, gain, knee):
+    return gain * amplitude ** 2 / (1 + (amplitude / knee) ** 2)
+
+
+def frontend_waves(gain=100.0, knee=0.095, tau=0.36e-9, shift_gain=0.94, shift_offset=-0.002, offset=0.001):
+    """The block run's three waveforms, with the envelope of benches/sensitivity_frontend.cir."""
+    time = uneven_time(8e-9)
+    envelope = np.interp(time, [0, 1e-9, 1.05e-9, 4.5e-9, 4.55e-9, 8e-9], [0, 0, 0.5, 0.5, 1, 1])
+    pins = 0.04 * envelope * np.sin(2 * math.pi * CARRIER * time)
+    squarer = np.full_like(time, offset)
+    for k in range(1, len(time)):
+        target = offset + squarer_level(0.04 * envelope[k], gain, knee)
+        squarer[k] = target + (squarer[k - 1] - target) * math.exp(-(time[k] - time[k - 1]) / tau)
+    ripple = 0.002 * envelope ** 2 * np.cos(4 * math.pi * CARRIER * time)
+    shifted = shift_offset + shift_gain * (squarer - offset) + ripple
+    common = 0.31 + 0.0 * time
+    return time, pins, squarer + ripple, shifted, common
+
+
+def test_mean_and_amplitude_over_whole_cycles():
+    time = uneven_time(2e-9)
+    wave = 0.003 + 0.02 * np.sin(2 * math.pi * CARRIER * time + 0.4)
+    assert sensitivity.mean_over(time, wave, (0.5e-9, 1.9e-9)) == pytest.approx(0.003, abs=2e-5)
+    assert sensitivity.amplitude_over(time, wave, (0.5e-9, 1.9e-9)) == pytest.approx(0.02, rel=2e-3)
+
+
+def test_window_without_a_cycle_fails():
+    time = uneven_time(2e-9)
+    with pytest.raises(edges.MeasureError):
+        sensitivity.mean_over(time, time, (1e-9, 1.1e-9))
+
+
+def test_knee_fit_in_both_orders():
+    low = (0.02, squarer_level(0.02, 100.0, 0.095))
+    high = (0.04, squarer_level(0.04, 100.0, 0.095))
+    for points in ((low, high), (high, low)):
+        gain, knee = sensitivity.knee_fit(*points)
+        assert gain == pytest.approx(100.0, rel=1e-9)
+        assert knee == pytest.approx(0.095, rel=1e-9)
+
+
+def test_a_squarer_that_does_not_compress_fails():
+    with pytest.raises(edges.MeasureError):
+        sensitivity.knee_fit((0.02, 0.04), (0.04, 0.17))
+    with pytest.raises(edges.MeasureError):
+        sensitivity.knee_fit((0.02, -0.04), (0.04, 0.16))
+
+
+def test_time_constant_of_a_rippled_step():
+    time = uneven_time(4e-9)
+    step = 1e-9
+    wave = np.where(time < step, 0.0, 0.1 * (1 - np.exp(-(time - step) / 0.3e-9)))
+    wave = wave + 0.004 * np.cos(4 * math.pi * CARRIER * time) * (time > step)
+    assert sensitivity.time_constant(time, wave, step, 3.5e-9, 0.0, 0.1) == pytest.approx(0.3e-9, rel=0.01)
+
+
+def test_frontend_parameters_from_known_blocks():
+    found = sensitivity.frontend_parameters(*frontend_waves())
+    assert found["squarer_gain"] == pytest.approx(100.0, rel=0.01)
+    assert found["squarer_knee"] == pytest.approx(0.095, rel=0.03)
+    assert found["squarer_pole"] == pytest.approx(1 / (2 * math.pi * 0.36e-9), rel=0.05)
+    assert found["shift_gain"] == pytest.approx(0.94, rel=0.005)
+    assert found["shift_offset"] == pytest.approx(-0.002, abs=5e-5)
+    assert found["high_amplitude"] == pytest.approx(0.04, rel=0.005)
+    assert found["common"] == pytest.approx(0.31)
+
+
+def test_a_halved_gain_is_seen():
+    assert sensitivity.frontend_parameters(*frontend_waves(gain=50.0))["squarer_gain"] == pytest.approx(50, rel=0.01)
+
+
+def bisect_at(threshold, **options):
+    calls = []
+
+    def trial(points):
+        calls.append(list(points))
+        return [amplitude >= threshold for amplitude in points]
+
+    return sensitivity.least_decoding(trial, **options), calls
+
+
+def test_bisection_brackets_the_threshold_within_a_millivolt():
+    for threshold in (0.0213, 0.0036, 0.0399):
+        (low, high, tried), calls = bisect_at(threshold)
+        assert low < threshold <= high
+        assert high - low <= 0.001
+        assert all(len(points) == 3 for points in calls)
+    assert calls[0][-1] == pytest.approx(0.04)
+
+
+def test_bisection_takes_three_rounds_of_three():
+    (low, high, tried), calls = bisect_at(0.0213)
+    assert len(calls) == 3 and len(tried) == 9
+
+
+def test_nothing_decoding_fails():
+    with pytest.raises(BenchError):
+        bisect_at(0.05)
+
+
+def test_a_failure_above_a_decoding_amplitude_fails():
+    def trial(points):
+        return [0.01 < amplitude < 0.03 for amplitude in points]
+
+    with pytest.raises(BenchError):
+        sensitivity.least_decoding(trial)
+
+
+def test_a_short_answer_fails():
+    with pytest.raises(BenchError):
+        sensitivity.least_decoding(lambda points: [True])
+
+
+def test_code_and_trip_point_are_read_once():
+    assert sensitivity.threshold_code("* code\n.param code=8\nvcode3 code3 0 1\n") == 8
+    for text in ("no code\n", ".param code=8\n.param code=9\n", ".param code=0\n"):
+        with pytest.raises(BenchError):
+            sensitivity.threshold_code(text)
+    assert sensitivity.trip_point("x\ntrip_mv = 41.7114\n") == pytest.approx(0.0417114)
+    with pytest.raises(BenchError):
+        sensitivity.trip_point("trip_mv = \n")
+
+
+def step_time(above, below, tau, delay):
+    return delay - tau * math.log((above + below) / below)
+
+
+def test_dynamics_from_two_step_crossings_in_both_orders():
+    crossings = {(0.005, below): step_time(0.005, below, 1.0e-9, 0.19e-9) for below in (0.005, 0.015)}
+    for ordered in (crossings, dict(reversed(list(crossings.items())))):
+        tau, delay = sensitivity.comparator_dynamics(ordered)
+        assert tau == pytest.approx(1.0e-9)
+        assert delay == pytest.approx(0.19e-9)
+    assert crossings[(0.005, 0.005)] == pytest.approx(-0.5031e-9, rel=1e-3)
+
+
+def test_crossings_in_the_wrong_order_fail():
+    with pytest.raises(edges.MeasureError):
+        sensitivity.comparator_dynamics({(0.005, 0.005): -0.2e-9, (0.005, 0.015): -0.5e-9})
+    with pytest.raises(edges.MeasureError):
+        sensitivity.comparator_dynamics({(0.005, 0.005): -0.5e-9})
+
+
+def test_step_crossings_are_read_from_the_log():
+    log = "trip_mv = 41.3\ncrossing below 5m: -500.098 ps\ncrossing below 15m: -212.207 ps\n"
+    found = sensitivity.step_crossings(log)
+    assert found == {(0.005, 0.005): pytest.approx(-500.098e-12), (0.005, 0.015): pytest.approx(-212.207e-12)}
+    with pytest.raises(BenchError):
+        sensitivity.step_crossings("crossing below 5m: -500.098 ps\n")
