@@ -4,11 +4,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/romslicer.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+MODEL := model/squarer.sv model/levelshift.sv model/comparator.sv model/romslicer.sv
+BER := build/ber
 
 CROSSINGS := slow_cold,fast_hot_vdd108_vcc260,fast_hot_vdd108_vcc280,slow_cold_bcs_passives,fast_hot_wcs_passives
 CROSSING_ROWS := flatness,one_margin,zero_margin,decision_time,npn_vce,thin_oxide
 
-.PHONY: prbs test check signoff stimulus layout layout-plot pending clean crossings sweeps
+.PHONY: prbs test model-test check signoff stimulus layout layout-plot pending clean crossings sweeps ber
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -17,6 +19,12 @@ prbs:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -I model -s check_bench -o build/model/check_bench.vvp $(MODEL) model/check_bench.sv
+	set -o pipefail; vvp -n build/model/check_bench.vvp +params=tests/cases/model_tt.params | tee build/model/check_bench.log
+	@grep -q '^PASS$$' build/model/check_bench.log
 
 stimulus:
 	$(PYTHON) -m measure.stimulus
@@ -35,7 +43,7 @@ signoff: layout
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
 
-check: test signoff
+check: test model-test signoff
 
 # outside CI: a row that misses still gets its record, so the sweep's own status is not fatal
 crossings:

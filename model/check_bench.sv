@@ -1,0 +1,102 @@
+`timescale 1ps/1fs
+
+module check_bench;
+  real envelope = 0.0;
+  reg clk = 0;
+  reg [3:0] code = 4'd8;
+  wire q, qb;
+
+  romslicer dut (.envelope(envelope), .clk(clk), .code(code), .q(q), .qb(qb));
+
+  `include "parameters.svh"
+
+  localparam real PI = 3.14159265358979323846;
+  localparam real PERIOD = 4000.0;
+  localparam real BURST = 2000.0;
+  localparam real EDGE = 50.0;
+  localparam real ABOVE = 0.040;
+  localparam real BELOW = 0.010;
+
+  bit level_bits [0:16] = '{0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0};
+
+  bit watching = 0;
+  always @(q or qb)
+    if (watching && ($isunknown(q) || $isunknown(qb)))
+      $fatal(1, "q or qb unknown at %0t after the first decision", $realtime);
+
+  // one bit period; decided is the bit of the previous edge, x where q and qb agree
+  task automatic bit_period(input bit value, input real amplitude, output logic decided);
+    if (value) begin
+      #(EDGE / 2) envelope = amplitude;
+      #(BURST - EDGE) envelope = 0.0;
+      #(EDGE / 2);
+    end
+    else #(BURST);
+    decided = q !== qb ? q : 1'bx;
+    clk = 1;
+    clk <= #(PERIOD / 2) 0;
+    #(PERIOD - BURST);
+  endtask
+
+  // the 16 bits of the level pattern after its lead-in zero, and one more edge to read the last
+  task automatic pattern_errors(input real amplitude, output int errors, output real first_one);
+    logic decided;
+    errors = 0;
+    for (int j = 0; j <= 17; j++) begin
+      bit_period(j < 17 ? level_bits[j] : 1'b0, amplitude, decided);
+      if (j == 1) first_one = dut.slicer.sampled;
+      if (j >= 2 && decided !== level_bits[j - 1]) errors++;
+    end
+  endtask
+
+  function automatic real settled_one(input real amplitude);
+    real target, rate;
+    target = dut.front.gain * amplitude ** 2 / (1.0 + (amplitude / dut.front.knee) ** 2);
+    rate = 2.0 * PI * dut.front.pole * 1e-12;
+    return dut.shift.gain * target * (1.0 - $exp(-(BURST - EDGE) * rate)) * $exp(-EDGE / 2 * rate)
+           + dut.shift.offset;
+  endfunction
+
+  initial begin
+    string path;
+    int errors;
+    real level, expected, noise;
+    bit known;
+
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE");
+    read_parameters(path);
+    noise = dut.slicer.noise;
+    dut.set_parameter("noise", 0.0, known);
+    dut.set_grid(BURST * 1e-12, PERIOD * 1e-12);
+    dut.seed_noise(1);
+
+    // power-up: the latch holds no decision before the first edge
+    #(BURST / 2);
+    if (!$isunknown(q) || !$isunknown(qb)) $fatal(1, "q or qb known before the first decision");
+    #(PERIOD - BURST / 2);
+    watching = 1;
+
+    // level at the clock edge against the closed form; the first one starts from rest
+    pattern_errors(ABOVE, errors, level);
+    expected = settled_one(ABOVE);
+    if ($abs(level - expected) > 1e-9 * $abs(expected))
+      $fatal(1, "level at the clock edge %.12e V, closed form %.12e V", level, expected);
+    $display("level at the clock edge %.9f V, closed form %.9f V", level, expected);
+
+    if (errors != 0) $fatal(1, "%0d errors at %g V, expected none", errors, ABOVE);
+    $display("%g V: no errors", ABOVE);
+
+    // below the trip point every one is lost
+    pattern_errors(BELOW, errors, level);
+    if (errors != 8) $fatal(1, "%0d errors at %g V, expected the 8 ones", errors, BELOW);
+    $display("%g V: the 8 ones lost", BELOW);
+
+    dut.set_parameter("noise", noise, known);
+    pattern_errors(ABOVE, errors, level);
+    if (errors != 0) $fatal(1, "%0d errors at %g V with %g V rms noise, expected none", errors, ABOVE, noise);
+    $display("%g V with %g V rms noise: no errors", ABOVE, noise);
+
+    $display("PASS");
+    $finish;
+  end
+endmodule

@@ -1,0 +1,112 @@
+`timescale 1ps/1fs
+
+module pattern_bench;
+  real envelope = 0.0;
+  reg clk = 0;
+  reg [3:0] code;
+  wire q, qb;
+
+  romslicer dut (.envelope(envelope), .clk(clk), .code(code), .q(q), .qb(qb));
+
+  `include "parameters.svh"
+
+  localparam real EDGE = 50.0;
+
+  // 16-bit level pattern with its lead-in zero, as in measure/stimulus.py
+  bit level_bits [0:16] = '{0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0};
+
+  string path, pattern;
+  real amplitude, noise, period, burst;
+  int code_value, bits, max_errors, seed;
+  bit show_levels, known;
+
+  bit watching = 0;
+  always @(q or qb)
+    if (watching && ($isunknown(q) || $isunknown(qb)))
+      $fatal(1, "q or qb unknown at %0t after the first decision", $realtime);
+
+  function automatic longint femtoseconds(input real seconds);
+    return longint'(seconds * 1e15);
+  endfunction
+
+  initial begin
+    int errors, checked;
+    bit current, previous;
+    bit [14:0] register;
+    bit prbs;
+    real period_ps, burst_ps;
+
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE");
+    if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "no +amplitude=VOLTS");
+    if (!$value$plusargs("code=%d", code_value)) code_value = 8;
+    if (!$value$plusargs("pattern=%s", pattern)) pattern = "level16";
+    if (!$value$plusargs("bits=%d", bits)) bits = pattern == "level16" ? 16 : 32767;
+    if (!$value$plusargs("max_errors=%d", max_errors)) max_errors = 0;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("period=%f", period)) period = 4e-9;
+    if (!$value$plusargs("burst=%f", burst)) burst = 2e-9;
+    show_levels = $test$plusargs("levels");
+
+    if (pattern != "level16" && pattern != "prbs15") $fatal(1, "unknown pattern %s", pattern);
+    if (code_value < 0 || code_value > 15) $fatal(1, "code %0d is not a 4-bit code", code_value);
+    if (bits < 1) $fatal(1, "need one bit or more");
+    if (!(amplitude >= 0.0)) $fatal(1, "amplitude must not be negative");
+    if (!(burst > EDGE * 1e-12 && burst < period)) $fatal(1, "need 50 ps < burst < period");
+
+    read_parameters(path);
+    if ($value$plusargs("noise=%f", noise)) dut.set_parameter("noise", noise, known);
+    if (!(dut.front.knee > 0.0 && dut.front.pole > 0.0 && dut.slicer.noise >= 0.0))
+      $fatal(1, "squarer_knee and squarer_pole must be positive, noise must not be negative");
+    if (!(dut.slicer.decision_time > 0.0 && dut.slicer.decision_time < period))
+      $fatal(1, "decision_time must lie between 0 and one bit period");
+
+    period_ps = femtoseconds(period) * 1e-3;
+    burst_ps = femtoseconds(burst) * 1e-3;
+    dut.set_grid(burst_ps * 1e-12, period_ps * 1e-12);
+    dut.seed_noise(seed);
+    code = code_value;
+    $display("pattern %s amplitude %.6g V code %0d seed %0d noise %.4g V period %.4g s burst %.4g s",
+             pattern, amplitude, code_value, seed, dut.slicer.noise, period, burst);
+
+    // Bit 0 is the lead-in zero. Bit j is decided at edge j and read at edge j + 1, where
+    // q has settled because decision_time is shorter than a period.
+    errors = 0;
+    checked = 0;
+    previous = 0;
+    register = 15'h7fff;
+    prbs = pattern == "prbs15";
+    for (int j = 0; j <= bits + 1; j++) begin
+      if (j == 0 || j > bits) current = 0;
+      else if (!prbs) current = level_bits[1 + (j - 1) % 16];
+      else begin
+        current = register[14];
+        register = {register[13:0], register[14] ^ register[13]};
+      end
+
+      if (current) begin
+        #(EDGE / 2) envelope = amplitude;
+        #(burst_ps - EDGE) envelope = 0.0;
+        #(EDGE / 2);
+      end
+      else #(burst_ps);
+
+      if (j >= 1) begin
+        if (show_levels) $display("level %0d %.15e", j - 1, dut.slicer.sampled);
+        if ($isunknown(q) || $isunknown(qb)) $fatal(1, "q or qb unknown after the first decision");
+        watching = 1;
+      end
+      if (j >= 2) begin
+        checked++;
+        if (q == qb || q != previous) errors++;
+        if (max_errors > 0 && errors >= max_errors) break;
+      end
+      clk = 1;
+      clk <= #(period_ps / 2) 0;
+      previous = current;
+      #(period_ps - burst_ps);
+    end
+
+    $display("bits = %0d errors = %0d", checked, errors);
+    $finish;
+  end
+endmodule

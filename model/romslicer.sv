@@ -1,0 +1,41 @@
+`timescale 1ps/1fs
+
+module romslicer (
+    input real envelope,
+    input wire clk,
+    input wire [3:0] code,
+    output wire q,
+    output wire qb
+);
+  real square;
+  real shifted;
+
+  squarer front (.envelope(envelope), .out(square));
+  levelshift shift (.in(square), .out(shifted));
+  comparator slicer (.in(shifted), .clk(clk), .code(code), .q(q), .qb(qb));
+
+  // one entry of the parameter file; known is cleared for a name the chain does not have
+  task automatic set_parameter(input string name, input real value, output bit known);
+    known = 1;
+    if (name == "squarer_gain") front.gain = value;
+    else if (name == "squarer_knee") front.knee = value;
+    else if (name == "squarer_pole") front.pole = value;
+    else if (name == "shift_gain") shift.gain = value;
+    else if (name == "shift_offset") shift.offset = value;
+    else if (name == "trip_offset") slicer.trip_offset = value;
+    else if (name == "trip_step") slicer.trip_step = value;
+    else if (name == "decision_time") slicer.decision_time = value;
+    else if (name == "noise") slicer.noise = value;
+    else known = 0;
+  endtask
+
+  // squarer update grid, which must hold every clock edge; set at time zero
+  task automatic set_grid(input real phase, input real step);
+    front.phase = phase;
+    front.step = step;
+  endtask
+
+  task automatic seed_noise(input longint seed);
+    slicer.seed_noise(seed);
+  endtask
+endmodule
