@@ -1,0 +1,130 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from scipy.optimize import brentq
+
+from measure import model
+
+CASE = Path(__file__).parent / "cases" / "model_tt.params"
+LEVEL_BITS = [0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0]
+PERIOD, BURST, EDGE = 4e-9, 2e-9, 50e-12
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("model")
+
+
+def edge_levels(params, amplitude, bits, gain=1.0, pole=1.0, period=PERIOD, burst=BURST):
+    """Level at the comparator input at each clock edge, from the envelope's whole history."""
+    target = params["squarer_gain"] * gain * amplitude ** 2 / (1 + (amplitude / params["squarer_knee"]) ** 2)
+    tau = 1 / (2 * math.pi * params["squarer_pole"] * pole)
+    steps = []
+    for index, bit in enumerate(bits):
+        if bit:
+            start = index * period
+            steps += [(start + EDGE / 2, target), (start + burst - EDGE / 2, 0.0)]
+    levels = []
+    for index in range(len(bits)):
+        edge = index * period + burst
+        value, since, drive = 0.0, 0.0, 0.0
+        for time, new in steps:
+            if time > edge:
+                break
+            value = drive + (value - drive) * math.exp(-(time - since) / tau)
+            since, drive = time, new
+        value = drive + (value - drive) * math.exp(-(edge - since) / tau)
+        levels.append(params["shift_gain"] * value + params["shift_offset"])
+    return levels
+
+
+def test_well_above_decodes_and_well_below_fails(folder):
+    assert model.decodes(CASE, 0.040, folder)
+    assert not model.decodes(CASE, 0.010, folder)
+    result = model.run(CASE, 0.010, folder, noise=0.0)
+    assert (result.bits, result.errors) == (16, 8)
+
+
+def test_sensitivity_matches_the_closed_form(folder):
+    params = model.read_params(CASE)
+    trip = params["trip_offset"] + 8 * params["trip_step"]
+    expected = brentq(lambda amplitude: edge_levels(params, amplitude, [0, 1])[1] - trip, 1e-3, 0.09)
+    assert model.sensitivity(CASE, folder) == pytest.approx(expected, abs=2e-7)
+
+
+def test_level_at_the_clock_edge_is_the_closed_form(folder):
+    params = model.read_params(CASE)
+    result = model.run(CASE, 0.040, folder, noise=0.0, levels=True)
+    assert len(result.levels) == len(LEVEL_BITS)
+    assert result.levels == pytest.approx(edge_levels(params, 0.040, LEVEL_BITS), rel=1e-6)
+    for error in ({"gain": 2.0}, {"pole": 2.0}, {"pole": 0.5}):
+        assert result.levels != pytest.approx(edge_levels(params, 0.040, LEVEL_BITS, **error), rel=1e-6)
+
+
+def test_level_at_the_clock_edge_at_400_mbits(folder):
+    params = model.read_params(CASE)
+    result = model.run(CASE, 0.040, folder, noise=0.0, levels=True, period=2.5e-9, burst=1.25e-9)
+    expected = edge_levels(params, 0.040, LEVEL_BITS, period=2.5e-9, burst=1.25e-9)
+    assert result.levels == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_gives_errors_near_the_threshold_only(folder):
+    near = model.run(CASE, 0.02405, folder, pattern="prbs15", bits=20000, seed=7)
+    again = model.run(CASE, 0.02405, folder, pattern="prbs15", bits=20000, seed=7)
+    far = model.run(CASE, 0.030, folder, pattern="prbs15", bits=20000, seed=7)
+    quiet = model.run(CASE, 0.02405, folder, pattern="prbs15", bits=20000, seed=7, noise=0.0)
+    assert near.errors > 100 and near.errors == again.errors
+    assert far.errors == 0 and quiet.errors == 0
+
+
+def test_error_limit_stops_the_run(folder):
+    result = model.run(CASE, 0.0, folder, pattern="prbs15", bits=100000, max_errors=10)
+    assert result.errors == 10 and result.bits < 100
+
+
+GARBLED = {
+    "missing": lambda text: text.replace("noise 0.00027\n", ""),
+    "repeated": lambda text: text + "trip_step 0.0052\n",
+    "unknown": lambda text: text + "squarer_gain_db 39.4\n",
+    "unparsable": lambda text: text.replace("squarer_gain 93", "squarer_gain 93x"),
+    "not finite": lambda text: text.replace("squarer_gain 93", "squarer_gain nan"),
+    "extra word": lambda text: text.replace("squarer_gain 93", "squarer_gain 93 V/V^2"),
+}
+
+
+@pytest.mark.parametrize("fault", GARBLED)
+def test_garbled_parameter_files_fail(folder, tmp_path, fault):
+    path = tmp_path / "garbled.params"
+    path.write_text(GARBLED[fault](CASE.read_text()))
+    with pytest.raises(model.ModelError):
+        model.read_params(path)
+    with pytest.raises(model.ModelError):
+        model.decodes(path, 0.040, folder)
+    program = model.compile_bench(folder)
+    result = subprocess.run(["vvp", "-n", str(program), f"+params={path}", "+amplitude=0.04"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "bits =" not in result.stdout
+
+
+def test_model_output_is_read_strictly():
+    assert model.parse_output("pattern level16\nbits = 16 errors = 0\n").errors == 0
+    for text in ["", "bits = 16 errors = 0\nbits = 16 errors = 0\n", "bits = 16 errors = x\n",
+                 "bits = 16 errors = 17\n", "bits = 16 errors = 0\nlevel 1 0.1V\n"]:
+        with pytest.raises(model.ModelError):
+            model.parse_output(text)
+
+
+def test_missing_simulator_and_compile_errors_raise(tmp_path, monkeypatch):
+    sources = tmp_path / "model"
+    shutil.copytree(model.MODEL, sources)
+    monkeypatch.setattr(model, "MODEL", sources)
+    with (sources / "levelshift.sv").open("a") as handle:
+        handle.write("module broken (\n")
+    with pytest.raises(model.ModelError):
+        model.compile_bench(tmp_path / "build")
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(model.ModelError):
+        model.compile_bench(tmp_path / "other")
