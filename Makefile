@@ -56,7 +56,8 @@ crossings:
 sweeps:
 	-signoff sim signoff/romslicer.toml yield --corner fast_hot,tt --samples 40 -j 8 --out build/sweeps
 	$(PYTHON) -m measure.record samples build/sweeps/spec --bench yield --corners fast_hot,tt --count 40 \
-	  --title "Yield with mismatch at fast_hot and typical" --command "make sweeps" > doc/sweeps.rst
+	  --title "Yield with mismatch at fast_hot and typical" --command "make sweeps" > build/sweeps/record.rst
+	$(PYTHON) -m measure.record section doc/sweeps.rst build/sweeps/record.rst
 
 pending:
 	@echo "open items (signoff/pending):"

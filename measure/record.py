@@ -2,6 +2,7 @@
 
 python3 -m measure.record rows CONFIG VALUES_CSV --rows A,B --corners X,Y --title T --command C
 python3 -m measure.record samples SPEC_FOLDER --bench yield --corners X,Y --title T --command C
+python3 -m measure.record section DOCUMENT SECTION_FILE
 """
 
 import argparse
@@ -141,17 +142,60 @@ def samples_record(folder, bench, corners, count):
                        "Highest zero, mV"], table)
 
 
+def titles(lines, mark):
+    """Indices of the section titles underlined with mark."""
+    return [index for index in range(len(lines) - 1)
+            if lines[index].strip() and lines[index + 1].strip()
+            and set(lines[index + 1].rstrip()) == {mark} and len(lines[index + 1].rstrip()) >= len(lines[index].rstrip())]
+
+
+def replace_section(document, text):
+    """The document with the section of text's title replaced by text, or with text appended."""
+    new = text.strip("\n").splitlines()
+    if len(new) < 2 or titles(new, new[1][:1]) != [0]:
+        raise RecordError("a section must begin with its title and underline")
+    mark = new[1][0]
+    lines = document.splitlines()
+    starts = titles(lines, mark)
+    for number, start in enumerate(starts):
+        if lines[start].strip() == new[0].strip():
+            end = starts[number + 1] if number + 1 < len(starts) else len(lines)
+            tail = lines[end:]
+            return "\n".join(lines[:start] + new + ([""] + tail if tail else [])) + "\n"
+    head = "\n".join(lines).rstrip("\n")
+    return (head + "\n\n" if head else "") + "\n".join(new) + "\n"
+
+
+def write_section(document, section):
+    document, section = Path(document), Path(section)
+    if not section.is_file():
+        raise RecordError(f"{section}: no such file")
+    old = document.read_text() if document.is_file() else ""
+    document.write_text(replace_section(old, section.read_text()))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write a sweep's record as reStructuredText")
-    parser.add_argument("kind", choices=["rows", "samples"])
+    parser.add_argument("kind", choices=["rows", "samples", "section"])
     parser.add_argument("source", nargs="+")
     parser.add_argument("--rows", default="")
     parser.add_argument("--bench", default="yield")
-    parser.add_argument("--corners", required=True)
+    parser.add_argument("--corners", default="")
     parser.add_argument("--count", type=int, default=40)
-    parser.add_argument("--title", required=True)
-    parser.add_argument("--command", required=True)
+    parser.add_argument("--title", default="")
+    parser.add_argument("--command", default="")
     args = parser.parse_args(argv)
+    if args.kind == "section":
+        if len(args.source) != 2:
+            parser.error("section needs DOCUMENT SECTION_FILE")
+        try:
+            write_section(*args.source)
+        except RecordError as error:
+            print(f"record: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if not (args.corners and args.title and args.command):
+        parser.error(f"{args.kind} needs --corners, --title and --command")
     corners = args.corners.split(",")
     try:
         if args.kind == "rows":
