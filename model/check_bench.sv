@@ -17,7 +17,7 @@ module check_bench;
   localparam real ABOVE = 0.040;
   localparam real BELOW = 0.010;
 
-  bit level_bits [0:16] = '{0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0};
+  localparam bit [0:16] LEVEL_BITS = 17'b0_1011_0010_1110_0010;
 
   bit watching = 0;
   always @(q or qb)
@@ -43,9 +43,9 @@ module check_bench;
     logic decided;
     errors = 0;
     for (int j = 0; j <= 17; j++) begin
-      bit_period(j < 17 ? level_bits[j] : 1'b0, amplitude, decided);
+      bit_period(j < 17 ? LEVEL_BITS[j] : 1'b0, amplitude, decided);
       if (j == 1) first_one = dut.slicer.sampled;
-      if (j >= 2 && decided !== level_bits[j - 1]) errors++;
+      if (j >= 2 && decided !== LEVEL_BITS[j - 1]) errors++;
     end
   endtask
 

@@ -1,12 +1,24 @@
 // parameter file reader, included in a testbench that holds `romslicer dut`
 
-string parameter_names [0:8] = '{"squarer_gain", "squarer_knee", "squarer_pole", "shift_gain",
-                                 "shift_offset", "trip_offset", "trip_step", "decision_time", "noise"};
+function automatic string parameter_name(input int index);
+  case (index)
+    0: return "squarer_gain";
+    1: return "squarer_knee";
+    2: return "squarer_pole";
+    3: return "shift_gain";
+    4: return "shift_offset";
+    5: return "trip_offset";
+    6: return "trip_step";
+    7: return "decision_time";
+    default: return "noise";
+  endcase
+endfunction
 
 task automatic read_parameters(input string path);
   int handle, matched, number, index;
   int seen [0:8];
-  string line, name, rest;
+  reg [8 * 256 - 1:0] line;
+  string name, rest;
   real value;
   bit known;
 
@@ -19,17 +31,18 @@ task automatic read_parameters(input string path);
     number++;
     name = "";
     matched = $sscanf(line, "%s %f %s", name, value, rest);
-    if (name == "" || name.substr(0, 0) == "#") continue;
-    if (matched != 2 || value != value || value * 0.0 != 0.0)
-      $fatal(1, "%s:%0d: expected a name and one number", path, number);
-    dut.set_parameter(name, value, known);
-    if (!known) $fatal(1, "%s:%0d: unknown parameter %s", path, number, name);
-    for (index = 0; index < 9; index++)
-      if (parameter_names[index] == name) seen[index]++;
+    if (name != "" && name.substr(0, 0) != "#") begin
+      if (matched != 2 || value != value || value * 0.0 != 0.0)
+        $fatal(1, "%s:%0d: expected a name and one number", path, number);
+      dut.set_parameter(name, value, known);
+      if (!known) $fatal(1, "%s:%0d: unknown parameter %s", path, number, name);
+      for (index = 0; index < 9; index++)
+        if (parameter_name(index) == name) seen[index]++;
+    end
   end
   $fclose(handle);
 
   for (index = 0; index < 9; index++)
     if (seen[index] != 1)
-      $fatal(1, "%s: %s is given %0d times, it must be given once", path, parameter_names[index], seen[index]);
+      $fatal(1, "%s: %s is given %0d times, it must be given once", path, parameter_name(index), seen[index]);
 endtask

@@ -13,7 +13,7 @@ module pattern_bench;
   localparam real EDGE = 50.0;
 
   // 16-bit level pattern with its lead-in zero, as in measure/stimulus.py
-  bit level_bits [0:16] = '{0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0};
+  localparam bit [0:16] LEVEL_BITS = 17'b0_1011_0010_1110_0010;
 
   string path, pattern;
   real amplitude, noise, period, burst;
@@ -75,9 +75,9 @@ module pattern_bench;
     previous = 0;
     register = 15'h7fff;
     prbs = pattern == "prbs15";
-    for (int j = 0; j <= bits + 1; j++) begin
+    for (int j = 0; j <= bits + 1 && !(max_errors > 0 && errors >= max_errors); j++) begin
       if (j == 0 || j > bits) current = 0;
-      else if (!prbs) current = level_bits[1 + (j - 1) % 16];
+      else if (!prbs) current = LEVEL_BITS[1 + (j - 1) % 16];
       else begin
         current = register[14];
         register = {register[13:0], register[14] ^ register[13]};
@@ -98,7 +98,6 @@ module pattern_bench;
       if (j >= 2) begin
         checked++;
         if (q == qb || q != previous) errors++;
-        if (max_errors > 0 && errors >= max_errors) break;
       end
       clk = 1;
       clk <= #(period_ps / 2) 0;
