@@ -61,8 +61,9 @@ sweeps:
 	  --title "Yield with mismatch at fast_hot and typical" --command "make sweeps" > build/sweeps/record.rst
 	$(PYTHON) -m measure.record section doc/sweeps.rst build/sweeps/record.rst
 
-# outside CI: the model's bit-error ratio from the parameter files and noise of the two corners
+# outside CI, and the last run is removed first because signoff refuses an output folder with other files in it
 ber:
+	rm -rf $(BER)
 	-$(BER_SIM)
 	$(PYTHON) -m measure.ber $(BER) --corners $(BER_CORNERS) --command "$(BER_SIM)"
 	$(PYTHON) -m measure.record section doc/sweeps.rst $(BER)/record.rst

@@ -158,7 +158,7 @@ def section(corners, points, folder, command, bits=BITS, errors=ERRORS):
         "rises by half the noise rms from one to the next.",
         "The estimate beside each ratio is the share of ones in the pattern times the Gaussian tail beyond the "
         "noise-free margin of a one, and a run without errors is given as a ratio below one over its bits.",
-        "Every seed is listed, so each run can be repeated exactly.",
+        "A run repeats exactly with the seed given beside it.",
         "",
         f"The record is made by ``make ber``, which runs ``{command}`` and then "
         f"``python3 -m measure.ber {folder} --corners {names}``.", "",

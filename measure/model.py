@@ -6,10 +6,12 @@ python3 -m measure.model sensitivity PARAMS --folder F
 
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -95,11 +97,14 @@ def compile_bench(folder, bench="pattern_bench"):
     newest = max(path.stat().st_mtime for path in sources + [MODEL / name for name in INCLUDES])
     if output.is_file() and output.stat().st_mtime > newest:
         return output
-    command = [tool("iverilog"), "-g2012", "-I", str(MODEL), "-s", bench, "-o", str(output)]
+    # compiled beside the target and renamed, so that parallel runs never load a half-written file
+    partial = folder / f"{bench}.{os.getpid()}.{threading.get_ident()}.partial"
+    command = [tool("iverilog"), "-g2012", "-I", str(MODEL), "-s", bench, "-o", str(partial)]
     result = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
-    if result.returncode != 0 or not output.is_file():
-        output.unlink(missing_ok=True)
+    if result.returncode != 0 or not partial.is_file():
+        partial.unlink(missing_ok=True)
         raise ModelError(f"iverilog failed on {bench}:\n{result.stdout}{result.stderr}")
+    os.replace(partial, output)
     return output
 
 

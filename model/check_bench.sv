@@ -24,6 +24,11 @@ module check_bench;
     if (watching && ($isunknown(q) || $isunknown(qb)))
       $fatal(1, "q or qb unknown at %0t after the first decision", $realtime);
 
+  // time from the last edge to the last change of q
+  real edge_time, q_delay;
+  always @(posedge clk) edge_time = $realtime;
+  always @(q) q_delay = $realtime - edge_time;
+
   // one bit period; decided is the bit of the previous edge, x where q and qb agree
   task automatic bit_period(input bit value, input real amplitude, output logic decided);
     if (value) begin
@@ -85,6 +90,9 @@ module check_bench;
 
     if (errors != 0) $fatal(1, "%0d errors at %g V, expected none", errors, ABOVE);
     $display("%g V: no errors", ABOVE);
+    if ($abs(q_delay - dut.slicer.decision_time * 1e12) > 1e-3)
+      $fatal(1, "q changes %g ps after the edge, decision_time is %g ps", q_delay, dut.slicer.decision_time * 1e12);
+    $display("q changes %g ps after the edge", q_delay);
 
     // below the trip point every one is lost
     pattern_errors(BELOW, errors, level);

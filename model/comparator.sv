@@ -53,8 +53,6 @@ module comparator (
   always @(posedge clk) strobe <= ~strobe;
 
   reg decision;
-  real delay;
-  always @(decision_time) delay = decision_time * 1e12;
 
   always @(strobe) begin
     sampled = in;
@@ -64,7 +62,7 @@ module comparator (
       decision = in + noise * gaussian() > trip_offset + trip_step * code;
     else
       decision = in > trip_offset + trip_step * code;
-    q <= #(delay) decision;
-    qb <= #(delay) ~decision;
+    q <= #(decision_time * 1e12) decision;
+    qb <= #(decision_time * 1e12) ~decision;
   end
 endmodule
