@@ -4,11 +4,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/romslicer.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+MODEL := model/squarer.sv model/levelshift.sv model/comparator.sv model/romslicer.sv
+BER := build/ber
+BER_CORNERS := tt,fast_hot
+BER_SIM := $(SIM) sensitivity noise --corner $(BER_CORNERS) -j 8 --out $(BER)
 
 CROSSINGS := slow_cold,fast_hot_vdd108_vcc260,fast_hot_vdd108_vcc280,slow_cold_bcs_passives,fast_hot_wcs_passives
 CROSSING_ROWS := flatness,one_margin,zero_margin,decision_time,npn_vce,thin_oxide
 
-.PHONY: prbs test check signoff stimulus layout layout-plot pending clean crossings sweeps
+.PHONY: prbs test model-test check signoff stimulus layout layout-plot pending clean crossings sweeps ber
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -17,6 +21,12 @@ prbs:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -I model -s check_bench -o build/model/check_bench.vvp $(MODEL) model/check_bench.sv
+	set -o pipefail; vvp -n build/model/check_bench.vvp +params=tests/cases/model_tt.params | tee build/model/check_bench.log
+	@grep -q '^PASS$$' build/model/check_bench.log
 
 stimulus:
 	$(PYTHON) -m measure.stimulus
@@ -35,7 +45,7 @@ signoff: layout
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
 
-check: test signoff
+check: test model-test signoff
 
 # outside CI: a row that misses still gets its record, so the sweep's own status is not fatal
 crossings:
@@ -48,7 +58,15 @@ crossings:
 sweeps:
 	-signoff sim signoff/romslicer.toml yield --corner fast_hot,tt --samples 40 -j 8 --out build/sweeps
 	$(PYTHON) -m measure.record samples build/sweeps/spec --bench yield --corners fast_hot,tt --count 40 \
-	  --title "Yield with mismatch at fast_hot and typical" --command "make sweeps" > doc/sweeps.rst
+	  --title "Yield with mismatch at fast_hot and typical" --command "make sweeps" > build/sweeps/record.rst
+	$(PYTHON) -m measure.record section doc/sweeps.rst build/sweeps/record.rst
+
+# outside CI, and the last run is removed first because signoff refuses an output folder with other files in it
+ber:
+	rm -rf $(BER)
+	-$(BER_SIM)
+	$(PYTHON) -m measure.ber $(BER) --corners $(BER_CORNERS) --command "$(BER_SIM)"
+	$(PYTHON) -m measure.record section doc/sweeps.rst $(BER)/record.rst
 
 pending:
 	@echo "open items (signoff/pending):"
