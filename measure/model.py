@@ -21,8 +21,8 @@ BLOCKS = ["squarer.sv", "levelshift.sv", "comparator.sv", "romslicer.sv"]
 INCLUDES = ["parameters.svh"]
 
 NAMES = ("squarer_gain", "squarer_knee", "squarer_pole", "shift_gain", "shift_offset",
-         "trip_offset", "trip_step", "decision_time", "noise")
-POSITIVE = ("squarer_knee", "squarer_pole", "decision_time")
+         "trip_offset", "trip_step", "comparator_pole", "sample_delay", "decision_time", "noise")
+POSITIVE = ("squarer_knee", "squarer_pole", "comparator_pole", "decision_time")
 
 SUMMARY = re.compile(r"^bits = (\d+) errors = (\d+)$")
 LEVEL = re.compile(r"^level (\d+) (\S+)$")
@@ -72,6 +72,8 @@ def read_params(path):
             raise ModelError(f"{path}: {name} must be positive")
     if params["noise"] < 0:
         raise ModelError(f"{path}: noise must not be negative")
+    if not 0 <= params["sample_delay"] < params["decision_time"]:
+        raise ModelError(f"{path}: sample_delay must lie between 0 and decision_time")
     return params
 
 

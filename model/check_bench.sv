@@ -54,11 +54,20 @@ module check_bench;
     end
   endtask
 
-  function automatic real settled_one(input real amplitude);
-    real target, rate;
+  // level at the sampling instant after the first one of a pattern that starts from rest: the
+  // two-pole step response of the envelope's rise, less that of its fall
+  function automatic real step_response(input real time_ps);
+    real first, second;
+    first = 1.0 / (2.0 * PI * dut.front.pole * 1e-12);
+    second = 1.0 / (2.0 * PI * dut.slicer.pole * 1e-12);
+    return 1.0 - (first * $exp(-time_ps / first) - second * $exp(-time_ps / second)) / (first - second);
+  endfunction
+
+  function automatic real first_one(input real amplitude);
+    real target, delay;
     target = dut.front.gain * amplitude ** 2 / (1.0 + (amplitude / dut.front.knee) ** 2);
-    rate = 2.0 * PI * dut.front.pole * 1e-12;
-    return dut.shift.gain * target * (1.0 - $exp(-(BURST - EDGE) * rate)) * $exp(-EDGE / 2 * rate)
+    delay = dut.slicer.sample_delay * 1e12;
+    return dut.shift.gain * target * (step_response(BURST - EDGE / 2 + delay) - step_response(EDGE / 2 + delay))
            + dut.shift.offset;
   endfunction
 
@@ -72,7 +81,6 @@ module check_bench;
     read_parameters(path);
     noise = dut.slicer.noise;
     dut.set_parameter("noise", 0.0, known);
-    dut.set_grid(BURST * 1e-12, PERIOD * 1e-12);
     dut.seed_noise(1);
 
     // power-up: the latch holds no decision before the first edge
@@ -81,12 +89,12 @@ module check_bench;
     #(PERIOD - BURST / 2);
     watching = 1;
 
-    // level at the clock edge against the closed form; the first one starts from rest
+    // level at the sampling instant against the closed form; the first one starts from rest
     pattern_errors(ABOVE, errors, level);
-    expected = settled_one(ABOVE);
+    expected = first_one(ABOVE);
     if ($abs(level - expected) > 1e-9 * $abs(expected))
-      $fatal(1, "level at the clock edge %.12e V, closed form %.12e V", level, expected);
-    $display("level at the clock edge %.9f V, closed form %.9f V", level, expected);
+      $fatal(1, "level at the sampling instant %.12e V, closed form %.12e V", level, expected);
+    $display("level at the sampling instant %.9f V, closed form %.9f V", level, expected);
 
     if (errors != 0) $fatal(1, "%0d errors at %g V, expected none", errors, ABOVE);
     $display("%g V: no errors", ABOVE);

@@ -2,6 +2,8 @@
 
 module comparator (
     input real in,
+    input real in_target,
+    input real in_rate,
     input wire clk,
     input wire [3:0] code,
     output reg q,
@@ -10,10 +12,12 @@ module comparator (
   // coefficients, set through romslicer before the first clock edge
   real trip_offset;
   real trip_step;
+  real pole;
+  real sample_delay;
   real decision_time;
   real noise = 0.0;
 
-  // input at the last decision, without its noise sample
+  // filtered input at the last decision, without its noise sample
   real sampled;
 
   // Gaussian samples by Box-Muller on a 64-bit linear congruential generator (Knuth's
@@ -47,22 +51,58 @@ module comparator (
     return radius * $cos(angle);
   endfunction
 
-  // The input is read one scheduling pass after the edge, because the squarer output
-  // may be updated at the same instant and the level must be the one after that update.
+  // The preamp is one pole on the input, and the latch decides on its output sample_delay
+  // after the clock edge. The input settles toward in_target at in_rate between its
+  // steps, so the pole is solved exactly over each piece.
+  real filtered = 0.0;
+  real since = 0.0;
+  real level = 0.0;
+  real toward = 0.0;
+  real speed = 0.0;
+
+  task advance;
+    real span, own, ratio, input_decay, state_decay;
+    begin
+      span = $realtime - since;
+      own = 2.0 * 3.14159265358979323846 * pole * 1e-12;
+      input_decay = $exp(-speed * span);
+      state_decay = $exp(-own * span);
+      if ($abs(own - speed) < 1e-9 * own)
+        filtered = toward + (filtered - toward) * state_decay + (level - toward) * own * span * state_decay;
+      else begin
+        ratio = own / (own - speed);
+        filtered = toward + (level - toward) * ratio * input_decay
+                + (filtered - toward - (level - toward) * ratio) * state_decay;
+      end
+      level = toward + (level - toward) * input_decay;
+      since = $realtime;
+    end
+  endtask
+
+  // the preamp starts settled at its first input
+  always @(in or in_target or in_rate) begin
+    advance;
+    if ($realtime == 0.0) filtered = in;
+    level = in;
+    toward = in_target;
+    speed = in_rate;
+  end
+
   bit strobe = 0;
-  always @(posedge clk) strobe <= ~strobe;
+  always @(posedge clk) strobe <= #(sample_delay * 1e12) ~strobe;
 
   reg decision;
 
   always @(strobe) begin
-    sampled = in;
+    advance;
+    sampled = filtered;
     if ($isunknown(code))
       decision = 1'bx;
     else if (noise > 0.0)
-      decision = in + noise * gaussian() > trip_offset + trip_step * code;
+      decision = filtered + noise * gaussian() > trip_offset + trip_step * code;
     else
-      decision = in > trip_offset + trip_step * code;
-    q <= #(decision_time * 1e12) decision;
-    qb <= #(decision_time * 1e12) ~decision;
+      decision = filtered > trip_offset + trip_step * code;
+    q <= #((decision_time - sample_delay) * 1e12) decision;
+    qb <= #((decision_time - sample_delay) * 1e12) ~decision;
   end
 endmodule

@@ -2,10 +2,13 @@
 
 module levelshift (
     input real in,
-    output real out
+    input real in_target,
+    output real out,
+    output real out_target
 );
   real gain;
   real offset;
 
   assign out = gain * in + offset;
+  assign out_target = gain * in_target + offset;
 endmodule

@@ -57,12 +57,14 @@ module pattern_bench;
     if ($value$plusargs("noise=%f", noise)) dut.set_parameter("noise", noise, known);
     if (!(dut.front.knee > 0.0 && dut.front.pole > 0.0 && dut.slicer.noise >= 0.0))
       $fatal(1, "squarer_knee and squarer_pole must be positive, noise must not be negative");
+    if (!(dut.slicer.pole > 0.0)) $fatal(1, "comparator_pole must be positive");
+    if (!(dut.slicer.sample_delay >= 0.0 && dut.slicer.sample_delay < dut.slicer.decision_time))
+      $fatal(1, "sample_delay must lie between 0 and decision_time");
     if (!(dut.slicer.decision_time > 0.0 && dut.slicer.decision_time < period))
       $fatal(1, "decision_time must lie between 0 and one bit period");
 
     period_ps = femtoseconds(period) * 1e-3;
     burst_ps = femtoseconds(burst) * 1e-3;
-    dut.set_grid(burst_ps * 1e-12, period_ps * 1e-12);
     dut.seed_noise(seed);
     code = code_value;
     $display("pattern %s amplitude %.6g V code %0d seed %0d noise %.4g V period %.4g s burst %.4g s",

@@ -7,12 +7,13 @@ module romslicer (
     output wire q,
     output wire qb
 );
-  real square;
-  real shifted;
+  real square, square_target, square_rate;
+  real shifted, shifted_target;
 
-  squarer front (.envelope(envelope), .out(square));
-  levelshift shift (.in(square), .out(shifted));
-  comparator slicer (.in(shifted), .clk(clk), .code(code), .q(q), .qb(qb));
+  squarer front (.envelope(envelope), .out(square), .target(square_target), .rate(square_rate));
+  levelshift shift (.in(square), .in_target(square_target), .out(shifted), .out_target(shifted_target));
+  comparator slicer (.in(shifted), .in_target(shifted_target), .in_rate(square_rate), .clk(clk), .code(code),
+                     .q(q), .qb(qb));
 
   // one entry of the parameter file; known is cleared for a name the chain does not have
   task automatic set_parameter(input string name, input real value, output bit known);
@@ -24,15 +25,11 @@ module romslicer (
     else if (name == "shift_offset") shift.offset = value;
     else if (name == "trip_offset") slicer.trip_offset = value;
     else if (name == "trip_step") slicer.trip_step = value;
+    else if (name == "comparator_pole") slicer.pole = value;
+    else if (name == "sample_delay") slicer.sample_delay = value;
     else if (name == "decision_time") slicer.decision_time = value;
     else if (name == "noise") slicer.noise = value;
     else known = 0;
-  endtask
-
-  // squarer update grid, which must hold every clock edge; set at time zero
-  task automatic set_grid(input real phase, input real step);
-    front.phase = phase;
-    front.step = step;
   endtask
 
   task automatic seed_noise(input longint seed);

@@ -1,8 +1,10 @@
 from pathlib import Path
 
 import pytest
+from scipy.optimize import brentq
 
 from measure import ber, model
+from test_model import sampled_levels
 
 CASE = Path(__file__).parent / "cases" / "model_tt.params"
 
@@ -26,7 +28,10 @@ def test_noise_entry_is_replaced(tmp_path):
 def test_short_sweep_falls_with_amplitude(tmp_path):
     corner, points = ber.corner_ber("tt", CASE, 0.27, tmp_path, first_seed=500, bits=20000, errors=50,
                                     margins=[0.0, 1.0, 6.0])
-    assert corner.sensitivity == pytest.approx(0.02402, abs=2e-5)
+    params = model.read_params(CASE)
+    trip = params["trip_offset"] + 8 * params["trip_step"]
+    expected = brentq(lambda amplitude: sampled_levels(params, amplitude, [0, 1])[1] - trip, 1e-3, 0.09)
+    assert corner.sensitivity == pytest.approx(expected, abs=2e-5)
     assert [point.seed for point in points] == [500, 501, 502]
     by_margin = {point.margin: point for point in points}
     assert by_margin[0.0].errors == 50 and by_margin[0.0].bits < 1000

@@ -18,26 +18,29 @@ def folder(tmp_path_factory):
     return tmp_path_factory.mktemp("model")
 
 
-def edge_levels(params, amplitude, bits, gain=1.0, pole=1.0, period=PERIOD, burst=BURST):
-    """Level at the comparator input at each clock edge, from the envelope's whole history."""
+def step_response(time, first, second):
+    """Two cascaded poles, unit step at time zero."""
+    if time <= 0:
+        return 0.0
+    return 1 - (first * math.exp(-time / first) - second * math.exp(-time / second)) / (first - second)
+
+
+def sampled_levels(params, amplitude, bits, gain=1.0, pole=1.0, comparator=1.0, delay=1.0,
+                   period=PERIOD, burst=BURST):
+    """Filtered comparator input at each sampling instant, by superposition of the envelope steps."""
     target = params["squarer_gain"] * gain * amplitude ** 2 / (1 + (amplitude / params["squarer_knee"]) ** 2)
-    tau = 1 / (2 * math.pi * params["squarer_pole"] * pole)
+    first = 1 / (2 * math.pi * params["squarer_pole"] * pole)
+    second = 1 / (2 * math.pi * params["comparator_pole"] * comparator)
     steps = []
     for index, bit in enumerate(bits):
         if bit:
             start = index * period
-            steps += [(start + EDGE / 2, target), (start + burst - EDGE / 2, 0.0)]
+            steps += [(start + EDGE / 2, target), (start + burst - EDGE / 2, -target)]
     levels = []
     for index in range(len(bits)):
-        edge = index * period + burst
-        value, since, drive = 0.0, 0.0, 0.0
-        for time, new in steps:
-            if time > edge:
-                break
-            value = drive + (value - drive) * math.exp(-(time - since) / tau)
-            since, drive = time, new
-        value = drive + (value - drive) * math.exp(-(edge - since) / tau)
-        levels.append(params["shift_gain"] * value + params["shift_offset"])
+        sample = index * period + burst + params["sample_delay"] * delay
+        swing = sum(height * step_response(sample - time, first, second) for time, height in steps)
+        levels.append(params["shift_gain"] * swing + params["shift_offset"])
     return levels
 
 
@@ -51,31 +54,33 @@ def test_well_above_decodes_and_well_below_fails(folder):
 def test_sensitivity_matches_the_closed_form(folder):
     params = model.read_params(CASE)
     trip = params["trip_offset"] + 8 * params["trip_step"]
-    expected = brentq(lambda amplitude: edge_levels(params, amplitude, [0, 1])[1] - trip, 1e-3, 0.09)
+    expected = brentq(lambda amplitude: sampled_levels(params, amplitude, [0, 1])[1] - trip, 1e-3, 0.09)
     assert model.sensitivity(CASE, folder) == pytest.approx(expected, abs=2e-7)
 
 
-def test_level_at_the_clock_edge_is_the_closed_form(folder):
+def test_level_at_the_sampling_instant_is_the_closed_form(folder):
     params = model.read_params(CASE)
     result = model.run(CASE, 0.040, folder, noise=0.0, levels=True)
     assert len(result.levels) == len(LEVEL_BITS)
-    assert result.levels == pytest.approx(edge_levels(params, 0.040, LEVEL_BITS), rel=1e-6)
-    for error in ({"gain": 2.0}, {"pole": 2.0}, {"pole": 0.5}):
-        assert result.levels != pytest.approx(edge_levels(params, 0.040, LEVEL_BITS, **error), rel=1e-6)
+    assert result.levels == pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS), rel=1e-6)
+    for error in ({"gain": 2.0}, {"pole": 2.0}, {"pole": 0.5}, {"comparator": 2.0}, {"comparator": 0.5},
+                  {"delay": 0.5}, {"delay": 2.0}):
+        assert result.levels != pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS, **error), rel=1e-6)
 
 
-def test_level_at_the_clock_edge_at_400_mbits(folder):
+def test_level_at_the_sampling_instant_at_400_mbits(folder):
     params = model.read_params(CASE)
     result = model.run(CASE, 0.040, folder, noise=0.0, levels=True, period=2.5e-9, burst=1.25e-9)
-    expected = edge_levels(params, 0.040, LEVEL_BITS, period=2.5e-9, burst=1.25e-9)
+    expected = sampled_levels(params, 0.040, LEVEL_BITS, period=2.5e-9, burst=1.25e-9)
     assert result.levels == pytest.approx(expected, rel=1e-6)
 
 
 def test_noise_gives_errors_near_the_threshold_only(folder):
-    near = model.run(CASE, 0.02405, folder, pattern="prbs15", bits=20000, seed=7)
-    again = model.run(CASE, 0.02405, folder, pattern="prbs15", bits=20000, seed=7)
-    far = model.run(CASE, 0.030, folder, pattern="prbs15", bits=20000, seed=7)
-    quiet = model.run(CASE, 0.02405, folder, pattern="prbs15", bits=20000, seed=7, noise=0.0)
+    threshold = model.sensitivity(CASE, folder)
+    near = model.run(CASE, threshold + 3e-5, folder, pattern="prbs15", bits=20000, seed=7)
+    again = model.run(CASE, threshold + 3e-5, folder, pattern="prbs15", bits=20000, seed=7)
+    far = model.run(CASE, threshold + 6e-3, folder, pattern="prbs15", bits=20000, seed=7)
+    quiet = model.run(CASE, threshold + 3e-5, folder, pattern="prbs15", bits=20000, seed=7, noise=0.0)
     assert near.errors > 100 and near.errors == again.errors
     assert far.errors == 0 and quiet.errors == 0
 
