@@ -72,8 +72,8 @@ def read_params(path):
             raise ModelError(f"{path}: {name} must be positive")
     if params["noise"] < 0:
         raise ModelError(f"{path}: noise must not be negative")
-    if not 0 <= params["sample_delay"] < params["decision_time"]:
-        raise ModelError(f"{path}: sample_delay must lie between 0 and decision_time")
+    if not abs(params["sample_delay"]) < params["decision_time"]:
+        raise ModelError(f"{path}: sample_delay must lie within decision_time of the clock edge")
     return params
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import edges, stimulus, waveform
+from measure import edges, model, stimulus, waveform
 from measure.yieldbench import BenchError, cell_includes, check_log
 
 CARRIER = 7.25e9
@@ -242,8 +242,6 @@ def write_parameters(path, values):
 
 
 def main():
-    from measure import model
-
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -313,6 +311,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (KeyError, OSError, ValueError, BenchError, edges.MeasureError, waveform.WaveformError) as error:
+    except (KeyError, OSError, ValueError, BenchError, edges.MeasureError, waveform.WaveformError,
+            model.ModelError) as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         sys.exit(1)

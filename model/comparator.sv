@@ -52,57 +52,63 @@ module comparator (
   endfunction
 
   // The preamp is one pole on the input, and the latch decides on its output sample_delay
-  // after the clock edge. The input settles toward in_target at in_rate between its
-  // steps, so the pole is solved exactly over each piece.
-  real filtered = 0.0;
-  real since = 0.0;
-  real level = 0.0;
-  real toward = 0.0;
-  real speed = 0.0;
+  // after the clock edge, which may be slightly negative. The input settles toward
+  // in_target at in_rate between its steps, so the pole is solved exactly over each piece,
+  // and the piece before the last step is kept for a sampling instant that falls in it.
+  real start = 0.0, filtered = 0.0, level = 0.0, toward = 0.0, speed = 0.0;
+  real last_start = 0.0, last_filtered = 0.0, last_level = 0.0, last_toward = 0.0, last_speed = 0.0;
 
-  task advance;
+  function automatic real filtered_at(input real now, input real from, input real state, input real value,
+                                      input real target, input real rate);
     real span, own, ratio, input_decay, state_decay;
-    begin
-      span = $realtime - since;
-      own = 2.0 * 3.14159265358979323846 * pole * 1e-12;
-      input_decay = $exp(-speed * span);
-      state_decay = $exp(-own * span);
-      if ($abs(own - speed) < 1e-9 * own)
-        filtered = toward + (filtered - toward) * state_decay + (level - toward) * own * span * state_decay;
-      else begin
-        ratio = own / (own - speed);
-        filtered = toward + (level - toward) * ratio * input_decay
-                + (filtered - toward - (level - toward) * ratio) * state_decay;
-      end
-      level = toward + (level - toward) * input_decay;
-      since = $realtime;
-    end
-  endtask
+    span = now - from;
+    own = 2.0 * 3.14159265358979323846 * pole * 1e-12;
+    input_decay = $exp(-rate * span);
+    state_decay = $exp(-own * span);
+    if ($abs(own - rate) < 1e-9 * own)
+      return target + (state - target) * state_decay + (value - target) * own * span * state_decay;
+    ratio = own / (own - rate);
+    return target + (value - target) * ratio * input_decay + (state - target - (value - target) * ratio) * state_decay;
+  endfunction
 
   // the preamp starts settled at its first input
   always @(in or in_target or in_rate) begin
-    advance;
-    if ($realtime == 0.0) filtered = in;
+    last_start = start;
+    last_filtered = filtered;
+    last_level = level;
+    last_toward = toward;
+    last_speed = speed;
+    filtered = $realtime == 0.0 ? in : filtered_at($realtime, start, filtered, level, toward, speed);
+    start = $realtime;
     level = in;
     toward = in_target;
     speed = in_rate;
   end
 
+  real edge_time;
   bit strobe = 0;
-  always @(posedge clk) strobe <= #(sample_delay * 1e12) ~strobe;
+  always @(posedge clk) begin
+    edge_time = $realtime;
+    strobe <= #((sample_delay > 0.0 ? sample_delay : 0.0) * 1e12) ~strobe;
+  end
 
   reg decision;
 
   always @(strobe) begin
-    advance;
-    sampled = filtered;
+    real instant;
+    instant = edge_time + sample_delay * 1e12;
+    if (instant >= start) sampled = filtered_at(instant, start, filtered, level, toward, speed);
+    else if (instant >= last_start)
+      sampled = filtered_at(instant, last_start, last_filtered, last_level, last_toward, last_speed);
+    else $fatal(1, "two input steps between the sampling instant and %0t", $realtime);
+
     if ($isunknown(code))
       decision = 1'bx;
     else if (noise > 0.0)
-      decision = filtered + noise * gaussian() > trip_offset + trip_step * code;
+      decision = sampled + noise * gaussian() > trip_offset + trip_step * code;
     else
-      decision = filtered > trip_offset + trip_step * code;
-    q <= #((decision_time - sample_delay) * 1e12) decision;
-    qb <= #((decision_time - sample_delay) * 1e12) ~decision;
+      decision = sampled > trip_offset + trip_step * code;
+    q <= #((edge_time + decision_time * 1e12) - $realtime) decision;
+    qb <= #((edge_time + decision_time * 1e12) - $realtime) ~decision;
   end
 endmodule

@@ -58,8 +58,8 @@ module pattern_bench;
     if (!(dut.front.knee > 0.0 && dut.front.pole > 0.0 && dut.slicer.noise >= 0.0))
       $fatal(1, "squarer_knee and squarer_pole must be positive, noise must not be negative");
     if (!(dut.slicer.pole > 0.0)) $fatal(1, "comparator_pole must be positive");
-    if (!(dut.slicer.sample_delay >= 0.0 && dut.slicer.sample_delay < dut.slicer.decision_time))
-      $fatal(1, "sample_delay must lie between 0 and decision_time");
+    if (!($abs(dut.slicer.sample_delay) < dut.slicer.decision_time))
+      $fatal(1, "sample_delay must lie within decision_time of the clock edge");
     if (!(dut.slicer.decision_time > 0.0 && dut.slicer.decision_time < period))
       $fatal(1, "decision_time must lie between 0 and one bit period");
 

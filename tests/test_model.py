@@ -68,6 +68,15 @@ def test_level_at_the_sampling_instant_is_the_closed_form(folder):
         assert result.levels != pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS, **error), rel=1e-6)
 
 
+def test_sampling_instant_before_the_clock_edge(folder, tmp_path):
+    early = tmp_path / "early.params"
+    early.write_text(CASE.read_text().replace("sample_delay 0.19e-9", "sample_delay -8e-12"))
+    params = model.read_params(early)
+    result = model.run(early, 0.040, folder, noise=0.0, levels=True)
+    assert result.levels == pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS), rel=1e-6)
+    assert result.levels != pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS, delay=0.0), rel=1e-6)
+
+
 def test_level_at_the_sampling_instant_at_400_mbits(folder):
     params = model.read_params(CASE)
     result = model.run(CASE, 0.040, folder, noise=0.0, levels=True, period=2.5e-9, burst=1.25e-9)
@@ -97,6 +106,7 @@ GARBLED = {
     "unparsable": lambda text: text.replace("squarer_gain 93", "squarer_gain 93x"),
     "not finite": lambda text: text.replace("squarer_gain 93", "squarer_gain nan"),
     "extra word": lambda text: text.replace("squarer_gain 93", "squarer_gain 93 V/V^2"),
+    "late sample": lambda text: text.replace("sample_delay 0.19e-9", "sample_delay 0.6e-9"),
 }
 
 
