@@ -216,3 +216,12 @@ The first whole sign-off run on the drawn core gave 1.340 V of thin_oxide at tt 
 The reset node of the SR latch dipped to -0.14 V and rose to 1.278 V at tt, because its track ran beside rb, the input of its own inverter, in both the gate and the strip tracks, with 4.26 fF between them against about 5 fF to the rails.
 set and reset now run between q and qb on the gate side and below vdd on the strip side, and their third-metal risers are twice as far from those of sb and rb.
 The wiring between rb and reset fell to 0.70 fF, the figure to 1.278 V at tt, 1.164 V at slow_cold and 1.387 V at fast_hot, and the decision time at slow_cold from 0.966 to 0.880 ns (stress and the comparator's decision bench, extracted).
+
+Model without the preamp pole
+-----------------------------
+The first model sampled the level-shift output at the clock edge and gave a sensitivity of about 21.3 mV at typical, against 23.3 to 24.2 mV on the whole chain (sensitivity bench, front end schematic, comparator extracted).
+The front end agreed within 1 mV up to the edge. The difference was in the comparator, whose preamp output lags its input by the 37 fF kickback capacitors on 0.7 ns, so a one that follows a zero has not settled when the latch fires.
+The comparator block run now steps its input from 5 mV above the trip point to 5 mV and to 15 mV below it, and finds the step time that turns the decision (-500 and -212 ps from the edge at typical).
+Those two times give a pole of 224 MHz and a sampling instant 8 ps before the edge, and the model carries both. The sensitivity then reads 23.3 mV against 24.2 mV, 3.5% apart.
+A first reading of the two times with the wrong logarithm gave a 1 ns pole and a sampling instant 190 ps after the edge, which would have put the model 6% high.
+The remaining difference comes from what the model leaves out: the latch kicks back into the preamp outputs during the clock-high phase, so a one that follows a decided one starts lower, and the input high-pass lets the zero level wander by 0.6 mV over the pattern.

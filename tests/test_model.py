@@ -22,6 +22,8 @@ def step_response(time, first, second):
     """Two cascaded poles, unit step at time zero."""
     if time <= 0:
         return 0.0
+    if first == second:
+        return 1 - (1 + time / first) * math.exp(-time / first)
     return 1 - (first * math.exp(-time / first) - second * math.exp(-time / second)) / (first - second)
 
 
@@ -63,16 +65,24 @@ def test_level_at_the_sampling_instant_is_the_closed_form(folder):
     result = model.run(CASE, 0.040, folder, noise=0.0, levels=True)
     assert len(result.levels) == len(LEVEL_BITS)
     assert result.levels == pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS), rel=1e-6)
-    for error in ({"gain": 2.0}, {"pole": 2.0}, {"pole": 0.5}, {"comparator": 2.0}, {"comparator": 0.5},
+    for error in ({"gain": 2.0}, {"pole": 2.0}, {"pole": 0.7}, {"comparator": 1.5}, {"comparator": 0.5},
                   {"delay": 0.5}, {"delay": 2.0}):
         assert result.levels != pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS, **error), rel=1e-6)
 
 
-def test_sampling_instant_before_the_clock_edge(folder, tmp_path):
-    early = tmp_path / "early.params"
-    early.write_text(CASE.read_text().replace("sample_delay 0.19e-9", "sample_delay -8e-12"))
-    params = model.read_params(early)
-    result = model.run(early, 0.040, folder, noise=0.0, levels=True)
+def test_equal_poles(folder, tmp_path):
+    equal = tmp_path / "equal.params"
+    equal.write_text(CASE.read_text().replace("comparator_pole 2.2e8", "comparator_pole 4.4e8"))
+    params = model.read_params(equal)
+    result = model.run(equal, 0.040, folder, noise=0.0, levels=True)
+    assert result.levels == pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS), rel=1e-6)
+
+
+def test_sampling_instant_after_the_clock_edge(folder, tmp_path):
+    late = tmp_path / "late.params"
+    late.write_text(CASE.read_text().replace("sample_delay -8e-12", "sample_delay 0.19e-9"))
+    params = model.read_params(late)
+    result = model.run(late, 0.040, folder, noise=0.0, levels=True)
     assert result.levels == pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS), rel=1e-6)
     assert result.levels != pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS, delay=0.0), rel=1e-6)
 
@@ -103,10 +113,10 @@ GARBLED = {
     "missing": lambda text: text.replace("noise 0.00027\n", ""),
     "repeated": lambda text: text + "trip_step 0.0052\n",
     "unknown": lambda text: text + "squarer_gain_db 39.4\n",
-    "unparsable": lambda text: text.replace("squarer_gain 93", "squarer_gain 93x"),
-    "not finite": lambda text: text.replace("squarer_gain 93", "squarer_gain nan"),
-    "extra word": lambda text: text.replace("squarer_gain 93", "squarer_gain 93 V/V^2"),
-    "late sample": lambda text: text.replace("sample_delay 0.19e-9", "sample_delay 0.6e-9"),
+    "unparsable": lambda text: text.replace("squarer_gain 103", "squarer_gain 103x"),
+    "not finite": lambda text: text.replace("squarer_gain 103", "squarer_gain nan"),
+    "extra word": lambda text: text.replace("squarer_gain 103", "squarer_gain 103 V/V^2"),
+    "late sample": lambda text: text.replace("sample_delay -8e-12", "sample_delay 0.6e-9"),
 }
 
 

@@ -192,11 +192,11 @@ Its input is the peak differential burst amplitude at the pins, held constant be
 |---|---|---|
 | squarer | model/squarer.sv | target squarer_gain a^2 / (1 + (a / squarer_knee)^2), through one pole at squarer_pole |
 | levelshift | model/levelshift.sv | shift_gain times its input plus shift_offset |
-| comparator | model/comparator.sv | one at a rising clk edge when the input plus a Gaussian sample of rms noise exceeds trip_offset + trip_step code, on q and qb decision_time later |
+| comparator | model/comparator.sv | the input through one pole at comparator_pole (the preamp), read sample_delay after the rising clk edge; one when that value plus a Gaussian sample of rms noise exceeds trip_offset + trip_step code, on q and qb decision_time after the edge |
 | romslicer | model/romslicer.sv | the three in a chain, with the ports envelope (real), clk, code[3:0], q and qb |
 
-The pole is solved in closed form between updates, which come at every step of the envelope and on a grid that the testbench lays on the clock edges.
-The comparator reads its input one scheduling pass after the edge, so that it sees the squarer update of the same instant.
+Both poles are solved in closed form, so the model has no time step.
+The squarer output settles toward its target between envelope steps, and it hands the level shift its present value and that target. The comparator follows the same piece in closed form through its own pole, and keeps the piece before the last step for a sampling instant that lies just before the edge.
 q and qb are unknown until the first decision, as in the SR latch at power-up.
 The Gaussian samples are drawn by Box-Muller from a 64-bit linear congruential generator, seeded by the testbench.
 
@@ -205,13 +205,15 @@ Every name of the table must be given exactly once, and any other line fails the
 
 | Name | Unit | Typical (tests/cases/model_tt.params) |
 |---|---|---|
-| squarer_gain | V/V^2 | 93 |
-| squarer_knee | V | 0.097 |
-| squarer_pole | Hz | 7.7e8 |
+| squarer_gain | V/V^2 | 103 |
+| squarer_knee | V | 0.095 |
+| squarer_pole | Hz | 4.4e8 |
 | shift_gain | V/V | 0.94 |
 | shift_offset | V | -0.0005 |
-| trip_offset | V | 0 |
+| trip_offset | V | -0.0003 |
 | trip_step | V per code | 0.0052 |
+| comparator_pole | Hz | 2.2e8 |
+| sample_delay | s, from the clock edge | -8e-12 |
 | decision_time | s | 0.57e-9 |
 | noise | V rms | 0.00027 |
 
@@ -229,10 +231,10 @@ The first bit is a lead-in zero and is not checked.
 | +noise=V | from the file | noise rms in place of the file's entry |
 | +max_errors=N | 0, no limit | stop once this many errors are counted |
 | +period=S, +burst=S | 4e-9, 2e-9 | bit period and burst length |
-| +levels | | print the noise-free comparator input at each clock edge |
+| +levels | | print the noise-free comparator input, after its pole, at each sampling instant |
 
 measure/model.py runs it from Python (`decodes`, `sensitivity`), and measure/ber.py makes the bit-error record of `make ber`.
-With the parameters of tests/cases/model_tt.params the noise-free sensitivity is 24.02 mV.
+tests/cases/model_tt.params is a test input with rounded values. The model's own parameters come from the sensitivity bench, which writes them from the block runs of its corner into model.params in its run folder.
 
 ## Use
 
