@@ -1,0 +1,106 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import plots
+from test_edges import SUPPLY, clock_wave
+
+CASES = Path(__file__).parent / "cases"
+PNG = b"\x89PNG"
+
+
+def test_ber_sums_seeds_and_bounds_the_error_free_points():
+    curves = plots.read_ber(CASES / "ber_small.csv")
+    assert curves["tt"] == [(10.0, 2000, 380), (20.0, 2000, 6), (30.0, 10000, 0)]
+    measured, bounds = plots.ber_points(curves["tt"])
+    assert measured == [(10.0, pytest.approx(0.19)), (20.0, pytest.approx(0.003))]
+    assert bounds == [(30.0, pytest.approx(1e-4))]
+
+
+def test_garbled_or_missing_ber_fails(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.read_ber(CASES / "ber_garbled.csv")
+    with pytest.raises(plots.PlotError):
+        plots.read_ber(tmp_path / "absent.csv")
+    for text in ["corner,amplitude_mv,bits,errors\ntt,10,100,1\n",
+                 "corner,amplitude_mv,bits,errors,seed\ntt,10,100,101,1\n",
+                 "corner,amplitude_mv,bits,errors,seed\ntt,10,0,0,1\n",
+                 "corner,amplitude_mv,bits,errors,seed\n"]:
+        path = tmp_path / "ber.csv"
+        path.write_text(text)
+        with pytest.raises(plots.PlotError):
+            plots.read_ber(path)
+
+
+def test_ber_plot_is_written(tmp_path):
+    out = tmp_path / "ber.png"
+    plots.plot_ber(CASES / "ber_small.csv", out)
+    assert out.read_bytes().startswith(PNG)
+
+
+def write_log(folder, name, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text("Note: run\n" + "".join(f"{line}\n" for line in lines))
+
+
+def test_offset_samples_and_sigma(tmp_path):
+    write_log(tmp_path / "offset" / "tt", "run.log", ["offset_mv = 9.0"])
+    for number, value in [(2, 1.0), (1, -1.0), (10, 3.0)]:
+        write_log(tmp_path / "offset" / f"slow_cold_sample_{number}", "run.log", [f"offset_mv = {value}"])
+    samples = plots.sample_figures(tmp_path, "offset", "offset_mv", "slow_cold")
+    assert samples == [-1.0, 1.0, 3.0]
+    assert plots.sigma(samples) == pytest.approx(2.0)
+    out = tmp_path / "offset.png"
+    plots.plot_offset(tmp_path, out)
+    assert out.read_bytes().startswith(PNG)
+    with pytest.raises(plots.PlotError):
+        plots.plot_offset(tmp_path, out, corner="fast_hot")
+    write_log(tmp_path / "offset" / "slow_cold_sample_3", "run.log", ["Error: no such vector"])
+    with pytest.raises(plots.PlotError):
+        plots.plot_offset(tmp_path, out)
+
+
+def test_figures_are_read_from_either_log(tmp_path):
+    write_log(tmp_path / "a", "command.log", ["one_mv = 120.5", "trip_mv = 1", "trip_mv = 2"])
+    assert plots.run_figures(tmp_path / "a") == {"one_mv": 120.5, "trip_mv": 2.0}
+    for bad in ["one_mv = 1.2.3", "one_mv = nan"]:
+        write_log(tmp_path / "b", "run.log", [bad])
+        with pytest.raises(plots.PlotError):
+            plots.run_figures(tmp_path / "b")
+    with pytest.raises(plots.PlotError):
+        plots.run_figures(tmp_path / "absent")
+
+
+def test_codes_need_every_code_and_both_levels(tmp_path):
+    for corner in plots.CORNERS:
+        write_log(tmp_path / "codes" / corner, "command.log",
+                  [f"trip_code_{code}_mv = {5.4 * code}" for code in range(16)])
+        write_log(tmp_path / "yield" / corner, "command.log", ["one_mv = 120", "zero_mv = -1"])
+    out = tmp_path / "codes.png"
+    plots.plot_codes(tmp_path, tmp_path, out)
+    assert out.read_bytes().startswith(PNG)
+    assert plots.trip_points(tmp_path, "tt")[15] == pytest.approx(81.0)
+    write_log(tmp_path / "codes" / "tt", "command.log", [f"trip_code_{code}_mv = 1" for code in range(15)])
+    with pytest.raises(plots.PlotError):
+        plots.plot_codes(tmp_path, tmp_path, out)
+    write_log(tmp_path / "codes" / "tt", "command.log", [f"trip_code_{code}_mv = 1" for code in range(16)])
+    write_log(tmp_path / "yield" / "fast_hot", "command.log", ["one_mv = 120"])
+    with pytest.raises(plots.PlotError):
+        plots.plot_codes(tmp_path, tmp_path, out)
+
+
+def test_decision_plot_marks_the_timed_decision(tmp_path):
+    time = np.arange(0, 12e-9, 5e-12)
+    clock = clock_wave(time, 3)
+    q = np.where(time > 10.4e-9, SUPPLY, 0.0)
+    folder = tmp_path / "decision" / "slow_cold"
+    folder.mkdir(parents=True)
+    lines = ["time v(clk) v(q)"] + [f"{t:.6e} {c:.6e} {v:.6e}" for t, c, v in zip(time, clock, q)]
+    (folder / "decision.txt").write_text("\n".join(lines) + "\n")
+    out = tmp_path / "decision.png"
+    plots.plot_decision(tmp_path, out)
+    assert out.read_bytes().startswith(PNG)
+    (folder / "decision.txt").write_text("time v(clk)\n0 0\n1e-9 1\n")
+    with pytest.raises(plots.waveform.WaveformError):
+        plots.plot_decision(tmp_path, out)
