@@ -8,7 +8,10 @@ LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 CROSSINGS := slow_cold,fast_hot_vdd108_vcc260,fast_hot_vdd108_vcc280,slow_cold_bcs_passives,fast_hot_wcs_passives
 CROSSING_ROWS := flatness,one_margin,zero_margin,decision_time,npn_vce,thin_oxide
 
-.PHONY: prbs test check signoff stimulus layout layout-plot pending clean crossings sweeps
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := slow_cold,tt,fast_hot
+
+.PHONY: prbs test check signoff stimulus layout layout-plot pending clean crossings sweeps datasheet
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -49,6 +52,16 @@ sweeps:
 	-signoff sim signoff/romslicer.toml yield --corner fast_hot,tt --samples 40 -j 8 --out build/sweeps
 	$(PYTHON) -m measure.record samples build/sweeps/spec --bench yield --corners fast_hot,tt --count 40 \
 	  --title "Yield with mismatch at fast_hot and typical" --command "make sweeps" > doc/sweeps.rst
+
+# outside CI. The codes bench runs three decks at once itself, so its corners go one at a time.
+# doc/ber.png needs build/ber/ber.csv from make ber, and the last step fails without it.
+datasheet: layout
+	signoff sim signoff/romslicer.toml yield decision --corner $(DATASHEET_CORNERS) --samples 0 -j 3 \
+	  --out $(DATASHEET)/nominal
+	signoff sim signoff/romslicer.toml offset --corner slow_cold --samples 40 -j 3 --out $(DATASHEET)/offset
+	signoff sim datasheet/romslicer.toml codes --corner $(DATASHEET_CORNERS) -j 1 --out $(DATASHEET)/codes
+	$(PYTHON) -m measure.plots datasheet $(DATASHEET) doc
+	$(PYTHON) -m measure.plots ber build/ber/ber.csv doc/ber.png
 
 pending:
 	@echo "open items (signoff/pending):"
