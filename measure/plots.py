@@ -12,7 +12,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from measure import edges, waveform
+from measure import edges, record, waveform
 from measure.logs import LogError, flatness_points
 
 CORNERS = ("slow_cold", "tt", "fast_hot")
@@ -94,6 +94,27 @@ def trip_points(spec_folder, corner):
     folder = Path(spec_folder) / "codes" / corner
     figures = run_figures(folder)
     return [figure_of(figures, f"trip_code_{code}_mv", folder) for code in CODES]
+
+
+def safe_codes(trips, levels, margin):
+    """Codes whose trip point leaves margin to the least one and the highest zero at every corner.
+
+    trips maps a corner to its 16 trip points, levels a corner to its (one, zero), all in mV.
+    """
+    if set(trips) != set(levels) or not trips:
+        raise PlotError("trip points and levels must cover the same corners")
+    return [code for code in CODES
+            if all(trips[corner][code] - levels[corner][1] >= margin and
+                   levels[corner][0] - trips[corner][code] >= margin for corner in trips)]
+
+
+def margin_bound(config="signoff/romslicer.toml"):
+    """The least margin of the one_margin and zero_margin rows."""
+    rows = record.entries(config, "spec")
+    try:
+        return max(rows[name]["min"] for name in ("one_margin", "zero_margin"))
+    except KeyError as missing:
+        raise PlotError(f"{config}: no bound {missing} among the margin rows") from None
 
 
 def read_ber(path):
@@ -187,15 +208,23 @@ def plot_offset(spec_folder, out, corner="slow_cold"):
     save(figure, out)
 
 
-def plot_codes(codes_folder, levels_folder, out):
+def plot_codes(codes_folder, levels_folder, out, margin=None):
+    margin = margin_bound() if margin is None else margin
+    trips = {corner: trip_points(codes_folder, corner) for corner in CORNERS}
+    levels = {}
+    for corner in CORNERS:
+        figures = run_figures(Path(levels_folder) / "yield" / corner)
+        levels[corner] = tuple(figure_of(figures, name, f"yield at {corner}") for name in ("one_mv", "zero_mv"))
+    safe = safe_codes(trips, levels, margin)
+
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    if safe:
+        axes.axvspan(min(safe) - 0.4, max(safe) + 0.4, color="gray", alpha=0.15, label="safe codes")
     for corner in CORNERS:
-        line, = axes.plot(list(CODES), trip_points(codes_folder, corner), marker="o", markersize=3, label=corner)
-        levels = run_figures(Path(levels_folder) / "yield" / corner)
-        for name, style in (("one_mv", "--"), ("zero_mv", ":")):
-            axes.axhline(figure_of(levels, name, f"yield at {corner}"), color=line.get_color(), linestyle=style,
-                         linewidth=0.9)
+        line, = axes.plot(list(CODES), trips[corner], marker="o", markersize=3, label=corner)
+        for level, style in zip(levels[corner], ("--", ":")):
+            axes.axhline(level, color=line.get_color(), linestyle=style, linewidth=0.9)
     axes.set_xlabel("threshold code")
     axes.set_ylabel("trip point (mV)")
     axes.set_title("Trip point, extracted core; least one (--), highest zero (:)", fontsize=9)
@@ -252,7 +281,7 @@ def main(argv=None):
         else:
             print("usage:\n  " + "\n  ".join(usage), file=sys.stderr)
             return 2
-    except (OSError, PlotError, LogError, edges.MeasureError, waveform.WaveformError) as error:
+    except (OSError, PlotError, LogError, record.RecordError, edges.MeasureError, waveform.WaveformError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

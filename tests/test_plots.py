@@ -78,16 +78,35 @@ def test_codes_need_every_code_and_both_levels(tmp_path):
                   [f"trip_code_{code}_mv = {5.4 * code}" for code in range(16)])
         write_log(tmp_path / "yield" / corner, "command.log", ["one_mv = 120", "zero_mv = -1"])
     out = tmp_path / "codes.png"
-    plots.plot_codes(tmp_path, tmp_path, out)
+    plots.plot_codes(tmp_path, tmp_path, out, margin=30)
     assert out.read_bytes().startswith(PNG)
     assert plots.trip_points(tmp_path, "tt")[15] == pytest.approx(81.0)
     write_log(tmp_path / "codes" / "tt", "command.log", [f"trip_code_{code}_mv = 1" for code in range(15)])
     with pytest.raises(plots.PlotError):
-        plots.plot_codes(tmp_path, tmp_path, out)
+        plots.plot_codes(tmp_path, tmp_path, out, margin=30)
     write_log(tmp_path / "codes" / "tt", "command.log", [f"trip_code_{code}_mv = 1" for code in range(16)])
     write_log(tmp_path / "yield" / "fast_hot", "command.log", ["one_mv = 120"])
     with pytest.raises(plots.PlotError):
-        plots.plot_codes(tmp_path, tmp_path, out)
+        plots.plot_codes(tmp_path, tmp_path, out, margin=30)
+
+
+def test_safe_codes_keep_the_margin_to_both_levels():
+    trips = {"tt": [5.0 * code for code in range(16)], "fast_hot": [6.0 * code for code in range(16)]}
+    levels = {"tt": (125.0, -1.0), "fast_hot": (90.0, -1.0)}
+    assert plots.safe_codes(trips, levels, 30) == [6, 7, 8, 9, 10]
+    assert plots.safe_codes(trips, levels, 60) == []
+    with pytest.raises(plots.PlotError):
+        plots.safe_codes(trips, {"tt": (125.0, -1.0)}, 30)
+
+
+def test_margin_bound_is_the_rows_own(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "one_margin"\nfigure = "yield.one_margin_mv"\nmin = 30\n'
+                      '[[spec]]\nname = "zero_margin"\nfigure = "yield.zero_margin_mv"\nmin = 25\n')
+    assert plots.margin_bound(config) == 30
+    config.write_text('[[spec]]\nname = "one_margin"\nfigure = "yield.one_margin_mv"\nmin = 30\n')
+    with pytest.raises(plots.PlotError):
+        plots.margin_bound(config)
 
 
 def test_decision_plot_marks_the_timed_decision(tmp_path):
