@@ -1,0 +1,530 @@
+romslicer datasheet
+===================
+
+romslicer is the energy-detection back end of an impulse-radio UWB receiver on IHP SG13G2.
+It takes the differential 6 to 8.5 GHz pulse bursts from the LNA and decides on-off-keyed bits at 250 Mbit/s.
+A Gilbert-cell squarer on npn13G2 forms the energy of each burst, and an RC pole in its loads keeps the envelope.
+An emitter-follower level shift hands the envelope from the 2.7 V domain to a clocked comparator at 1.2 V.
+The comparator is a degenerated PMOS preamp with a 4-bit threshold current, a StrongARM latch and an SR latch, and it decides one bit at each rising clock edge.
+
+The squarer, level shift and bias are transistor schematics with junction areas and estimated wire loads.
+The comparator core is drawn, and its extracted netlist is used in every figure that names the extracted core.
+No figure in this datasheet comes from a behavioural model.
+
+Block diagram
+-------------
+
+::
+
+                vcc 2.7 V                                                  |  vdd 1.2 V
+  inp ──Cc──┬── Rd (matching delay) ──► quad ──┐                           |
+  inn ──Cc──┤                                  ├─► RL‖CL ─► EF ─ Rsh ──────┼─► preamp ─► StrongARM ─► SR latch ─► q, qb
+            └── EF ─ Rdrop ─────────► bottom pair   (460 MHz)   level shift |   code[3:0]    clk
+                                       1 mA tail                           |
+  ibias ─► bias: nbh for every vcc sink, 25 uA to the preamp reference
+
+The two input paths of the Gilbert cell have matched delays, so the cell squares the burst rather than mixing it.
+The load pole at 460 MHz removes the carrier and keeps the 2 ns envelope.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 10 60
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - inp, inn
+     - input
+     - vcc
+     - burst input, AC-coupled on chip
+   * - clk
+     - input
+     - vdd
+     - decision clock, 50% duty, rising at the end of each burst
+   * - code3 to code0
+     - input
+     - vdd
+     - static threshold code, code3 is the MSB
+   * - ibias
+     - input
+     -
+     - bias current, sourced into the pin
+   * - q, qb
+     - output
+     - vdd
+     - decided bit and its complement, held until the next decision
+   * - vcc
+     - supply
+     -
+     - squarer, level shift and bias
+   * - vdd
+     - supply
+     -
+     - comparator
+   * - gnd
+     - ground
+     -
+     - common to both domains
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vcc
+     - 2.6
+     - 2.7
+     - 2.8
+     - V
+   * - vdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Bit rate
+     -
+     - 250
+     -
+     - Mbit/s
+   * - Burst length
+     -
+     - 2
+     -
+     - ns
+   * - Carrier frequency
+     - 6
+     - 7.25
+     - 8.5
+     - GHz
+   * - Burst amplitude at the pins, peak differential, 50 ohm source on each side
+     -
+     - 40
+     -
+     - mV
+   * - Bias current into ibias
+     -
+     - 100
+     -
+     - uA
+
+A one is a burst and a zero is no burst.
+The clock rises at the end of each burst, and q goes high after that edge when a burst was received.
+
+The three corners below are used throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd, V
+     - vcc, V
+     - Temperature, C
+     - Resistors, capacitors and npn13G2
+   * - slow_cold
+     - ss
+     - 1.08
+     - 2.6
+     - -20
+     - worst case
+   * - tt
+     - tt
+     - 1.2
+     - 2.7
+     - 27
+     - typical
+   * - fast_hot
+     - ff
+     - 1.32
+     - 2.8
+     - 85
+     - best case
+
+Threshold code
+--------------
+
+The code on code3 to code0 sets a binary current in the preamp, which moves the trip point of the comparator.
+The trip point is the differential level at the preamp input above which a one is decided.
+The code is static. It is set to 8 (code3 high) at typical and held at every corner.
+
+The trip point rises by 5.10, 5.44 and 5.89 mV per code on average at slow_cold, tt and fast_hot.
+The step grows slightly with the code (at tt from 5.19 mV between codes 0 and 1 to 5.93 mV between codes 14 and 15).
+
+The comparator must decide between these levels at the preamp input at the clock edge, with nominal devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest zero, mV
+     - Least one, mV
+   * - slow_cold
+     - -1.1
+     - 166.9
+   * - tt
+     - -0.8
+     - 126.8
+   * - fast_hot
+     - -0.8
+     - 89.5
+
+A code is safe when its trip point lies at least 30 mV above the highest zero and 30 mV below the least one at every corner, which are the bounds of the one_margin and zero_margin rows.
+Codes 6 to 10 are safe.
+The front end adds 10.6 mV sigma of offset at the preamp input and the comparator 1.63 mV sigma, 10.7 mV sigma together as independent draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 12 12 14 14 28
+
+   * - Code
+     - slow_cold, mV
+     - tt, mV
+     - fast_hot, mV
+     - Least margin, mV
+     - Where
+     - Use
+   * - 0
+     - -0.4
+     - -0.3
+     - -0.3
+     - 0.5
+     - zero, fast_hot
+     - unsafe, the offset alone decides
+   * - 1
+     - 4.5
+     - 4.8
+     - 5.3
+     - 5.5
+     - zero, slow_cold
+     - unsafe, within the offset spread
+   * - 2
+     - 9.3
+     - 10.0
+     - 10.8
+     - 10.4
+     - zero, slow_cold
+     - unsafe, within the offset spread
+   * - 3
+     - 14.2
+     - 15.3
+     - 16.4
+     - 15.3
+     - zero, slow_cold
+     - unsafe, within the offset spread
+   * - 4
+     - 20.2
+     - 20.5
+     - 22.0
+     - 21.3
+     - zero, slow_cold
+     - unsafe, too close to the zero level
+   * - 5
+     - 25.2
+     - 25.7
+     - 27.7
+     - 26.3
+     - zero, slow_cold
+     - unsafe, too close to the zero level
+   * - 6
+     - 30.2
+     - 31.0
+     - 33.4
+     - 31.2
+     - zero, slow_cold
+     - safe
+   * - 7
+     - 35.2
+     - 36.4
+     - 39.1
+     - 36.2
+     - zero, slow_cold
+     - safe
+   * - 8
+     - 40.1
+     - 41.7
+     - 44.9
+     - 41.2
+     - zero, slow_cold
+     - safe, the chosen code
+   * - 9
+     - 45.2
+     - 47.2
+     - 50.8
+     - 38.7
+     - one, fast_hot
+     - safe
+   * - 10
+     - 50.4
+     - 52.6
+     - 56.7
+     - 32.7
+     - one, fast_hot
+     - safe
+   * - 11
+     - 55.6
+     - 58.2
+     - 62.8
+     - 26.7
+     - one, fast_hot
+     - unsafe, too close to the one level
+   * - 12
+     - 60.7
+     - 63.8
+     - 68.9
+     - 20.6
+     - one, fast_hot
+     - unsafe, too close to the one level
+   * - 13
+     - 66.0
+     - 69.5
+     - 75.2
+     - 14.3
+     - one, fast_hot
+     - unsafe, too close to the one level
+   * - 14
+     - 71.2
+     - 75.3
+     - 81.5
+     - 7.9
+     - one, fast_hot
+     - unsafe, too close to the one level
+   * - 15
+     - 76.1
+     - 81.2
+     - 88.0
+     - 1.4
+     - one, fast_hot
+     - unsafe, too close to the one level
+
+At codes 1 to 3 the trip point lies less than 1.5 sigma of the combined offset above the highest zero, so a part can decide ones with no input.
+At code 0 the trip point is the offset itself.
+Codes 4 and 5 lie 2.0 and 2.5 sigma above the zero level but leave less than 30 mV at slow_cold.
+Codes 11 to 15 leave less than 30 mV below the least one at fast_hot, where the envelope is smallest, and at code 15 the trip point is within 1.4 mV of it.
+
+The trip points are from the codes bench on the extracted core alone, with the input through the level-shift impedance, and the levels are from nominal runs of the yield bench (run sheet in the tables below).
+At code 8 the codes bench agrees with the decision bench to 0.05 mV.
+The yield bench bisects its own trip point through the level shift's output network and finds it up to 0.4 mV lower (39.7, 41.4 and 44.9 mV), and the one_margin and zero_margin rows use that value.
+The margins above are for nominal devices. With mismatch, every one of 40 samples decodes at code 8 at each of the three corners (yield row and doc/sweeps.rst).
+
+Results
+-------
+
+Each row of the specification and of the project is given at the three corners.
+The Run column names the run from the table of runs below, and the View column says which netlists the figure comes from.
+An empty cell is a corner at which the row is not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 9 9 9 23 10
+
+   * - Row
+     - Limit
+     - slow_cold
+     - tt
+     - fast_hot
+     - View
+     - Run
+   * - prbs_tt, bit errors in 127 bits at 250 Mbit/s
+     - 0
+     -
+     - 0
+     -
+     - schematic front end, extracted core
+     - ci
+   * - prbs, the same at every corner
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic front end, extracted core
+     - ci
+   * - power, mW
+     - 16 or less
+     -
+     - 5.79
+     -
+     - schematic front end, extracted core
+     - ci
+   * - preamp_cm, highest preamp input common mode, V
+     - 1.2 or less
+     - 0.315
+     - 0.316
+     - 0.326
+     - schematic front end, extracted core
+     - ci
+   * - flatness, ripple of the squarer DC output from 6 to 8.5 GHz, dB
+     - 3 or less
+     - 0.65
+     - 0.61
+     - 0.59
+     - schematic front end, extracted core, clock low
+     - ci
+   * - offset_sigma, comparator offset at code 0, mV sigma of 40 samples
+     - 8 or less
+     - 1.63
+     -
+     -
+     - extracted core
+     - ci
+   * - yield, share of 40 samples decoding 16 bits of their worst levels
+     - 0.95 or more
+     - 1.00
+     -
+     -
+     - extracted core, front end of the same sample
+     - ci
+   * - decision_time, ns at 1 mV overdrive
+     - 1.5 or less
+     - 0.880
+     -
+     -
+     - extracted core
+     - ci
+   * - sensitivity, least burst amplitude at the pins decoded without error, mV
+     -
+     -
+     -
+     -
+     - slot for the sensitivity bench
+     -
+   * - model_agreement, sensitivity of the model against the transistors, %
+     - 15 or less
+     -
+     -
+     -
+     - slot for the sensitivity bench
+     -
+   * - noise (stretch), input-referred comparator noise, mV rms, estimate from .noise
+     - 1 or less
+     - 0.23
+     - 0.27
+     - 0.39
+     - preamp and latch schematics
+     - ci
+   * - prbs400 (stretch), bit errors at 400 Mbit/s with 1.25 ns bursts
+     - 0
+     -
+     - 0
+     -
+     - schematic front end, extracted core
+     - ci
+   * - preamp_cm_low, least preamp input common mode, V
+     - 0.20 or more
+     - 0.309
+     - 0.309
+     - 0.316
+     - schematic front end, extracted core
+     - ci
+   * - npn_vce, highest npn13G2 VCE with an overdriven burst, V
+     - 1.4 or less
+     - 1.331
+     - 1.238
+     - 1.158
+     - schematic front end, extracted core
+     - ci
+   * - thin_oxide, highest thin-oxide MOS voltage with an overdriven burst, V
+     - 1.32 or less
+     - 1.164
+     - 1.278
+     - 1.387
+     - schematic front end, extracted core
+     - ci
+   * - frontend_offset, squarer and level-shift offset, mV sigma of 40 samples
+     - 13 or less
+     - 10.6
+     -
+     -
+     - schematic front end
+     - ci
+   * - one_margin, least one level less the trip point, mV
+     - 30 or more
+     - 127.2
+     - 85.4
+     - 44.6
+     - schematic front end, extracted core
+     - ci
+   * - zero_margin, trip point less the highest zero level, mV
+     - 30 or more
+     - 40.8
+     - 42.3
+     - 45.7
+     - schematic front end, extracted core
+     - ci
+   * - decision_time of the core alone, ns
+     - 1.5 or less
+     - 0.880
+     - 0.566
+     - 0.407
+     - extracted core
+     - ci-core
+
+Every row is met except thin_oxide at fast_hot, which is open and listed in signoff/pending.
+At fast_hot vdd is itself 1.32 V, so every CMOS edge of useful speed passes a rail by a few tens of millivolts.
+The attempts to close it are recorded in doc/attempts and described in doc/failures.rst.
+The sensitivity and model_agreement rows will be filled from the final CI run, once the sensitivity bench exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Run
+     - Command
+     - Source
+   * - ci
+     - ``signoff run signoff/romslicer.toml``
+     - ``.ci/run`` on a clean clone of a15f3a3, SIGNOFF OPEN, 8 cores
+   * - ci-core
+     - ``signoff run signoff/comparator.toml``
+     - the same ``.ci/run``, SIGNOFF PASS
+   * - sheet
+     - ``make datasheet``
+     - commit 7963f99, 3 cores
+
+Plots
+-----
+
+.. figure:: flatness.png
+
+   Squarer DC output against carrier frequency for 40 mV peak at the pins, at the three corners.
+   The flatness bench of run ci simulates the whole chain with the clock held low, with the squarer as a schematic, and ``python3 -m measure.plots build/signoff/romslicer/spec doc`` draws the plot.
+
+.. figure:: decision.png
+
+   Clock and q around the timed decision at 1 mV overdrive, at slow_cold, with the decision time marked.
+   The decision bench of run sheet (``signoff sim signoff/romslicer.toml yield decision --corner slow_cold,tt,fast_hot --samples 0``) simulates the extracted core.
+
+.. figure:: offset.png
+
+   Comparator offset at code 0 in 40 mismatch samples at slow_cold, with its sigma.
+   The offset bench of run sheet (``signoff sim signoff/romslicer.toml offset --corner slow_cold --samples 40``) simulates the extracted core.
+
+.. figure:: trip_codes.png
+
+   Trip point against threshold code at the three corners, with the least one (dashed) and highest zero (dotted) of each corner and the safe codes shaded.
+   The trip points are from the codes bench of run sheet (``signoff sim datasheet/romslicer.toml codes --corner slow_cold,tt,fast_hot``) on the extracted core, and the levels from its nominal yield runs (schematic front end, extracted core).
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator core, 61.6 by 67.6 um, plotted from the layout by ``make layout-plot``.
+
+The bit-error rate against burst amplitude is drawn into doc/ber.png by the last step of ``make datasheet`` from build/ber/ber.csv, which ``make ber`` writes.
+A point with no error is drawn as an upper bound at one over the number of bits.
+The plot is not part of this draft, because that file has not been made yet.
+
+The plots of run sheet are drawn by ``python3 -m measure.plots datasheet build/datasheet doc`` in the same make target.

@@ -5,6 +5,7 @@ It takes differential 6 to 8.5 GHz pulse bursts from the LNA and delivers on-off
 A Gilbert-cell squarer on npn13G2 forms the burst energy, with matched delays in its two input paths so that it squares rather than mixes.
 An RC pole in its loads keeps the envelope, and an emitter-follower level shift hands it down to a 1.2 V clocked comparator: a degenerated PMOS preamp with a 4-bit threshold current, a StrongARM latch and an SR latch.
 A bit is decided at each rising clock edge, which the system places at the end of each burst.
+The datasheet is doc/datasheet.rst, and `make datasheet` (outside CI) makes the runs and plots behind it.
 
 ```
               vcc 2.7 V                                                 |  vdd 1.2 V
