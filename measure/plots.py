@@ -109,7 +109,7 @@ def safe_codes(trips, levels, margin):
 
 
 def margin_bound(config="signoff/romslicer.toml"):
-    """The least margin of the one_margin and zero_margin rows."""
+    """The margin that the one_margin and zero_margin rows both require."""
     rows = record.entries(config, "spec")
     try:
         return max(rows[name]["min"] for name in ("one_margin", "zero_margin"))
