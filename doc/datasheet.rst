@@ -161,7 +161,7 @@ Threshold code
 
 The code on code3 to code0 sets a binary current in the preamp, which moves the trip point of the comparator.
 The trip point is the differential level at the preamp input above which a one is decided.
-The code is static. It is set to 8 (code3 high) at typical and held at every corner.
+The code is static. Code 8 (code3 high) was chosen at typical and is held at every corner.
 
 The trip point rises by 5.10, 5.44 and 5.89 mV per code on average at slow_cold, tt and fast_hot.
 The step grows slightly with the code (at tt from 5.19 mV between codes 0 and 1 to 5.93 mV between codes 14 and 15).
@@ -186,7 +186,10 @@ The comparator must decide between these levels at the preamp input at the clock
 
 A code is safe when its trip point lies at least 30 mV above the highest zero and 30 mV below the least one at every corner, which are the bounds of the one_margin and zero_margin rows.
 Codes 6 to 10 are safe.
+Code 8 leaves the largest least margin of all codes, 41.2 mV to the zero level at slow_cold.
 The front end adds 10.6 mV sigma of offset at the preamp input and the comparator 1.63 mV sigma, 10.7 mV sigma together as independent draws.
+
+The table gives the trip point at each code and corner, and the least of its six margins.
 
 .. list-table::
    :header-rows: 1
@@ -494,7 +497,7 @@ The sensitivity and model_agreement rows will be filled from the final CI run, o
      - the same ``.ci/run``, SIGNOFF PASS
    * - sheet
      - ``make datasheet``
-     - commit 7963f99, 3 cores
+     - commit 7963f99, 52 CPU minutes in 19 minutes on 3 cores
 
 Plots
 -----
