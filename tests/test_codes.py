@@ -40,3 +40,30 @@ def test_trip_point_is_read_once():
     for text in ["no figure\n", "trip_mv = 40\ntrip_mv = 41\n", "trip_mv = nan\n", "trip_mv = 4o.1\n"]:
         with pytest.raises(codes.BenchError):
             codes.trip_from_log(text)
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    binary = tmp_path / "bin" / "ngspice"
+    binary.parent.mkdir()
+    binary.write_text(f"#!/bin/sh\n{body}\n")
+    binary.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary.parent}:/usr/bin:/bin")
+
+
+def test_run_code_reads_its_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "trip_mv = 41.7163"')
+    assert codes.run_code(tmp_path, 8, "deck\n") == pytest.approx(41.7163)
+    assert (tmp_path / "code_8.sp").read_text() == "deck\n"
+    assert "trip_mv" in (tmp_path / "code_8.log").read_text()
+
+
+def test_failed_simulation_fails_the_code(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "trip_mv = 41.7"; exit 1')
+    with pytest.raises(codes.BenchError):
+        codes.run_code(tmp_path, 8, "deck\n")
+
+
+def test_error_in_the_log_fails_the_code(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "Error: no such vector q"; echo "trip_mv = 41.7"')
+    with pytest.raises(codes.BenchError):
+        codes.run_code(tmp_path, 8, "deck\n")
