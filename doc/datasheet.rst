@@ -477,7 +477,7 @@ An empty cell is a corner at which the row is not judged.
      - extracted core
      - ci-core
 
-Every row is met except thin_oxide at fast_hot, which is open and listed in signoff/pending.
+Every row that has a figure is met except thin_oxide at fast_hot, which is open and listed in signoff/pending.
 At fast_hot vdd is itself 1.32 V, so every CMOS edge of useful speed passes a rail by a few tens of millivolts.
 The attempts to close it are recorded in doc/attempts and described in doc/failures.rst.
 The sensitivity and model_agreement rows will be filled from the final CI run, once the sensitivity bench exists.
