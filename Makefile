@@ -12,7 +12,10 @@ BER_SIM := $(SIM) sensitivity noise --corner $(BER_CORNERS) -j 8 --out $(BER)
 CROSSINGS := slow_cold,fast_hot_vdd108_vcc260,fast_hot_vdd108_vcc280,slow_cold_bcs_passives,fast_hot_wcs_passives
 CROSSING_ROWS := flatness,one_margin,zero_margin,decision_time,npn_vce,thin_oxide
 
-.PHONY: prbs test model-test check signoff stimulus layout layout-plot pending clean crossings sweeps ber
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := slow_cold,tt,fast_hot
+
+.PHONY: prbs test model-test check signoff stimulus layout layout-plot pending clean crossings sweeps ber datasheet
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -67,6 +70,16 @@ ber:
 	-$(BER_SIM)
 	$(PYTHON) -m measure.ber $(BER) --corners $(BER_CORNERS) --command "$(BER_SIM)"
 	$(PYTHON) -m measure.record section doc/sweeps.rst $(BER)/record.rst
+
+# outside CI. The codes bench runs three decks at once itself, so its corners go one at a time.
+# doc/ber.png needs build/ber/ber.csv from make ber, and the last step fails without it.
+datasheet: layout
+	signoff sim signoff/romslicer.toml yield decision --corner $(DATASHEET_CORNERS) --samples 0 -j 3 \
+	  --out $(DATASHEET)/nominal
+	signoff sim signoff/romslicer.toml offset --corner slow_cold --samples 40 -j 3 --out $(DATASHEET)/offset
+	signoff sim datasheet/romslicer.toml codes --corner $(DATASHEET_CORNERS) -j 1 --out $(DATASHEET)/codes
+	$(PYTHON) -m measure.plots datasheet $(DATASHEET) doc
+	$(PYTHON) -m measure.plots ber build/ber/ber.csv doc/ber.png
 
 pending:
 	@echo "open items (signoff/pending):"
