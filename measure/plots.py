@@ -123,21 +123,25 @@ def read_ber(path):
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
     totals = defaultdict(lambda: [0, 0])
-    with path.open() as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not set(BER_COLUMNS) <= set(reader.fieldnames):
-            raise PlotError(f"{path}: needs the columns {', '.join(BER_COLUMNS)}")
-        for number, line in enumerate(reader, start=2):
-            try:
-                amplitude = float(line["amplitude_mv"])
-                bits, errors = int(line["bits"]), int(line["errors"])
-            except (TypeError, ValueError):
-                raise PlotError(f"{path}:{number}: not a number") from None
-            if not line["corner"] or not math.isfinite(amplitude) or bits <= 0 or not 0 <= errors <= bits:
-                raise PlotError(f"{path}:{number}: bad row")
-            total = totals[line["corner"], amplitude]
-            total[0] += bits
-            total[1] += errors
+    # the file opens with a comment line that names its generator
+    lines = path.read_text().splitlines()
+    skipped = 0
+    while skipped < len(lines) and lines[skipped].startswith("#"):
+        skipped += 1
+    reader = csv.DictReader(lines[skipped:])
+    if reader.fieldnames is None or not set(BER_COLUMNS) <= set(reader.fieldnames):
+        raise PlotError(f"{path}: needs the columns {', '.join(BER_COLUMNS)}")
+    for number, line in enumerate(reader, start=skipped + 2):
+        try:
+            amplitude = float(line["amplitude_mv"])
+            bits, errors = int(line["bits"]), int(line["errors"])
+        except (TypeError, ValueError):
+            raise PlotError(f"{path}:{number}: not a number") from None
+        if not line["corner"] or not math.isfinite(amplitude) or bits <= 0 or not 0 <= errors <= bits:
+            raise PlotError(f"{path}:{number}: bad row")
+        total = totals[line["corner"], amplitude]
+        total[0] += bits
+        total[1] += errors
     if not totals:
         raise PlotError(f"{path}: no rows")
     curves = defaultdict(list)
@@ -251,9 +255,9 @@ def plot_ber(ber_path, out):
     axes.set_yscale("log")
     axes.set_xlabel("burst amplitude at the pins (mV peak)")
     axes.set_ylabel("bit-error rate")
-    axes.set_title("Bit errors, schematic front end, extracted core", fontsize=10)
+    axes.set_title("Model, PRBS15, comparator noise estimated from .noise", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="upper right", fontsize=8)
+    axes.legend(loc="center", fontsize=8)
     save(figure, out)
 
 
