@@ -9,7 +9,7 @@ The comparator is a degenerated PMOS preamp with a 4-bit threshold current, a St
 
 The squarer, level shift and bias are transistor schematics with junction areas and estimated wire loads.
 The comparator core is drawn, and its extracted netlist is used in every figure that names the extracted core.
-No figure in this datasheet comes from a behavioural model.
+The sensitivity is found on both, the whole chain on transistors and the real-number model, and the bit-error ratio comes from the model alone. Each figure names its view.
 
 Block diagram
 -------------
@@ -399,20 +399,27 @@ An empty cell is a corner at which the row is not judged.
      -
      - extracted core
      - ci
-   * - sensitivity, least burst amplitude at the pins decoded without error, mV
+   * - sensitivity, least burst amplitude at the pins that decodes 16 bits without error, transistors, mV
      -
      -
+     - 24.2
+     - 29.2
+     - schematic front end, extracted core
+     - ber
+   * - sensitivity of the model, mV
      -
      -
-     - slot for the sensitivity bench
-     -
-   * - model_agreement, sensitivity of the model against the transistors, %
+     - 23.3
+     - 29.2
+     - model
+     - ber
+   * - model_agreement, model against transistors, %
      - 15 or less
      -
-     -
-     -
-     - slot for the sensitivity bench
-     -
+     - 3.45
+     - 0
+     - model and schematic front end, extracted core
+     - ber
    * - noise (stretch), input-referred comparator noise, mV rms, estimate from .noise
      - 1 or less
      - 0.23
@@ -480,7 +487,8 @@ An empty cell is a corner at which the row is not judged.
 Every row that has a figure is met except thin_oxide at fast_hot, which is open and listed in signoff/pending.
 At fast_hot vdd is itself 1.32 V, so every CMOS edge of useful speed passes a rail by a few tens of millivolts.
 The attempts to close it are recorded in doc/attempts and described in doc/failures.rst.
-The sensitivity and model_agreement rows will be filled from the final CI run, once the sensitivity bench exists.
+The sensitivity is bisected to 1 mV in three rounds of three amplitudes, from 40 mV down, so a figure is the least amplitude tried that decodes and the next lower one tried fails (23.3 mV on the transistors and 22.5 mV on the model at tt).
+model_agreement is judged at tt only. The fast_hot figure is from the same bench, run for the bit-error record.
 
 .. list-table::
    :header-rows: 1
@@ -498,6 +506,75 @@ The sensitivity and model_agreement rows will be filled from the final CI run, o
    * - sheet
      - ``make datasheet``
      - commit 7963f99, 52 CPU minutes in 19 minutes on 3 cores
+   * - ber
+     - ``make ber``
+     - commit 0f24f8c, the sensitivity and noise benches at tt and fast_hot, then the model
+
+Real-number model
+-----------------
+
+model/ holds a SystemVerilog model of the chain for Icarus Verilog, for receiver simulations that need many bits.
+Its input is the peak differential burst amplitude at the pins as a real signal (envelope), with clk, code[3:0], q and qb as on the IP.
+The squarer gives squarer_gain a^2 / (1 + (a / squarer_knee)^2) through one pole, the level shift a gain and an offset, and the comparator passes its input through the preamp pole and decides on it sample_delay after the rising clock edge, against trip_offset + trip_step code, with a Gaussian noise sample.
+q and qb change decision_time after the edge, and are unknown until the first decision.
+
+The sensitivity bench takes every parameter from block runs at its own corner: the front end with the clock held low at no input, 20 mV and 40 mV (gain, knee, pole, shift gain and offset), the comparator through the level shift's output network (trip point at code 0 and code 8, and two input steps across the trip point that give the preamp pole and the sampling instant), and the decision bench's deck (decision time).
+The values of run ber are below. The noise entry is 0 in the sensitivity comparison, because transient runs in ngspice are noiseless, and the bit-error record replaces it with the noise bench's estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - fast_hot
+     - Unit
+   * - squarer_gain
+     - 102.9
+     - 71.1
+     - V/V^2
+   * - squarer_knee
+     - 94.8
+     - 110.3
+     - mV
+   * - squarer_pole
+     - 437
+     - 519
+     - MHz
+   * - shift_gain
+     - 0.938
+     - 0.922
+     - V/V
+   * - trip_offset
+     - -0.33
+     - -0.19
+     - mV
+   * - trip_step
+     - 5.20
+     - 5.65
+     - mV per code
+   * - comparator_pole
+     - 224
+     - 244
+     - MHz
+   * - sample_delay
+     - -8
+     - -68
+     - ps
+   * - decision_time
+     - 0.566
+     - 0.407
+     - ns
+   * - noise, for the bit-error record
+     - 0.27
+     - 0.39
+     - mV rms
+
+With these the model decodes the 16-bit pattern from 23.3 mV at tt against 24.2 mV on the transistors, and both decode from 29.2 mV at fast_hot.
+The model leaves out the latch's kickback into the preamp outputs during the clock-high phase and the slow wander of the zero level through the input high-pass, which together cost the transistors about 1 mV of amplitude.
+
+The bit-error ratio falls from 1e-1 to 1e-6 within 0.4 mV of amplitude at tt and 0.6 mV at fast_hot, because the comparator noise is small against the slope of the one level (3.4 mV per mV at tt).
+It is 7e-7 at 23.09 mV at tt and 1e-6 at 29.12 mV at fast_hot, and no error is seen in 1e7 bits from 23.13 and 29.18 mV (doc/sweeps.rst).
+At the 40 mV of the specification the margin is far beyond what any bit count can show, so the yield rows and not the noise set the design margin.
 
 Plots
 -----
@@ -526,8 +603,10 @@ Plots
 
    The drawn comparator core, 61.6 by 67.6 um, plotted from the layout by ``make layout-plot``.
 
-The bit-error rate against burst amplitude is drawn into doc/ber.png by the last step of ``make datasheet`` from build/ber/ber.csv, which ``make ber`` writes.
-A point with no error is drawn as an upper bound at one over the number of bits.
-The plot is not part of this draft, because that file has not been made yet.
+.. figure:: ber.png
+
+   Bit-error ratio against burst amplitude at the pins from the model, PRBS15 at 250 Mbit/s and code 8, at tt and fast_hot.
+   The model takes its parameters from the block runs of run ber, and its noise is the comparator's input-referred noise, an estimate from .noise of the comparator alone.
+   A point with no error is drawn as an upper bound at one over the number of bits. ``python3 -m measure.plots ber build/ber/ber.csv doc/ber.png`` draws it, and doc/sweeps.rst holds the record.
 
 The plots of run sheet are drawn by ``python3 -m measure.plots datasheet build/datasheet doc`` in the same make target.

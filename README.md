@@ -20,7 +20,7 @@ ibias ─► bias: nbh for every vcc sink, 25 uA to the preamp reference
 
 The squarer, level shift and bias are simulated as transistor schematics with junction areas and estimated wire loads.
 The comparator core (preamp, StrongARM latch and SR latch) is drawn, and every bench that holds it simulates its extracted netlist, except the noise estimate, which needs the preamp and latch apart.
-All figures are from ngspice 45 with the PDK's resistors and capacitors. None comes from a model.
+All figures are from ngspice 45 with the PDK's resistors and capacitors, except the model's sensitivity and the bit-error ratio, which come from the real-number model in model/.
 
 The table gives each row of the specification and of the project at the three corners: slow_cold (ss, vdd 1.08 V, vcc 2.6 V, -20 C, worst-case passives and npn13G2), tt (1.2 V, 2.7 V, 27 C) and fast_hot (ff, 1.32 V, 2.8 V, 85 C, best-case passives and npn13G2).
 The figures are from the run of `.ci/run` on a clean clone of a15f3a3 (`signoff run signoff/romslicer.toml`, SIGNOFF OPEN, and `signoff run signoff/comparator.toml`, SIGNOFF PASS), which took 1459 s on 8 cores.
@@ -35,7 +35,9 @@ The figures are from the run of `.ci/run` on a clean clone of a15f3a3 (`signoff 
 | offset_sigma, comparator offset, mV sigma (1) | 8 or less | 1.63 |  |  | extracted core | met |
 | yield, share of 40 samples decoding 16 bits of their worst levels (1) | 0.95 or more | 1.00 |  |  | extracted core, front end of the same sample | met |
 | decision_time, ns at 1 mV overdrive | 1.5 or less | 0.880 |  |  | extracted core | met |
-| model_agreement, % | 15 or less |  |  |  | | open, no model yet |
+| sensitivity, least burst amplitude that decodes 16 bits, mV (3) | |  | 24.2 | 29.2 | schematic front end, extracted core | |
+| sensitivity of the model, mV (3) | |  | 23.3 | 29.2 | model | |
+| model_agreement, % (3) | 15 or less |  | 3.45 |  | model against the chain above | met |
 | noise (stretch), mV rms, estimate from .noise | 1 or less | 0.23 | 0.27 | 0.39 | preamp and latch schematics | met (stretch) |
 | prbs400 (stretch), bit errors at 400 Mbit/s | 0 |  | 0 |  | schematic front end, extracted core | met (stretch) |
 | preamp_cm_low, least preamp input common mode, V | 0.20 or more | 0.309 | 0.309 | 0.316 | schematic front end, extracted core | met |
@@ -49,6 +51,8 @@ The figures are from the run of `.ci/run` on a clean clone of a15f3a3 (`signoff 
 (1) From 40 mismatch samples at slow_cold. The offset is the trip point at code 0, found by bisection in each run.
 
 (2) The row is open and listed in signoff/pending. At fast_hot vdd is itself 1.32 V, so a node that passes either rail by any amount breaks the limit, and every CMOS edge of useful speed does by a few tens of millivolts. The attempts are described under Rail excursions at fast_hot and Inverter input beside its output in doc/failures.rst, and each one that did not close the row is recorded in doc/attempts, which the row names as out of reach.
+
+(3) From `make ber` at 0f24f8c, which runs the sensitivity bench at tt and fast_hot. The row is judged at tt. Each sensitivity is bisected to 1 mV in three rounds of three amplitudes, and the next lower amplitude tried fails (23.3 and 22.5 mV at tt).
 
 The squarer gives a one level of 183.1, 140.0 and 100.8 mV at its output at 7.25 GHz at slow_cold, tt and fast_hot, and the level shift passes 0.945, 0.939 and 0.923 of it (flatness bench, whole chain with the clock held low).
 
@@ -175,8 +179,9 @@ The decision time is held to the specification's 1.5 ns at every corner in signo
 | noise | benches/noise.sp | static trip point at the chosen code, then input-referred comparator noise, an estimate from .noise: vn_mv | 0.02 |
 | stress | benches/stress.sp | whole chain with one burst ten times overdriven, devices of the IP only: vce_max_v, vmos_max_v | 0.6 |
 | feoffset | benches/feoffset.sp | squarer and level-shift offset at the preamp input with no input: offset_mv | 0.02 |
+| sensitivity | measure/sensitivity.py with benches/sensitivity_frontend.cir, sensitivity_comparator.cir, sensitivity_chain.cir and the decision deck | block runs that give the model its parameters, then the least amplitude that decodes 16 bits, on the whole chain and on the model, each bisected to 1 mV in rounds of three amplitudes run side by side: transistor_mv, model_mv, error_pct | 15.5 in all, 4.8 minutes of wall time (tt) |
 
-The sign-off run of signoff/romslicer.toml makes about 140 CPU minutes of runs, most of them the 40 samples each of yield and offset at slow_cold and the four prbs runs.
+The sign-off run of signoff/romslicer.toml makes about 160 CPU minutes of runs, most of them the 40 samples each of yield and offset at slow_cold and the four prbs runs.
 The yield bench is a command bench with two decks that include the same sample header, so the front end and the comparator carry one mismatch draw.
 The comparator deck drives its levels through the level shift's output network (150 ohm, then 5 kohm bypassed by 15 pF on each side), because the front-end run already holds the memory of the real chain.
 A CPU minute is one minute of one ngspice thread, read from the file times of the run folders of the same CI run at slow_cold, with all eight cores busy.
@@ -252,8 +257,9 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 | `make sweeps` | 40-sample yield at fast_hot and typical, recorded in doc/sweeps.rst (outside CI) |
 | `make crossings` | the corner crossings, recorded in doc/crossings.rst (outside CI) |
 | `make ber` | bit-error ratio against burst amplitude from the model at tt and fast_hot, recorded in doc/sweeps.rst (outside CI) |
+| `make datasheet` | the runs behind the datasheet plots, and the plots (outside CI; the waterfall needs `make ber` first) |
 
 `.ci/run` installs make, patch and iverilog from Debian and the Python packages (numpy, scipy, pytest and matplotlib from PyPI), runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL.
 The corners and limits are in signoff/romslicer.limits.toml, a copy of the locked file, and the project's own rows are in signoff/romslicer.toml and signoff/comparator.toml.
-The planted faults are the matching-delay resistors drawn ten times too long (caught by one_margin) and a via left out between the preamp outputs and the StrongARM inputs in the layout script (caught by LVS).
+The planted faults are the matching-delay resistors drawn ten times too long (caught by one_margin), the squarer load capacitors drawn ten times too large, which moves the model's squarer_pole from about 440 to 70 MHz (caught by one_margin), and a via left out between the preamp outputs and the StrongARM inputs in the layout script (caught by LVS).
 Design failures and their fixes are kept in doc/failures.rst, and the reviews of the plan and of the first release in doc/design_review.rst.
