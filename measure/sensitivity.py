@@ -7,7 +7,6 @@ and the whole chain is bisected beside them in parallel rounds.
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import edges, model, stimulus, waveform
-from measure.yieldbench import BenchError, cell_includes, check_log
+from measure.yieldbench import BenchError, cell_includes, run_deck
 
 CARRIER = 7.25e9
 HIGHEST = 0.040
@@ -171,18 +170,6 @@ def trip_point(log_text):
     if len(found) != 1:
         raise BenchError(f"{len(found)} trip point lines in a comparator log")
     return float(found[0]) * 1e-3
-
-
-def run_deck(folder, name, lines):
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
-    check_log(log, name)
-    return log
 
 
 class Bench:

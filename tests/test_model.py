@@ -70,19 +70,18 @@ def test_level_at_the_sampling_instant_is_the_closed_form(folder):
         assert result.levels != pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS, **error), rel=1e-6)
 
 
-def test_equal_poles(folder, tmp_path):
-    equal = tmp_path / "equal.params"
-    equal.write_text(CASE.read_text().replace("comparator_pole 2.2e8", "comparator_pole 4.4e8"))
-    params = model.read_params(equal)
-    result = model.run(equal, 0.040, folder, noise=0.0, levels=True)
-    assert result.levels == pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS), rel=1e-6)
+VARIANTS = {
+    "equal poles": ("comparator_pole 2.2e8", "comparator_pole 4.4e8"),
+    "sampling after the edge": ("sample_delay -8e-12", "sample_delay 0.19e-9"),
+}
 
 
-def test_sampling_instant_after_the_clock_edge(folder, tmp_path):
-    late = tmp_path / "late.params"
-    late.write_text(CASE.read_text().replace("sample_delay -8e-12", "sample_delay 0.19e-9"))
-    params = model.read_params(late)
-    result = model.run(late, 0.040, folder, noise=0.0, levels=True)
+@pytest.mark.parametrize("variant", VARIANTS)
+def test_variants_follow_the_closed_form(folder, tmp_path, variant):
+    path = tmp_path / "variant.params"
+    path.write_text(CASE.read_text().replace(*VARIANTS[variant]))
+    params = model.read_params(path)
+    result = model.run(path, 0.040, folder, noise=0.0, levels=True)
     assert result.levels == pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS), rel=1e-6)
     assert result.levels != pytest.approx(sampled_levels(params, 0.040, LEVEL_BITS, delay=0.0), rel=1e-6)
 
