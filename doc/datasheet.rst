@@ -499,7 +499,7 @@ model_agreement is judged at tt only. The fast_hot figure is from the same bench
      - Source
    * - ci
      - ``signoff run signoff/romslicer.toml``
-     - ``.ci/run`` on a clean clone of a15f3a3, SIGNOFF OPEN, 8 cores
+     - ``.ci/run`` on a clean clone of 2df3a7f, SIGNOFF OPEN, 8 cores, with the circuits of a15f3a3
    * - ci-core
      - ``signoff run signoff/comparator.toml``
      - the same ``.ci/run``, SIGNOFF PASS
@@ -508,7 +508,7 @@ model_agreement is judged at tt only. The fast_hot figure is from the same bench
      - commit 7963f99, 52 CPU minutes in 19 minutes on 3 cores
    * - ber
      - ``make ber``
-     - commit 0f24f8c, the sensitivity and noise benches at tt and fast_hot, then the model
+     - commit 0f24f8c, the sensitivity and noise benches at tt and fast_hot, then the model; run ci gives the same sensitivity figures at tt
 
 Real-number model
 -----------------

@@ -13,10 +13,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from measure import model, record
+from measure.sensitivity import chosen_code
 
 BITS = 10_000_000
 ERRORS = 100
-CODE = 8
+CODE = chosen_code()
 MARGINS = [0.5 * step for step in range(12)]
 JOBS = 6
 PATTERN = "prbs15"

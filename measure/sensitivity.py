@@ -148,6 +148,11 @@ def least_decoding(trial, high=HIGHEST, resolution=RESOLUTION, count=ROUND):
     return low, high, tried
 
 
+def chosen_code(root=model.ROOT):
+    """The threshold code that the product holds at every corner, from benches/code.inc."""
+    return threshold_code((Path(root) / "benches" / "code.inc").read_text())
+
+
 def threshold_code(text):
     found = CODE.findall(text)
     if len(found) != 1:
@@ -234,7 +239,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     supply = float(os.environ["SIGNOFF_VDD"])
     root = Path.cwd()
-    code = threshold_code((root / "benches" / "code.inc").read_text())
+    code = chosen_code(root)
     common = [f".include {header}", f".include {netlist}", *cell_includes(root, netlist)]
     bench = Bench(folder, root, common, supply)
 
@@ -288,7 +293,7 @@ def main():
     model_folder.mkdir(exist_ok=True)
     model.compile_bench(model_folder)
     model_low, model_high, _ = least_decoding(
-        lambda points: [model.decodes(parameters_path, amplitude, model_folder) for amplitude in points])
+        lambda points: [model.decodes(parameters_path, amplitude, model_folder, code) for amplitude in points])
 
     print(f"model_fail_mv = {model_low * 1e3:.3f}")
     print(f"model_mv = {model_high * 1e3:.3f}")

@@ -164,3 +164,11 @@ def test_step_crossings_are_read_from_the_log():
     assert found == {(0.005, 0.005): pytest.approx(-500.098e-12), (0.005, 0.015): pytest.approx(-212.207e-12)}
     with pytest.raises(BenchError):
         sensitivity.step_crossings("crossing below 5m: -500.098 ps\n")
+
+
+def test_chosen_code_is_read_from_the_product(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "code.inc").write_text("* code\n.param code=9\n")
+    assert sensitivity.chosen_code(tmp_path) == 9
+    with pytest.raises(OSError):
+        sensitivity.chosen_code(tmp_path / "absent")

@@ -23,7 +23,7 @@ The comparator core (preamp, StrongARM latch and SR latch) is drawn, and every b
 All figures are from ngspice 45 with the PDK's resistors and capacitors, except the model's sensitivity and the bit-error ratio, which come from the real-number model in model/.
 
 The table gives each row of the specification and of the project at the three corners: slow_cold (ss, vdd 1.08 V, vcc 2.6 V, -20 C, worst-case passives and npn13G2), tt (1.2 V, 2.7 V, 27 C) and fast_hot (ff, 1.32 V, 2.8 V, 85 C, best-case passives and npn13G2).
-The figures are from the run of `.ci/run` on a clean clone of a15f3a3 (`signoff run signoff/romslicer.toml`, SIGNOFF OPEN, and `signoff run signoff/comparator.toml`, SIGNOFF PASS), which took 1459 s on 8 cores.
+The figures are from the run of `.ci/run` on a clean clone of 2df3a7f (`signoff run signoff/romslicer.toml`, SIGNOFF OPEN, and `signoff run signoff/comparator.toml`, SIGNOFF PASS), whose `make check` took 1582 s on 8 cores. The circuits are those of a15f3a3, and every circuit figure is the same as in that commit's run.
 
 | Row | Limit | slow_cold | tt | fast_hot | View | Status |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The figures are from the run of `.ci/run` on a clean clone of a15f3a3 (`signoff 
 | decision_time, ns at 1 mV overdrive | 1.5 or less | 0.880 |  |  | extracted core | met |
 | sensitivity, least burst amplitude that decodes 16 bits, mV (3) | |  | 24.2 | 29.2 | schematic front end, extracted core | |
 | sensitivity of the model, mV (3) | |  | 23.3 | 29.2 | model | |
-| model_agreement, % (3) | 15 or less |  | 3.45 |  | model against the chain above | met |
+| model_agreement, % (3) | 15 or less |  | 3.45 | 0 | model against the chain above | met |
 | noise (stretch), mV rms, estimate from .noise | 1 or less | 0.23 | 0.27 | 0.39 | preamp and latch schematics | met (stretch) |
 | prbs400 (stretch), bit errors at 400 Mbit/s | 0 |  | 0 |  | schematic front end, extracted core | met (stretch) |
 | preamp_cm_low, least preamp input common mode, V | 0.20 or more | 0.309 | 0.309 | 0.316 | schematic front end, extracted core | met |
@@ -52,7 +52,7 @@ The figures are from the run of `.ci/run` on a clean clone of a15f3a3 (`signoff 
 
 (2) The row is open and listed in signoff/pending. At fast_hot vdd is itself 1.32 V, so a node that passes either rail by any amount breaks the limit, and every CMOS edge of useful speed does by a few tens of millivolts. The attempts are described under Rail excursions at fast_hot and Inverter input beside its output in doc/failures.rst, and each one that did not close the row is recorded in doc/attempts, which the row names as out of reach.
 
-(3) From `make ber` at 0f24f8c, which runs the sensitivity bench at tt and fast_hot. The row is judged at tt. Each sensitivity is bisected to 1 mV in three rounds of three amplitudes, and the next lower amplitude tried fails (23.3 and 22.5 mV at tt).
+(3) At tt from the same CI run, and at fast_hot from `make ber` at 0f24f8c, which runs the sensitivity bench at both corners and gave the same figures at tt. The row is judged at tt. Each sensitivity is bisected to 1 mV in three rounds of three amplitudes, and the next lower amplitude tried fails (23.3 and 22.5 mV at tt).
 
 The squarer gives a one level of 183.1, 140.0 and 100.8 mV at its output at 7.25 GHz at slow_cold, tt and fast_hot, and the level shift passes 0.945, 0.939 and 0.923 of it (flatness bench, whole chain with the clock held low).
 
