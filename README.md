@@ -261,5 +261,5 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 
 `.ci/run` installs make, patch and iverilog from Debian and the Python packages (numpy, scipy, pytest and matplotlib from PyPI), runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL.
 The corners and limits are in signoff/romslicer.limits.toml, a copy of the locked file, and the project's own rows are in signoff/romslicer.toml and signoff/comparator.toml.
-The planted faults are the matching-delay resistors drawn ten times too long (caught by one_margin), the squarer load capacitors drawn ten times too large, which moves the model's squarer_pole from about 440 to 70 MHz (caught by one_margin), and a via left out between the preamp outputs and the StrongARM inputs in the layout script (caught by LVS).
+The planted faults are the matching-delay resistors drawn ten times too long (caught by one_margin), the squarer load capacitors drawn ten times too large, which puts the squarer pole near 70 MHz (caught by one_margin; the front-end block run of the sensitivity bench then gives the model a squarer_pole of 138 MHz and a squarer_gain of 74 against 437 MHz and 103, because the step no longer settles in its windows), and a via left out between the preamp outputs and the StrongARM inputs in the layout script (caught by LVS).
 Design failures and their fixes are kept in doc/failures.rst, and the reviews of the plan and of the first release in doc/design_review.rst.
