@@ -519,7 +519,7 @@ The squarer gives squarer_gain a^2 / (1 + (a / squarer_knee)^2) through one pole
 q and qb change decision_time after the edge, and are unknown until the first decision.
 
 The sensitivity bench takes every parameter from block runs at its own corner: the front end with the clock held low at no input, 20 mV and 40 mV (gain, knee, pole, shift gain and offset), the comparator through the level shift's output network (trip point at code 0 and code 8, and two input steps across the trip point that give the preamp pole and the sampling instant), and the decision bench's deck (decision time).
-The values of run ber are below. A negative sample_delay is a sampling instant before the clock crosses mid-supply, which the 50 ps clock edge and the preamp's lag allow. The noise entry is 0 in the sensitivity comparison, because transient runs in ngspice are noiseless, and the bit-error record replaces it with the noise bench's estimate.
+The values of run ber are below. A negative sample_delay is an effective sampling instant before the clock crosses mid-supply, because the latch starts to evaluate on the early part of the 50 ps clock edge and one pole describes the preamp only approximately. The noise entry is 0 in the sensitivity comparison, because transient runs in ngspice are noiseless, and the bit-error record replaces it with the noise bench's estimate.
 
 .. list-table::
    :header-rows: 1
