@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
 BLOCKS = ["squarer.sv", "levelshift.sv", "comparator.sv", "romslicer.sv"]
-INCLUDES = ["parameters.svh"]
+INCLUDES = ["parameters.svh", "stimulus.svh"]
 
 NAMES = ("squarer_gain", "squarer_knee", "squarer_pole", "shift_gain", "shift_offset",
          "trip_offset", "trip_step", "comparator_pole", "sample_delay", "decision_time", "noise")

@@ -9,15 +9,14 @@ module check_bench;
   romslicer dut (.envelope(envelope), .clk(clk), .code(code), .q(q), .qb(qb));
 
   `include "parameters.svh"
+  `include "stimulus.svh"
 
   localparam real PI = 3.14159265358979323846;
   localparam real PERIOD = 4000.0;
   localparam real BURST = 2000.0;
-  localparam real EDGE = 50.0;
   localparam real ABOVE = 0.040;
   localparam real BELOW = 0.010;
 
-  localparam bit [0:16] LEVEL_BITS = 17'b0_1011_0010_1110_0010;
 
   bit watching = 0;
   always @(q or qb)
@@ -31,12 +30,7 @@ module check_bench;
 
   // one bit period; decided is the bit of the previous edge, x where q and qb agree
   task automatic bit_period(input bit value, input real amplitude, output logic decided);
-    if (value) begin
-      #(EDGE / 2) envelope = amplitude;
-      #(BURST - EDGE) envelope = 0.0;
-      #(EDGE / 2);
-    end
-    else #(BURST);
+    send_burst(value, amplitude, BURST);
     decided = q !== qb ? q : 1'bx;
     clk = 1;
     clk <= #(PERIOD / 2) 0;

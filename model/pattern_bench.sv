@@ -9,11 +9,9 @@ module pattern_bench;
   romslicer dut (.envelope(envelope), .clk(clk), .code(code), .q(q), .qb(qb));
 
   `include "parameters.svh"
+  `include "stimulus.svh"
 
-  localparam real EDGE = 50.0;
 
-  // 16-bit level pattern with its lead-in zero, as in measure/stimulus.py
-  localparam bit [0:16] LEVEL_BITS = 17'b0_1011_0010_1110_0010;
 
   string path, pattern;
   real amplitude, noise, period, burst;
@@ -85,12 +83,7 @@ module pattern_bench;
         register = {register[13:0], register[14] ^ register[13]};
       end
 
-      if (current) begin
-        #(EDGE / 2) envelope = amplitude;
-        #(burst_ps - EDGE) envelope = 0.0;
-        #(EDGE / 2);
-      end
-      else #(burst_ps);
+      send_burst(current, amplitude, burst_ps);
 
       if (j >= 1) begin
         if (show_levels) $display("level %0d %.15e", j - 1, dut.slicer.sampled);

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,10 +7,10 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from measure import model
+from measure import model, stimulus
 
 CASE = Path(__file__).parent / "cases" / "model_tt.params"
-LEVEL_BITS = [0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0]
+LEVEL_BITS = stimulus.LEVEL_BITS
 PERIOD, BURST, EDGE = 4e-9, 2e-9, 50e-12
 
 
@@ -152,3 +153,9 @@ def test_missing_simulator_and_compile_errors_raise(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(model.ModelError):
         model.compile_bench(tmp_path / "other")
+
+
+def test_model_pattern_is_the_transistor_pattern():
+    text = (model.MODEL / "stimulus.svh").read_text()
+    literal = re.search(r"LEVEL_BITS = 17'b([01_]+);", text)
+    assert literal and [int(bit) for bit in literal[1].replace("_", "")] == stimulus.LEVEL_BITS
