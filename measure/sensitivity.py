@@ -245,7 +245,8 @@ def main():
 
     # block runs beside the first round of the chain
     def comparator(front):
-        return bench.sampler(code, front.result()["common"], True), bench.sampler(0, front.result()["common"], False)
+        common = front.result()["common"]
+        return bench.sampler(code, common, True), bench.sampler(0, common, False)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         frontend = pool.submit(bench.frontend)
