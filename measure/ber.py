@@ -69,9 +69,15 @@ def noisy_params(params_path, noise_mv, path):
     return Path(path)
 
 
+def one_levels(params_path, amplitude, folder):
+    """Noise-free levels at the comparator input of a one after a zero and of a one after a one
+    (bits 1 and 4 of the level pattern)."""
+    levels = model.run(params_path, amplitude, folder, noise=0.0, levels=True).levels
+    return levels[1], levels[4]
+
+
 def one_level(params_path, amplitude, folder):
-    """Noise-free level at the comparator input at the edge of the first one of the level pattern."""
-    return model.run(params_path, amplitude, folder, noise=0.0, levels=True).levels[1]
+    return one_levels(params_path, amplitude, folder)[0]
 
 
 def plan(name, params_path, noise_mv, folder, first_seed, margins=MARGINS):
@@ -92,8 +98,10 @@ def plan(name, params_path, noise_mv, folder, first_seed, margins=MARGINS):
     points = []
     for index, margin in enumerate(margins):
         amplitude = sensitivity + margin * sigma / slope
-        level = one_level(params_path, amplitude, folder)
-        predicted = ONES * 0.5 * math.erfc((level - trip) / sigma / math.sqrt(2))
+        # in PRBS15 half of the ones follow a one, whose trip point is higher by trip_memory
+        after_zero, after_one = one_levels(params_path, amplitude, folder)
+        predicted = ONES * 0.25 * (math.erfc((after_zero - trip) / sigma / math.sqrt(2))
+                                   + math.erfc((after_one - trip - params["trip_memory"]) / sigma / math.sqrt(2)))
         points.append(Point(name, amplitude, margin, first_seed + index, predicted))
     return corner, points
 
@@ -158,7 +166,8 @@ def section(corners, points, folder, command, bits=BITS, errors=ERRORS):
         "The amplitudes start at the noise-free sensitivity and are spaced so that the level at the comparator input "
         "rises by half the noise rms from one to the next.",
         "The estimate beside each ratio is the share of ones in the pattern times the Gaussian tail beyond the "
-        "noise-free margin of a one, and a run without errors is given as a ratio below one over its bits.",
+        "noise-free margin of a one, taken half after a zero and half after a one, whose trip point is higher by "
+        "trip_memory. A run without errors is given as a ratio below one over its bits.",
         "A run repeats exactly with the seed given beside it.",
         "",
         f"The record is made by ``make ber``, which runs ``{command}`` and then "

@@ -21,7 +21,7 @@ BLOCKS = ["squarer.sv", "levelshift.sv", "comparator.sv", "romslicer.sv"]
 INCLUDES = ["parameters.svh", "stimulus.svh"]
 
 NAMES = ("squarer_gain", "squarer_knee", "squarer_pole", "shift_gain", "shift_offset",
-         "trip_offset", "trip_step", "comparator_pole", "sample_delay", "decision_time", "noise")
+         "trip_offset", "trip_step", "trip_memory", "comparator_pole", "sample_delay", "decision_time", "noise")
 POSITIVE = ("squarer_knee", "squarer_pole", "comparator_pole", "decision_time")
 
 SUMMARY = re.compile(r"^bits = (\d+) errors = (\d+)$")

@@ -23,6 +23,7 @@ ROUND = 3
 WORKERS = 6
 CODE = re.compile(r"^\.param\s+code\s*=\s*(\d+)\s*$", re.M)
 TRIP = re.compile(r"^trip_mv = (\S+)\s*$", re.M)
+TRIP_AFTER = re.compile(r"^trip after ([01]): (\S+) mV, (\S+) first decisions wrong\s*$", re.M)
 CROSSING = re.compile(r"^crossing below (\S+): (\S+) ps\s*$", re.M)
 STEPS = {"5m": (0.005, 0.005), "15m": (0.005, 0.015)}
 
@@ -170,6 +171,19 @@ def step_crossings(log_text):
     return {STEPS[below]: float(value) * 1e-12 for below, value in found}
 
 
+def trips_after(log_text):
+    """Trip points after a zero and after a one, each bisected with its first decision as intended."""
+    found = TRIP_AFTER.findall(log_text)
+    if sorted(previous for previous, _, _ in found) != ["0", "1"]:
+        raise BenchError(f"trip point lines {found} in a comparator log")
+    trips = {}
+    for previous, value, wrong in found:
+        if float(wrong) != 0:
+            raise BenchError(f"{wrong} first decisions were not {previous} while the trip point after {previous} was bisected")
+        trips[int(previous)] = float(value) * 1e-3
+    return trips
+
+
 def trip_point(log_text):
     found = TRIP.findall(log_text)
     if len(found) != 1:
@@ -202,7 +216,8 @@ class Bench:
         return trip_point(log), edges.decision_time(time, wave["v(clk)"], wave["v(q)"], self.supply)
 
     def sampler(self, code, common, crossings):
-        """Trip point through the level-shift network at the chain's common mode, and the step crossings."""
+        """Trip points after a zero and after a one through the level-shift network at the chain's common
+        mode, and the step crossings."""
         name = f"sampler_code{code}"
         folder = self.folder / name
         folder.mkdir(exist_ok=True)
@@ -210,7 +225,7 @@ class Bench:
             f"romslicer sensitivity, comparator at code {code}", *self.common,
             f".include {self.root / 'benches' / 'sensitivity_comparator.cir'}",
             f".param code={code} vcm={common:.6g}", f".csparam crossings={int(crossings)}"])
-        return trip_point(log), step_crossings(log) if crossings else {}
+        return trips_after(log), step_crossings(log) if crossings else {}
 
     def chain(self, amplitude):
         name = f"chain_{amplitude * 1e6:.0f}uv"
@@ -254,9 +269,10 @@ def main():
         decision = pool.submit(bench.decision, code)
         low, high, tried = least_decoding(lambda points: list(pool.map(bench.chain, points)))
         front = frontend.result()
-        (trip, crossings), (offset, _) = samplers.result()
+        (trips, crossings), (zero_code, _) = samplers.result()
         decision_trip, decision_time = decision.result()
     tau, sample_delay = comparator_dynamics(crossings)
+    trip, offset = trips[0], zero_code[0]
 
     parameters = {
         "squarer_gain": front["squarer_gain"],
@@ -266,6 +282,7 @@ def main():
         "shift_offset": front["shift_offset"],
         "trip_offset": offset,
         "trip_step": (trip - offset) / code,
+        "trip_memory": trips[1] - trips[0],
         "comparator_pole": 1 / (2 * math.pi * tau),
         "sample_delay": sample_delay,
         "decision_time": decision_time,
@@ -278,6 +295,7 @@ def main():
     print(f"shift_offset_mv = {front['shift_offset'] * 1e3:.3f}")
     print(f"common_v = {front['common']:.4f}")
     print(f"trip_mv = {trip * 1e3:.3f}")
+    print(f"trip_after_one_mv = {trips[1] * 1e3:.3f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"comparator_pole_mhz = {parameters['comparator_pole'] * 1e-6:.1f}")
     print(f"sample_delay_ps = {sample_delay * 1e12:.1f}")

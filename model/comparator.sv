@@ -12,6 +12,7 @@ module comparator (
   // coefficients, set through romslicer before the first clock edge
   real trip_offset;
   real trip_step;
+  real trip_memory;
   real pole;
   real sample_delay;
   real decision_time;
@@ -95,19 +96,21 @@ module comparator (
   reg decision;
 
   always @(strobe) begin
-    real instant;
+    real instant, threshold;
     instant = edge_time + sample_delay * 1e12;
     if (instant >= start) sampled = filtered_at(instant, start, filtered, level, toward, speed);
     else if (instant >= last_start)
       sampled = filtered_at(instant, last_start, last_filtered, last_level, last_toward, last_speed);
     else $fatal(1, "two input steps between the sampling instant and %0t", $realtime);
 
+    // a decided one leaves the next trip point higher by trip_memory
+    threshold = trip_offset + trip_step * code + (q === 1'b1 ? trip_memory : 0.0);
     if ($isunknown(code))
       decision = 1'bx;
     else if (noise > 0.0)
-      decision = sampled + noise * gaussian() > trip_offset + trip_step * code;
+      decision = sampled + noise * gaussian() > threshold;
     else
-      decision = sampled > trip_offset + trip_step * code;
+      decision = sampled > threshold;
     q <= #((edge_time + decision_time * 1e12) - $realtime) decision;
     qb <= #((edge_time + decision_time * 1e12) - $realtime) ~decision;
   end

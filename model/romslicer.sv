@@ -25,6 +25,7 @@ module romslicer (
     else if (name == "shift_offset") shift.offset = value;
     else if (name == "trip_offset") slicer.trip_offset = value;
     else if (name == "trip_step") slicer.trip_step = value;
+    else if (name == "trip_memory") slicer.trip_memory = value;
     else if (name == "comparator_pole") slicer.pole = value;
     else if (name == "sample_delay") slicer.sample_delay = value;
     else if (name == "decision_time") slicer.decision_time = value;

@@ -1,10 +1,11 @@
+import math
 from pathlib import Path
 
 import pytest
 from scipy.optimize import brentq
 
 from measure import ber, model
-from test_model import sampled_levels
+from test_model import LEVEL_BITS, least_margin, sampled_levels
 
 CASE = Path(__file__).parent / "cases" / "model_tt.params"
 
@@ -29,15 +30,19 @@ def test_short_sweep_falls_with_amplitude(tmp_path):
     corner, points = ber.corner_ber("tt", CASE, 0.27, tmp_path, first_seed=500, bits=20000, errors=50,
                                     margins=[0.0, 1.0, 6.0])
     params = model.read_params(CASE)
-    trip = params["trip_offset"] + 8 * params["trip_step"]
-    expected = brentq(lambda amplitude: sampled_levels(params, amplitude, [0, 1])[1] - trip, 1e-3, 0.09)
+    expected = brentq(lambda amplitude: least_margin(params, amplitude), 1e-3, 0.09)
     assert corner.sensitivity == pytest.approx(expected, abs=2e-5)
     assert [point.seed for point in points] == [500, 501, 502]
     by_margin = {point.margin: point for point in points}
     assert by_margin[0.0].errors == 50 and by_margin[0.0].bits < 1000
     assert 0 < by_margin[1.0].errors / by_margin[1.0].bits < by_margin[0.0].errors / by_margin[0.0].bits
     assert by_margin[6.0].errors == 0 and by_margin[6.0].bits == 20000
-    assert by_margin[0.0].predicted == pytest.approx(0.25, rel=0.01)
+    levels = sampled_levels(params, corner.sensitivity, LEVEL_BITS)
+    trip = params["trip_offset"] + 8 * params["trip_step"]
+    tails = [math.erfc((levels[1] - trip) / 0.27e-3 / math.sqrt(2)),
+             math.erfc((levels[4] - trip - params["trip_memory"]) / 0.27e-3 / math.sqrt(2))]
+    assert by_margin[0.0].predicted == pytest.approx(16384 / 32767 * 0.25 * sum(tails), rel=1e-3)
+    assert 0.1 < by_margin[0.0].predicted < 0.2
 
     text = ber.section([corner], points, tmp_path, "the benches", bits=20000, errors=50)
     assert "below 5.0e-05" in text and "500, 501, 502" in text

@@ -54,11 +54,26 @@ def test_well_above_decodes_and_well_below_fails(folder):
     assert (result.bits, result.errors) == (16, 8)
 
 
+def least_margin(params, amplitude, bits=LEVEL_BITS):
+    """Least margin of a one over its trip point, which a decided one before it raises."""
+    trip = params["trip_offset"] + 8 * params["trip_step"]
+    levels = sampled_levels(params, amplitude, bits)
+    return min(levels[k] - trip - params["trip_memory"] * bits[k - 1] for k in range(1, len(bits)) if bits[k])
+
+
 def test_sensitivity_matches_the_closed_form(folder):
     params = model.read_params(CASE)
-    trip = params["trip_offset"] + 8 * params["trip_step"]
-    expected = brentq(lambda amplitude: sampled_levels(params, amplitude, [0, 1])[1] - trip, 1e-3, 0.09)
+    expected = brentq(lambda amplitude: least_margin(params, amplitude), 1e-3, 0.09)
     assert model.sensitivity(CASE, folder) == pytest.approx(expected, abs=2e-7)
+
+
+def test_memory_raises_the_sensitivity(folder, tmp_path):
+    forgetful = tmp_path / "forgetful.params"
+    forgetful.write_text(CASE.read_text().replace("trip_memory 0.0008", "trip_memory 0"))
+    params = model.read_params(forgetful)
+    expected = brentq(lambda amplitude: least_margin(params, amplitude), 1e-3, 0.09)
+    assert model.sensitivity(forgetful, folder) == pytest.approx(expected, abs=2e-7)
+    assert model.sensitivity(forgetful, folder) < model.sensitivity(CASE, folder) - 1e-5
 
 
 def test_level_at_the_sampling_instant_is_the_closed_form(folder):

@@ -172,3 +172,12 @@ def test_chosen_code_is_read_from_the_product(tmp_path):
     assert sensitivity.chosen_code(tmp_path) == 9
     with pytest.raises(OSError):
         sensitivity.chosen_code(tmp_path / "absent")
+
+
+def test_trips_after_a_zero_and_a_one_are_read_once():
+    log = "trip after 0: 41.3013 mV, 0 first decisions wrong\ntrip after 1: 42.05 mV, 0 first decisions wrong\n"
+    assert sensitivity.trips_after(log) == {0: pytest.approx(0.0413013), 1: pytest.approx(0.04205)}
+    for text in (log.splitlines()[0], log + log.splitlines()[1] + "\n",
+                 log.replace("1: 42.05 mV, 0 first", "1: 42.05 mV, 2 first")):
+        with pytest.raises(BenchError):
+            sensitivity.trips_after(text)
