@@ -160,11 +160,11 @@ Threshold code
 --------------
 
 The code on code3 to code0 sets a binary current in the preamp, which moves the trip point of the comparator.
-The trip point is the differential level at the preamp input above which a one is decided.
+The trip point is the differential level at the preamp input above which a one is decided after a zero. After a one it lies 0.5 to 1.1 mV higher, because the latch kicks back into the slow preamp outputs while the clock is high (0.72 mV at code 8 at tt).
 The code is static. Code 8 (code3 high) was chosen at typical and is held at every corner.
 
-The trip point rises by 5.10, 5.44 and 5.89 mV per code on average at slow_cold, tt and fast_hot.
-The step grows slightly with the code (at tt from 5.19 mV between codes 0 and 1 to 5.93 mV between codes 14 and 15).
+The trip point rises by 5.01, 5.38 and 5.87 mV per code on average at slow_cold, tt and fast_hot.
+The step grows slightly with the code (at tt from 5.16 mV between codes 0 and 1 to 5.88 mV between codes 14 and 15).
 
 The comparator must decide between these levels at the preamp input at the clock edge, with nominal devices.
 
@@ -185,8 +185,8 @@ The comparator must decide between these levels at the preamp input at the clock
      - 89.5
 
 A code is safe when its trip point lies at least 30 mV above the highest zero and 30 mV below the least one at every corner, which are the bounds of the one_margin and zero_margin rows.
-Codes 6 to 10 are safe.
-Code 8 leaves the largest least margin of all codes, 41.2 mV to the zero level at slow_cold.
+Codes 7 to 10 are safe.
+Code 8 leaves the largest least margin of all codes, 39.3 mV to the zero level at slow_cold.
 The front end adds 10.6 mV sigma of offset at the preamp input and the comparator 1.63 mV sigma, 10.7 mV sigma together as independent draws.
 
 The table gives the trip point at each code and corner, and the least of its six margins.
@@ -203,126 +203,126 @@ The table gives the trip point at each code and corner, and the least of its six
      - Where
      - Use
    * - 0
-     - -0.4
+     - -0.5
      - -0.3
-     - -0.3
+     - -0.2
      - 0.5
-     - zero, fast_hot
+     - zero, tt
      - unsafe, the offset alone decides
    * - 1
-     - 4.5
-     - 4.8
-     - 5.3
-     - 5.5
+     - 4.3
+     - 4.9
+     - 5.4
+     - 5.4
      - zero, slow_cold
      - unsafe, within the offset spread
    * - 2
-     - 9.3
+     - 9.1
      - 10.0
-     - 10.8
-     - 10.4
+     - 11.0
+     - 10.1
      - zero, slow_cold
      - unsafe, within the offset spread
    * - 3
-     - 14.2
-     - 15.3
-     - 16.4
-     - 15.3
+     - 13.9
+     - 15.2
+     - 16.6
+     - 15.0
      - zero, slow_cold
      - unsafe, within the offset spread
    * - 4
-     - 20.2
-     - 20.5
-     - 22.0
-     - 21.3
+     - 18.7
+     - 20.3
+     - 22.2
+     - 19.8
      - zero, slow_cold
      - unsafe, too close to the zero level
    * - 5
-     - 25.2
-     - 25.7
-     - 27.7
-     - 26.3
+     - 23.5
+     - 25.5
+     - 27.8
+     - 24.6
      - zero, slow_cold
      - unsafe, too close to the zero level
    * - 6
-     - 30.2
-     - 31.0
-     - 33.4
-     - 31.2
+     - 28.4
+     - 30.8
+     - 33.5
+     - 29.5
      - zero, slow_cold
-     - safe
+     - unsafe, too close to the zero level
    * - 7
-     - 35.2
-     - 36.4
-     - 39.1
-     - 36.2
+     - 33.3
+     - 36.1
+     - 39.3
+     - 34.4
      - zero, slow_cold
      - safe
    * - 8
-     - 40.1
-     - 41.7
-     - 44.9
-     - 41.2
+     - 38.2
+     - 41.4
+     - 45.1
+     - 39.3
      - zero, slow_cold
      - safe, the chosen code
    * - 9
-     - 45.2
-     - 47.2
-     - 50.8
-     - 38.7
+     - 43.2
+     - 46.8
+     - 50.9
+     - 38.6
      - one, fast_hot
      - safe
    * - 10
-     - 50.4
-     - 52.6
-     - 56.7
+     - 48.3
+     - 52.2
+     - 56.8
      - 32.7
      - one, fast_hot
      - safe
    * - 11
-     - 55.6
-     - 58.2
-     - 62.8
-     - 26.7
+     - 53.4
+     - 57.7
+     - 62.9
+     - 26.6
      - one, fast_hot
      - unsafe, too close to the one level
    * - 12
-     - 60.7
-     - 63.8
-     - 68.9
-     - 20.6
+     - 58.5
+     - 63.2
+     - 69.0
+     - 20.5
      - one, fast_hot
      - unsafe, too close to the one level
    * - 13
-     - 66.0
-     - 69.5
+     - 63.8
+     - 68.9
      - 75.2
      - 14.3
      - one, fast_hot
      - unsafe, too close to the one level
    * - 14
-     - 71.2
-     - 75.3
+     - 69.2
+     - 74.6
      - 81.5
-     - 7.9
+     - 8.0
      - one, fast_hot
      - unsafe, too close to the one level
    * - 15
-     - 76.1
-     - 81.2
+     - 74.6
+     - 80.5
      - 88.0
-     - 1.4
+     - 1.5
      - one, fast_hot
      - unsafe, too close to the one level
 
 At codes 1 to 3 the trip point lies less than 1.5 sigma of the combined offset above the highest zero, so a part can decide ones with no input.
 At code 0 the trip point is the offset itself.
-Codes 4 and 5 lie 2.0 and 2.5 sigma above the zero level but leave less than 30 mV at slow_cold.
-Codes 11 to 15 leave less than 30 mV below the least one at fast_hot, where the envelope is smallest, and at code 15 the trip point is within 1.4 mV of it.
+Codes 4 to 6 lie 1.8 to 2.8 sigma above the zero level but leave less than 30 mV at slow_cold (29.5 mV at code 6).
+Codes 11 to 15 leave less than 30 mV below the least one at fast_hot, where the envelope is smallest, and at code 15 the trip point is within 1.5 mV of it.
 
-The trip points are from the codes bench on the extracted core alone, with the input through the level-shift impedance, and the levels are from nominal runs of the yield bench (run sheet in the tables below).
-At code 8 the codes bench agrees with the decision bench to 0.05 mV.
-The yield bench bisects its own trip point through the level shift's output network and finds it up to 0.4 mV lower (39.7, 41.4 and 44.9 mV), and the one_margin and zero_margin rows use that value.
+The trip points are from the codes bench on the extracted core, with the input through the level shift's output network at the common mode of the front end, and the levels are from nominal runs of the yield bench (run sheet in the tables below).
+The codes bench runs the comparator deck of the sensitivity bench, and at code 8 it gives the model's trip points.
+The decision bench drives its input through 5 kohm at 0.25 V of common mode and reads 40.1, 41.7 and 45.0 mV at code 8. The yield bench bisects with the same input at both decisions and reads 39.7, 41.4 and 44.9 mV, and the one_margin and zero_margin rows use that value.
 The margins above are for nominal devices. With mismatch, every one of 40 samples decodes at code 8 at each of the three corners (yield row and doc/sweeps.rst).
 
 Results
@@ -409,14 +409,14 @@ An empty cell is a corner at which the row is not judged.
    * - sensitivity of the model, mV
      -
      -
-     - 23.3
+     - 24.2
      - 29.2
      - model
      - ber
    * - model_agreement, model against transistors, %
      - 15 or less
      -
-     - 3.45
+     - 0
      - 0
      - model and schematic front end, extracted core
      - ber
@@ -487,7 +487,7 @@ An empty cell is a corner at which the row is not judged.
 Every row that has a figure is met except thin_oxide at fast_hot, which is open and listed in signoff/pending.
 At fast_hot vdd is itself 1.32 V, so every CMOS edge of useful speed passes a rail by a few tens of millivolts.
 The attempts to close it are recorded in doc/attempts and described in doc/failures.rst.
-The sensitivity is bisected to 1 mV in three rounds of three amplitudes, from 40 mV down, so a figure is the least amplitude tried that decodes and the next lower one tried fails (23.3 mV on the transistors and 22.5 mV on the model at tt).
+The sensitivity is bisected to 1 mV in three rounds of three amplitudes, from 40 mV down, so a figure is the least amplitude tried that decodes and the next lower one tried fails (23.3 mV on both at tt, 28.3 mV on both at fast_hot). Bisected finely, the model decodes from 23.52 and 29.17 mV.
 model_agreement is judged at tt only. The fast_hot figure is from the same bench, run for the bit-error record.
 
 .. list-table::
@@ -505,20 +505,20 @@ model_agreement is judged at tt only. The fast_hot figure is from the same bench
      - the same ``.ci/run``, SIGNOFF PASS
    * - sheet
      - ``make datasheet``
-     - commit 7963f99, 52 CPU minutes in 19 minutes on 3 cores
+     - the yield, decision and offset runs at 3c485ee and the codes run at 0788737, which takes about 65 CPU minutes of runs
    * - ber
      - ``make ber``
-     - commit 0f24f8c, the sensitivity and noise benches at tt and fast_hot, then the model; run ci gives the same sensitivity figures at tt
+     - commit 0788737, the sensitivity and noise benches at tt and fast_hot, then the model
 
 Real-number model
 -----------------
 
 model/ holds a SystemVerilog model of the chain for Icarus Verilog, for receiver simulations that need many bits.
 Its input is the peak differential burst amplitude at the pins as a real signal (envelope), with clk, code[3:0], q and qb as on the IP.
-The squarer gives squarer_gain a^2 / (1 + (a / squarer_knee)^2) through one pole, the level shift a gain and an offset, and the comparator passes its input through the preamp pole and decides on it sample_delay after the rising clock edge, against trip_offset + trip_step code, with a Gaussian noise sample.
+The squarer gives squarer_gain a^2 / (1 + (a / squarer_knee)^2) through one pole, the level shift a gain and an offset, and the comparator passes its input through the preamp pole and decides on it sample_delay after the rising clock edge, against trip_offset + trip_step code, with a Gaussian noise sample. After a decided one the trip point is higher by trip_memory, because the latch kicks back into the slow preamp outputs while the clock is high.
 q and qb change decision_time after the edge, and are unknown until the first decision.
 
-The sensitivity bench takes every parameter from block runs at its own corner: the front end with the clock held low at no input, 20 mV and 40 mV (gain, knee, pole, shift gain and offset), the comparator through the level shift's output network (trip point at code 0 and code 8, and two input steps across the trip point that give the preamp pole and the sampling instant), and the decision bench's deck (decision time).
+The sensitivity bench takes every parameter from block runs at its own corner: the front end with the clock held low at no input, 20 mV and 40 mV (gain, knee, pole, shift gain and offset), the comparator through the level shift's output network (trip points after a zero and after a one at code 0 and code 8, and two input steps across the trip point after a one that give the preamp pole and the sampling instant), and the decision bench's deck (decision time).
 The values of run ber are below. A negative sample_delay is an effective sampling instant before the clock crosses mid-supply, because the latch starts to evaluate on the early part of the 50 ps clock edge and one pole describes the preamp only approximately. The noise entry is 0 in the sensitivity comparison, because transient runs in ngspice are noiseless, and the bit-error record replaces it with the noise bench's estimate.
 
 .. list-table::
@@ -545,20 +545,24 @@ The values of run ber are below. A negative sample_delay is an effective samplin
      - 0.922
      - V/V
    * - trip_offset
-     - -0.33
-     - -0.19
+     - -0.30
+     - -0.16
      - mV
    * - trip_step
-     - 5.20
+     - 5.21
      - 5.65
      - mV per code
+   * - trip_memory
+     - 0.72
+     - 0.55
+     - mV
    * - comparator_pole
-     - 224
-     - 244
+     - 183
+     - 212
      - MHz
    * - sample_delay
-     - -8
-     - -68
+     - -16
+     - -73
      - ps
    * - decision_time
      - 0.566
@@ -569,11 +573,11 @@ The values of run ber are below. A negative sample_delay is an effective samplin
      - 0.39
      - mV rms
 
-With these the model decodes the 16-bit pattern from 23.3 mV at tt against 24.2 mV on the transistors, and both decode from 29.2 mV at fast_hot.
-The model leaves out the latch's kickback into the preamp outputs during the clock-high phase and the slow wander of the zero level through the input high-pass, which together cost the transistors about 1 mV of amplitude.
+With these the model and the transistors decode the 16-bit pattern from the same amplitude of the bisection, 24.2 mV at tt and 29.2 mV at fast_hot.
+The model leaves out the slow wander of the zero level through the input high-pass, 0.6 mV over the pattern.
 
-The bit-error ratio falls from 1e-1 to 1e-6 within 0.4 mV of amplitude at tt and 0.6 mV at fast_hot, because the comparator noise is small against the slope of the one level (3.4 mV per mV at tt).
-It is 7e-7 at 23.09 mV at tt and 1e-6 at 29.12 mV at fast_hot, and no error is seen in 1e7 bits from 23.13 and 29.18 mV (doc/sweeps.rst).
+The bit-error ratio falls from 1e-1 to 1e-6 within 0.4 mV of amplitude at tt and 0.6 mV at fast_hot, because the comparator noise is small against the slope of the one level (3.3 mV per mV at tt).
+It is 7e-7 at 23.89 mV at tt and 6e-7 at 29.78 mV at fast_hot, and no error is seen in 1e7 bits from 23.93 and 29.84 mV (doc/sweeps.rst).
 At the 40 mV of the specification the margin is far beyond what any bit count can show, so the yield rows and not the noise set the design margin.
 
 Plots

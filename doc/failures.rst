@@ -222,6 +222,15 @@ Model without the preamp pole
 The first model sampled the level-shift output at the clock edge and gave a sensitivity of about 21.3 mV at typical, against 23.3 to 24.2 mV on the whole chain (sensitivity bench, front end schematic, comparator extracted).
 The front end agreed within 1 mV up to the edge. The difference was in the comparator, whose preamp output lags its input by the 37 fF kickback capacitors on 0.7 ns, so a one that follows a zero has not settled when the latch fires.
 The comparator block run now steps its input from 5 mV above the trip point to 5 mV and to 15 mV below it, and finds the step time that turns the decision (-500 and -212 ps from the edge at typical).
-Those two times give a pole of 224 MHz and a sampling instant 8 ps before the edge, and the model carries both. The sensitivity then reads 23.3 mV against 24.2 mV, 3.5% apart.
+Those two times gave a pole of 224 MHz and a sampling instant 8 ps before the edge, and the model carries both. The sensitivity then read 23.3 mV against 24.2 mV, 3.5% apart.
 A first reading of the two times with the wrong logarithm gave a 1 ns pole and a sampling instant 190 ps after the edge, which would have put the model 6% high.
-The remaining difference comes from what the model leaves out: the latch kicks back into the preamp outputs during the clock-high phase, so a one that follows a decided one starts lower, and the input high-pass lets the zero level wander by 0.6 mV over the pattern.
+The step times were then taken after a one, centred on the trip point after a one (see Trip point with a memory), which gives 183 MHz and 16 ps before the edge at typical, and model and transistors decode from the same amplitude of the bisection, 24.2 mV at typical and 29.2 mV at fast_hot.
+What the model still leaves out is the wander of the zero level through the input high-pass, 0.6 mV over the pattern.
+
+Trip point with a memory
+------------------------
+The first code sweep through the level shift's output network gave steps between codes from 3.6 to 6.2 mV at slow_cold, where the sweep on the decision bench's 5 kohm source had given 4.9 to 6.0 mV.
+Each trip point was bisected with the same input at both decisions. A scan of code 2 at slow_cold showed why: with 9.5 mV the first decision was a zero and the second a one, and with 10.0 mV the first was a one and the second a zero.
+A decided one raises the next trip point by about 1 mV, through the latch's kickback into the slow preamp outputs during the clock-high phase, so a constant input lands the bisection anywhere in that band.
+The comparator run now bisects the trip point after a forced zero and after a forced one (0.72 mV apart at code 8 at typical), the code sweep gives the trip point after a zero, and the model raises its trip point by trip_memory after a decided one.
+At typical a one after a one still has more margin than a one after a zero, because the preamp output has not fallen back, so trip_memory leaves the model's sensitivity at 23.52 mV there. At fast_hot it raises it from 29.12 to 29.17 mV.

@@ -42,7 +42,7 @@ def test_short_sweep_falls_with_amplitude(tmp_path):
     tails = [math.erfc((levels[1] - trip) / 0.27e-3 / math.sqrt(2)),
              math.erfc((levels[4] - trip - params["trip_memory"]) / 0.27e-3 / math.sqrt(2))]
     assert by_margin[0.0].predicted == pytest.approx(16384 / 32767 * 0.25 * sum(tails), rel=1e-3)
-    assert 0.1 < by_margin[0.0].predicted < 0.2
+    assert 16384 / 32767 * 0.25 <= by_margin[0.0].predicted <= 16384 / 32767 * 0.5
 
     text = ber.section([corner], points, tmp_path, "the benches", bits=20000, errors=50)
     assert "below 5.0e-05" in text and "500, 501, 502" in text

@@ -68,12 +68,15 @@ def test_sensitivity_matches_the_closed_form(folder):
 
 
 def test_memory_raises_the_sensitivity(folder, tmp_path):
-    forgetful = tmp_path / "forgetful.params"
-    forgetful.write_text(CASE.read_text().replace("trip_memory 0.0008", "trip_memory 0"))
-    params = model.read_params(forgetful)
-    expected = brentq(lambda amplitude: least_margin(params, amplitude), 1e-3, 0.09)
-    assert model.sensitivity(forgetful, folder) == pytest.approx(expected, abs=2e-7)
-    assert model.sensitivity(forgetful, folder) < model.sensitivity(CASE, folder) - 1e-5
+    found = {}
+    for memory in ("0", "0.003"):
+        path = tmp_path / f"memory_{memory}.params"
+        path.write_text(CASE.read_text().replace("trip_memory 0.0007", f"trip_memory {memory}"))
+        params = model.read_params(path)
+        expected = brentq(lambda amplitude: least_margin(params, amplitude), 1e-3, 0.09)
+        found[memory] = model.sensitivity(path, folder)
+        assert found[memory] == pytest.approx(expected, abs=2e-7)
+    assert found["0.003"] > found["0"] + 1e-4
 
 
 def test_level_at_the_sampling_instant_is_the_closed_form(folder):
@@ -87,8 +90,8 @@ def test_level_at_the_sampling_instant_is_the_closed_form(folder):
 
 
 VARIANTS = {
-    "equal poles": ("comparator_pole 2.2e8", "comparator_pole 4.4e8"),
-    "sampling after the edge": ("sample_delay -8e-12", "sample_delay 0.19e-9"),
+    "equal poles": ("comparator_pole 1.8e8", "comparator_pole 4.4e8"),
+    "sampling after the edge": ("sample_delay -16e-12", "sample_delay 0.19e-9"),
 }
 
 
@@ -131,7 +134,7 @@ GARBLED = {
     "unparsable": lambda text: text.replace("squarer_gain 103", "squarer_gain 103x"),
     "not finite": lambda text: text.replace("squarer_gain 103", "squarer_gain nan"),
     "extra word": lambda text: text.replace("squarer_gain 103", "squarer_gain 103 V/V^2"),
-    "late sample": lambda text: text.replace("sample_delay -8e-12", "sample_delay 0.6e-9"),
+    "late sample": lambda text: text.replace("sample_delay -16e-12", "sample_delay 0.6e-9"),
 }
 
 

@@ -36,8 +36,8 @@ The figures are from the run of `.ci/run` on a clean clone of 2df3a7f (`signoff 
 | yield, share of 40 samples decoding 16 bits of their worst levels (1) | 0.95 or more | 1.00 |  |  | extracted core, front end of the same sample | met |
 | decision_time, ns at 1 mV overdrive | 1.5 or less | 0.880 |  |  | extracted core | met |
 | sensitivity, least burst amplitude that decodes 16 bits, mV (3) | |  | 24.2 | 29.2 | schematic front end, extracted core | |
-| sensitivity of the model, mV (3) | |  | 23.3 | 29.2 | model | |
-| model_agreement, % (3) | 15 or less |  | 3.45 | 0 | model against the chain above | met |
+| sensitivity of the model, mV (3) | |  | 24.2 | 29.2 | model | |
+| model_agreement, % (3) | 15 or less |  | 0 | 0 | model against the chain above | met |
 | noise (stretch), mV rms, estimate from .noise | 1 or less | 0.23 | 0.27 | 0.39 | preamp and latch schematics | met (stretch) |
 | prbs400 (stretch), bit errors at 400 Mbit/s | 0 |  | 0 |  | schematic front end, extracted core | met (stretch) |
 | preamp_cm_low, least preamp input common mode, V | 0.20 or more | 0.309 | 0.309 | 0.316 | schematic front end, extracted core | met |
@@ -52,7 +52,7 @@ The figures are from the run of `.ci/run` on a clean clone of 2df3a7f (`signoff 
 
 (2) The row is open and listed in signoff/pending. At fast_hot vdd is itself 1.32 V, so a node that passes either rail by any amount breaks the limit, and every CMOS edge of useful speed does by a few tens of millivolts. The attempts are described under Rail excursions at fast_hot and Inverter input beside its output in doc/failures.rst, and each one that did not close the row is recorded in doc/attempts, which the row names as out of reach.
 
-(3) At tt from the same CI run, and at fast_hot from `make ber` at 0f24f8c, which runs the sensitivity bench at both corners and gave the same figures at tt. The row is judged at tt. Each sensitivity is bisected to 1 mV in three rounds of three amplitudes, and the next lower amplitude tried fails (23.3 and 22.5 mV at tt).
+(3) From `make ber` at 0788737, which runs the sensitivity bench at tt and fast_hot. The row is judged at tt. Each sensitivity is bisected to 1 mV in three rounds of three amplitudes, and the next lower amplitude tried fails (23.3 mV on both at tt, 28.3 mV on both at fast_hot). Bisected finely, the model decodes from 23.52 and 29.17 mV (doc/sweeps.rst).
 
 The squarer gives a one level of 183.1, 140.0 and 100.8 mV at its output at 7.25 GHz at slow_cold, tt and fast_hot, and the level shift passes 0.945, 0.939 and 0.923 of it (flatness bench, whole chain with the clock held low).
 
@@ -198,7 +198,7 @@ Its input is the peak differential burst amplitude at the pins, held constant be
 |---|---|---|
 | squarer | model/squarer.sv | target squarer_gain a^2 / (1 + (a / squarer_knee)^2), through one pole at squarer_pole |
 | levelshift | model/levelshift.sv | shift_gain times its input plus shift_offset |
-| comparator | model/comparator.sv | the input through one pole at comparator_pole (the preamp), read sample_delay after the rising clk edge; one when that value plus a Gaussian sample of rms noise exceeds trip_offset + trip_step code, on q and qb decision_time after the edge |
+| comparator | model/comparator.sv | the input through one pole at comparator_pole (the preamp), read sample_delay after the rising clk edge; one when that value plus a Gaussian sample of rms noise exceeds trip_offset + trip_step code, and trip_memory more after a decided one, on q and qb decision_time after the edge |
 | romslicer | model/romslicer.sv | the three in a chain, with the ports envelope (real), clk, code[3:0], q and qb |
 
 Both poles are solved in closed form, so the model has no time step.
@@ -218,8 +218,9 @@ Every name of the table must be given exactly once, and any other line fails the
 | shift_offset | V | -0.0005 |
 | trip_offset | V | -0.0003 |
 | trip_step | V per code | 0.0052 |
-| comparator_pole | Hz | 2.2e8 |
-| sample_delay | s, from the clock edge | -8e-12 |
+| trip_memory | V | 0.0007 |
+| comparator_pole | Hz | 1.8e8 |
+| sample_delay | s, from the clock edge | -16e-12 |
 | decision_time | s | 0.57e-9 |
 | noise | V rms | 0.00027 |
 
