@@ -179,7 +179,7 @@ The decision time is held to the specification's 1.5 ns at every corner in signo
 | noise | benches/noise.sp | static trip point at the chosen code, then input-referred comparator noise, an estimate from .noise: vn_mv | 0.02 |
 | stress | benches/stress.sp | whole chain with one burst ten times overdriven, devices of the IP only: vce_max_v, vmos_max_v | 0.6 |
 | feoffset | benches/feoffset.sp | squarer and level-shift offset at the preamp input with no input: offset_mv | 0.02 |
-| sensitivity | measure/sensitivity.py with benches/sensitivity_frontend.cir, sensitivity_comparator.cir, sensitivity_chain.cir and the decision deck | block runs that give the model its parameters, then the least amplitude that decodes 16 bits, on the whole chain and on the model, each bisected to 1 mV in rounds of three amplitudes run side by side: transistor_mv, model_mv, error_pct | 15.5 in all, 4.8 minutes of wall time (tt) |
+| sensitivity | measure/sensitivity.py with benches/sensitivity_frontend.cir, sensitivity_comparator.cir, sensitivity_chain.cir and the decision deck | block runs that give the model its parameters, then the least amplitude that decodes 16 bits, on the whole chain and on the model, each bisected to 1 mV in rounds of three amplitudes run side by side: transistor_mv, model_mv, error_pct | about 20 in all, 5 to 7 minutes of wall time (tt) |
 
 The sign-off run of signoff/romslicer.toml makes about 160 CPU minutes of runs, most of them the 40 samples each of yield and offset at slow_cold and the four prbs runs.
 The yield bench is a command bench with two decks that include the same sample header, so the front end and the comparator carry one mismatch draw.
