@@ -7,7 +7,7 @@ LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 MODEL := model/squarer.sv model/levelshift.sv model/comparator.sv model/romslicer.sv
 BER := build/ber
 BER_CORNERS := tt,fast_hot
-BER_SIM := $(SIM) sensitivity noise --corner $(BER_CORNERS) -j 8 --out $(BER)
+BER_SIM := $(SIM) sensitivity noise fenoise --corner $(BER_CORNERS) -j 8 --out $(BER)
 
 CROSSINGS := slow_cold,fast_hot_vdd108_vcc260,fast_hot_vdd108_vcc280,slow_cold_bcs_passives,fast_hot_wcs_passives
 CROSSING_ROWS := flatness,one_margin,zero_margin,decision_time,npn_vce,thin_oxide
@@ -59,7 +59,7 @@ crossings:
 	  --command "make crossings" > doc/crossings.rst
 
 sweeps:
-	-signoff sim signoff/romslicer.toml yield --corner fast_hot,tt --samples 40 -j 8 --out build/sweeps
+	-YIELD_SAMPLE_TRIP=1 signoff sim signoff/romslicer.toml yield --corner fast_hot,tt --samples 40 -j 8 --out build/sweeps
 	$(PYTHON) -m measure.record samples build/sweeps/spec --bench yield --corners fast_hot,tt --count 40 \
 	  --title "Yield with mismatch at fast_hot and typical" --command "make sweeps" > build/sweeps/record.rst
 	$(PYTHON) -m measure.record section doc/sweeps.rst build/sweeps/record.rst

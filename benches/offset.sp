@@ -8,15 +8,17 @@ set num_threads=1
 save v(q) v(clk) v(vdd)
 alterparam code = 0
 
-* read at the second decision, because the first one starts from the operating point
-let low = -0.04
-let high = 0.04
+* read at the second decision, because the first one starts from the operating point. Eight
+* steps over 40 mV, about twelve sigma of the offset, give 0.16 mV.
+let bracket = 0.02
+let low = -bracket
+let high = bracket
 let count = 0
-while count < 12
+while count < 8
   let mid = (low + high)/2
   alterparam vd = $&mid
   reset
-  tran 10p 7.5n
+  tran 10p 7n
   let qlast = v(q)[length(v(q))-1]
   let half = v(vdd)[0]/2
   if qlast > half
@@ -33,7 +35,12 @@ while count < 12
   end
   let count = count + 1
 end
+* an offset outside the bracket gives no figure, so the row fails rather than read the edge
 let offset_mv = 500*(low + high)
-echo "offset_mv = $&offset_mv"
+if abs(offset_mv) < 1000*bracket - 0.5
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset outside the bisection bracket: $&offset_mv mV"
+end
 .endc
 .end

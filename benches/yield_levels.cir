@@ -46,6 +46,7 @@ setplot const
 destroy all
 
 * trip point by bisection, read at the second decision
+if bisect > 0
 repeat 9
   let middle = (low + high)/2
   alterparam vone = $&middle
@@ -68,4 +69,5 @@ repeat 9
 end
 let trip_mv = 1000*(low + high)/2
 echo "trip point: $&trip_mv mV"
+end
 .endc

@@ -255,7 +255,7 @@ def plot_ber(ber_path, out):
     axes.set_yscale("log")
     axes.set_xlabel("burst amplitude at the pins (mV peak)")
     axes.set_ylabel("bit-error rate")
-    axes.set_title("Model, PRBS15, comparator noise estimated from .noise", fontsize=10)
+    axes.set_title("Model, PRBS15, comparator and front-end noise estimated from .noise", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="center", fontsize=8)
     save(figure, out)

@@ -75,6 +75,12 @@ def cell_includes(root, netlist):
             if not re.search(rf"^\.subckt\s+{name}\s", text, re.M)]
 
 
+def wants_trip(environment):
+    """The trip point feeds the nominal margin rows only, so a mismatch sample skips its bisection
+    unless YIELD_SAMPLE_TRIP=1 asks for it (the sweep records)."""
+    return not environment.get("SIGNOFF_SEED") or environment.get("YIELD_SAMPLE_TRIP") == "1"
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -93,13 +99,12 @@ def main():
     middle = float(np.mean(wave["common"][time > stimulus.PATTERNS["prbs"].period]))
 
     # comparator, with the trip point bracketed around both levels
-    run_deck(folder, "levels", [
+    bisect = wants_trip(os.environ)
+    log = run_deck(folder, "levels", [
         "romslicer yield, comparator", *common,
         f".param vone={one:.6g} vzero={zero:.6g} vcm={middle:.6g}",
-        f".csparam triplow={zero - 0.05:.6g} triphigh={one + 0.05:.6g}",
+        f".csparam triplow={zero - 0.05:.6g} triphigh={one + 0.05:.6g} bisect={int(bisect)}",
         f".include {root / 'benches' / 'yield_levels.cir'}"])
-    log = (folder / "levels.log").read_text()
-    trip = trip_point(log)
     time, wave = waveform.read_wrdata(folder / "levels.txt", ["v(clk)", "v(q)", "v(qb)"])
     pattern = stimulus.LEVEL_BITS
     decided = edges.decide_bits(time, wave["v(clk)"], wave["v(q)"], wave["v(qb)"], len(pattern), supply)
@@ -108,10 +113,14 @@ def main():
     print(f"one_mv = {one * 1e3:.4f}")
     print(f"zero_mv = {zero * 1e3:.4f}")
     print(f"common_v = {middle:.4f}")
-    print(f"trip_mv = {trip * 1e3:.4f}")
-    print(f"one_margin_mv = {(one - trip) * 1e3:.4f}")
-    print(f"zero_margin_mv = {(trip - zero) * 1e3:.4f}")
-    print(f"margin_mv = {min(one - trip, trip - zero) * 1e3:.4f}")
+    if bisect:
+        trip = trip_point(log)
+        print(f"trip_mv = {trip * 1e3:.4f}")
+        print(f"one_margin_mv = {(one - trip) * 1e3:.4f}")
+        print(f"zero_margin_mv = {(trip - zero) * 1e3:.4f}")
+        print(f"margin_mv = {min(one - trip, trip - zero) * 1e3:.4f}")
+    elif TRIP.search(log):
+        raise BenchError("a trip point was bisected in a sample that skips it")
     print(f"level_errors = {errors}")
     print(f"decoded = {int(errors == 0)}")
 

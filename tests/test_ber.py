@@ -12,10 +12,22 @@ CASE = Path(__file__).parent / "cases" / "model_tt.params"
 
 def test_noise_figure_is_read_per_corner(tmp_path):
     values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\nnoise,tt,0.27,mV,schematic\nnoise,fast_hot,0.39,mV,schematic\n")
-    assert ber.noise_figure(values, "fast_hot") == pytest.approx(0.39)
+    values.write_text("row,where,value,unit,netlist\nnoise,tt,0.27,mV,schematic\nnoise,fast_hot,0.39,mV,schematic\n"
+                      "frontend_noise,fast_hot,0.52,mV,schematic\nfrontend_noise,tt,0.36,mV,schematic\n")
+    assert ber.noise_figure(values, "fast_hot") == pytest.approx(0.65)
+    assert ber.noise_figure(values, "tt") == pytest.approx(0.45)
     with pytest.raises(ber.BerError):
         ber.noise_figure(values, "slow_cold")
+
+
+def test_noise_figure_needs_both_parts(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nnoise,tt,0.27,mV,schematic\n")
+    with pytest.raises(ber.BerError):
+        ber.noise_figure(values, "tt")
+    values.write_text("row,where,value,unit,netlist\nnoise,tt,0.27,mV,schematic\nfrontend_noise,tt,0,mV,schematic\n")
+    with pytest.raises(ber.BerError):
+        ber.noise_figure(values, "tt")
 
 
 def test_noise_entry_is_replaced(tmp_path):
@@ -46,7 +58,7 @@ def test_short_sweep_falls_with_amplitude(tmp_path):
 
     text = ber.section([corner], points, tmp_path, "the benches", bits=20000, errors=50)
     assert "below 5.0e-05" in text and "500, 501, 502" in text
-    assert "estimate from .noise of the comparator alone" in text
+    assert "squarer and level-shift noise of the fenoise bench" in text
     ber.write_csv(points, tmp_path / "ber.csv")
     lines = (tmp_path / "ber.csv").read_text().splitlines()
     assert lines[1] == "corner,amplitude_mv,bits,errors,seed" and len(lines) == 5

@@ -60,3 +60,11 @@ def test_schematic_wrappers_only_where_the_netlist_has_none(tmp_path):
     netlist.write_text(".SUBCKT comparator inp inn\n.ends\n")
     includes = yieldbench.cell_includes(tmp_path, netlist)
     assert len(includes) == 1 and includes[0].endswith("romslicer.sp")
+
+
+def test_only_nominal_runs_bisect_the_trip_point():
+    assert yieldbench.wants_trip({"SIGNOFF_SEED": ""})
+    assert yieldbench.wants_trip({})
+    assert not yieldbench.wants_trip({"SIGNOFF_SEED": "7"})
+    assert yieldbench.wants_trip({"SIGNOFF_SEED": "7", "YIELD_SAMPLE_TRIP": "1"})
+    assert not yieldbench.wants_trip({"SIGNOFF_SEED": "7", "YIELD_SAMPLE_TRIP": "0"})
