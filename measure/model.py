@@ -20,8 +20,8 @@ MODEL = ROOT / "model"
 BLOCKS = ["squarer.sv", "levelshift.sv", "comparator.sv", "romslicer.sv"]
 INCLUDES = ["parameters.svh", "stimulus.svh"]
 
-NAMES = ("squarer_gain", "squarer_knee", "squarer_pole", "shift_gain", "shift_offset",
-         "trip_offset", "trip_step", "trip_memory", "comparator_pole", "sample_delay", "decision_time", "noise")
+NAMES = ("squarer_gain", "squarer_knee", "squarer_pole", "shift_gain", "shift_offset", "trip_offset", "trip_step",
+         "trip_memory", "pedestal_offset", "comparator_pole", "code_delay", "sample_delay", "decision_time", "noise")
 POSITIVE = ("squarer_knee", "squarer_pole", "comparator_pole", "decision_time")
 
 SUMMARY = re.compile(r"^bits = (\d+) errors = (\d+)$")
@@ -72,6 +72,8 @@ def read_params(path):
             raise ModelError(f"{path}: {name} must be positive")
     if params["noise"] < 0:
         raise ModelError(f"{path}: noise must not be negative")
+    if params["code_delay"] < 0:
+        raise ModelError(f"{path}: code_delay must not be negative")
     if not abs(params["sample_delay"]) < params["decision_time"]:
         raise ModelError(f"{path}: sample_delay must lie within decision_time of the clock edge")
     return params

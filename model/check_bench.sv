@@ -4,9 +4,10 @@ module check_bench;
   real envelope = 0.0;
   reg clk = 0;
   reg [3:0] code = 4'd8;
+  reg pedestal = 0;
   wire q, qb;
 
-  romslicer dut (.envelope(envelope), .clk(clk), .code(code), .q(q), .qb(qb));
+  romslicer dut (.envelope(envelope), .clk(clk), .code(code), .pedestal(pedestal), .q(q), .qb(qb));
 
   `include "parameters.svh"
   `include "stimulus.svh"
@@ -57,6 +58,36 @@ module check_bench;
     return 1.0 - (first * $exp(-time_ps / first) - second * $exp(-time_ps / second)) / (first - second);
   endfunction
 
+  // one quiet period; code and pedestal change with the edge, as a flip-flop output does
+  task automatic quiet_edge(input logic [3:0] next_code, input logic next_pedestal);
+    #(BURST);
+    clk = 1;
+    code = next_code;
+    pedestal = next_pedestal;
+    clk <= #(PERIOD / 2) 0;
+    #(PERIOD - BURST);
+  endtask
+
+  // the comparator input moved to level, then left to settle
+  task automatic hold_level(input real level);
+    bit known;
+    dut.set_parameter("shift_offset", level, known);
+    repeat (12) quiet_edge(code, pedestal);
+  endtask
+
+  function automatic real trip_at(input int value, input bit switched);
+    return dut.slicer.trip_offset + dut.slicer.trip_step * value + (switched ? dut.slicer.pedestal_offset : 0.0);
+  endfunction
+
+  task automatic expect_trip(input string what, input real expected);
+    if ($abs(dut.slicer.trip - expected) > 1e-9 * $abs(expected) + 1e-15)
+      $fatal(1, "%s: trip point %.12e V, expected %.12e V", what, dut.slicer.trip, expected);
+  endtask
+
+  task automatic expect_decision(input string what, input logic expected);
+    if (q !== expected || qb !== ~expected) $fatal(1, "%s: q %b qb %b, expected q %b", what, q, qb, expected);
+  endtask
+
   function automatic real first_one(input real amplitude);
     real target, delay;
     target = dut.front.gain * amplitude ** 2 / (1.0 + (amplitude / dut.front.knee) ** 2);
@@ -100,6 +131,54 @@ module check_bench;
     pattern_errors(BELOW, errors, level);
     if (errors != 8) $fatal(1, "%0d errors at %g V, expected the 8 ones", errors, BELOW);
     $display("%g V: the 8 ones lost", BELOW);
+
+    // code path: a step starts code_delay after its edge and settles through the preamp pole
+    begin
+      real residual, low, offset;
+      offset = dut.shift.offset;
+      residual = $exp(-(PERIOD - dut.slicer.code_delay * 1e12 + dut.slicer.sample_delay * 1e12)
+                      * 2.0 * PI * dut.slicer.pole * 1e-12);
+      low = trip_at(4, 0);
+
+      hold_level(low + 0.003);
+      quiet_edge(4, 0);
+      expect_trip("edge where the code falls from 8 to 4", trip_at(8, 0));
+      expect_decision("edge where the code falls from 8 to 4", 0);
+      quiet_edge(4, 0);
+      expect_trip("next edge after the fall", low + (trip_at(8, 0) - low) * residual);
+      expect_decision("next edge after the fall", 1);
+      repeat (12) quiet_edge(4, 0);
+      quiet_edge(8, 0);
+      expect_trip("edge where the code rises from 4 to 8", low);
+      expect_decision("edge where the code rises from 4 to 8", 1);
+      quiet_edge(8, 0);
+      expect_trip("next edge after the rise", trip_at(8, 0) + (low - trip_at(8, 0)) * residual);
+      expect_decision("next edge after the rise", 0);
+      $display("code step 8 to 4 and back: old code at its edge, residual %.4f of the step at the next", residual);
+
+      // a fall still high by its residual at the next edge decides zero, one period later one
+      hold_level(low + 0.5 * (trip_at(8, 0) - low) * residual);
+      quiet_edge(4, 0);
+      quiet_edge(4, 0);
+      expect_decision("level under the residual, next edge", 0);
+      quiet_edge(4, 0);
+      expect_decision("level under the residual, one period later", 1);
+      $display("level at half the residual above code 4: zero at the next edge, one after");
+
+      // pedestal
+      hold_level(low + 0.5 * dut.slicer.pedestal_offset);
+      quiet_edge(4, 0);
+      expect_decision("pedestal off", 0);
+      quiet_edge(4, 1);
+      expect_trip("edge where the pedestal turns on", low);
+      expect_decision("edge where the pedestal turns on", 0);
+      repeat (12) quiet_edge(4, 1);
+      expect_trip("pedestal on, settled", trip_at(4, 1));
+      expect_decision("pedestal on, settled", 1);
+      $display("pedestal shifts the trip point by %g V", dut.slicer.trip - low);
+      quiet_edge(8, 0);
+      hold_level(offset);
+    end
 
     dut.set_parameter("noise", noise, known);
     pattern_errors(ABOVE, errors, level);

@@ -6,6 +6,7 @@ module comparator (
     input real in_rate,
     input wire clk,
     input wire [3:0] code,
+    input wire pedestal,
     output reg q,
     output reg qb
 );
@@ -13,13 +14,16 @@ module comparator (
   real trip_offset;
   real trip_step;
   real trip_memory;
+  real pedestal_offset;
+  real code_delay;
   real pole;
   real sample_delay;
   real decision_time;
   real noise = 0.0;
 
-  // filtered input at the last decision, without its noise sample
+  // filtered input and trip point, without the memory term, at the last decision
   real sampled;
+  real trip;
 
   // Gaussian samples by Box-Muller on a 64-bit linear congruential generator (Knuth's
   // MMIX constants). Only its upper 53 bits are used, whose pairs are fine enough for
@@ -86,6 +90,84 @@ module comparator (
     speed = in_rate;
   end
 
+  // The threshold term trip_step code + pedestal_offset pedestal starts to move code_delay
+  // after its inputs change (the flip-flop and buffer ahead of the switches) and settles through
+  // the preamp pole. Each change is a step of its own, summed in closed form. A step older
+  // than SETTLED time constants is folded into the base, which holds a settled code.
+  localparam int STEPS = 32;
+  localparam real SETTLED = 40.0;
+  real step_start [STEPS];
+  logic [3:0] step_code [STEPS];
+  logic step_pedestal [STEPS];
+  int steps = 0;
+  logic [3:0] base_code = 4'bx;
+  logic base_pedestal = 1'bx;
+  real base_since = 0.0;
+  logic [3:0] noted_code = 4'bx;
+  logic noted_pedestal = 1'bx;
+  bit noted = 0;
+
+  // tested signal by signal, because Icarus 13 gave a wrong $isunknown of a concatenation
+  function automatic bit unknown(input logic [3:0] value, input logic switched);
+    return $isunknown(value) || $isunknown(switched);
+  endfunction
+
+  function automatic real goal(input logic [3:0] value, input logic switched);
+    return trip_step * value + (switched ? pedestal_offset : 0.0);
+  endfunction
+
+  // Called on every change and again at each decision, because a value given at time zero by
+  // a declaration raises no event. An unknown code leaves the term unknown; the first known
+  // code is taken as settled.
+  task automatic note_code(input bit changed);
+    real now;
+    if (noted && code === noted_code && pedestal === noted_pedestal) return;
+    now = changed || noted ? $realtime : 0.0;
+    noted = 1;
+    noted_code = code;
+    noted_pedestal = pedestal;
+    if (steps == 0 && unknown(base_code, base_pedestal)) begin
+      base_code = code;
+      base_pedestal = pedestal;
+      base_since = now + code_delay * 1e12;
+    end
+    else begin
+      if (steps == STEPS) $fatal(1, "more than %0d code steps within %0g time constants", STEPS, SETTLED);
+      step_start[steps] = now + code_delay * 1e12;
+      step_code[steps] = code;
+      step_pedestal[steps] = pedestal;
+      steps++;
+    end
+  endtask
+
+  always @(code or pedestal) note_code(1);
+
+  task automatic term_at(input real instant, output real total, output bit known);
+    real own, previous;
+    own = 2.0 * 3.14159265358979323846 * pole * 1e-12;
+    while (steps > 0 && instant - step_start[0] > SETTLED / own) begin
+      base_code = step_code[0];
+      base_pedestal = step_pedestal[0];
+      base_since = step_start[0];
+      for (int k = 1; k < steps; k++) begin
+        step_start[k - 1] = step_start[k];
+        step_code[k - 1] = step_code[k];
+        step_pedestal[k - 1] = step_pedestal[k];
+      end
+      steps--;
+    end
+    known = !unknown(base_code, base_pedestal) && instant >= base_since;
+    total = known ? goal(base_code, base_pedestal) : 0.0;
+    previous = total;
+    for (int k = 0; k < steps && step_start[k] <= instant; k++) begin
+      if (unknown(step_code[k], step_pedestal[k])) known = 0;
+      if (known) begin
+        total += (goal(step_code[k], step_pedestal[k]) - previous) * (1.0 - $exp(-own * (instant - step_start[k])));
+        previous = goal(step_code[k], step_pedestal[k]);
+      end
+    end
+  endtask
+
   real edge_time;
   bit strobe = 0;
   always @(posedge clk) begin
@@ -96,16 +178,21 @@ module comparator (
   reg decision;
 
   always @(strobe) begin
-    real instant, threshold;
+    real instant, threshold, term;
+    bit known;
     instant = edge_time + sample_delay * 1e12;
     if (instant >= start) sampled = filtered_at(instant, start, filtered, level, toward, speed);
     else if (instant >= last_start)
       sampled = filtered_at(instant, last_start, last_filtered, last_level, last_toward, last_speed);
     else $fatal(1, "two input steps between the sampling instant and %0t", $realtime);
 
+    note_code(0);
+    term_at(instant, term, known);
+    trip = trip_offset + term;
+
     // a decided one leaves the next trip point higher by trip_memory
-    threshold = trip_offset + trip_step * code + (q === 1'b1 ? trip_memory : 0.0);
-    if ($isunknown(code))
+    threshold = trip + (q === 1'b1 ? trip_memory : 0.0);
+    if (!known)
       decision = 1'bx;
     else if (noise > 0.0)
       decision = sampled + noise * gaussian() > threshold;

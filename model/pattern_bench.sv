@@ -6,7 +6,7 @@ module pattern_bench;
   reg [3:0] code;
   wire q, qb;
 
-  romslicer dut (.envelope(envelope), .clk(clk), .code(code), .q(q), .qb(qb));
+  romslicer dut (.envelope(envelope), .clk(clk), .code(code), .pedestal(1'b0), .q(q), .qb(qb));
 
   `include "parameters.svh"
   `include "stimulus.svh"
@@ -56,6 +56,7 @@ module pattern_bench;
     if (!(dut.front.knee > 0.0 && dut.front.pole > 0.0 && dut.slicer.noise >= 0.0))
       $fatal(1, "squarer_knee and squarer_pole must be positive, noise must not be negative");
     if (!(dut.slicer.pole > 0.0)) $fatal(1, "comparator_pole must be positive");
+    if (!(dut.slicer.code_delay >= 0.0)) $fatal(1, "code_delay must not be negative");
     if (!($abs(dut.slicer.sample_delay) < dut.slicer.decision_time))
       $fatal(1, "sample_delay must lie within decision_time of the clock edge");
     if (!(dut.slicer.decision_time > 0.0 && dut.slicer.decision_time < period))

@@ -4,6 +4,7 @@ module romslicer (
     input real envelope,
     input wire clk,
     input wire [3:0] code,
+    input wire pedestal,
     output wire q,
     output wire qb
 );
@@ -13,7 +14,7 @@ module romslicer (
   squarer front (.envelope(envelope), .out(square), .target(square_target), .rate(square_rate));
   levelshift shift (.in(square), .in_target(square_target), .out(shifted), .out_target(shifted_target));
   comparator slicer (.in(shifted), .in_target(shifted_target), .in_rate(square_rate), .clk(clk), .code(code),
-                     .q(q), .qb(qb));
+                     .pedestal(pedestal), .q(q), .qb(qb));
 
   // one entry of the parameter file; known is cleared for a name the chain does not have
   task automatic set_parameter(input string name, input real value, output bit known);
@@ -26,7 +27,9 @@ module romslicer (
     else if (name == "trip_offset") slicer.trip_offset = value;
     else if (name == "trip_step") slicer.trip_step = value;
     else if (name == "trip_memory") slicer.trip_memory = value;
+    else if (name == "pedestal_offset") slicer.pedestal_offset = value;
     else if (name == "comparator_pole") slicer.pole = value;
+    else if (name == "code_delay") slicer.code_delay = value;
     else if (name == "sample_delay") slicer.sample_delay = value;
     else if (name == "decision_time") slicer.decision_time = value;
     else if (name == "noise") slicer.noise = value;

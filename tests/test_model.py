@@ -135,6 +135,8 @@ GARBLED = {
     "not finite": lambda text: text.replace("squarer_gain 103", "squarer_gain nan"),
     "extra word": lambda text: text.replace("squarer_gain 103", "squarer_gain 103 V/V^2"),
     "late sample": lambda text: text.replace("sample_delay -16e-12", "sample_delay 0.6e-9"),
+    "missing pedestal": lambda text: text.replace("pedestal_offset -0.0324\n", ""),
+    "negative code delay": lambda text: text.replace("code_delay 0.3e-9", "code_delay -1e-12"),
 }
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import edges, sensitivity
+from measure import edges, model, sensitivity
 from measure.yieldbench import BenchError
 
 CARRIER = sensitivity.CARRIER
@@ -181,3 +181,24 @@ def test_trips_after_a_zero_and_a_one_are_read_once():
                  log.replace("1: 42.05 mV, 0 first", "1: 42.05 mV, 2 first")):
         with pytest.raises(BenchError):
             sensitivity.trips_after(text)
+
+
+MEASURED = {"squarer_gain": 103.0, "squarer_knee": 0.095, "squarer_pole": 4.4e8, "shift_gain": 0.94,
+            "shift_offset": -0.0005, "trip_offset": -0.0003, "trip_step": 0.0052, "trip_memory": 0.0007,
+            "comparator_pole": 1.8e8, "sample_delay": -16e-12, "decision_time": 0.57e-9, "noise": 0.0}
+
+
+def test_written_parameters_are_read_by_the_model(tmp_path):
+    path = tmp_path / "model.params"
+    sensitivity.write_parameters(path, MEASURED)
+    params = model.read_params(path)
+    assert params == {**MEASURED, "pedestal_offset": 0.0, "code_delay": 0.0}
+    assert "not measured" in path.read_text()
+
+
+def test_an_incomplete_or_overlapping_parameter_set_fails(tmp_path):
+    missing = {name: value for name, value in MEASURED.items() if name != "trip_memory"}
+    overlapping = {**MEASURED, "code_delay": 0.3e-9}
+    for values in (missing, overlapping):
+        with pytest.raises(BenchError):
+            sensitivity.write_parameters(tmp_path / "model.params", values)
