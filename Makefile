@@ -15,7 +15,7 @@ CROSSING_ROWS := flatness,one_margin,zero_margin,decision_time,npn_vce,thin_oxid
 DATASHEET := build/datasheet
 DATASHEET_CORNERS := slow_cold,tt,fast_hot
 
-.PHONY: prbs test model-test check signoff stimulus layout layout-plot pending clean crossings sweeps ber datasheet
+.PHONY: prbs test model-test search check signoff stimulus layout layout-plot pending clean crossings sweeps ber datasheet
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -30,6 +30,9 @@ model-test:
 	iverilog -g2012 -I model -s check_bench -o build/model/check_bench.vvp $(MODEL) model/check_bench.sv
 	set -o pipefail; vvp -n build/model/check_bench.vvp +params=tests/cases/model_tt.params | tee build/model/check_bench.log
 	@grep -q '^PASS$$' build/model/check_bench.log
+
+search:
+	$(PYTHON) -m measure.searchbench --folder build/search
 
 stimulus:
 	$(PYTHON) -m measure.stimulus
