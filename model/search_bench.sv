@@ -20,7 +20,7 @@ module search_bench;
   localparam real PERIOD = 4000.0;
   localparam real BURST = 2000.0;
   localparam real OFFSET_SIGMA = 0.0106;
-  localparam real NOISE_ESTIMATE = 0.0003;
+  localparam real NOISE_ESTIMATE = 0.0005;
   localparam real SMALL_BURST = 0.020;
   localparam int LIMIT = 24;
   localparam int RESET_EDGES = 12;
