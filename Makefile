@@ -15,7 +15,11 @@ CROSSING_ROWS := flatness,one_margin,zero_margin,decision_time,npn_vce,thin_oxid
 DATASHEET := build/datasheet
 DATASHEET_CORNERS := slow_cold,tt,fast_hot
 
-.PHONY: prbs test model-test check signoff stimulus layout layout-plot pending clean crossings sweeps ber datasheet
+FLOW := build/flow
+FLOW_GDS := $(FLOW)/results/ihp-sg13g2/threshold_search/base/6_final.gds
+
+.PHONY: prbs test model-test check signoff stimulus layout layout-plot pending clean crossings sweeps ber datasheet \
+	flow flow-plot
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -80,6 +84,16 @@ datasheet: layout
 	signoff sim datasheet/romslicer.toml codes --corner $(DATASHEET_CORNERS) -j 1 --out $(DATASHEET)/codes
 	$(PYTHON) -m measure.plots datasheet $(DATASHEET) doc
 	$(PYTHON) -m measure.plots ber build/ber/ber.csv doc/ber.png
+
+# outside CI. The last run is removed first, because the flow skips any step whose results look newer than its inputs.
+flow:
+	rm -rf $(FLOW)
+	flow/run.sh $(FLOW)
+	$(PYTHON) -m measure.flowbench --read $(FLOW)
+
+# needs make flow
+flow-plot:
+	$(KLAYOUT_PYTHON) flow/plot.py $(FLOW_GDS) doc/search_layout.png $(LAYERS)
 
 pending:
 	@echo "open items (signoff/pending):"
