@@ -14,6 +14,6 @@ rsourcen sourcen inn 5k
 vclock clocksource 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 rclock clocksource clk 50
 
-xdut inp inn clk code3 code2 code1 code0 ipre q qb vdd 0 comparator
+xdut inp inn clk code3 code2 code1 code0 pedestal ipre q qb vdd 0 comparator
 xloadq q vdd digitalload
 xloadqb qb vdd digitalload

@@ -9,7 +9,7 @@ ibias 0 ibias dc 100u
 vclock clk 0 0
 rsourcep inp 0 50
 rsourcen inn 0 50
-xdut inp inn clk code3 code2 code1 code0 ibias q qb vcc vdd 0 romslicer
+xdut inp inn clk code3 code2 code1 code0 pedestal ibias q qb vcc vdd 0 romslicer
 
 .control
 set num_threads=1

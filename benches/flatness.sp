@@ -18,7 +18,7 @@ rsourcen sourcen inn 50
 .include cells/romslicer.sp
 .include benches/code.inc
 .include benches/loads.inc
-xdut inp inn 0 code3 code2 code1 code0 ibias q qb vcc vdd 0 romslicer
+xdut inp inn 0 code3 code2 code1 code0 pedestal ibias q qb vcc vdd 0 romslicer
 xloadq q vdd digitalload
 xloadqb qb vdd digitalload
 

@@ -21,7 +21,7 @@ rsourcep sourcep inp 5k noisy=0
 rsourcen sourcen inn 5k noisy=0
 
 * preamp loaded by the latch with its clock high
-xpreamp inp inn preoutp preoutn code3 code2 code1 code0 ipre vdd 0 preamp
+xpreamp inp inn preoutp preoutn code3 code2 code1 code0 pedestal ipre vdd 0 preamp
 xstrongarm preoutp preoutn latchp latchn vdd vdd 0 strongarm
 xwirep preoutp 0 cparasitic c=8f
 xwiren preoutn 0 cparasitic c=8f

@@ -18,7 +18,7 @@ rsourcen sourcen inn 50
 vclock clocksource 0 pulse(0 {clockhigh} {burst-25p} 50p 50p {period/2-50p} {period})
 rclock clocksource clk 50
 
-xdut inp inn clk code3 code2 code1 code0 ibias q qb vcc vdd 0 romslicer
+xdut inp inn clk code3 code2 code1 code0 pedestal ibias q qb vcc vdd 0 romslicer
 
 xloadq q vdd digitalload
 xloadqb qb vdd digitalload

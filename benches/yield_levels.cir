@@ -23,7 +23,7 @@ cbypassn emittern inn 15p
 vclock clocksource 0 pulse(0 {vdd} {burst-25p} 50p 50p {period/2-50p} {period})
 rclock clocksource clk 50
 
-xlevel inp inn clk code3 code2 code1 code0 ipre q qb vdd 0 comparator
+xlevel inp inn clk code3 code2 code1 code0 pedestal ipre q qb vdd 0 comparator
 xloadq q vdd digitalload
 xloadqb qb vdd digitalload
 

@@ -1,4 +1,4 @@
-.subckt preamp inp inn outp outn code3 code2 code1 code0 ipre vdd gnd
+.subckt preamp inp inn outp outn code3 code2 code1 code0 pedestal ipre vdd gnd
 
 * reference and tail
 xref ipre ipre vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ; 25 uA reference, eight 4u units
@@ -37,5 +37,11 @@ xdswitch3 dummy3 code3 outp gnd sg13_lv_nmos w=2u l=0.13u ; copy of switch 3
 xdswitch2 dummy2 code2 outp gnd sg13_lv_nmos w=1u l=0.13u ; copy of switch 2
 xdswitch1 dummy1 code1 outp gnd sg13_lv_nmos w=0.5u l=0.13u ; copy of switch 1
 xdswitch0 dummy0 code0 outp gnd sg13_lv_nmos w=0.5u l=0.13u ; copy of switch 0
+
+* pedestal into outp, six codes down for the start-up search
+xpedestal pedestal_drain ipre vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ; 6 units, 18.6 uA
+xpswitch pedestal_drain pedestal outp gnd sg13_lv_nmos w=1.5u l=0.13u ; 0.25 um a unit as switches 2 and 3, about 20 mV drop at tt; no wider, to hold its channel charge down
+xdpedestal dummy_pedestal vdd vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ; off copy of the pedestal source on outn
+xdpswitch dummy_pedestal pedestal outn gnd sg13_lv_nmos w=1.5u l=0.13u ; copy of the pedestal switch, its charge and capacitance on outn too
 
 .ends preamp
