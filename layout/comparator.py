@@ -18,6 +18,8 @@ DEGENERATION = (2, 1.9)
 LOAD = (2, 36, 2)
 FILTER = (5, 5)
 SWITCHES = [(0.5, 0.13), (0.5, 0.13), (1, 0.13), (2, 0.13)]
+PEDESTAL = 6
+PEDESTAL_SWITCH = (1.5, 0.13)
 
 # strongarm sizes: (w, l, fingers), pairs in single fingers abba
 CLOCK_N = (2, 0.13, 1)
@@ -170,8 +172,14 @@ def preamp(layout):
     def span(fingers):
         return fingers * pitch + 0.30
 
+    # threshold row from the axis outward: (gate net, fingers, switch, side of the live source).
+    # The pedestal is live on the left, into outp, and its off copy sits in the mirror place.
+    row = [(f"code{bit}", fingers, switch, 1) for bit, (fingers, switch) in enumerate(zip(BITS, SWITCHES))]
+    row.append(("pedestal", PEDESTAL, PEDESTAL_SWITCH, -1))
+
     # heights of the rows and tracks
-    ground, codes = 0.0, [0.9, 1.55, 2.2, 2.85]
+    ground = 0.0
+    controls = {net: 0.9 + k * 0.65 for k, (net, *_) in enumerate(row)}
     switch_top, out_low, drain_track = 6.2, 6.8, 7.45
     bits_bottom = 8.1
     bits_supply = bits_bottom + unit_w / 2
@@ -186,27 +194,25 @@ def preamp(layout):
     out_tracks = {1: pair_bottom + 0.3 * pair_finger, -1: pair_bottom + 0.7 * pair_finger}
     pair_top = pair_bottom + pair_finger
     input_tracks = {"inp": pair_top + 1.0, "inn": pair_top + 1.65}
-    column = 23.5
-    load_x = column + 1.0
 
     # current sources and their dummies, one row each side of a well tie
     x = 0.6 + 0.5
-    bit_devices = {}
-    for bit, fingers in enumerate(BITS):
+    sources = {}
+    for net, fingers, _, live in row:
         for side in (1, -1):
             device = Mos(sheet, "pmos", fingers * unit_w, unit_l, fingers, x, bits_bottom, side)
             bar = device.gate()
             device.tap(device.sources, bits_supply)
             device.drop(device.drains, drain_track)
             sheet.wire("m2", device.strips[0], drain_track, device.strips[-1], drain_track)
-            if side > 0:
+            if side == live:
                 sheet.via(device.gates[0], bar)
             else:
                 # dummy gates tied to their sources, off
                 strip = device.strips[0]
                 sheet.box("m1", strip - 0.08, device.top, strip + 0.08, bar + 0.13)
                 sheet.box("m1", min(strip, device.gates[0]), bar - 0.13, max(strip, device.gates[0]), bar + 0.13)
-            bit_devices[bit, side] = device
+            sources[net, side] = device
         x += span(fingers) + 0.8
     row_end = x - 0.8 + 0.6 + 0.5
     ntap(sheet, 0, bits_supply)
@@ -237,7 +243,9 @@ def preamp(layout):
             sheet.via(gate, tail_bottom - 0.35)
         half.tap(half.sources, tail_supply)
         half.drop(half.drains, tail_track)
-    well_edge = tail_end + 1.1 + 0.75
+    well_edge = max(tail_end + 1.1, row_end) + 0.75
+    column = well_edge + 1.4
+    load_x = column + 1.0
     sheet.wire("m2", -(tail_end + 1.1), tail_supply, tail_end + 1.1, tail_supply, 0.6)
     sheet.wire("m2", -tail_end, tail_track, tail_end, tail_track)
     sheet.box("m2", -row_end - 0.3, bits_bottom + unit_w + 0.2, row_end + 0.3, tail_bottom - 0.2)
@@ -248,29 +256,29 @@ def preamp(layout):
         sheet.wire("m3", side * (tail_end + 1.1), bits_supply, side * (tail_end + 1.1), tail_supply)
     sheet.box("nwell", -well_edge, bits_bottom - 0.31, well_edge, tail_bottom + unit_w + 0.31)
 
-    # switches under their sources, gates to the code bus below
-    for bit, (width, length) in enumerate(SWITCHES):
+    # switches under their sources, gates to the code and pedestal bus below
+    for net, _, (width, length), _ in row:
         for side in (1, -1):
-            # drain strip under a source strip of the bit, clear of the bit's drain vias
-            source = bit_devices[bit, side]
+            # drain strip under a source strip, clear of the source's drain vias
+            source = sources[net, side]
             start = source.left if side > 0 else -source.right
             switch = Mos(sheet, "nmos", width, length, 1, start, switch_top - width, side)
             bar = switch.gate(below=True)
             switch.drop([0], drain_track)
             switch.drop([1], out_low)
             gate = switch.gates[0]
-            sheet.box("m1", gate - 0.08, bar, gate + 0.08, codes[bit])
-            sheet.via(gate, codes[bit])
-    for bit in range(len(BITS)):
-        sheet.wire("m2", -load_x, codes[bit], load_x, codes[bit])
+            sheet.box("m1", gate - 0.08, bar, gate + 0.08, controls[net])
+            sheet.via(gate, controls[net])
+    for y in controls.values():
+        sheet.wire("m2", -load_x, y, load_x, y)
     for side in (1, -1):
-        inner = bit_devices[0, side]
+        inner = sources["code0", side]
         sheet.wire("m2", (inner.left + inner.right) / 2, out_low, side * column, out_low)
 
-    # substrate ties along the ground track
+    # substrate ties along the ground track, short of the loads' ground ends
     extent = load_x + LOAD[2] * (LOAD[0] + 1.0)
     sheet.wire("m2", -extent, ground, extent, ground, 0.6)
-    for k in range(-int(extent / 8), int(extent / 8) + 1):
+    for k in range(-int(load_x / 8), int(load_x / 8) + 1):
         ptap(sheet, 8 * k, ground)
 
     # degeneration resistors, tail at the inner end
@@ -367,7 +375,7 @@ def preamp(layout):
     ports = {"inp": ("m2", pair_well, input_tracks["inp"]), "inn": ("m2", pair_well, input_tracks["inn"]),
              "outp": ("m3", -column, out_tracks[-1]), "outn": ("m3", column, out_tracks[1]),
              "ipre": ("m2", 0, tail_bottom - 0.65), "vdd": ("m2", 0, bits_supply), "gnd": ("m2", 0, ground)}
-    ports |= {f"code{bit}": ("m2", 0, codes[bit]) for bit in range(len(BITS))}
+    ports |= {net: ("m2", 0, y) for net, y in controls.items()}
     for name, (layer, x, y) in ports.items():
         sheet.label(name, layer, x, y)
     return sheet, ports
@@ -698,7 +706,8 @@ def main():
              "clk": at(latch_ports, "clk", latch_y), "ipre": at(amplifier_ports, "ipre", 0),
              "q": at(memory_ports, "q", memory_y), "qb": at(memory_ports, "qb", memory_y),
              "vdd": at(amplifier_ports, "vdd", 0), "gnd": at(amplifier_ports, "gnd", 0)}
-    ports |= {f"code{bit}": at(amplifier_ports, f"code{bit}", 0) for bit in range(len(BITS))}
+    controls = [f"code{bit}" for bit in range(len(BITS))] + ["pedestal"]
+    ports |= {net: at(amplifier_ports, net, 0) for net in controls}
     for name, (x, y) in ports.items():
         layer = (amplifier_ports | latch_ports | memory_ports).get(name, amplifier_ports.get(name))[0]
         top.label(name, layer, x, y)
