@@ -49,6 +49,10 @@ Pins
      - input
      - vdd
      - static threshold code, code3 is the MSB
+   * - pedestal
+     - input
+     - vdd
+     - held low with the code pins; high lowers the whole code scale by six codes for the start-up search
    * - ibias
      - input
      -

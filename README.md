@@ -100,6 +100,7 @@ At the supply crossings the preamp input common mode is 0.334 V at slow_cold and
 | inp, inn | input | vcc | burst input, AC-coupled on chip |
 | clk | input | vdd | decision clock, 50% duty, rising at the end of each burst |
 | code3 to code0 | input | vdd | static threshold code, code3 is the MSB |
+| pedestal | input | vdd | held low with the code pins; high lowers the whole code scale by six codes for the start-up search |
 | ibias | input | | 100 uA sourced into the pin |
 | q, qb | output | vdd | decided bit and its complement, held until the next decision |
 | vcc | supply | | 2.7 V (2.6 to 2.8 V) |
@@ -115,7 +116,7 @@ A one is a 2 ns burst of a 7.25 GHz carrier at 40 mV peak differential at the pi
 | squarer | cells/squarer.sp | 3 pF input coupling and bias, matching delay, input followers, Gilbert cell with sixteen npn13G2 instances per quad transistor, 1 mA tail, 1.03 kohm loads with 200 fF |
 | levelshift | cells/levelshift.sp | followers with collector resistors, bypassed series resistors, self-cascode sinks, and the replica that sets their current |
 | bias | cells/bias.sp | reference diode for nbh, 25 uA sink for the preamp |
-| preamp | cells/preamp.sp | degenerated PMOS pair, resistive loads, binary threshold current with a matching dummy array |
+| preamp | cells/preamp.sp | degenerated PMOS pair, resistive loads, binary threshold current into outn and a six-unit pedestal current into outp, each with a matching dummy on the other load |
 | strongarm | cells/strongarm.sp | PMOS-input StrongARM latch and its clock buffer |
 | srlatch | cells/srlatch.sp | cross-coupled keepers set through two inverter stages, every source on a rail |
 | comparator | cells/comparator.sp | preamp, strongarm and srlatch, drawn as one core |
@@ -135,7 +136,7 @@ The comparator core is drawn by layout/comparator.py, which places the PDK's PCe
 The preamp, the StrongARM latch and the SR latch are stacked on one vertical axis, and each is drawn as two mirror images about that axis.
 The left half carries the inp side (preamp outp, StrongARM outn, SR reset half), so that the two signal paths see matched wiring.
 
-- Preamp: the input pair is split into quarters in the order A B B A with a dummy at each end, in an n-well of its own tied to the tail. The reference, tail and threshold sources are units of 4 um by 0.5 um. The tail halves lie on either side of the reference, and the four threshold sources and their switched-off copies form one row, the copies on the left, with each NMOS switch under its source. The pair drains reach tracks that run over the pair, so that both outputs cross the same strips. Each load is two 18 um pieces of rppd in series, and the kickback filters sit over the loads.
+- Preamp: the input pair is split into quarters in the order A B B A with a dummy at each end, in an n-well of its own tied to the tail. The reference, tail and threshold sources are units of 4 um by 0.5 um. The tail halves lie on either side of the reference. The four threshold sources, the pedestal source at the outer end and their switched-off copies form one row, with each NMOS switch under its source. The code copies are on the left and the pedestal copy on the right, so each side carries the same devices. The pair drains reach tracks that run over the pair, so that both outputs cross the same strips. Each load is two 18 um pieces of rppd in series, and the kickback filters sit over the loads.
 - StrongARM: the input pair and both cross-coupled pairs are single fingers in the order A B B A on the axis. A device with an odd number of fingers is drawn with twice as many at half the width, because an odd count has no common centroid. The clockb track runs between the two gate tracks of the latch, to keep the outputs apart.
 - SR latch: one row, NMOS devices at the axis and PMOS devices outside, with the set half on the right. q and qb share one track, each in its own half.
 
@@ -144,7 +145,7 @@ The pins are labelled in the top cell:
 
 | Pin | Layer |
 |---|---|
-| inp, inn, clk, code3 to code0, ipre | Metal2 |
+| inp, inn, clk, code3 to code0, pedestal, ipre | Metal2 |
 | q, qb | Metal3 |
 | vdd, gnd | Metal2 |
 
