@@ -20,13 +20,13 @@ rsourcep quiet inp 50
 rsourcen 0 inn 50
 
 * whole chain with the clock low, as the search sees it between decisions
-xdut inp inn 0 code3 code2 code1 code0 ibias q qb vcc vdd 0 romslicer
+xdut inp inn 0 code3 code2 code1 code0 pedestal ibias q qb vcc vdd 0 romslicer
 
 * preamp copy at the same input bias, loaded by the latch with its clock high, for its response
 vcommon common 0 {cm}
 vhalfp copyp common dc {vd/2} ac 0.5
 vhalfn common copyn dc {vd/2} ac 0.5
-xcopy copyp copyn copyoutp copyoutn code3 code2 code1 code0 ipre vdd 0 preamp
+xcopy copyp copyn copyoutp copyoutn code3 code2 code1 code0 pedestal ipre vdd 0 preamp
 xcopylatch copyoutp copyoutn copylatchp copylatchn vdd vdd 0 strongarm
 iref ipre 0 25u
 
