@@ -185,20 +185,49 @@ def test_trips_after_a_zero_and_a_one_are_read_once():
 
 MEASURED = {"squarer_gain": 103.0, "squarer_knee": 0.095, "squarer_pole": 4.4e8, "shift_gain": 0.94,
             "shift_offset": -0.0005, "trip_offset": -0.0003, "trip_step": 0.0052, "trip_memory": 0.0007,
-            "comparator_pole": 1.8e8, "sample_delay": -16e-12, "decision_time": 0.57e-9, "noise": 0.0}
+            "comparator_pole": 1.8e8, "sample_delay": -16e-12, "decision_time": 0.57e-9, "noise": 0.0,
+            "pedestal_offset": -0.0317, "code_delay": 0.31e-9}
 
 
 def test_written_parameters_are_read_by_the_model(tmp_path):
     path = tmp_path / "model.params"
     sensitivity.write_parameters(path, MEASURED)
-    params = model.read_params(path)
-    assert params == {**MEASURED, "pedestal_offset": 0.0, "code_delay": 0.0}
-    assert "not measured" in path.read_text()
+    assert model.read_params(path) == MEASURED
 
 
-def test_an_incomplete_or_overlapping_parameter_set_fails(tmp_path):
+def test_an_incomplete_or_foreign_parameter_set_fails(tmp_path):
     missing = {name: value for name, value in MEASURED.items() if name != "trip_memory"}
-    overlapping = {**MEASURED, "code_delay": 0.3e-9}
-    for values in (missing, overlapping):
+    foreign = {**MEASURED, "pedestal_depth": 6.0}
+    for values in (missing, foreign):
         with pytest.raises(BenchError):
             sensitivity.write_parameters(tmp_path / "model.params", values)
+
+
+CODE_LOG = """code delay: 311.5 ps
+code trip 1: 5.12 mV, 0 first decisions wrong
+code trip 2: 5.95 mV, 0 first decisions wrong
+code trip 3: -31.9 mV, 0 first decisions wrong
+"""
+
+
+def test_code_runs_are_read_once():
+    delay, trips = sensitivity.code_runs(CODE_LOG)
+    assert delay == pytest.approx(311.5e-12)
+    assert trips == {"held": pytest.approx(5.12e-3), "stepped": pytest.approx(5.95e-3),
+                     "pedestal": pytest.approx(-31.9e-3)}
+    lines = CODE_LOG.splitlines()
+    for text in ("\n".join(lines[1:]), "\n".join(lines[:3]), CODE_LOG + lines[2],
+                 CODE_LOG.replace("2: 5.95 mV, 0 first", "2: 5.95 mV, 1 first"),
+                 CODE_LOG.replace("311.5 ps", "-20 ps")):
+        with pytest.raises(BenchError):
+            sensitivity.code_runs(text)
+
+
+def test_settling_residual_of_a_code_step():
+    # 3.7 ns from the code step to the sampling instant is 3.7 / 0.884 time constants at 180 MHz
+    residual = sensitivity.settling_residual(8 * 5.2e-3, 4e-9, 0.3e-9, 0.0, 1.8e8)
+    assert residual == pytest.approx(41.6e-3 * math.exp(-3.7e-9 * 2 * math.pi * 1.8e8), rel=1e-9)
+    assert 0.6e-3 < residual < 0.7e-3
+    later = sensitivity.settling_residual(8 * 5.2e-3, 4e-9, 0.3e-9, 50e-12, 1.8e8)
+    earlier = sensitivity.settling_residual(8 * 5.2e-3, 4e-9, 0.5e-9, 0.0, 1.8e8)
+    assert later < residual < earlier
