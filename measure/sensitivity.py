@@ -132,30 +132,45 @@ def interior(low, high, count):
     return [low + (high - low) * k / (count + 1) for k in range(1, count + 1)]
 
 
-def least_decoding(trial, high=HIGHEST, resolution=RESOLUTION, count=ROUND):
+def least_decoding(trial, high=HIGHEST, resolution=RESOLUTION, count=ROUND, first=None):
     """Bracket the least decoding amplitude in rounds of count trials, to within resolution.
 
-    No burst decodes a pattern with ones, so zero is the failing end. The top is tried in the first
-    round. Returns the failing and decoding ends and every trial.
+    No burst decodes a pattern with ones, so zero is the failing end. The first round tries the
+    given amplitudes, or else the top and the points below it. Returns the failing and decoding
+    ends and every trial.
     """
     low, verified, tried = 0.0, False, {}
-    while not verified or high - low > resolution:
-        points = interior(low, high, count) if verified else interior(low, high, count - 1) + [high]
+    while not verified or high - low > resolution * (1 + 1e-9):
+        if first:
+            points, first = sorted(first), None
+            if not (0 < points[0] and points[-1] <= high):
+                raise BenchError(f"first amplitudes {points} outside 0 to {high:g} V")
+        elif verified:
+            points = interior(low, high, count)
+        else:
+            points = interior(low, high, count - 1) + [high]
         results = trial(points)
         if len(results) != len(points):
             raise BenchError(f"{len(results)} results for {len(points)} amplitudes")
         tried.update(zip(points, (bool(result) for result in results)))
         ordered = sorted(tried.items())
         passing = [amplitude for amplitude, decoded in ordered if decoded]
-        if not passing:
+        failing = [amplitude for amplitude, decoded in ordered if not decoded]
+        if passing:
+            failing_above = [amplitude for amplitude in failing if amplitude > passing[0]]
+            if failing_above:
+                raise BenchError(f"{failing_above[0] * 1e3:.3f} mV fails above {passing[0] * 1e3:.3f} mV, "
+                                 "so decoding is not monotonic in amplitude")
+            high, verified = passing[0], True
+        elif high in tried:
             raise BenchError(f"no amplitude up to {high * 1e3:g} mV decodes")
-        failing_above = [amplitude for amplitude, decoded in ordered if not decoded and amplitude > passing[0]]
-        if failing_above:
-            raise BenchError(f"{failing_above[0] * 1e3:.3f} mV fails above {passing[0] * 1e3:.3f} mV, "
-                             "so decoding is not monotonic in amplitude")
-        low = max([0.0] + [amplitude for amplitude, decoded in ordered if not decoded])
-        high, verified = passing[0], True
+        low = max([0.0] + failing)
     return low, high, tried
+
+
+def around(guess, resolution=RESOLUTION, count=ROUND):
+    """count amplitudes a resolution apart, centred on a guess."""
+    return [guess + (k - (count - 1) / 2) * resolution for k in range(count)]
 
 
 def chosen_code(root=model.ROOT):
@@ -326,7 +341,6 @@ def main():
         samplers = pool.submit(comparator, frontend)
         coded = pool.submit(code_path, frontend)
         decision = pool.submit(bench.decision, code)
-        low, high, tried = least_decoding(lambda points: list(pool.map(bench.chain, points)))
         front = frontend.result()
         (trips, crossings), (zero_code, _) = samplers.result()
         code_delay, code_trips = coded.result()
@@ -371,19 +385,24 @@ def main():
     residual = settling_residual((STEP_CODES[0] - STEP_CODES[1]) * step, PERIOD, code_delay, sample_delay,
                                  parameters["comparator_pole"])
     print(f"model_code_residual_mv = {residual * 1e3:.3f}")
-    print(f"transistor_runs = {len(tried)}")
-    print(f"transistor_fail_mv = {low * 1e3:.3f}")
-    print(f"transistor_mv = {high * 1e3:.3f}")
     parameters_path = folder / "model.params"
     write_parameters(parameters_path, parameters)
 
-    # the model, bisected the same way
+    # the model, bisected in rounds from the top
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     model.compile_bench(model_folder)
     model_low, model_high, _ = least_decoding(
         lambda points: [model.decodes(parameters_path, amplitude, model_folder, code) for amplitude in points])
 
+    # The whole chain is tried first a millivolt either side of the model's figure. A result outside
+    # that bracket carries on in rounds from there, so the figure rests on transistor runs alone.
+    with ThreadPoolExecutor(max_workers=ROUND) as pool:
+        low, high, tried = least_decoding(lambda points: list(pool.map(bench.chain, points)),
+                                          first=around(model_high))
+    print(f"transistor_runs = {len(tried)}")
+    print(f"transistor_fail_mv = {low * 1e3:.3f}")
+    print(f"transistor_mv = {high * 1e3:.3f}")
     print(f"model_fail_mv = {model_low * 1e3:.3f}")
     print(f"model_mv = {model_high * 1e3:.3f}")
     print(f"error_pct = {abs(model_high - high) / high * 100:.2f}")

@@ -231,3 +231,24 @@ def test_settling_residual_of_a_code_step():
     later = sensitivity.settling_residual(8 * 5.2e-3, 4e-9, 0.3e-9, 50e-12, 1.8e8)
     earlier = sensitivity.settling_residual(8 * 5.2e-3, 4e-9, 0.5e-9, 0.0, 1.8e8)
     assert later < residual < earlier
+
+
+def test_a_first_round_about_a_guess_brackets_in_one_round():
+    for threshold in (0.02405, 0.02495, 0.0236):
+        (low, high, tried), calls = bisect_at(threshold, first=sensitivity.around(0.0240))
+        assert low < threshold <= high and high - low <= 0.001 + 1e-12
+        assert len(calls) == 1 and calls[0] == pytest.approx([0.023, 0.024, 0.025])
+
+
+def test_a_guess_too_low_or_too_high_still_finds_the_threshold():
+    for threshold in (0.0313, 0.0112):
+        (low, high, tried), calls = bisect_at(threshold, first=sensitivity.around(0.0240))
+        assert low < threshold <= high and high - low <= 0.001 + 1e-12
+        assert len(calls) > 1
+
+
+def test_a_guess_outside_the_range_fails():
+    with pytest.raises(BenchError):
+        bisect_at(0.02, first=sensitivity.around(0.0))
+    with pytest.raises(BenchError):
+        bisect_at(0.02, first=sensitivity.around(0.0400))
