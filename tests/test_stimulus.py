@@ -36,7 +36,7 @@ def test_committed_includes_are_current(tmp_path):
     stimulus.main(["--out", str(tmp_path)])
     from pathlib import Path
     committed = Path(__file__).resolve().parents[1] / "benches" / "stimulus"
-    for name in list(stimulus.PATTERNS) + ["yield_bursts", "yield_levels", "sensitivity_bursts"]:
+    for name in list(stimulus.PATTERNS) + ["yield_bursts", "yield_levels", "sensitivity_bursts", "startup"]:
         assert (tmp_path / f"{name}.inc").read_text() == (committed / f"{name}.inc").read_text()
 
 
@@ -63,3 +63,25 @@ def test_sensitivity_bursts_follow_the_level_bits():
     highs = [line for line in text.splitlines() if line.startswith("+ ") and line.endswith(" 1")]
     assert len(highs) == 2 * sum(stimulus.LEVEL_BITS) == 16
     assert ".param bursttstop=7.02e-08" in text
+
+
+def test_startup_timing():
+    startup = stimulus.STARTUP
+    assert startup.release == pytest.approx(7e-9)
+    # the first edge after the release ends bit 2, and the first burst ends 26 edges later
+    assert startup.first_edge == 2
+    assert startup.quiet == 27 and startup.high_start == 27 and startup.low_start == 43 and startup.count == 59
+    assert startup.part(26) == "quiet" and startup.part(27) == "high" and startup.part(43) == "low"
+    assert [startup.expected(bit) for bit in range(27, 43)] == stimulus.LEVEL_BITS[1:]
+    assert [startup.expected(bit) for bit in range(43, 59)] == stimulus.LEVEL_BITS[1:]
+    with pytest.raises(ValueError):
+        startup.part(59)
+
+
+def test_startup_envelope_holds_both_amplitudes():
+    text = stimulus.startup_text()
+    full = [line for line in text.splitlines() if line.startswith("+ ") and line.endswith(" 1")]
+    half = [line for line in text.splitlines() if line.startswith("+ ") and line.endswith(" 0.5")]
+    assert len(full) == len(half) == 2 * sum(stimulus.LEVEL_BITS)
+    assert "+ 1.0805e-07 1" in text
+    assert "vrstn rstn 0 pwl(0 0 7e-09 0 7.05e-09 {vdd})" in text
