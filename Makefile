@@ -15,11 +15,14 @@ CROSSING_ROWS := flatness,one_margin,zero_margin,decision_time,npn_vce,thin_oxid
 DATASHEET := build/datasheet
 DATASHEET_CORNERS := slow_cold,tt,fast_hot
 
+COSIM := build/cosim/threshold_search.vvp
+STARTUP_MARGIN0 := build/startup-margin0
+
 FLOW := build/flow
 FLOW_GDS := $(FLOW)/results/ihp-sg13g2/threshold_search/base/6_final.gds
 
 .PHONY: prbs test model-test search check signoff stimulus layout layout-plot pending clean crossings sweeps ber \
-	datasheet flow flow-plot
+	datasheet flow flow-plot cosim startup-margin0
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -38,6 +41,14 @@ model-test:
 search:
 	$(PYTHON) -m measure.searchbench --folder build/search
 
+# the search logic for the start-up bench's d_cosim; the default timescale comes from a command file
+cosim: $(COSIM)
+
+$(COSIM): rtl/threshold_search.sv
+	@mkdir -p $(@D)
+	printf '+timescale+1ps/1ps\n' > $(@D)/timescale.cmd
+	iverilog -g2012 -c $(@D)/timescale.cmd -o $@ rtl/threshold_search.sv
+
 stimulus:
 	$(PYTHON) -m measure.stimulus
 
@@ -47,7 +58,7 @@ layout:
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png $(LAYERS)
 
-signoff: layout
+signoff: layout cosim
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -55,7 +66,7 @@ signoff: layout
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
 
-check: test model-test signoff
+check: test model-test cosim signoff
 
 # outside CI: a row that misses still gets its record, so the sweep's own status is not fatal
 crossings:
@@ -97,6 +108,12 @@ flow:
 # needs make flow
 flow-plot:
 	$(KLAYOUT_PYTHON) flow/plot.py $(FLOW_GDS) doc/search_layout.png $(LAYERS)
+
+# outside CI: the start-up bench with a margin of zero codes, where a quiet input may decode ones
+startup-margin0: layout cosim
+	rm -rf $(STARTUP_MARGIN0)
+	-signoff sim signoff/romslicer.toml startup --corner slow_cold,tt,fast_hot --at margin=0 -j 3 \
+	  --out $(STARTUP_MARGIN0)
 
 pending:
 	@echo "open items (signoff/pending):"
