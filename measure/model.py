@@ -21,8 +21,9 @@ BLOCKS = ["squarer.sv", "levelshift.sv", "comparator.sv", "romslicer.sv"]
 INCLUDES = ["parameters.svh", "stimulus.svh"]
 
 NAMES = ("squarer_gain", "squarer_knee", "squarer_pole", "shift_gain", "shift_offset", "trip_offset", "trip_step",
-         "trip_memory", "pedestal_offset", "comparator_pole", "code_delay", "sample_delay", "decision_time", "noise")
-POSITIVE = ("squarer_knee", "squarer_pole", "comparator_pole", "decision_time")
+         "trip_memory", "pedestal_offset", "comparator_pole", "code_delay", "bias_kick", "bias_time", "sample_delay",
+         "decision_time", "noise")
+POSITIVE = ("squarer_knee", "squarer_pole", "comparator_pole", "bias_time", "decision_time")
 
 SUMMARY = re.compile(r"^bits = (\d+) errors = (\d+)$")
 LEVEL = re.compile(r"^level (\d+) (\S+)$")

@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 from measure import edges, model, stimulus, waveform
 from measure.yieldbench import BenchError, cell_includes, run_deck
@@ -27,10 +28,19 @@ TRIP_AFTER = re.compile(r"^trip after ([01]): (\S+) mV, (\S+) first decisions wr
 CROSSING = re.compile(r"^crossing below (\S+): (\S+) ps\s*$", re.M)
 STEPS = {"5m": (0.005, 0.005), "15m": (0.005, 0.015)}
 CODE_DELAY = re.compile(r"^code delay: (\S+) ps\s*$", re.M)
-CODE_TRIP = re.compile(r"^code trip ([123]): (\S+) mV, (\S+) first decisions wrong\s*$", re.M)
-CODE_CASES = {"1": "held", "2": "stepped", "3": "pedestal"}
-STEP_CODES = (15, 7)
+CODE_TRIP = re.compile(r"^code (\S+) to (\S+), read (\S+): (\S+) mV, (\S+) earlier decisions wrong\s*$", re.M)
+PEDESTAL_TRIP = re.compile(r"^code 0 with the pedestal: (\S+) mV, (\S+) earlier decisions wrong\s*$", re.M)
+CODE_LINE = re.compile(r"^code\b.*$", re.M)
 PERIOD = 4e-9
+PEDESTAL_UNITS = 6
+
+# code-path decks of benches/sensitivity_code.cir: codes before and after the step, the input's lead
+# below the trip point ahead of the read, and whether the deck also gives the delay and the pedestal
+CODE_DECKS = {"fall": (15, 7, -0.005, True), "rise": (7, 15, -0.060, False)}
+READS = (1, 2)
+
+# bias_time is fitted between these, and an end of the range means the runs do not fix it
+BIAS_TIMES = (0.1e-9, 100e-9)
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # sg13g2_dfrbp_1 clock to Q at light load, from the kit's Liberty of the nearest process corner
@@ -193,28 +203,123 @@ def trips_after(log_text):
     return trips
 
 
-def code_runs(log_text):
-    """Delay from the clock edge to the buffered code pin, and the trip points of the code deck."""
+def code_runs(log_text, before, after, extras):
+    """Trip points of one code deck: at the final code held and one step after the first edge, for each read,
+    and with extras the delay from the clock edge to the buffered code pin and the pedestal's trip point."""
+    expected = {(start, after, reads) for start in (before, after) for reads in READS}
+    trips = {}
+    for start, end, reads, value, wrong in CODE_TRIP.findall(log_text):
+        key = (round(float(start)), round(float(end)), round(float(reads)))
+        if key not in expected or key in trips:
+            raise BenchError(f"unexpected code trip line for {start} to {end}, read {reads}")
+        if float(wrong) != 0:
+            raise BenchError(f"{wrong} earlier decisions were not zero from code {start} to {end}, read {reads}")
+        trips[key] = float(value) * 1e-3
+    if set(trips) != expected:
+        raise BenchError(f"code trip lines for {sorted(expected - set(trips))} missing in the code log")
+
     delays = CODE_DELAY.findall(log_text)
-    if len(delays) != 1:
-        raise BenchError(f"{len(delays)} code delay lines in the code log")
+    pedestals = PEDESTAL_TRIP.findall(log_text)
+    found = len(trips) + len(delays) + len(pedestals)
+    if len(CODE_LINE.findall(log_text)) != found:
+        raise BenchError("garbled code line in the code log")
+    if len(delays) != int(extras) or len(pedestals) != int(extras):
+        raise BenchError(f"{len(delays)} code delay and {len(pedestals)} pedestal lines in the code log")
+    if not extras:
+        return trips, None, None
     delay = float(delays[0]) * 1e-12
     if not 0 < delay < 2e-9:
         raise BenchError(f"code delay {delay:g} s")
-    found = CODE_TRIP.findall(log_text)
-    if sorted(case for case, _, _ in found) != sorted(CODE_CASES):
-        raise BenchError(f"code trip lines {found} in the code log")
-    trips = {}
-    for case, value, wrong in found:
-        if float(wrong) != 0:
-            raise BenchError(f"{wrong} first decisions were not zero in code case {CODE_CASES[case]}")
-        trips[CODE_CASES[case]] = float(value) * 1e-3
-    return delay, trips
+    value, wrong = pedestals[0]
+    if float(wrong) != 0:
+        raise BenchError(f"{wrong} earlier decisions were not zero with the pedestal")
+    return trips, delay, float(value) * 1e-3
 
 
-def settling_residual(step, period, code_delay, sample_delay, pole):
-    """What is left of a code step at the next sampling instant, through one pole."""
-    return step * math.exp(-(period - code_delay + sample_delay) * 2 * math.pi * pole)
+def step_residuals(trips):
+    """Stepped trip point less the held one at the same read, named by direction and read."""
+    residuals = {}
+    for (start, end, reads), value in trips.items():
+        if start != end:
+            name = f"{'fall' if start > end else 'rise'}{reads}"
+            residuals[(name, start, end, reads)] = value - trips[(end, end, reads)]
+    return residuals
+
+
+def units(code, pedestal):
+    return code + (PEDESTAL_UNITS if pedestal else 0)
+
+
+def bias_response(age, pole, bias_time):
+    """The pole's response, age after its start, to a unit exponential of the bias line."""
+    own, decay = 2 * math.pi * pole, 1 / bias_time
+    if abs(own - decay) < 1e-9 * own:
+        return own * age * math.exp(-own * age)
+    return own / (own - decay) * (math.exp(-decay * age) - math.exp(-own * age))
+
+
+def threshold_term(params, settled, steps, instant):
+    """The model's threshold term at instant, from a settled (code, pedestal) and steps (start, code, pedestal)
+    in time order, each start being the instant at which the switches move."""
+    own = 2 * math.pi * params["comparator_pole"]
+    goal = lambda code, pedestal: params["trip_step"] * code + (params["pedestal_offset"] if pedestal else 0.0)
+    total = previous = goal(*settled)
+    previous_units, bias, since = units(*settled), 0.0, None
+    for start, code, pedestal in steps:
+        if start > instant:
+            break
+        following = goal(code, pedestal)
+        if since is not None:
+            bias *= math.exp(-(start - since) / params["bias_time"])
+        kicked = bias + params["bias_kick"] * (previous_units - units(code, pedestal))
+        age = instant - start
+        total += ((following - previous) * (1 - math.exp(-own * age))
+                  - (following * kicked - previous * bias) * bias_response(age, params["comparator_pole"],
+                                                                           params["bias_time"]))
+        previous, previous_units, bias, since = following, units(code, pedestal), kicked, start
+    return total
+
+
+def model_step_residual(params, before, after, reads, period=PERIOD):
+    """What is left of a code step, made at the first edge, at the decision reads periods later."""
+    instant = reads * period + params["sample_delay"]
+    term = threshold_term(params, (before, False), [(params["code_delay"], after, False)], instant)
+    return term - params["trip_step"] * after
+
+
+def fit_bias(residuals, params, period=PERIOD, times=BIAS_TIMES):
+    """bias_kick and bias_time that bring the model's step residuals nearest the transistors', by least squares.
+
+    residuals maps (name, before, after, reads) to the transistor residual. The model is linear in bias_kick,
+    so each trial bias_time gets its best kick directly.
+    """
+    if len({reads for _, _, _, reads in residuals}) < 2:
+        raise BenchError("the bias line needs code steps read at two different edges")
+    cases = sorted(residuals)
+    measured = np.array([residuals[case] for case in cases])
+
+    def parts(log_time):
+        trial = {**params, "bias_time": math.exp(log_time)}
+        plain = np.array([model_step_residual({**trial, "bias_kick": 0.0}, *case[1:], period) for case in cases])
+        unit = np.array([model_step_residual({**trial, "bias_kick": 1.0}, *case[1:], period) for case in cases])
+        return plain, unit - plain
+
+    def solved(log_time):
+        plain, unit = parts(log_time)
+        weight = float(unit @ unit)
+        if not weight > 0:
+            raise BenchError("the code steps switch no units")
+        kick = float(unit @ (measured - plain)) / weight
+        return kick, float(np.sum((plain + kick * unit - measured) ** 2))
+
+    grid = np.linspace(math.log(times[0]), math.log(times[1]), 241)
+    costs = [solved(log_time)[1] for log_time in grid]
+    best = int(np.argmin(costs))
+    if best in (0, len(grid) - 1):
+        raise BenchError(f"the bias-line time constant lies at the end of {times[0]:g} to {times[1]:g} s")
+    found = minimize_scalar(lambda log_time: solved(log_time)[1], bounds=(grid[best - 1], grid[best + 1]),
+                            method="bounded", options={"xatol": 1e-6})
+    return solved(found.x)[0], math.exp(found.x)
 
 
 def trip_point(log_text):
@@ -260,18 +365,20 @@ class Bench:
             f".param code={code} vcm={common:.6g}", f".csparam crossings={int(crossings)}"])
         return trips_after(log), step_crossings(log) if crossings else {}
 
-    def code(self, common, process):
-        """Code delay, the trip point one period after a code step, and the pedestal's trip point."""
+    def code(self, deck, common, process):
+        """One code-path deck of CODE_DECKS: its trip points, and with extras the code delay and the pedestal."""
         if process not in CLOCK_TO_Q:
             raise BenchError(f"no flip-flop delay for process {process!r}")
-        name = "code"
+        before, after, lead, extras = CODE_DECKS[deck]
+        name = f"code_{deck}"
         folder = self.folder / name
         folder.mkdir(exist_ok=True)
         log = run_deck(folder, name, [
-            "romslicer sensitivity, code path", *self.common, *self.stdcells(),
+            f"romslicer sensitivity, code path, {deck}", *self.common, *self.stdcells(),
             f".include {self.root / 'benches' / 'sensitivity_code.cir'}",
-            f".param vcm={common:.6g} clocktoq={CLOCK_TO_Q[process]:.4g}"])
-        return code_runs(log)
+            f".param vcm={common:.6g} clocktoq={CLOCK_TO_Q[process]:.4g}",
+            f".param stepfrom={before} stepto={after} lead={lead:.6g} extras={int(extras)}"])
+        return code_runs(log, before, after, extras)
 
     def stdcells(self):
         """The kit's standard-cell netlist, unless the header already brings it."""
@@ -318,18 +425,24 @@ def main():
         common = front.result()["common"]
         return bench.sampler(code, common, True), bench.sampler(0, common, False)
 
-    def code_path(front):
-        return bench.code(front.result()["common"], os.environ["SIGNOFF_PROCESS"])
+    def code_path(deck, front):
+        return bench.code(deck, front.result()["common"], os.environ["SIGNOFF_PROCESS"])
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         frontend = pool.submit(bench.frontend)
         samplers = pool.submit(comparator, frontend)
-        coded = pool.submit(code_path, frontend)
+        coded = {deck: pool.submit(code_path, deck, frontend) for deck in CODE_DECKS}
         decision = pool.submit(bench.decision, code)
         low, high, tried = least_decoding(lambda points: list(pool.map(bench.chain, points)))
         front = frontend.result()
         (trips, crossings), (zero_code, _) = samplers.result()
-        code_delay, code_trips = coded.result()
+        code_trips = {}
+        for deck, future in coded.items():
+            found, delay, pedestal = future.result()
+            code_trips.update(found)
+            if CODE_DECKS[deck][3]:
+                code_delay, pedestal_trip = delay, pedestal
+        residuals = step_residuals(code_trips)
         decision_trip, decision_time = decision.result()
     tau, sample_delay = comparator_dynamics(crossings)
     trip, offset = trips[0], zero_code[0]
@@ -348,9 +461,10 @@ def main():
         "sample_delay": sample_delay,
         "decision_time": decision_time,
         "noise": 0.0,
-        "pedestal_offset": code_trips["pedestal"] - offset,
+        "pedestal_offset": pedestal_trip - offset,
         "code_delay": code_delay,
     }
+    parameters["bias_kick"], parameters["bias_time"] = fit_bias(residuals, parameters)
     print(f"squarer_gain = {front['squarer_gain']:.4f}")
     print(f"squarer_knee_mv = {front['squarer_knee'] * 1e3:.3f}")
     print(f"squarer_pole_mhz = {front['squarer_pole'] * 1e-6:.1f}")
@@ -367,10 +481,16 @@ def main():
     print(f"pedestal_mv = {parameters['pedestal_offset'] * 1e3:.3f}")
     print(f"pedestal_codes = {parameters['pedestal_offset'] / -step:.3f}")
     print(f"code_delay_ps = {code_delay * 1e12:.1f}")
-    print(f"code_residual_mv = {(code_trips['stepped'] - code_trips['held']) * 1e3:.3f}")
-    residual = settling_residual((STEP_CODES[0] - STEP_CODES[1]) * step, PERIOD, code_delay, sample_delay,
-                                 parameters["comparator_pole"])
-    print(f"model_code_residual_mv = {residual * 1e3:.3f}")
+    print(f"bias_kick_pct = {parameters['bias_kick'] * 100:.4f}")
+    print(f"bias_time_ns = {parameters['bias_time'] * 1e9:.3f}")
+    worst = 0.0
+    for name, before, after, reads in sorted(residuals, key=lambda case: case[0]):
+        measured = residuals[(name, before, after, reads)]
+        modelled = model_step_residual(parameters, before, after, reads)
+        worst = max(worst, abs(modelled - measured))
+        print(f"code_{name}_mv = {measured * 1e3:.3f}")
+        print(f"model_code_{name}_mv = {modelled * 1e3:.3f}")
+    print(f"model_code_error_mv = {worst * 1e3:.3f}")
     print(f"transistor_runs = {len(tried)}")
     print(f"transistor_fail_mv = {low * 1e3:.3f}")
     print(f"transistor_mv = {high * 1e3:.3f}")

@@ -68,12 +68,25 @@ module check_bench;
     #(PERIOD - BURST);
   endtask
 
+  // quiet edges until the model has folded every step into its settled base
+  task automatic settle();
+    real longest;
+    longest = dut.slicer.bias_time > 1.0 / (2.0 * PI * dut.slicer.pole) ? dut.slicer.bias_time
+                                                                        : 1.0 / (2.0 * PI * dut.slicer.pole);
+    repeat ($rtoi(dut.slicer.SETTLED * longest * 1e12 / PERIOD) + 2) quiet_edge(code, pedestal);
+  endtask
+
   // the comparator input moved to level, then left to settle
   task automatic hold_level(input real level);
     bit known;
     dut.set_parameter("shift_offset", level, known);
-    repeat (12) quiet_edge(code, pedestal);
+    settle();
   endtask
+
+  // units on the bias line, the pedestal being six
+  function automatic int units(input int value, input bit switched);
+    return value + (switched ? 6 : 0);
+  endfunction
 
   function automatic real trip_at(input int value, input bit switched);
     return dut.slicer.trip_offset + dut.slicer.trip_step * value + (switched ? dut.slicer.pedestal_offset : 0.0);
@@ -82,6 +95,75 @@ module check_bench;
   task automatic expect_trip(input string what, input real expected);
     if ($abs(dut.slicer.trip - expected) > 1e-9 * $abs(expected) + 1e-15)
       $fatal(1, "%s: trip point %.12e V, expected %.12e V", what, dut.slicer.trip, expected);
+  endtask
+
+  // One step from a settled code, read periods edges after the edge that made it: the pole's
+  // residual of the step, less the bias line's kick on the new term. The kick decays at rate
+  // decay and enters the pole at rate own, so its share at the sampling instant is
+  // own / (own - decay) (exp(-decay s) - exp(-own s)).
+  function automatic real stepped_trip(input int from, input bit from_pedestal, input int to, input bit to_pedestal,
+                                       input int periods);
+    real age, own, decay, kick, after;
+    age = periods * PERIOD - dut.slicer.code_delay * 1e12 + dut.slicer.sample_delay * 1e12;
+    own = 2.0 * PI * dut.slicer.pole * 1e-12;
+    decay = 1.0 / (dut.slicer.bias_time * 1e12);
+    kick = dut.slicer.bias_kick * (units(from, from_pedestal) - units(to, to_pedestal));
+    after = trip_at(to, to_pedestal) - dut.slicer.trip_offset;
+    return trip_at(to, to_pedestal) + (trip_at(from, from_pedestal) - trip_at(to, to_pedestal)) * $exp(-own * age)
+           - kick * after * own / (own - decay) * ($exp(-decay * age) - $exp(-own * age));
+  endfunction
+
+  // The threshold term by numerical integration of the pole, from a settled code through steps
+  // at the given starts, as a check on the model's closed form: RK4 over each piece between
+  // steps, at most 1 ps a step.
+  localparam int MOST = 8;
+  real path_start [MOST];
+  int path_code [MOST];
+  bit path_pedestal [MOST];
+  int path_steps;
+
+  // input of the pole after the steps up to last, at a time at or after the start of that step
+  function automatic real driven(input real at, input int last, input int settled_code, input bit settled_pedestal);
+    real bias, value;
+    int previous;
+    bias = 0.0;
+    value = trip_at(settled_code, settled_pedestal) - dut.slicer.trip_offset;
+    previous = units(settled_code, settled_pedestal);
+    for (int k = 0; k <= last; k++) begin
+      bias += dut.slicer.bias_kick * (previous - units(path_code[k], path_pedestal[k]))
+              * $exp(-(at - path_start[k]) / (dut.slicer.bias_time * 1e12));
+      previous = units(path_code[k], path_pedestal[k]);
+      value = trip_at(path_code[k], path_pedestal[k]) - dut.slicer.trip_offset;
+    end
+    return dut.slicer.trip_offset + (1.0 - bias) * value;
+  endfunction
+
+  function automatic real integrated_trip(input real instant, input int settled_code, input bit settled_pedestal);
+    real own, state, from, to, span, slope1, slope2, slope3, slope4, at, half;
+    int pieces;
+    own = 2.0 * PI * dut.slicer.pole * 1e-12;
+    state = trip_at(settled_code, settled_pedestal);
+    for (int k = 0; k < path_steps && path_start[k] < instant; k++) begin
+      from = path_start[k];
+      to = k + 1 < path_steps && path_start[k + 1] < instant ? path_start[k + 1] : instant;
+      pieces = $rtoi(to - from) + 1;
+      span = (to - from) / pieces;
+      for (int n = 0; n < pieces; n++) begin
+        at = from + n * span;
+        half = driven(at + 0.5 * span, k, settled_code, settled_pedestal);
+        slope1 = own * (driven(at, k, settled_code, settled_pedestal) - state);
+        slope2 = own * (half - (state + 0.5 * span * slope1));
+        slope3 = own * (half - (state + 0.5 * span * slope2));
+        slope4 = own * (driven(at + span, k, settled_code, settled_pedestal) - (state + span * slope3));
+        state += span * (slope1 + 2.0 * slope2 + 2.0 * slope3 + slope4) / 6.0;
+      end
+    end
+    return state;
+  endfunction
+
+  task automatic expect_near(input string what, input real expected);
+    if ($abs(dut.slicer.trip - expected) > 1e-9)
+      $fatal(1, "%s: trip point %.12e V, integrated %.12e V", what, dut.slicer.trip, expected);
   endtask
 
   task automatic expect_decision(input string what, input logic expected);
@@ -132,12 +214,11 @@ module check_bench;
     if (errors != 8) $fatal(1, "%0d errors at %g V, expected the 8 ones", errors, BELOW);
     $display("%g V: the 8 ones lost", BELOW);
 
-    // code path: a step starts code_delay after its edge and settles through the preamp pole
+    // code path: a step starts code_delay after its edge, settles through the preamp pole and
+    // kicks the bias line by the units it switches
     begin
-      real residual, low, offset;
+      real low, offset, level, first, second;
       offset = dut.shift.offset;
-      residual = $exp(-(PERIOD - dut.slicer.code_delay * 1e12 + dut.slicer.sample_delay * 1e12)
-                      * 2.0 * PI * dut.slicer.pole * 1e-12);
       low = trip_at(4, 0);
 
       hold_level(low + 0.003);
@@ -145,37 +226,79 @@ module check_bench;
       expect_trip("edge where the code falls from 8 to 4", trip_at(8, 0));
       expect_decision("edge where the code falls from 8 to 4", 0);
       quiet_edge(4, 0);
-      expect_trip("next edge after the fall", low + (trip_at(8, 0) - low) * residual);
+      expect_trip("next edge after the fall", stepped_trip(8, 0, 4, 0, 1));
       expect_decision("next edge after the fall", 1);
-      repeat (12) quiet_edge(4, 0);
+      quiet_edge(4, 0);
+      expect_trip("second edge after the fall", stepped_trip(8, 0, 4, 0, 2));
+      settle();
       quiet_edge(8, 0);
       expect_trip("edge where the code rises from 4 to 8", low);
       expect_decision("edge where the code rises from 4 to 8", 1);
       quiet_edge(8, 0);
-      expect_trip("next edge after the rise", trip_at(8, 0) + (low - trip_at(8, 0)) * residual);
+      expect_trip("next edge after the rise", stepped_trip(4, 0, 8, 0, 1));
       expect_decision("next edge after the rise", 0);
-      $display("code step 8 to 4 and back: old code at its edge, residual %.4f of the step at the next", residual);
+      quiet_edge(8, 0);
+      expect_trip("second edge after the rise", stepped_trip(4, 0, 8, 0, 2));
+      $display("code step 8 to 4 and back: old code at its edge, %.4f and %.4f mV from the settled trip point after the rise",
+               (stepped_trip(4, 0, 8, 0, 1) - trip_at(8, 0)) * 1e3, (stepped_trip(4, 0, 8, 0, 2) - trip_at(8, 0)) * 1e3);
 
-      // a fall still high by its residual at the next edge decides zero, one period later one
-      hold_level(low + 0.5 * (trip_at(8, 0) - low) * residual);
+      // a level between the trip points of the next two edges after a fall, read after a zero
+      first = stepped_trip(8, 0, 4, 0, 1);
+      second = stepped_trip(8, 0, 4, 0, 2);
+      if ($abs(first - second) < 1e-5) $fatal(1, "the next two edges after a fall are within 10 uV");
+      level = 0.5 * (first + second);
+      hold_level(level);
       quiet_edge(4, 0);
+      expect_decision("level between the next two trip points, edge of the fall", 0);
       quiet_edge(4, 0);
-      expect_decision("level under the residual, next edge", 0);
+      expect_decision("level between the next two trip points, next edge", level > first);
       quiet_edge(4, 0);
-      expect_decision("level under the residual, one period later", 1);
-      $display("level at half the residual above code 4: zero at the next edge, one after");
+      expect_decision("level between the next two trip points, second edge",
+                      level > second + (level > first ? dut.slicer.trip_memory : 0.0));
+      $display("level between the next two trip points after a fall: %0d, then %0d", level > first,
+               level > second + (level > first ? dut.slicer.trip_memory : 0.0));
 
-      // pedestal
+      // pedestal, six units
       hold_level(low + 0.5 * dut.slicer.pedestal_offset);
       quiet_edge(4, 0);
+      settle();
       expect_decision("pedestal off", 0);
       quiet_edge(4, 1);
       expect_trip("edge where the pedestal turns on", low);
       expect_decision("edge where the pedestal turns on", 0);
-      repeat (12) quiet_edge(4, 1);
+      quiet_edge(4, 1);
+      expect_trip("next edge after the pedestal turns on", stepped_trip(4, 0, 4, 1, 1));
+      settle();
       expect_trip("pedestal on, settled", trip_at(4, 1));
       expect_decision("pedestal on, settled", 1);
       $display("pedestal shifts the trip point by %g V", dut.slicer.trip - low);
+
+      // steps within the bias line's decay, against a numerical integration of the pole
+      hold_level(offset);
+      quiet_edge(4, 0);
+      settle();
+      path_steps = 0;
+      foreach (path_code[k]) path_code[k] = 0;
+      begin
+        int codes [3];
+        bit pedestals [3];
+        codes = '{12, 3, 3};
+        pedestals = '{1, 1, 0};
+        for (int k = 0; k < 3; k++) begin
+          quiet_edge(codes[k], pedestals[k]);
+          path_start[k] = edge_time + dut.slicer.code_delay * 1e12;
+          path_code[k] = codes[k];
+          path_pedestal[k] = pedestals[k];
+          path_steps = k + 1;
+          if (k > 0) expect_near($sformatf("edge of step %0d of three", k + 1),
+                                 integrated_trip(edge_time + dut.slicer.sample_delay * 1e12, 4, 0));
+        end
+        repeat (2) begin
+          quiet_edge(3, 0);
+          expect_near("edge after three steps", integrated_trip(edge_time + dut.slicer.sample_delay * 1e12, 4, 0));
+        end
+      end
+      $display("steps 4 to 12 and 3 with the pedestal, then 3 without: closed form within 1 nV of the integration");
       quiet_edge(8, 0);
       hold_level(offset);
     end

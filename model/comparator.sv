@@ -16,6 +16,8 @@ module comparator (
   real trip_memory;
   real pedestal_offset;
   real code_delay;
+  real bias_kick;
+  real bias_time;
   real pole;
   real sample_delay;
   real decision_time;
@@ -94,8 +96,15 @@ module comparator (
   // after its inputs change (the flip-flop and buffer ahead of the switches) and settles through
   // the preamp pole. Each change is a step of its own, summed in closed form. A step older
   // than SETTLED time constants is folded into the base, which holds a settled code.
-  localparam int STEPS = 32;
+  //
+  // Every unit source of the term shares the bias line, which a switch kicks as it opens or
+  // closes. The term is scaled by 1 - b, where b steps by bias_kick for each unit switched off,
+  // less each unit switched on (the pedestal is six units), and decays with bias_time. The
+  // product of the piecewise term and b is a sum of exponentials, each of which enters the pole
+  // at a step, so it is summed in closed form as well.
+  localparam int STEPS = 64;
   localparam real SETTLED = 40.0;
+  localparam int PEDESTAL_UNITS = 6;
   real step_start [STEPS];
   logic [3:0] step_code [STEPS];
   logic step_pedestal [STEPS];
@@ -114,6 +123,19 @@ module comparator (
 
   function automatic real goal(input logic [3:0] value, input logic switched);
     return trip_step * value + (switched ? pedestal_offset : 0.0);
+  endfunction
+
+  function automatic int units(input logic [3:0] value, input logic switched);
+    return value + (switched ? PEDESTAL_UNITS : 0);
+  endfunction
+
+  // the pole's response, age ps after its start, to a unit exponential of the bias line
+  function automatic real bias_response(input real age);
+    real own, decay;
+    own = 2.0 * 3.14159265358979323846 * pole * 1e-12;
+    decay = 1.0 / (bias_time * 1e12);
+    if ($abs(own - decay) < 1e-9 * own) return own * age * $exp(-own * age);
+    return own / (own - decay) * ($exp(-decay * age) - $exp(-own * age));
   endfunction
 
   // Called on every change and again at each decision, because a value given at time zero by
@@ -143,9 +165,11 @@ module comparator (
   always @(code or pedestal) note_code(1);
 
   task automatic term_at(input real instant, output real total, output bit known);
-    real own, previous;
+    real own, longest, previous, next, bias, kicked, since;
+    int previous_units;
     own = 2.0 * 3.14159265358979323846 * pole * 1e-12;
-    while (steps > 0 && instant - step_start[0] > SETTLED / own) begin
+    longest = bias_time * 1e12 > 1.0 / own ? bias_time * 1e12 : 1.0 / own;
+    while (steps > 0 && instant - step_start[0] > SETTLED * longest) begin
       base_code = step_code[0];
       base_pedestal = step_pedestal[0];
       base_since = step_start[0];
@@ -159,11 +183,21 @@ module comparator (
     known = !unknown(base_code, base_pedestal) && instant >= base_since;
     total = known ? goal(base_code, base_pedestal) : 0.0;
     previous = total;
+    previous_units = known ? units(base_code, base_pedestal) : 0;
+    bias = 0.0;
+    since = base_since;
     for (int k = 0; k < steps && step_start[k] <= instant; k++) begin
       if (unknown(step_code[k], step_pedestal[k])) known = 0;
       if (known) begin
-        total += (goal(step_code[k], step_pedestal[k]) - previous) * (1.0 - $exp(-own * (instant - step_start[k])));
-        previous = goal(step_code[k], step_pedestal[k]);
+        next = goal(step_code[k], step_pedestal[k]);
+        bias *= $exp(-(step_start[k] - since) / (bias_time * 1e12));
+        kicked = bias + bias_kick * (previous_units - units(step_code[k], step_pedestal[k]));
+        total += (next - previous) * (1.0 - $exp(-own * (instant - step_start[k])))
+                 - (next * kicked - previous * bias) * bias_response(instant - step_start[k]);
+        previous = next;
+        previous_units = units(step_code[k], step_pedestal[k]);
+        bias = kicked;
+        since = step_start[k];
       end
     end
   endtask

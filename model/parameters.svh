@@ -13,15 +13,17 @@ function automatic string parameter_name(input int index);
     8: return "pedestal_offset";
     9: return "comparator_pole";
     10: return "code_delay";
-    11: return "sample_delay";
-    12: return "decision_time";
+    11: return "bias_kick";
+    12: return "bias_time";
+    13: return "sample_delay";
+    14: return "decision_time";
     default: return "noise";
   endcase
 endfunction
 
 task automatic read_parameters(input string path);
   int handle, matched, number, index;
-  int seen [0:13];
+  int seen [0:15];
   reg [8 * 256 - 1:0] line;
   string name, rest;
   real value;
@@ -29,7 +31,7 @@ task automatic read_parameters(input string path);
 
   handle = $fopen(path, "r");
   if (handle == 0) $fatal(1, "%s: cannot open the parameter file", path);
-  for (index = 0; index < 14; index++) seen[index] = 0;
+  for (index = 0; index < 16; index++) seen[index] = 0;
 
   number = 0;
   while ($fgets(line, handle) > 0) begin
@@ -41,13 +43,14 @@ task automatic read_parameters(input string path);
         $fatal(1, "%s:%0d: expected a name and one number", path, number);
       dut.set_parameter(name, value, known);
       if (!known) $fatal(1, "%s:%0d: unknown parameter %s", path, number, name);
-      for (index = 0; index < 14; index++)
+      for (index = 0; index < 16; index++)
         if (parameter_name(index) == name) seen[index]++;
     end
   end
   $fclose(handle);
 
-  for (index = 0; index < 14; index++)
+  for (index = 0; index < 16; index++)
     if (seen[index] != 1)
       $fatal(1, "%s: %s is given %0d times, it must be given once", path, parameter_name(index), seen[index]);
+  if (!(dut.slicer.bias_time > 0.0)) $fatal(1, "%s: bias_time must be positive", path);
 endtask

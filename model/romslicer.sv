@@ -30,6 +30,8 @@ module romslicer (
     else if (name == "pedestal_offset") slicer.pedestal_offset = value;
     else if (name == "comparator_pole") slicer.pole = value;
     else if (name == "code_delay") slicer.code_delay = value;
+    else if (name == "bias_kick") slicer.bias_kick = value;
+    else if (name == "bias_time") slicer.bias_time = value;
     else if (name == "sample_delay") slicer.sample_delay = value;
     else if (name == "decision_time") slicer.decision_time = value;
     else if (name == "noise") slicer.noise = value;

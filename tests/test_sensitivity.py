@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.signal import lfilter
 
 from measure import edges, model, sensitivity
 from measure.yieldbench import BenchError
@@ -186,7 +187,7 @@ def test_trips_after_a_zero_and_a_one_are_read_once():
 MEASURED = {"squarer_gain": 103.0, "squarer_knee": 0.095, "squarer_pole": 4.4e8, "shift_gain": 0.94,
             "shift_offset": -0.0005, "trip_offset": -0.0003, "trip_step": 0.0052, "trip_memory": 0.0007,
             "comparator_pole": 1.8e8, "sample_delay": -16e-12, "decision_time": 0.57e-9, "noise": 0.0,
-            "pedestal_offset": -0.0317, "code_delay": 0.31e-9}
+            "pedestal_offset": -0.0317, "code_delay": 0.31e-9, "bias_kick": 0.0088, "bias_time": 4.6e-9}
 
 
 def test_written_parameters_are_read_by_the_model(tmp_path):
@@ -203,31 +204,125 @@ def test_an_incomplete_or_foreign_parameter_set_fails(tmp_path):
             sensitivity.write_parameters(tmp_path / "model.params", values)
 
 
-CODE_LOG = """code delay: 311.5 ps
-code trip 1: 5.12 mV, 0 first decisions wrong
-code trip 2: 5.95 mV, 0 first decisions wrong
-code trip 3: -31.9 mV, 0 first decisions wrong
+FALL_LOG = """code delay: 311.5 ps
+code 7 to 7, read 1: 36.1 mV, 0 earlier decisions wrong
+code 15 to 7, read 1: 35.34 mV, 0 earlier decisions wrong
+code 7 to 7, read 2: 36.2 mV, 0 earlier decisions wrong
+code 15 to 7, read 2: 35.7 mV, 0 earlier decisions wrong
+code 0 with the pedestal: -31.9 mV, 0 earlier decisions wrong
+"""
+RISE_LOG = """code 15 to 15, read 1: 78.4 mV, 0 earlier decisions wrong
+code 7 to 15, read 1: 80.1 mV, 0 earlier decisions wrong
+code 15 to 15, read 2: 78.5 mV, 0 earlier decisions wrong
+code 7 to 15, read 2: 79.3 mV, 0 earlier decisions wrong
 """
 
 
 def test_code_runs_are_read_once():
-    delay, trips = sensitivity.code_runs(CODE_LOG)
+    trips, delay, pedestal = sensitivity.code_runs(FALL_LOG, 15, 7, True)
     assert delay == pytest.approx(311.5e-12)
-    assert trips == {"held": pytest.approx(5.12e-3), "stepped": pytest.approx(5.95e-3),
-                     "pedestal": pytest.approx(-31.9e-3)}
-    lines = CODE_LOG.splitlines()
-    for text in ("\n".join(lines[1:]), "\n".join(lines[:3]), CODE_LOG + lines[2],
-                 CODE_LOG.replace("2: 5.95 mV, 0 first", "2: 5.95 mV, 1 first"),
-                 CODE_LOG.replace("311.5 ps", "-20 ps")):
-        with pytest.raises(BenchError):
-            sensitivity.code_runs(text)
+    assert pedestal == pytest.approx(-31.9e-3)
+    assert trips == {(7, 7, 1): pytest.approx(36.1e-3), (15, 7, 1): pytest.approx(35.34e-3),
+                     (7, 7, 2): pytest.approx(36.2e-3), (15, 7, 2): pytest.approx(35.7e-3)}
+    trips, delay, pedestal = sensitivity.code_runs(RISE_LOG, 7, 15, False)
+    assert delay is None and pedestal is None
+    assert trips[(7, 15, 2)] == pytest.approx(79.3e-3) and trips[(15, 15, 1)] == pytest.approx(78.4e-3)
 
 
-def test_settling_residual_of_a_code_step():
-    # 3.7 ns from the code step to the sampling instant is 3.7 / 0.884 time constants at 180 MHz
-    residual = sensitivity.settling_residual(8 * 5.2e-3, 4e-9, 0.3e-9, 0.0, 1.8e8)
-    assert residual == pytest.approx(41.6e-3 * math.exp(-3.7e-9 * 2 * math.pi * 1.8e8), rel=1e-9)
-    assert 0.6e-3 < residual < 0.7e-3
-    later = sensitivity.settling_residual(8 * 5.2e-3, 4e-9, 0.3e-9, 50e-12, 1.8e8)
-    earlier = sensitivity.settling_residual(8 * 5.2e-3, 4e-9, 0.5e-9, 0.0, 1.8e8)
-    assert later < residual < earlier
+@pytest.mark.parametrize("log, before, after, extras", [
+    ("\n".join(FALL_LOG.splitlines()[1:]), 15, 7, True),
+    ("\n".join(FALL_LOG.splitlines()[:-1]), 15, 7, True),
+    ("\n".join(FALL_LOG.splitlines()[:3] + FALL_LOG.splitlines()[4:]), 15, 7, True),
+    (FALL_LOG + FALL_LOG.splitlines()[2], 15, 7, True),
+    (FALL_LOG.replace("read 1: 35.34 mV, 0 earlier", "read 1: 35.34 mV, 1 earlier"), 15, 7, True),
+    (FALL_LOG.replace("pedestal: -31.9 mV, 0 earlier", "pedestal: -31.9 mV, 2 earlier"), 15, 7, True),
+    (FALL_LOG.replace("311.5 ps", "-20 ps"), 15, 7, True),
+    (FALL_LOG.replace("35.34 mV", "35.3.4 mV"), 15, 7, True),
+    (FALL_LOG.replace("code 7 to 7, read 2: 36.2", "code 7 to 7 read 2: 36.2"), 15, 7, True),
+    (FALL_LOG, 7, 15, True),
+    (FALL_LOG, 15, 7, False),
+    (RISE_LOG, 7, 15, True),
+    (RISE_LOG.replace("read 2", "read 3"), 7, 15, False),
+    ("", 7, 15, False),
+])
+def test_a_missing_or_garbled_code_log_fails(log, before, after, extras):
+    with pytest.raises((BenchError, ValueError)):
+        sensitivity.code_runs(log, before, after, extras)
+
+
+def test_step_residuals_are_taken_against_the_held_code_at_the_same_read():
+    trips, _, _ = sensitivity.code_runs(FALL_LOG, 15, 7, True)
+    rise, _, _ = sensitivity.code_runs(RISE_LOG, 7, 15, False)
+    residuals = sensitivity.step_residuals({**trips, **rise})
+    assert residuals == {("fall1", 15, 7, 1): pytest.approx(-0.76e-3), ("fall2", 15, 7, 2): pytest.approx(-0.5e-3),
+                         ("rise1", 7, 15, 1): pytest.approx(1.7e-3), ("rise2", 7, 15, 2): pytest.approx(0.8e-3)}
+
+
+MODEL = {**MEASURED, "trip_step": 5.2e-3, "pedestal_offset": -31.4e-3, "comparator_pole": 1.83e8,
+         "code_delay": 0.287e-9, "sample_delay": -16e-12, "bias_kick": 0.009, "bias_time": 4.5e-9}
+
+
+def integrated_term(params, settled, steps, instant, span=0.05e-12):
+    """The threshold term by integration of the pole over a fine grid that holds every step time, the drive
+    taken at the middle of each interval."""
+    own = 2 * math.pi * params["comparator_pole"]
+    middle = (np.arange(round(instant / span)) + 0.5) * span
+    goal = np.full_like(middle, params["trip_step"] * settled[0] + params["pedestal_offset"] * settled[1])
+    bias = np.zeros_like(middle)
+    units = settled[0] + 6 * settled[1]
+    for start, code, pedestal in steps:
+        after = middle > start
+        goal[after] = params["trip_step"] * code + params["pedestal_offset"] * pedestal
+        bias[after] += params["bias_kick"] * (units - code - 6 * pedestal) * np.exp(-(middle[after] - start)
+                                                                                      / params["bias_time"])
+        units = code + 6 * pedestal
+    drive = (1 - bias) * goal
+    decay = math.exp(-own * span)
+    state = lfilter([1 - decay], [1, -decay], drive, zi=[decay * drive[0]])[0]
+    return float(state[-1])
+
+
+def test_threshold_term_against_an_integration_of_the_pole():
+    steps = [(0.3e-9, 12, True), (4.3e-9, 3, True), (8.3e-9, 3, False)]
+    for instant in (4.2e-9, 8.2e-9, 12.2e-9, 16.2e-9):
+        closed = sensitivity.threshold_term(MODEL, (4, False), steps, instant)
+        assert closed == pytest.approx(integrated_term(MODEL, (4, False), steps, instant), abs=2e-8)
+
+
+def test_a_step_residual_has_the_pole_and_the_bias_line():
+    own = 2 * math.pi * MODEL["comparator_pole"]
+    for before, after, reads in ((15, 7, 1), (7, 15, 1), (15, 7, 2)):
+        age = reads * 4e-9 - 0.287e-9 - 16e-12
+        share = own / (own - 1 / 4.5e-9) * (math.exp(-age / 4.5e-9) - math.exp(-own * age))
+        expected = ((before - after) * 5.2e-3 * math.exp(-own * age)
+                    - 0.009 * (before - after) * after * 5.2e-3 * share)
+        assert sensitivity.model_step_residual(MODEL, before, after, reads) == pytest.approx(expected, rel=1e-9)
+    # a fall of bit 3 reads low one period later, and the rise back reads high
+    assert -0.9e-3 < sensitivity.model_step_residual(MODEL, 15, 7, 1) < -0.6e-3
+    assert 2.0e-3 < sensitivity.model_step_residual(MODEL, 7, 15, 1) < 2.6e-3
+    plain = {**MODEL, "bias_kick": 0.0}
+    assert sensitivity.model_step_residual(plain, 15, 7, 1) == pytest.approx(
+        8 * 5.2e-3 * math.exp(-own * (4e-9 - 0.287e-9 - 16e-12)), rel=1e-9)
+
+
+def synthetic_residuals(kick, time):
+    truth = {**MODEL, "bias_kick": kick, "bias_time": time}
+    return {(f"{name}{reads}", before, after, reads): sensitivity.model_step_residual(truth, before, after, reads)
+            for name, before, after in (("fall", 15, 7), ("rise", 7, 15)) for reads in (1, 2)}
+
+
+def test_bias_fit_recovers_a_known_line_in_either_order():
+    for kick, time in ((0.009, 4.5e-9), (0.004, 9e-9)):
+        residuals = synthetic_residuals(kick, time)
+        for ordered in (residuals, dict(reversed(list(residuals.items())))):
+            found_kick, found_time = sensitivity.fit_bias(ordered, MODEL)
+            assert found_kick == pytest.approx(kick, rel=1e-3)
+            assert found_time == pytest.approx(time, rel=1e-3)
+
+
+def test_bias_fit_that_the_runs_cannot_fix_fails():
+    residuals = synthetic_residuals(0.009, 4.5e-9)
+    with pytest.raises(BenchError):
+        sensitivity.fit_bias({case: value for case, value in residuals.items() if case[3] == 1}, MODEL)
+    with pytest.raises(BenchError):
+        sensitivity.fit_bias(synthetic_residuals(0.0, 4.5e-9), MODEL)
