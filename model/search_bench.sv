@@ -27,6 +27,7 @@ module search_bench;
   localparam int QUIET_READS = 20;
   localparam int PLAN = 160;
   localparam int SHOWN = 40;
+  localparam int UNREAD = 3;
 
   // bursts end at rising edges, so they start at the falling edge before
   always #(PERIOD / 2) clk = ~clk;
@@ -62,10 +63,9 @@ module search_bench;
     return dut.slicer.trip_offset + dut.slicer.trip_step * value + (switched ? dut.slicer.pedestal_offset : 0.0);
   endfunction
 
-  // writes of the code before ready, with the edge that made each and whether the trip point fell
+  // writes of the code before ready, with the edge that made each
   int writes = 0;
   int write_edge [0:15];
-  bit write_fall [0:15];
 
   // q read at an edge holds the decision of the edge before, made with the code ahead of that edge
   task automatic tick();
@@ -73,7 +73,6 @@ module search_bench;
     edge_index++;
     if (!ready && writes < 16 && (trim !== seen_trim || pedestal !== seen_pedestal)) begin
       write_edge[writes] = edge_index - 1;
-      write_fall[writes] = trip(trim, pedestal) < trip(seen_trim, seen_pedestal);
       writes++;
     end
     seen_trim = trim;
@@ -226,17 +225,15 @@ module search_bench;
   endtask
 
   // A burst whose decision the pipeline leaves out must not move the result: the decision at the
-  // edge that writes a trial, made with the code before it, and the next one after a trial whose
-  // trip point lies below the last.
+  // edge that writes a code, made with the code before it, and for a trial the next two, made
+  // while it settles.
   task automatic settling_case(input real zero, input int margin);
     int rose, count, ignored [0:31];
     logic [3:0] quiet;
     search_case("reference", zero, margin, 0.0, 1, 0.0, quiet);
     count = 0;
-    for (int k = 0; k < writes; k++) begin
-      ignored[count++] = write_edge[k];
-      if (write_fall[k]) ignored[count++] = write_edge[k] + 1;
-    end
+    for (int k = 0; k < writes; k++)
+      for (int j = 0; j < (k + 1 < writes ? UNREAD : 1); j++) ignored[count++] = write_edge[k] + j;
     for (int k = 0; k < count; k++) begin
       case_name = $sformatf("burst on the unread decision at E%0d, zero %.2f mV, margin %0d", ignored[k], zero * 1e3,
                             margin);
@@ -348,6 +345,12 @@ module search_bench;
       for (int margin = 0; margin <= 1; margin++)
         for (int k = -15; k < 15; k++)
           search_case("boundary", trip(boundary, 1) + (k + 0.5) * 1e-4, margin, 0.0, 1, 0.0, found);
+
+    // just above every code boundary, where a trial whose trip point still reads high from its
+    // step or from the bias line would return one code low
+    for (int boundary = 0; boundary <= 15; boundary++)
+      for (int k = 1; k <= 10; k++)
+        search_case("above a boundary", trip(boundary, 1) + k * 2e-5, 0, 0.0, 1, 0.0, found);
 
     // every margin
     for (int margin = 0; margin <= 15; margin++)

@@ -9,6 +9,7 @@ module threshold_search (
     output logic       ready
 );
   localparam int DECISIONS = 2;
+  localparam int SETTLE = 3;
 
   // reset release
   logic [1:0] release_sync;
@@ -26,12 +27,12 @@ module threshold_search (
   logic [1:0] position;
   logic [3:0] found;
   logic [2:0] count;
-  logic       falling;
   logic       seen_one;
 
-  // A trial's first decision is taken at the edge after its write and sampled one edge later.
-  // A trial below the one before gets one more cycle, because its trip point settles from above.
-  logic [2:0] settle;
+  // A trial's first counted decision is made SETTLE edges after its write and sampled at the
+  // edge after. Before that a trial below the last still reads high through the preamp pole, and
+  // a trial above the last and above the pedestal reads high while the bias line of the unit
+  // sources recovers from the units it switched on.
   logic       counted;
   logic       step_done;
   logic       one;
@@ -40,9 +41,8 @@ module threshold_search (
   logic [4:0] sum;
   logic [3:0] final_code;
 
-  assign settle = falling ? 3'd2 : 3'd1;
-  assign counted = count > settle;
-  assign step_done = count == settle + DECISIONS;
+  assign counted = count > SETTLE;
+  assign step_done = count == SETTLE + DECISIONS;
   assign one = seen_one | q;
   assign kept = one ? found | (4'd1 << position) : found;
   assign sum = {1'b0, kept} + {1'b0, code};
@@ -67,7 +67,6 @@ module threshold_search (
       position <= 2'd3;
       found <= 4'd0;
       count <= 3'd0;
-      falling <= 1'b0;
       seen_one <= 1'b0;
     end
     else if (run) begin
@@ -77,7 +76,6 @@ module threshold_search (
         searching <= search;
         trim <= search ? 4'b0111 : code;
         count <= 3'd1;
-        falling <= 1'b1;
       end
 
       // pin mode
@@ -93,7 +91,6 @@ module threshold_search (
           found <= kept;
           seen_one <= 1'b0;
           count <= 3'd1;
-          falling <= !one;
           if (position == 2'd0) begin
             searching <= 1'b0;
             trim <= final_code;

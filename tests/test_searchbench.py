@@ -49,7 +49,7 @@ def test_ready_with_the_final_write_is_caught(tmp_path):
 
 
 def test_an_unknown_q_reaching_the_outputs_is_counted(tmp_path):
-    rtl = mutated(tmp_path, "        falling <= 1'b1;\n      end", "        falling <= 1'b0;\n      end")
+    rtl = mutated(tmp_path, "        count <= 3'd1;\n      end\n", "        count <= 3'd3;\n      end\n")
     figures, _ = searchbench.measure(tmp_path, CASE, rtl)
     assert figures["unknown_outputs"] > 0
 
