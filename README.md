@@ -180,7 +180,7 @@ The decision time is held to the specification's 1.5 ns at every corner in signo
 | noise | benches/noise.sp | static trip point at the chosen code, then input-referred comparator noise, an estimate from .noise: vn_mv | 0.02 |
 | stress | benches/stress.sp | whole chain with one burst ten times overdriven, devices of the IP only: vce_max_v, vmos_max_v | 0.6 |
 | feoffset | benches/feoffset.sp | squarer and level-shift offset at the preamp input with no input: offset_mv | 0.02 |
-| sensitivity | measure/sensitivity.py with benches/sensitivity_frontend.cir, sensitivity_comparator.cir, sensitivity_chain.cir and the decision deck | block runs that give the model its parameters, then the least amplitude that decodes 16 bits, on the whole chain and on the model, each bisected to 1 mV in rounds of three amplitudes run side by side: transistor_mv, model_mv, error_pct | about 20 in all, 5 to 7 minutes of wall time (tt) |
+| sensitivity | measure/sensitivity.py with benches/sensitivity_frontend.cir, sensitivity_comparator.cir, sensitivity_code.cir, sensitivity_chain.cir and the decision deck | block runs that give the model its parameters, then the least amplitude that decodes 16 bits, on the whole chain and on the model, each bisected to 1 mV in rounds of three amplitudes run side by side: transistor_mv, model_mv, error_pct | about 29 in all, 10 minutes of wall time (tt) |
 
 The sign-off run of signoff/romslicer.toml makes about 160 CPU minutes of runs, most of them the 40 samples each of yield and offset at slow_cold and the four prbs runs.
 The yield bench is a command bench with two decks that include the same sample header, so the front end and the comparator carry one mismatch draw.
@@ -199,13 +199,30 @@ Its input is the peak differential burst amplitude at the pins, held constant be
 |---|---|---|
 | squarer | model/squarer.sv | target squarer_gain a^2 / (1 + (a / squarer_knee)^2), through one pole at squarer_pole |
 | levelshift | model/levelshift.sv | shift_gain times its input plus shift_offset |
-| comparator | model/comparator.sv | the input through one pole at comparator_pole (the preamp), read sample_delay after the rising clk edge; one when that value plus a Gaussian sample of rms noise exceeds trip_offset + trip_step code, and trip_memory more after a decided one, on q and qb decision_time after the edge |
-| romslicer | model/romslicer.sv | the three in a chain, with the ports envelope (real), clk, code[3:0], q and qb |
+| comparator | model/comparator.sv | the input through one pole at comparator_pole (the preamp), read sample_delay after the rising clk edge; one when that value plus a Gaussian sample of rms noise exceeds trip_offset plus the threshold term, and trip_memory more after a decided one, on q and qb decision_time after the edge |
+| romslicer | model/romslicer.sv | the three in a chain, with the ports envelope (real), clk, code[3:0], pedestal, q and qb |
 
 Both poles are solved in closed form, so the model has no time step.
 The squarer output settles toward its target between envelope steps, and it hands the level shift its present value and that target. The comparator follows the same piece in closed form through its own pole, and keeps the piece before the last step for a sampling instant that lies just before the edge.
+The threshold term is (1 - b) (trip_step code + pedestal_offset pedestal). It starts to move code_delay after the edge at which the code or the pedestal changes (the flip-flop and the buffer ahead of the preamp switches) and settles through the comparator pole, so the decision at that edge is still made with the old code.
+b stands for the bias line ipre, which every unit source of the code and the pedestal shares. A switch that opens lets its source's drain rise to vdd, and the source couples that step into ipre, so all the other sources lose current for a few periods, and a switch that closes does the opposite. b therefore steps by bias_kick for each unit switched off, less each unit switched on (the pedestal counts six units), at the same instant as the code, and decays with bias_time.
+The product of the term and b is a sum of exponentials, each entering the pole at a step, and it is summed in closed form as well.
 q and qb are unknown until the first decision, as in the SR latch at power-up.
 The Gaussian samples are drawn by Box-Muller from a 64-bit linear congruential generator, seeded by the testbench.
+
+The code-path block run of the sensitivity bench (benches/sensitivity_code.cir) drives the code and pedestal pins of the extracted comparator through kit buffers from a step one flip-flop delay after the first edge.
+It bisects the trip point one and two periods after a step that turns bit 3 off (code 15 to 7) and one that turns it back on (7 to 15), each against the final code held through the same input and after the same zero decisions, and fits bias_kick and bias_time to the four differences by least squares.
+The model's single bias line with one time constant cannot follow both directions, because the line recovers faster after units are switched off than after they are switched on.
+The table gives the run of `signoff sim signoff/romslicer.toml sensitivity --corner tt` on the extracted comparator that set the typical parameters below, which fitted bias_kick 0.0120 and bias_time 2.45 ns.
+
+| Step, read | Extracted comparator, mV | Model, mV |
+|---|---|---|
+| 15 to 7, one period | -0.732 | -0.508 |
+| 15 to 7, two periods | -0.176 | -0.231 |
+| 7 to 15, one period | 1.699 | 1.804 |
+| 7 to 15, two periods | 0.527 | 0.502 |
+
+The model misses the first read after the fall by 0.22 mV and the other three reads by 0.11 mV or less.
 
 The parameters are read from a file with one name and value a line in SI units, with comment lines beginning with #.
 Every name of the table must be given exactly once, and any other line fails the run.
@@ -220,7 +237,11 @@ Every name of the table must be given exactly once, and any other line fails the
 | trip_offset | V | -0.0003 |
 | trip_step | V per code | 0.0052 |
 | trip_memory | V | 0.0007 |
+| pedestal_offset | V | -0.0312 |
 | comparator_pole | Hz | 1.8e8 |
+| code_delay | s, from the clock edge | 0.29e-9 |
+| bias_kick | per unit switched | 0.012 |
+| bias_time | s | 2.5e-9 |
 | sample_delay | s, from the clock edge | -16e-12 |
 | decision_time | s | 0.57e-9 |
 | noise | V rms | 0.00027 |
