@@ -135,15 +135,19 @@ GARBLED = {
     "not finite": lambda text: text.replace("squarer_gain 103", "squarer_gain nan"),
     "extra word": lambda text: text.replace("squarer_gain 103", "squarer_gain 103 V/V^2"),
     "late sample": lambda text: text.replace("sample_delay -16e-12", "sample_delay 0.6e-9"),
-    "missing pedestal": lambda text: text.replace("pedestal_offset -0.0324\n", ""),
-    "negative code delay": lambda text: text.replace("code_delay 0.3e-9", "code_delay -1e-12"),
+    "missing pedestal": lambda text: text.replace("pedestal_offset -0.0312\n", ""),
+    "negative code delay": lambda text: text.replace("code_delay 0.29e-9", "code_delay -1e-12"),
+    "missing bias kick": lambda text: text.replace("bias_kick 0.012\n", ""),
+    "zero bias time": lambda text: text.replace("bias_time 2.5e-9", "bias_time 0"),
 }
 
 
 @pytest.mark.parametrize("fault", GARBLED)
 def test_garbled_parameter_files_fail(folder, tmp_path, fault):
     path = tmp_path / "garbled.params"
-    path.write_text(GARBLED[fault](CASE.read_text()))
+    text = GARBLED[fault](CASE.read_text())
+    assert text != CASE.read_text()
+    path.write_text(text)
     with pytest.raises(model.ModelError):
         model.read_params(path)
     with pytest.raises(model.ModelError):

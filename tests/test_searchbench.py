@@ -61,7 +61,7 @@ def test_a_broken_logic_fails(tmp_path):
 
 
 GARBLED = {
-    "missing": lambda text: text.replace("code_delay 0.3e-9\n", ""),
+    "missing": lambda text: text.replace("code_delay 0.29e-9\n", ""),
     "code before the sampling instant": lambda text: text.replace("sample_delay -16e-12", "sample_delay 0.4e-9"),
 }
 
@@ -69,7 +69,9 @@ GARBLED = {
 @pytest.mark.parametrize("fault", GARBLED)
 def test_a_garbled_parameter_file_fails(tmp_path, fault, capsys):
     path = tmp_path / "garbled.params"
-    path.write_text(GARBLED[fault](CASE.read_text()))
+    text = GARBLED[fault](CASE.read_text())
+    assert text != CASE.read_text()
+    path.write_text(text)
     assert searchbench.main(["--folder", str(tmp_path / "run"), "--params", str(path)]) == 1
     assert "failures =" not in capsys.readouterr().out
 
