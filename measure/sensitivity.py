@@ -209,8 +209,9 @@ def code_runs(log_text, before, after, extras):
     expected = {(start, after, reads) for start in (before, after) for reads in READS}
     trips = {}
     for start, end, reads, value, wrong in CODE_TRIP.findall(log_text):
-        key = (round(float(start)), round(float(end)), round(float(reads)))
-        if key not in expected or key in trips:
+        numbers = [float(text) for text in (start, end, reads)]
+        key = tuple(round(number) for number in numbers)
+        if numbers != list(key) or key not in expected or key in trips:
             raise BenchError(f"unexpected code trip line for {start} to {end}, read {reads}")
         if float(wrong) != 0:
             raise BenchError(f"{wrong} earlier decisions were not zero from code {start} to {end}, read {reads}")

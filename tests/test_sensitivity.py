@@ -243,6 +243,7 @@ def test_code_runs_are_read_once():
     (FALL_LOG, 15, 7, False),
     (RISE_LOG, 7, 15, True),
     (RISE_LOG.replace("read 2", "read 3"), 7, 15, False),
+    (RISE_LOG.replace("code 7 to 15, read 2", "code 7.4 to 15, read 2"), 7, 15, False),
     ("", 7, 15, False),
 ])
 def test_a_missing_or_garbled_code_log_fails(log, before, after, extras):
