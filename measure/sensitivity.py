@@ -436,21 +436,21 @@ def main():
     common = [f".include {header}", f".include {netlist}", *cell_includes(root, netlist)]
     bench = Bench(folder, root, common, supply)
 
-    # block runs beside the first round of the chain
-    def comparator(front):
-        common = front.result()["common"]
-        return bench.sampler(code, common, True), bench.sampler(0, common, False)
+    # block runs, side by side once the front end gives its common mode
+    def sampler(at_code, crossings, front):
+        return bench.sampler(at_code, front.result()["common"], crossings)
 
     def code_path(deck, front):
         return bench.code(deck, front.result()["common"], os.environ["SIGNOFF_PROCESS"])
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         frontend = pool.submit(bench.frontend)
-        samplers = pool.submit(comparator, frontend)
+        chosen = pool.submit(sampler, code, True, frontend)
+        lowest = pool.submit(sampler, 0, False, frontend)
         coded = {deck: pool.submit(code_path, deck, frontend) for deck in CODE_DECKS}
         decision = pool.submit(bench.decision, code)
         front = frontend.result()
-        (trips, crossings), (zero_code, _) = samplers.result()
+        (trips, crossings), (zero_code, _) = chosen.result(), lowest.result()
         code_trips = {}
         for deck, future in coded.items():
             found, delay, pedestal = future.result()
