@@ -1,6 +1,7 @@
 """Bit-error ratio against burst amplitude, from the model with the comparator and front-end noise.
 
-python3 -m measure.ber FOLDER --corners tt,fast_hot --jobs 6
+python3 -m measure.ber FOLDER --corners tt,fast_hot
+python3 -m measure.ber FOLDER --corners tt,fast_hot --margin 1     (with the start-up search)
 """
 
 import argparse
@@ -35,6 +36,8 @@ class Point:
     margin: float
     seed: int
     predicted: float
+    code: int = CODE
+    pedestal: int = 0
     bits: int = 0
     errors: int = 0
 
@@ -47,6 +50,8 @@ class Corner:
     sensitivity: float
     slope: float
     step: float
+    code: int = CODE
+    pedestal: int = 0
 
 
 NOISE_ROWS = ("noise", "frontend_noise")
@@ -86,21 +91,23 @@ def one_level(params_path, amplitude, folder):
     return one_levels(params_path, amplitude, folder)[0]
 
 
-def plan(name, params_path, noise_mv, folder, first_seed, margins=MARGINS):
+def plan(name, params_path, noise_mv, folder, first_seed, margins=MARGINS, code=CODE, pedestal=0):
     """Amplitudes whose noise-free level lies the given margins, in noise rms, above the trip point.
 
     The step comes from the slope of the level against amplitude at the noise-free sensitivity.
     """
     params = model.read_params(params_path)
-    trip = params["trip_offset"] + CODE * params["trip_step"]
-    sensitivity = model.sensitivity(params_path, folder, CODE)
+    trip = params["trip_offset"] + code * params["trip_step"] + pedestal * params["pedestal_offset"]
+    # the top of the bracket is the specification's 40 mV, because with the search's low trip point a
+    # much larger burst leaves the zero after a one above it
+    sensitivity = model.sensitivity(params_path, folder, code, high=0.04, pedestal=pedestal)
     delta = 1e-5
     slope = (one_level(params_path, sensitivity + delta, folder) - one_level(params_path, sensitivity, folder)) / delta
     if not slope > 0:
         raise BerError(f"{name}: the level does not rise with the amplitude")
     sigma = noise_mv * 1e-3
     step = (margins[1] - margins[0]) * sigma / slope if len(margins) > 1 else 0.0
-    corner = Corner(name, Path(params_path), noise_mv, sensitivity, slope, step)
+    corner = Corner(name, Path(params_path), noise_mv, sensitivity, slope, step, code, pedestal)
     points = []
     for index, margin in enumerate(margins):
         amplitude = sensitivity + margin * sigma / slope
@@ -108,13 +115,13 @@ def plan(name, params_path, noise_mv, folder, first_seed, margins=MARGINS):
         after_zero, after_one = one_levels(params_path, amplitude, folder)
         predicted = ONES * 0.25 * (math.erfc((after_zero - trip) / sigma / math.sqrt(2))
                                    + math.erfc((after_one - trip - params["trip_memory"]) / sigma / math.sqrt(2)))
-        points.append(Point(name, amplitude, margin, first_seed + index, predicted))
+        points.append(Point(name, amplitude, margin, first_seed + index, predicted, code, pedestal))
     return corner, points
 
 
 def measure_point(point, params_path, folder, bits, errors):
     result = model.run(params_path, point.amplitude, folder, pattern=PATTERN, bits=bits, seed=point.seed,
-                       max_errors=errors, code=CODE)
+                       max_errors=errors, code=point.code, pedestal=point.pedestal)
     point.bits, point.errors = result.bits, result.errors
     return point
 
@@ -130,12 +137,13 @@ def measure(jobs, folder, bits=BITS, errors=ERRORS):
     return [point for point, _ in jobs]
 
 
-def corner_ber(name, params_path, noise_mv, folder, first_seed=1000, bits=BITS, errors=ERRORS, margins=MARGINS):
+def corner_ber(name, params_path, noise_mv, folder, first_seed=1000, bits=BITS, errors=ERRORS, margins=MARGINS,
+               code=CODE, pedestal=0):
     """The whole sweep of one corner from its parameter file and noise figure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     params = noisy_params(params_path, noise_mv, folder / f"{name}.params")
-    corner, points = plan(name, params, noise_mv, folder, first_seed, margins)
+    corner, points = plan(name, params, noise_mv, folder, first_seed, margins, code, pedestal)
     return corner, measure([(point, params) for point in points], folder, bits, errors)
 
 
@@ -154,15 +162,23 @@ def write_csv(points, path):
             writer.writerow([point.corner, f"{point.amplitude * 1e3:.5f}", point.bits, point.errors, point.seed])
 
 
-def section(corners, points, folder, command, bits=BITS, errors=ERRORS):
+def section(corners, points, folder, command, bits=BITS, errors=ERRORS, margin=None):
     names = ",".join(corner.name for corner in corners)
-    title = "Bit-error ratio from the model"
     spec = Path(folder) / "spec"
+    if margin is None:
+        title = "Bit-error ratio from the model"
+        target, option = "make ber", ""
+        threshold = f"and code {CODE}."
+    else:
+        title = "Bit-error ratio with the start-up search, from the model"
+        target, option = "make search-sweeps", f" --margin {margin}"
+        threshold = (f"with the pedestal on and the code that the search settles on at margin {margin}: the lowest code "
+                     "whose trip point lies above the model's quiet level (shift_offset), plus the margin, held at 15.")
     lines = [
         title, "=" * len(title), "",
-        "Generated by ``python3 -m measure.ber`` from ``make ber``; do not edit by hand.", "",
+        f"Generated by ``python3 -m measure.ber`` from ``{target}``; do not edit by hand.", "",
         "The bit-error ratio is simulated with the real-number model of the chain (model/*.sv) in Icarus Verilog, "
-        f"with a PRBS15 pattern at 250 Mbit/s (2 ns bursts) and code {CODE}.",
+        f"with a PRBS15 pattern at 250 Mbit/s (2 ns bursts) {threshold}",
         f"The parameters of each corner are read from {spec}/sensitivity/CORNER/model.params, "
         "with the noise entry replaced by the comparator noise of the noise bench and the squarer and level-shift "
         f"noise of the fenoise bench, added in quadrature (rows noise and frontend_noise in {spec}/values.csv).",
@@ -178,14 +194,14 @@ def section(corners, points, folder, command, bits=BITS, errors=ERRORS):
         "trip_memory. A run without errors is given as a ratio below one over its bits.",
         "A run repeats exactly with the seed given beside it.",
         "",
-        f"The record is made by ``make ber``, which runs ``{command}`` and then "
-        f"``python3 -m measure.ber {folder} --corners {names}``.", "",
+        f"The record is made by ``{target}``, which runs ``{command}`` and then "
+        f"``python3 -m measure.ber {folder} --corners {names}{option}``.", "",
     ]
     lines += record.list_table(
-        ["Corner", "Noise, mV rms", "Noise-free sensitivity, mV", "Slope of the level, V/V", "Amplitude step, uV",
-         "Seeds"],
-        [[corner.name, f"{corner.noise_mv:.3g}", f"{corner.sensitivity * 1e3:.4f}", f"{corner.slope:.3f}",
-          f"{corner.step * 1e6:.2f}",
+        ["Corner", "Code", "Pedestal", "Noise, mV rms", "Noise-free sensitivity, mV", "Slope of the level, V/V",
+         "Amplitude step, uV", "Seeds"],
+        [[corner.name, str(corner.code), "on" if corner.pedestal else "off", f"{corner.noise_mv:.3g}",
+          f"{corner.sensitivity * 1e3:.4f}", f"{corner.slope:.3f}", f"{corner.step * 1e6:.2f}",
           ", ".join(str(point.seed) for point in points if point.corner == corner.name)] for corner in corners])
     lines.append("")
     lines += record.list_table(
@@ -202,7 +218,9 @@ def main(argv=None):
     parser.add_argument("--corners", default="tt,fast_hot")
     parser.add_argument("--command", default="the sensitivity and noise benches",
                         help="the command that ran the benches, for the record")
+    parser.add_argument("--margin", type=int, help="the start-up search's margin in codes; pin mode without it")
     args = parser.parse_args(argv)
+    tag = "" if args.margin is None else "_search"
     folder = Path(args.folder)
     start = time.monotonic()
     try:
@@ -212,8 +230,13 @@ def main(argv=None):
         for index, name in enumerate(args.corners.split(",")):
             source = folder / "spec" / "sensitivity" / name / "model.params"
             noise_mv = noise_figure(folder / "spec" / "values.csv", name)
-            params = noisy_params(source, noise_mv, work / f"{name}.params")
-            corner, points = plan(name, params, noise_mv, work, 1000 * (index + 1))
+            params = noisy_params(source, noise_mv, work / f"{name}{tag}.params")
+            if args.margin is None:
+                code, pedestal = CODE, 0
+            else:
+                code, pedestal = model.search_code(model.read_params(params), args.margin), 1
+            first_seed = 1000 * (index + 1) + (0 if args.margin is None else 500)
+            corner, points = plan(name, params, noise_mv, work, first_seed, code=code, pedestal=pedestal)
             corners.append(corner)
             jobs += [(point, params) for point in points]
         points = measure(jobs, work)
@@ -221,8 +244,8 @@ def main(argv=None):
         print(f"ber: {error}", file=sys.stderr)
         return 1
     points.sort(key=lambda point: (point.corner, point.amplitude))
-    write_csv(points, folder / "ber.csv")
-    (folder / "record.rst").write_text(section(corners, points, folder, args.command))
+    write_csv(points, folder / f"ber{tag}.csv")
+    (folder / f"record{tag}.rst").write_text(section(corners, points, folder, args.command, margin=args.margin))
     for point in points:
         print(f"{point.corner} {point.amplitude * 1e3:.4f} mV: {point.errors} errors in {point.bits} bits")
     print(f"wall time: {time.monotonic() - start:.0f} s")

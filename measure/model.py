@@ -139,12 +139,13 @@ def parse_output(text):
     return Run(bits, errors, [levels[index] for index in sorted(levels)])
 
 
-def run(params_path, amplitude, folder, *, code=8, bits=None, pattern="level16", seed=1, noise=None,
+def run(params_path, amplitude, folder, *, code=8, pedestal=0, bits=None, pattern="level16", seed=1, noise=None,
         max_errors=0, period=4e-9, burst=2e-9, levels=False):
     """Run the pattern bench once; bits counts the checked bits, the lead-in zero excluded."""
     read_params(params_path)
     program = compile_bench(folder)
     plusargs = [f"+params={Path(params_path).resolve()}", f"+amplitude={amplitude:.12g}", f"+code={code}",
+                f"+pedestal={pedestal}",
                 f"+pattern={pattern}", f"+seed={seed}", f"+max_errors={max_errors}",
                 f"+period={period:.12g}", f"+burst={burst:.12g}"]
     if bits is not None:
@@ -159,20 +160,34 @@ def run(params_path, amplitude, folder, *, code=8, bits=None, pattern="level16",
     return parse_output(result.stdout)
 
 
-def decodes(params_path, amplitude, folder, code=8, period=4e-9, burst=2e-9):
+def decodes(params_path, amplitude, folder, code=8, period=4e-9, burst=2e-9, pedestal=0):
     """True when the 16-bit level pattern decodes without error, with the noise off."""
-    return run(params_path, amplitude, folder, code=code, noise=0.0, period=period, burst=burst).errors == 0
+    return run(params_path, amplitude, folder, code=code, pedestal=pedestal, noise=0.0, period=period,
+               burst=burst).errors == 0
 
 
-def sensitivity(params_path, folder, code=8, low=0.0, high=0.5, resolution=1e-7):
+def search_code(params, margin):
+    """The code that the start-up search settles on for the model's own quiet level: the lowest code
+    whose trip point with the pedestal lies above the level shift's offset, raised by the margin
+    and held at 15."""
+    if not 0 <= margin <= 15:
+        raise ModelError(f"margin {margin} is not a 4-bit code")
+    lowest = 16
+    for code in range(15, -1, -1):
+        if params["trip_offset"] + params["pedestal_offset"] + params["trip_step"] * code > params["shift_offset"]:
+            lowest = code
+    return min(15, lowest + margin)
+
+
+def sensitivity(params_path, folder, code=8, low=0.0, high=0.5, resolution=1e-7, pedestal=0):
     """Least amplitude that decodes the level pattern without noise, by bisection."""
-    if decodes(params_path, low, folder, code):
+    if decodes(params_path, low, folder, code, pedestal=pedestal):
         raise ModelError(f"the pattern decodes at {low} V already")
-    if not decodes(params_path, high, folder, code):
+    if not decodes(params_path, high, folder, code, pedestal=pedestal):
         raise ModelError(f"the pattern does not decode at {high} V")
     while high - low > resolution:
         middle = (low + high) / 2
-        if decodes(params_path, middle, folder, code):
+        if decodes(params_path, middle, folder, code, pedestal=pedestal):
             high = middle
         else:
             low = middle

@@ -4,9 +4,10 @@ module pattern_bench;
   real envelope = 0.0;
   reg clk = 0;
   reg [3:0] code;
+  reg pedestal = 1'b0;
   wire q, qb;
 
-  romslicer dut (.envelope(envelope), .clk(clk), .code(code), .pedestal(1'b0), .q(q), .qb(qb));
+  romslicer dut (.envelope(envelope), .clk(clk), .code(code), .pedestal(pedestal), .q(q), .qb(qb));
 
   `include "parameters.svh"
   `include "stimulus.svh"
@@ -15,7 +16,7 @@ module pattern_bench;
 
   string path, pattern;
   real amplitude, noise, period, burst;
-  int code_value, bits, max_errors, seed;
+  int code_value, pedestal_value, bits, max_errors, seed;
   bit show_levels, known;
 
   bit watching = 0;
@@ -37,6 +38,7 @@ module pattern_bench;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE");
     if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "no +amplitude=VOLTS");
     if (!$value$plusargs("code=%d", code_value)) code_value = 8;
+    if (!$value$plusargs("pedestal=%d", pedestal_value)) pedestal_value = 0;
     if (!$value$plusargs("pattern=%s", pattern)) pattern = "level16";
     if (!$value$plusargs("bits=%d", bits)) bits = pattern == "level16" ? 16 : 32767;
     if (!$value$plusargs("max_errors=%d", max_errors)) max_errors = 0;
@@ -47,6 +49,7 @@ module pattern_bench;
 
     if (pattern != "level16" && pattern != "prbs15") $fatal(1, "unknown pattern %s", pattern);
     if (code_value < 0 || code_value > 15) $fatal(1, "code %0d is not a 4-bit code", code_value);
+    if (pedestal_value != 0 && pedestal_value != 1) $fatal(1, "pedestal %0d is neither 0 nor 1", pedestal_value);
     if (bits < 1) $fatal(1, "need one bit or more");
     if (!(amplitude >= 0.0)) $fatal(1, "amplitude must not be negative");
     if (!(burst > EDGE * 1e-12 && burst < period)) $fatal(1, "need 50 ps < burst < period");
@@ -66,8 +69,9 @@ module pattern_bench;
     burst_ps = femtoseconds(burst) * 1e-3;
     dut.seed_noise(seed);
     code = code_value;
-    $display("pattern %s amplitude %.6g V code %0d seed %0d noise %.4g V period %.4g s burst %.4g s",
-             pattern, amplitude, code_value, seed, dut.slicer.noise, period, burst);
+    pedestal = pedestal_value;
+    $display("pattern %s amplitude %.6g V code %0d pedestal %0d seed %0d noise %.4g V period %.4g s burst %.4g s",
+             pattern, amplitude, code_value, pedestal_value, seed, dut.slicer.noise, period, burst);
 
     // Bit 0 is the lead-in zero. Bit j is decided at edge j and read at edge j + 1, where
     // q has settled because decision_time is shorter than a period.

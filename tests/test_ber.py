@@ -62,3 +62,15 @@ def test_short_sweep_falls_with_amplitude(tmp_path):
     ber.write_csv(points, tmp_path / "ber.csv")
     lines = (tmp_path / "ber.csv").read_text().splitlines()
     assert lines[1] == "corner,amplitude_mv,bits,errors,seed" and len(lines) == 5
+
+
+def test_search_mode_decodes_lower_than_the_fixed_code(tmp_path):
+    params = model.read_params(CASE)
+    code = model.search_code(params, 1)
+    fixed, _ = ber.corner_ber("tt", CASE, 0.45, tmp_path / "fixed", bits=2000, errors=10, margins=[0.0, 6.0])
+    search, points = ber.corner_ber("tt", CASE, 0.45, tmp_path / "search", bits=2000, errors=10,
+                                    margins=[0.0, 6.0], code=code, pedestal=1)
+    assert search.code == code and search.pedestal == 1 and all(point.pedestal == 1 for point in points)
+    assert search.sensitivity < 0.7 * fixed.sensitivity
+    text = ber.section([search], points, tmp_path, "the benches", bits=2000, errors=10, margin=1)
+    assert "start-up search" in text and "--margin 1" in text

@@ -183,3 +183,17 @@ def test_model_pattern_is_the_transistor_pattern():
     text = (model.MODEL / "stimulus.svh").read_text()
     literal = re.search(r"LEVEL_BITS = 17'b([01_]+);", text)
     assert literal and [int(bit) for bit in literal[1].replace("_", "")] == stimulus.LEVEL_BITS
+
+
+def test_search_code_sits_the_margin_above_the_quiet_level():
+    params = {"trip_offset": -0.0003, "pedestal_offset": -0.0312, "trip_step": 0.0052, "shift_offset": 0.0}
+    # trip points with the pedestal: code 5 at -5.5 mV, code 6 at -0.3 mV, code 7 at 4.9 mV
+    assert model.search_code(params, 0) == 7
+    assert model.search_code(params, 1) == 8
+    assert model.search_code({**params, "shift_offset": -0.0004}, 1) == 7
+    assert model.search_code({**params, "shift_offset": -0.040}, 1) == 1
+    assert model.search_code({**params, "shift_offset": -0.040}, 0) == 0
+    assert model.search_code({**params, "shift_offset": 0.050}, 0) == 15
+    assert model.search_code({**params, "shift_offset": 0.020}, 9) == 15
+    with pytest.raises(model.ModelError):
+        model.search_code(params, 16)
