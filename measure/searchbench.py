@@ -15,7 +15,8 @@ from pathlib import Path
 from measure import model
 
 RTL = model.ROOT / "rtl" / "threshold_search.sv"
-PARAMS = model.ROOT / "tests" / "cases" / "model_tt.params"
+# the typical corner and slow_cold, where the bias line kicks the other way
+PARAMS = [model.ROOT / "tests" / "cases" / "model_tt.params", model.ROOT / "tests" / "cases" / "model_slow_cold.params"]
 FIGURES = {
     "search_bench": ("cases", "checks", "ready_edges_max", "failures"),
     "search_reset": ("runs", "edges", "ready_runs", "unknown_outputs"),
@@ -72,27 +73,38 @@ def run_bench(folder, top, plusargs=(), rtl=RTL):
 
 
 def measure(folder, params=PARAMS, rtl=RTL):
-    """Figures of both benches, and the failed checks that the search bench printed."""
+    """Figures of both benches, the search bench's summed over the parameter files, and the failed
+    checks that it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    params = Path(params).resolve()
-    model.read_params(params)
-    bench = run_bench(folder, "search_bench", [f"+params={params}"], rtl)
-    figures = read_figures(bench, FIGURES["search_bench"])
+    if not params:
+        raise SearchError("no parameter file")
+    figures = {"cases": 0, "checks": 0, "ready_edges_max": 0, "failures": 0}
+    failed = []
+    for path in params:
+        path = Path(path).resolve()
+        model.read_params(path)
+        bench = run_bench(folder, "search_bench", [f"+params={path}"], rtl)
+        (folder / f"search_bench.{path.stem}.log").write_text(bench)
+        found = read_figures(bench, FIGURES["search_bench"])
+        own = [f"{path.stem}: {line.strip()}" for line in bench.splitlines() if FAILURE.match(line.strip())]
+        if found["failures"] > 0 and not own:
+            raise SearchError(f"{found['failures']} failures counted and none printed with {path.name}")
+        for name in ("cases", "checks", "failures"):
+            figures[name] += found[name]
+        figures["ready_edges_max"] = max(figures["ready_edges_max"], found["ready_edges_max"])
+        failed += own
     figures.update(read_figures(run_bench(folder, "search_reset", rtl=rtl), FIGURES["search_reset"]))
-    failed = [line.strip() for line in bench.splitlines() if FAILURE.match(line.strip())]
-    if figures["failures"] > 0 and not failed:
-        raise SearchError(f"{figures['failures']} failures counted and none printed")
     return figures, failed
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="search logic around the model, and its reset test")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/search"))
-    parser.add_argument("--params", default=str(PARAMS))
+    parser.add_argument("--params", action="append", help="a model parameter file; both corners' files without it")
     args = parser.parse_args(argv)
     try:
-        figures, failed = measure(args.folder, args.params)
+        figures, failed = measure(args.folder, args.params or PARAMS)
     except (OSError, SearchError, model.ModelError) as error:
         print(f"searchbench: {error}", file=sys.stderr)
         return 1

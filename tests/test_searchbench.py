@@ -29,7 +29,7 @@ def mutated(folder, old, new):
 
 
 def test_the_logic_passes_both_benches(tmp_path):
-    figures, failed = searchbench.measure(tmp_path, CASE)
+    figures, failed = searchbench.measure(tmp_path, [CASE])
     assert figures["failures"] == 0 and figures["unknown_outputs"] == 0 and failed == []
     assert figures["cases"] > 600 and figures["checks"] > 100000
     assert 16 <= figures["ready_edges_max"] <= 24
@@ -38,26 +38,26 @@ def test_the_logic_passes_both_benches(tmp_path):
 
 def test_one_decision_a_step_is_caught(tmp_path):
     rtl = mutated(tmp_path, "localparam int DECISIONS = 2;", "localparam int DECISIONS = 1;")
-    figures, failed = searchbench.measure(tmp_path, CASE, rtl)
+    figures, failed = searchbench.measure(tmp_path, [CASE], rtl)
     assert figures["failures"] > 0 and any("from the zero level" in line for line in failed)
 
 
 def test_ready_with_the_final_write_is_caught(tmp_path):
     rtl = mutated(tmp_path, "            trim <= final_code;\n", "            trim <= final_code;\n            ready <= 1'b1;\n")
-    figures, failed = searchbench.measure(tmp_path, CASE, rtl)
+    figures, failed = searchbench.measure(tmp_path, [CASE], rtl)
     assert figures["failures"] > 0 and any("another code" in line for line in failed)
 
 
 def test_an_unknown_q_reaching_the_outputs_is_counted(tmp_path):
     rtl = mutated(tmp_path, "        count <= 3'd1;\n      end\n", "        count <= 3'd3;\n      end\n")
-    figures, _ = searchbench.measure(tmp_path, CASE, rtl)
+    figures, _ = searchbench.measure(tmp_path, [CASE], rtl)
     assert figures["unknown_outputs"] > 0
 
 
 def test_a_broken_logic_fails(tmp_path):
     rtl = mutated(tmp_path, "endmodule", "")
     with pytest.raises(SearchError):
-        searchbench.measure(tmp_path, CASE, rtl)
+        searchbench.measure(tmp_path, [CASE], rtl)
 
 
 GARBLED = {
@@ -81,3 +81,13 @@ def test_a_missing_parameter_file_or_simulator_fails(tmp_path, monkeypatch, caps
     monkeypatch.setattr(model.shutil, "which", lambda name: None)
     assert searchbench.main(["--folder", str(tmp_path), "--params", str(CASE)]) == 1
     assert "failures =" not in capsys.readouterr().out
+
+
+def test_both_corners_are_summed(tmp_path):
+    slow = Path(__file__).parent / "cases" / "model_slow_cold.params"
+    one, _ = searchbench.measure(tmp_path / "one", [CASE])
+    both, _ = searchbench.measure(tmp_path / "both", [CASE, slow])
+    assert both["cases"] == 2 * one["cases"] and both["checks"] > one["checks"]
+    assert both["failures"] == 0 and both["ready_edges_max"] == one["ready_edges_max"]
+    with pytest.raises(SearchError):
+        searchbench.measure(tmp_path / "none", [])
