@@ -109,3 +109,68 @@ The whole chain on the schematic was reviewed from a clean clone, with a nominal
      - Datasheet
      - The code is chosen from the measured levels at every corner, with the run named in the README. The offset is the trip point at code 0, found by bisection in the same run, so no constant is typed in.
      - offset; README
+
+Review of the start-up search plan
+----------------------------------
+
+The plan for the start-up threshold search was reviewed before any of it was built, by reading and hand arithmetic from the measured figures of the chain. In the entries below trip(c) is the trip point at code c with the pedestal on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ready rising at the edge that writes the final code exposes the decision made at that edge, which still sees the last trial code, so a system reading q with ready high reads a one with no burst in about half of all parts. With search low, ready straight after reset exposes q from power-up.
+     - Breaks the mode
+     - ready rises at the edge after the final code is written, so the first q read with ready high was decided with the final code. In pin mode ready rises one edge after the first decision made with the code pins.
+     - search bench, which checks every q read with ready high from the first on a quiet input and that it was decided with the final code; startup at every corner on transistors, which counts the quiet reads from the first edge with ready high
+   * - S2
+     - A model that applies the code at once lets a logic that reads, at edge k+1, the decision of edge k where it applied a trial pass everywhere, while on transistors every trial gets the answer of the trial before it.
+     - Breaks the mode; the natural logic fault passes
+     - The logic counts the decisions that a trial gets at the third and fourth edges after its write. The model's threshold term starts to move code_delay after the edge and settles through the preamp pole, and carries a bias-line term (see Code path through the bias line in the design failures). code_delay, the pedestal and the bias-line term come from a block run of the extracted comparator with its code pins driven through kit buffers. In the start-up bench the logic's outputs leave d_cosim through the flip-flop's clock-to-output and drive the preamp through kit buffers.
+     - planted fault search_read_skew (the logic counts q one edge early), caught by the search bench; the sensitivity bench prints the transistor and model residuals of a code step read one and two periods later
+   * - S3
+     - With a majority vote the comparator's memory makes quiet decisions alternate for a zero level just above trip(c), and a trial that turns bit 3 off is still high at the next decision, so margin 1 can leave 3.9 mV instead of 5.4 mV and margin 0 can decode ones on a quiet input.
+     - Costs margin; breaks margin 0
+     - A step counts as zero only when both of its decisions are zero. Every trial settles for three periods before its first counted decision, because on transistors the bias line of the unit sources makes a rising trial read high at tt and a falling one read high at slow_cold, besides the preamp pole.
+     - search bench across every code boundary in 0.1 mV steps at margins 0 and 1, with the typical and slow_cold parameter sets; startup at margin 0 at every corner (make startup-margin0, recorded in the sweeps record)
+   * - S4
+     - A 40-cycle search and two 16-bit patterns cost about 7 CPU minutes a corner, and CI with them overran its 30-minute aim.
+     - Breaks the CI aim
+     - The search ends within 24 edges of the reset release, and the start-up bench is 238 ns long. The costly benches were made cheaper (R7).
+     - CPU minutes printed by .ci/run; bench table in the README
+   * - S5
+     - Five codes of pedestal are 2.2 sigma of the front-end offset at slow_cold, so about 1.5% of parts find code 0 and keep a larger distance to their zero level.
+     - Costs margin for a few parts
+     - Six codes. The block runs give 6.0 codes at tt and slow_cold, and the trip point at code 0 with the pedestal is -30.1, -31.7 and -33.8 mV at slow_cold, tt and fast_hot (decision deck, extracted).
+     - search bench at zero levels of plus and minus 3 sigma and beyond the scale; 40 start-up samples at slow_cold and fast_hot in the sweeps record, the sample with the lowest zero level included
+
+Review of the third release
+---------------------------
+
+The release with the model, the datasheet and the drawn comparator was reviewed from a clean clone, with the bench folders of its CI run and whole-chain runs of cases that the benches do not hold, every one of which decoded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - make check took 2273 s and 248 CPU minutes on a clean clone of an 8-core machine. A 2-core machine would need about two hours, CI's limit, before the search benches were added.
+     - CI at risk on a small machine
+     - The yield bench bisects the trip point only in its nominal runs, which feed the margin rows, and its front-end pattern is one bit shorter and stops at the last edge. The offset bisection takes 8 steps over a 40 mV bracket, and fails rather than read an edge of it. The sensitivity bench bisects the model first and tries the whole chain a millivolt either side of the model's figure, which took it from 36 to 18.5 CPU minutes at tt. .ci/run prints its CPU minutes beside its wall time.
+     - CPU minutes printed by .ci/run; bench table in the README
+   * - R8
+     - The bit-error record used the comparator's noise alone. With the search the trip point sits 4 to 11 mV above the zero level, so the front end's own noise sets the least safe margin.
+     - Understated noise
+     - The fenoise bench estimates the squarer and level-shift noise at the preamp input on a quiet input with .noise, shaped by the preamp's own response: 0.31, 0.32 and 0.32 mV rms at slow_cold, tt and fast_hot. A row of the project's own holds it to 1 mV, and the bit-error record adds it to the comparator's in quadrature.
+     - project row frontend_noise; make ber; the search record of make search-sweeps

@@ -234,3 +234,50 @@ Each trip point was bisected with the same input at both decisions. A scan of co
 A decided one raises the next trip point by about 1 mV, through the latch's kickback into the slow preamp outputs during the clock-high phase, so a constant input lands the bisection anywhere in that band.
 The comparator run now bisects the trip point after a forced zero and after a forced one (0.72 mV apart at code 8 at typical), the code sweep gives the trip point after a zero, and the model raises its trip point by trip_memory after a decided one.
 At typical a one after a one still has more margin than a one after a zero, because the preamp output has not fallen back, so trip_memory leaves the model's sensitivity at 23.52 mV there. At fast_hot it raises it from 29.12 to 29.17 mV.
+
+Code path through the bias line
+-------------------------------
+The plan had a code step settle through the preamp pole alone, so that a trial that turns bit 3 off would still read about 0.6 mV high one period later.
+The code-path block run of the sensitivity bench (extracted comparator, code pins driven through kit buffers) read it 0.75 mV low at tt instead.
+A probe of the same run showed the cause. When the bit-3 switch opens, the source's drain rises from 0.44 V to vdd and the PMOS leaves saturation, and the charge couples into ipre, the gate line of every unit source. ipre rose by 8 mV and recovered over several periods through the reference diode, so the tail, the bits that stay on and the pedestal all lost a few percent of current.
+A bit that turns on pulls ipre the other way. At slow_cold the sign of the whole effect reverses: one period after the fall the trip point reads 0.79 mV high, and after the rise 1.96 mV low, against 0.73 mV low and 1.70 mV high at tt.
+A 2 pF capacitor from ipre to vdd cut the error by only 40%, because it slows the recovery as much as it cuts the step, so it was not taken.
+The model now scales every unit source by one less a bias-line term, kicked by bias_kick per unit switched and decaying with bias_time, fitted by the sensitivity bench from steps read one and two periods later (0.0120 per unit and 2.45 ns at tt, -0.0076 and 1.61 ns at slow_cold).
+A single kick fits neither corner to better than 0.22 mV at tt and 0.47 mV at slow_cold, the first period after the fall being the worst case, so the logic does not lean on it: every trial now settles for three periods before its first counted decision, where an 8-unit step is within about 0.1 mV of its final value at both corners (0.53 mV after two periods for a rise at tt).
+With the earlier logic, which gave only falling trials the extra period, the search bench returned one code low just above codes 11, 13 and 14, by up to 0.084 mV.
+The search now ends 24 edges after the reset release, the limit of the plan, where it ended after 20.
+
+Pedestal at the top of the code scale
+-------------------------------------
+With the pedestal on, the preamp output common mode at code 15 is 0.40 V at slow_cold, which leaves the code switches about 0.68 V of gate drive less body effect.
+They then drop 0.16 to 0.6 V and push the sources out of saturation, so bit 1 loses 23% of its current, bit 2 10% and the pedestal 9%, and code 15 trips at 38.5 mV where it trips at 76.3 mV without the pedestal (decision deck, extracted).
+The steps from code 6 to 15 average 4.3 mV there against 5.1 mV.
+Wider switches would mend it but change the pin mode, and a wider pedestal switch makes it worse, so the array was left as it is.
+A part whose zero level lies above 38.5 mV at slow_cold (3.6 sigma of the front-end offset) keeps trim at 15 and decides ones on a quiet input, as it would at code 8 without the search.
+
+Large bursts with the search
+----------------------------
+With the search the trip point sits a few millivolts above the zero level, where with code 8 it sits about 41 mV above it.
+A zero that follows a large one still carries part of the one through the preamp pole at the next edge. In the model at tt (tests/cases/model_tt.params, noise off, 16-bit level pattern), margin 1 decodes up to 82 mV and fails from 85 mV, where every zero after a one decodes as a one. Margin 2 decodes up to 150 mV and fails at 200 mV, margin 3 decodes at 500 mV, and code 8 without the search decodes at 500 mV.
+Nothing was changed. The margin trades sensitivity against this upper limit, and the datasheet gives both.
+
+Start-up deck and the co-simulated logic
+----------------------------------------
+The first start-up runs moved trim 1.2 ns after the clock edge, because d_cosim's own delay defaults to 1 ns. It is now 1 ps, and the flip-flop's clock-to-output comes from d_buffer instances.
+The logic then did nothing in the transient. Icarus runs once in a process, and XSPICE starts it again at every analysis, so the AC step that sets the pin amplitude had used it up. The deck now leaves the logic out of the AC step and puts it in with the reset before the transient.
+Including the kit's standard-cell netlist gave a redefinition of sg13g2_buf_1, because signoff already brings a kit cell that a deck names.
+
+Front-end noise deck driven in common mode
+------------------------------------------
+The first front-end noise estimate came out at 1.55 mV at tt, above the 0.54 mV of the unshaped spectrum, because both halves of the preamp copy that gives the shaping response were driven with the same AC sign.
+With the halves driven differentially the estimate is 0.32 mV.
+
+Yield pattern one bit short
+---------------------------
+The yield bench's front-end pattern was cut from 0110100 to 01100 to save run time, and the lowest one at slow_cold rose from 166.9 to 167.3 mV, because the worst one follows a 110 and that case was gone.
+The pattern is now 011010, which keeps every case of the old one that can be the worst, and the run stops just after its last clock edge.
+
+Output timing of the search logic
+---------------------------------
+With the port delays counted from the clock pin, the stock flow missed setup on trim by 0.28 ns at the slow corner, because the 0.36 ns clock tree was counted as output delay. The delays now count from the tree's mean arrival at the registers, which the comparator's clock shares.
+A hold bound of 0.2 ns on the code outputs failed by 0.05 ns at the fast corner, because padding the fast corner pushes the slow one past 0.5 ns. The early bound is 0.1 ns, which the sampling instant of the comparator (within 50 ps of the edge) still leaves clear.
