@@ -5,16 +5,38 @@ It takes differential 6 to 8.5 GHz pulse bursts from the LNA and delivers on-off
 A Gilbert-cell squarer on npn13G2 forms the burst energy, with matched delays in its two input paths so that it squares rather than mixes.
 An RC pole in its loads keeps the envelope, and an emitter-follower level shift hands it down to a 1.2 V clocked comparator: a degenerated PMOS preamp with a 4-bit threshold current, a StrongARM latch and an SR latch.
 A bit is decided at each rising clock edge, which the system places at the end of each burst.
+The threshold is set in one of two modes. With search low the code pins set it directly (code 8 is the product's code). With search high a start-up search measures the part's own zero level on a quiet input and sets the trip point a pin-set number of codes above it, which brings the least burst that decodes from 24 mV down to about half of that.
 The datasheet is doc/datasheet.rst, and `make datasheet` (outside CI) makes the runs and plots behind it.
 
 ```
               vcc 2.7 V                                                 |  vdd 1.2 V
 inp ──Cc──┬── Rd (matching delay) ──► quad ──┐                          |
-inn ──Cc──┤                                  ├─► RL‖CL ─► EF ─ Rsh ─────┼─► preamp ─► StrongARM ─► SR latch ─► q, qb
-          └── EF ─ Rdrop ─────────► bottom pair   (460 MHz)   level shift|   code[3:0]    clk
-                                     1 mA tail                          |
-ibias ─► bias: nbh for every vcc sink, 25 uA to the preamp reference
+inn ──Cc──┤                                  ├─► RL‖CL ─► EF ─ Rsh ─────┼─► preamp ─► StrongARM ─► SR latch ──┬─► q, qb
+          └── EF ─ Rdrop ─────────► bottom pair   (460 MHz)  level shift|    ▲ code[3:0], pedestal (kit buffers)│
+                                     1 mA tail                          |    │                                │ q
+ibias ─► bias: nbh for every vcc sink, 25 uA to the preamp reference    |  threshold_search ◄─────────────────┘
+                                                                        |    ▲ clk, rstn, search, code3 to code0
+                                                                        |    └─► ready, trim3 to trim0
 ```
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| inp, inn | input | vcc | burst input, AC-coupled on chip |
+| clk | input | vdd | decision clock, 50% duty, rising at the end of each burst |
+| search | input | vdd | static mode: low, the code pins set the threshold; high, the start-up search (read at the first edge after the reset release) |
+| rstn | input | vdd | active-low reset, asserted asynchronously; its release, synchronised to clk, starts the search |
+| code3 to code0 | input | vdd | with search low the threshold code, with search high the margin in codes above the found code; code3 is the MSB |
+| ibias | input | | 100 uA sourced into the pin |
+| q, qb | output | vdd | decided bit and its complement, held until the next decision |
+| ready | output | vdd | high from the first rising edge at which q holds a decision made with the final code; q is valid at every rising edge at which ready is high |
+| trim3 to trim0 | output | vdd | the code applied to the preamp, for test and for the system |
+| vcc | supply | | 2.7 V (2.6 to 2.8 V) |
+| vdd | supply | | 1.2 V (1.08 to 1.32 V) |
+| gnd | ground | | common to both domains |
+
+A one is a 2 ns burst of a 7.25 GHz carrier at 40 mV peak differential at the pins, driven through 50 ohm on each side, and drives q high.
+The analog chain (cells/romslicer.sp) takes the logic's trim and pedestal outputs on its code3 to code0 and pedestal pins, through kit buffers, and its q goes back to the logic.
+With search high the input must be quiet from the reset release until ready rises, at most 24 clock edges later.
 
 ## Results
 
@@ -92,22 +114,6 @@ The front-end offset at the preamp input is 10.6 mV sigma, and the comparator of
 doc/crossings.rst (`make crossings`) holds the flatness, margin, decision-time and device-voltage rows at slow_cold, at fast_hot with vdd 1.08 V and vcc 2.6 or 2.8 V, and with slow transistors against best-case passives and fast transistors against worst-case passives.
 Every row is met there except thin_oxide with fast transistors at vdd 1.32 V, for the reason given above.
 At the supply crossings the preamp input common mode is 0.334 V at slow_cold and 0.318 V at fast_hot with vcc 2.8 V and vdd 1.08 V, and 0.290 V at fast_hot with vcc 2.6 V and vdd 1.08 V (operating point of the feoffset bench, schematic).
-
-## Ports
-
-| Port | Direction | Domain | Description |
-|---|---|---|---|
-| inp, inn | input | vcc | burst input, AC-coupled on chip |
-| clk | input | vdd | decision clock, 50% duty, rising at the end of each burst |
-| code3 to code0 | input | vdd | static threshold code, code3 is the MSB |
-| pedestal | input | vdd | held low with the code pins; high lowers the whole code scale by six codes for the start-up search |
-| ibias | input | | 100 uA sourced into the pin |
-| q, qb | output | vdd | decided bit and its complement, held until the next decision |
-| vcc | supply | | 2.7 V (2.6 to 2.8 V) |
-| vdd | supply | | 1.2 V (1.08 to 1.32 V) |
-| gnd | ground | | common to both domains |
-
-A one is a 2 ns burst of a 7.25 GHz carrier at 40 mV peak differential at the pins, driven through 50 ohm on each side, and drives q high.
 
 ## Blocks
 
