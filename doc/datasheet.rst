@@ -16,15 +16,18 @@ Block diagram
 
 ::
 
-                vcc 2.7 V                                                  |  vdd 1.2 V
-  inp ──Cc──┬── Rd (matching delay) ──► quad ──┐                           |
-  inn ──Cc──┤                                  ├─► RL‖CL ─► EF ─ Rsh ──────┼─► preamp ─► StrongARM ─► SR latch ─► q, qb
-            └── EF ─ Rdrop ─────────► bottom pair   (460 MHz)   level shift |   code[3:0]    clk
-                                       1 mA tail                           |
-  ibias ─► bias: nbh for every vcc sink, 25 uA to the preamp reference
+                vcc 2.7 V                                                 |  vdd 1.2 V
+  inp ──Cc──┬── Rd (matching delay) ──► quad ──┐                          |
+  inn ──Cc──┤                                  ├─► RL‖CL ─► EF ─ Rsh ─────┼─► preamp ─► StrongARM ─► SR latch ──┬─► q, qb
+            └── EF ─ Rdrop ─────────► bottom pair   (460 MHz)  level shift|    ▲ code[3:0], pedestal (kit buffers)│
+                                       1 mA tail                          |    │                                │ q
+  ibias ─► bias: nbh for every vcc sink, 25 uA to the preamp reference    |  threshold_search ◄─────────────────┘
+                                                                          |    ▲ clk, rstn, search, code3 to code0
+                                                                          |    └─► ready, trim3 to trim0
 
 The two input paths of the Gilbert cell have matched delays, so the cell squares the burst rather than mixing it.
 The load pole at 460 MHz removes the carrier and keeps the 2 ns envelope.
+The search logic (rtl/threshold_search.sv, about 180 kit standard cells) sets the preamp's code and pedestal through kit buffers, and reads q back.
 
 Pins
 ----
@@ -45,14 +48,18 @@ Pins
      - input
      - vdd
      - decision clock, 50% duty, rising at the end of each burst
+   * - search
+     - input
+     - vdd
+     - static mode: low, the code pins set the threshold; high, the start-up search
+   * - rstn
+     - input
+     - vdd
+     - active-low reset, asserted asynchronously; its release, synchronised to clk, starts the search
    * - code3 to code0
      - input
      - vdd
-     - static threshold code, code3 is the MSB
-   * - pedestal
-     - input
-     - vdd
-     - held low with the code pins; high lowers the whole code scale by six codes for the start-up search
+     - with search low the static threshold code, with search high the margin in codes; code3 is the MSB
    * - ibias
      - input
      -
@@ -61,6 +68,14 @@ Pins
      - output
      - vdd
      - decided bit and its complement, held until the next decision
+   * - ready
+     - output
+     - vdd
+     - high from the first rising edge at which q holds a decision made with the final code; q is valid at every rising edge at which ready is high
+   * - trim3 to trim0
+     - output
+     - vdd
+     - the code applied to the preamp
    * - vcc
      - supply
      -
