@@ -36,7 +36,7 @@ def test_committed_includes_are_current(tmp_path):
     stimulus.main(["--out", str(tmp_path)])
     from pathlib import Path
     committed = Path(__file__).resolve().parents[1] / "benches" / "stimulus"
-    for name in list(stimulus.PATTERNS) + ["yield_bursts", "yield_levels", "sensitivity_bursts", "startup"]:
+    for name in list(stimulus.PATTERNS) + ["yield_bursts", "yield_levels", "sensitivity_bursts", "startup", "search_bursts"]:
         assert (tmp_path / f"{name}.inc").read_text() == (committed / f"{name}.inc").read_text()
 
 
@@ -85,3 +85,26 @@ def test_startup_envelope_holds_both_amplitudes():
     assert len(full) == len(half) == 2 * sum(stimulus.LEVEL_BITS)
     assert "+ 1.0805e-07 1" in text
     assert "vrstn rstn 0 pwl(0 0 7e-09 0 7.05e-09 {vdd})" in text
+
+
+def test_search_bursts_keep_the_startup_timing_with_one_part():
+    search = stimulus.SEARCH_BURSTS
+    assert search.release == stimulus.STARTUP.release and search.quiet == 27
+    assert search.high_start == 27 and search.low_start == 43 and search.count == 43
+    assert search.part(42) == "high"
+    with pytest.raises(ValueError):
+        search.part(43)
+    assert search.stop == pytest.approx(43 * 4e-9 + 2.2e-9)
+
+
+def test_search_bursts_scale_with_the_amplitude_parameter():
+    text = stimulus.search_bursts_text()
+    ones = [line for line in text.splitlines() if line.startswith("+ ") and line.endswith(" {amplitude/0.04}")]
+    assert len(ones) == 2 * sum(stimulus.LEVEL_BITS)
+    values = {line.split()[-1] for line in text.splitlines() if line.startswith("+ ") and line != "+ )"}
+    assert values == {"0", "{amplitude/0.04}"}
+    # the first burst starts with bit 27, and the deck's second window holds it
+    assert ".param highstart=0 lowstart=1.08e-07" in text
+    assert "+ 1.0805e-07 {amplitude/0.04}" in text and "tstop=1.742e-07" in text
+    with pytest.raises(ValueError):
+        stimulus.search_bursts_text(stimulus.STARTUP)
