@@ -2,6 +2,9 @@
 
 python3 -m measure.record rows CONFIG VALUES_CSV --rows A,B --corners X,Y --title T --command C
 python3 -m measure.record samples SPEC_FOLDER --bench yield --corners X,Y --title T --command C
+python3 -m measure.record searchsens SPEC_FOLDER [--fixed SPEC_FOLDER] --corners X,Y --title T --command C
+python3 -m measure.record startup-samples SPEC_FOLDER --corners X,Y --count N --title T --command C
+python3 -m measure.record startup-runs SPEC_FOLDER --at NAME=VALUE --corners X,Y --title T --command C
 python3 -m measure.record section DOCUMENT SECTION_FILE
 """
 
@@ -15,6 +18,10 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|interrupted due to error|no such command|"
+                     r"^undefined parameter|unable to open", re.I)
+SEARCHSENS = ("least_mv", "fail_mv", "runs", "code", "ready_edge")
+STARTUP = ("bit_errors", "low_bit_errors", "quiet_reads", "code", "ready_edge", "zero_mv")
 
 
 class RecordError(ValueError):
@@ -142,6 +149,133 @@ def samples_record(folder, bench, corners, count):
                        "Highest zero, mV"], table)
 
 
+def log_figures(path):
+    """The figures that a log printed as "name = number", none for a missing log."""
+    path = Path(path)
+    figures = {}
+    if path.is_file():
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                try:
+                    figures[match[1]] = float(match[2])
+                except ValueError:
+                    raise RecordError(f"{path}: {match[1]} is not a number") from None
+    return figures
+
+
+def failure(folder, log):
+    """Why a run left no figure: the last line of its log, or else the first error of its ngspice log."""
+    folder = Path(folder)
+    if (folder / log).is_file():
+        lines = [line.strip() for line in (folder / log).read_text(errors="replace").splitlines() if line.strip()]
+        return lines[-1][:160] if lines else f"{log} is empty"
+    if (folder / "run.log").is_file():
+        for line in (folder / "run.log").read_text(errors="replace").splitlines():
+            if FAILURE.search(line):
+                return line.strip()[:160]
+        return f"no {log}"
+    return "no run" if not folder.is_dir() else "no log"
+
+
+def complete(figures, names):
+    return all(name in figures for name in names)
+
+
+def failures_text(failures):
+    if not failures:
+        return []
+    return ["", "Runs without a figure:", ""] + [f"- {where}: ``{why}``" for where, why in failures]
+
+
+def searchsens_record(folder, corners, fixed=None):
+    table, failures = [], []
+    for corner in corners:
+        run = Path(folder, "searchsens", corner)
+        figures = log_figures(run / "command.log")
+        if complete(figures, SEARCHSENS):
+            cells = [f"{figures['least_mv']:.2f}", f"{figures['fail_mv']:.2f}", f"{figures['runs']:.0f}",
+                     f"{figures['code']:.0f}", f"{figures['ready_edge']:.0f}"]
+        else:
+            cells = ["no figure"] * len(SEARCHSENS)
+            failures.append((f"searchsens at {corner}", failure(run, "command.log")))
+        reference = log_figures(Path(fixed, "sensitivity", corner, "command.log")) if fixed else {}
+        cells.append(f"{reference['transistor_mv']:.2f}" if "transistor_mv" in reference else "no run")
+        table.append([corner, *cells])
+    return list_table(["Corner", "Least burst after the search, mV", "Next lower amplitude tried, fails, mV", "Runs",
+                       "Code applied", "Ready edge", "Least burst at the fixed code, mV"], table) + failures_text(failures)
+
+
+def sample_runs(folder, bench, corner, log, count):
+    """The figures of every mismatch sample of a deck bench at one corner, by sample number."""
+    found = {}
+    for run in Path(folder, bench).glob(f"{corner}_sample_*"):
+        match = SAMPLE.match(run.name)
+        if match and match[1] == corner:
+            found[int(match[2])] = (run, log_figures(run / log))
+    if len(found) > count:
+        raise RecordError(f"{len(found)} samples of {bench} at {corner}, more than {count}")
+    return found
+
+
+def code_span(codes):
+    low, high = min(codes), max(codes)
+    return f"{low:.0f}" if low == high else f"{low:.0f} to {high:.0f}"
+
+
+def errors_text(figures):
+    if figures["bit_errors"] == 0 and figures["low_bit_errors"] == 0:
+        return "decoded"
+    return f"{figures['bit_errors']:.0f} errors at 40 mV and quiet, {figures['low_bit_errors']:.0f} at 20 mV"
+
+
+def startup_samples_record(folder, corners, count, bench="startup"):
+    table, failures = [], []
+    for corner in corners:
+        runs = sample_runs(folder, bench, corner, "post.log", count)
+        good = {number: figures for number, (_, figures) in runs.items() if complete(figures, STARTUP)}
+        failures += [(f"{corner} sample {number}", failure(run, "post.log"))
+                     for number, (run, figures) in sorted(runs.items()) if number not in good]
+        if not good:
+            table.append([corner, f"0 of {count}", f"0 of {count}", str(count)] + ["no figure"] * 5)
+            continue
+        values = list(good.values())
+        lowest, figures = min(good.items(), key=lambda item: (item[1]["zero_mv"], item[0]))
+        table.append([
+            corner,
+            f"{sum(one['low_bit_errors'] == 0 for one in values)} of {count}",
+            f"{sum(one['bit_errors'] == 0 for one in values)} of {count}",
+            str(count - len(good)),
+            code_span([one["code"] for one in values]),
+            f"{max(one['ready_edge'] for one in values):.0f}",
+            f"{min(one['zero_mv'] for one in values):.2f}",
+            f"{max(one['zero_mv'] for one in values):.2f}",
+            f"sample {lowest}, code {figures['code']:.0f}, {errors_text(figures)}",
+        ])
+    return list_table(["Corner", "Decoded at 20 mV", "Decoded at 40 mV", "Runs without a figure", "Codes applied",
+                       "Latest ready edge", "Lowest zero, mV", "Highest zero, mV", "Sample of the lowest zero"],
+                      table) + failures_text(failures)
+
+
+def point_folder(corner, at):
+    """A run folder's name as signoff gives it, for a corner with conditions such as margin=0.0."""
+    return re.sub(r"[^\w.+-]", "_", " ".join([corner, *at]))
+
+
+def startup_runs_record(folder, corners, at=(), bench="startup"):
+    table, failures = [], []
+    for corner in corners:
+        run = Path(folder, bench, point_folder(corner, at))
+        figures = log_figures(run / "post.log")
+        if complete(figures, STARTUP):
+            table.append([corner, *(f"{figures[name]:.0f}" for name in STARTUP[:-1]), f"{figures['zero_mv']:.2f}"])
+        else:
+            table.append([corner] + ["no figure"] * len(STARTUP))
+            failures.append((corner, failure(run, "post.log")))
+    return list_table(["Corner", "Errors at 40 mV and quiet", "Errors at 20 mV", "Quiet reads", "Code applied",
+                       "Ready edge", "Zero level, mV"], table) + failures_text(failures)
+
+
 def titles(lines, mark):
     """Indices of the section titles underlined with mark."""
     return [index for index in range(len(lines) - 1)
@@ -174,9 +308,29 @@ def write_section(document, section):
     document.write_text(replace_section(old, section.read_text()))
 
 
+def search_about(fixed):
+    reference = (f"the transistor_mv of the sensitivity bench in {fixed}" if fixed
+                 else "not given, because no sensitivity run was named")
+    return [
+        "The search logic is co-simulated in Icarus Verilog with margin 1, and the 16 bursts follow a quiet search.",
+        "The least burst is bisected to 1 mV in rounds of three runs, and the next lower amplitude tried fails.",
+        f"The figure at the fixed code is {reference}.",
+        "",
+    ]
+
+
+STARTUP_ABOUT = [
+    "The search logic is co-simulated in Icarus Verilog. Each run searches on a quiet input, then decodes 16 bits at 40 mV"
+    " and 16 bits at 20 mV, and every read with ready high counts.",
+    "The applied code is the found code plus the margin, the ready edge is counted from the release of rstn,"
+    " and the zero level is read at the preamp input during the search.",
+    "",
+]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write a sweep's record as reStructuredText")
-    parser.add_argument("kind", choices=["rows", "samples", "section"])
+    parser.add_argument("kind", choices=["rows", "samples", "searchsens", "startup-samples", "startup-runs", "section"])
     parser.add_argument("source", nargs="+")
     parser.add_argument("--rows", default="")
     parser.add_argument("--bench", default="yield")
@@ -184,6 +338,8 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=40)
     parser.add_argument("--title", default="")
     parser.add_argument("--command", default="")
+    parser.add_argument("--fixed", default="")
+    parser.add_argument("--at", default="")
     args = parser.parse_args(argv)
     if args.kind == "section":
         if len(args.source) != 2:
@@ -201,8 +357,14 @@ def main(argv=None):
         if args.kind == "rows":
             config, values = args.source
             lines = corners_table(config, corners) + [""] + rows_record(config, values, args.rows.split(","), corners)
-        else:
+        elif args.kind == "samples":
             lines = samples_record(args.source[0], args.bench, corners, args.count)
+        elif args.kind == "searchsens":
+            lines = search_about(args.fixed) + searchsens_record(args.source[0], corners, args.fixed or None)
+        elif args.kind == "startup-samples":
+            lines = STARTUP_ABOUT + startup_samples_record(args.source[0], corners, args.count)
+        else:
+            lines = STARTUP_ABOUT + startup_runs_record(args.source[0], corners, args.at.split() if args.at else ())
     except (RecordError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 1

@@ -115,3 +115,113 @@ def test_section_into_a_new_document(tmp_path):
     section.write_text("no title here\n")
     assert record.main(["section", str(document), str(section)]) == 1
     assert record.main(["section", str(document), str(tmp_path / "absent.rst")]) == 1
+
+
+def write_run(folder, log, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / log).write_text(text)
+
+
+def figures_text(**figures):
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+def cells_of(lines):
+    """The rows of a list-table as lists of cells."""
+    rows = []
+    for line in lines:
+        if line.startswith("   * - "):
+            rows.append([line[7:]])
+        elif line.startswith("     - "):
+            rows[-1].append(line[7:])
+    return rows
+
+
+def test_searchsens_beside_the_fixed_code(tmp_path):
+    write_run(tmp_path / "searchsens" / "tt", "command.log",
+              figures_text(runs=3, fail_mv=11.0, least_mv=12.0, code=8, ready_edge=18, cpu_minutes=25.1))
+    write_run(tmp_path / "searchsens" / "fast_hot", "command.log",
+              "searchsens: 3 results for 2 amplitudes\n")
+    write_run(tmp_path / "ber" / "sensitivity" / "tt", "command.log", figures_text(transistor_mv=24.2))
+    lines = record.searchsens_record(tmp_path, ["tt", "fast_hot"], tmp_path / "ber")
+    rows = cells_of(lines)
+    assert rows[1] == ["tt", "12.00", "11.00", "3", "8", "18", "24.20"]
+    assert rows[2] == ["fast_hot"] + ["no figure"] * 5 + ["no run"]
+    assert "- searchsens at fast_hot: ``searchsens: 3 results for 2 amplitudes``" in lines
+    assert cells_of(record.searchsens_record(tmp_path, ["tt"]))[1][-1] == "no run"
+
+
+def test_searchsens_without_a_run_is_recorded(tmp_path):
+    lines = record.searchsens_record(tmp_path, ["slow_cold"])
+    assert cells_of(lines)[1][1] == "no figure"
+    assert "- searchsens at slow_cold: ``no run``" in lines
+    write_run(tmp_path / "searchsens" / "slow_cold", "command.log", "least_mv = 1.2.3\n")
+    with pytest.raises(record.RecordError):
+        record.searchsens_record(tmp_path, ["slow_cold"])
+
+
+def startup_sample(folder, corner, number, **figures):
+    values = {"bit_errors": 0, "low_bit_errors": 0, "quiet_reads": 8, "checked_bits": 24, "code": 8,
+              "ready_edge": 18, "zero_mv": 0.0, "code_delay_ns": 0.29} | figures
+    write_run(folder / "startup" / f"{corner}_sample_{number}", "post.log", "* v(code2) moves\n" + figures_text(**values))
+
+
+def test_startup_samples_count_both_amplitudes_and_find_the_lowest_zero(tmp_path):
+    startup_sample(tmp_path, "slow_cold", 1, code=6, zero_mv=-12.5, low_bit_errors=2)
+    startup_sample(tmp_path, "slow_cold", 2, code=11, zero_mv=9.25, ready_edge=20)
+    startup_sample(tmp_path, "slow_cold", 3, code=8, zero_mv=0.5, bit_errors=1)
+    write_run(tmp_path / "startup" / "slow_cold_sample_4", "run.log", "Error: timestep too small\n")
+    startup_sample(tmp_path, "fast_hot", 1, zero_mv=3.0)
+    startup_sample(tmp_path, "fast_hot", 2, zero_mv=-3.0, code=7)
+    lines = record.startup_samples_record(tmp_path, ["slow_cold", "fast_hot"], 5)
+    rows = cells_of(lines)
+    assert rows[1] == ["slow_cold", "2 of 5", "2 of 5", "2", "6 to 11", "20", "-12.50", "9.25",
+                       "sample 1, code 6, 0 errors at 40 mV and quiet, 2 at 20 mV"]
+    assert rows[2] == ["fast_hot", "2 of 5", "2 of 5", "3", "7 to 8", "18", "-3.00", "3.00",
+                       "sample 2, code 7, decoded"]
+    assert "- slow_cold sample 4: ``Error: timestep too small``" in lines
+
+
+def test_startup_samples_lowest_zero_in_either_order(tmp_path):
+    startup_sample(tmp_path, "tt", 1, zero_mv=-2.0, low_bit_errors=1)
+    startup_sample(tmp_path, "tt", 2, zero_mv=-1.0)
+    assert cells_of(record.startup_samples_record(tmp_path, ["tt"], 2))[1][-1].startswith("sample 1,")
+    startup_sample(tmp_path, "tt", 1, zero_mv=-1.0)
+    startup_sample(tmp_path, "tt", 2, zero_mv=-2.0, low_bit_errors=1)
+    assert cells_of(record.startup_samples_record(tmp_path, ["tt"], 2))[1][-1].startswith("sample 2,")
+
+
+def test_startup_samples_with_no_figure_or_too_many(tmp_path):
+    write_run(tmp_path / "startup" / "tt_sample_1", "post.log", "startup: ready never rises\n")
+    lines = record.startup_samples_record(tmp_path, ["tt"], 2)
+    assert cells_of(lines)[1][:4] == ["tt", "0 of 2", "0 of 2", "2"]
+    assert "- tt sample 1: ``startup: ready never rises``" in lines
+    startup_sample(tmp_path, "tt", 2)
+    startup_sample(tmp_path, "tt", 3)
+    with pytest.raises(record.RecordError):
+        record.startup_samples_record(tmp_path, ["tt"], 2)
+
+
+def test_startup_runs_at_a_condition(tmp_path):
+    assert record.point_folder("tt", ["margin=0.0"]) == "tt_margin_0.0"
+    write_run(tmp_path / "startup" / "tt_margin_0.0", "post.log",
+              figures_text(bit_errors=0, low_bit_errors=3, quiet_reads=8, checked_bits=24, code=7, ready_edge=18,
+                           zero_mv=-0.1498, code_delay_ns=0.29))
+    write_run(tmp_path / "startup" / "tt", "post.log", figures_text(bit_errors=5))
+    lines = record.startup_runs_record(tmp_path, ["tt", "fast_hot"], ["margin=0.0"])
+    rows = cells_of(lines)
+    assert rows[1] == ["tt", "0", "3", "8", "7", "18", "-0.15"]
+    assert rows[2] == ["fast_hot"] + ["no figure"] * 6
+    assert "- fast_hot: ``no run``" in lines
+
+
+def test_new_kinds_from_the_command_line(tmp_path, capsys):
+    startup_sample(tmp_path, "slow_cold", 1)
+    assert record.main(["startup-samples", str(tmp_path), "--corners", "slow_cold", "--count", "2",
+                        "--title", "Start-up search with mismatch", "--command", "make search-sweeps"]) == 0
+    text = capsys.readouterr().out
+    assert text.startswith("Start-up search with mismatch\n=============================\n")
+    assert "``make search-sweeps``" in text and "1 of 2" in text
+    assert record.main(["searchsens", str(tmp_path), "--corners", "tt", "--fixed", str(tmp_path / "ber"),
+                        "--title", "T", "--command", "C"]) == 0
+    assert f"sensitivity bench in {tmp_path / 'ber'}" in capsys.readouterr().out
