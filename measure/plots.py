@@ -3,6 +3,7 @@
 python3 -m measure.plots RUN_FOLDER OUT_FOLDER
 python3 -m measure.plots datasheet BUILD_FOLDER OUT_FOLDER
 python3 -m measure.plots ber BER_CSV OUT_PNG
+python3 -m measure.plots search STARTUP_RUN_FOLDER OUT_PNG
 """
 
 import csv
@@ -12,7 +13,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from measure import edges, record, waveform
+import numpy as np
+
+from measure import edges, record, startup, waveform
 from measure.logs import LogError, flatness_points
 
 CORNERS = ("slow_cold", "tt", "fast_hot")
@@ -20,6 +23,7 @@ CODES = range(16)
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 BER_COLUMNS = ("corner", "amplitude_mv", "bits", "errors", "seed")
+SEARCH_COLUMNS = ["v(clk)", "v(rstn)", "v(q)", "v(ready)", *startup.TRIM, "v(pedestal_logic)"]
 
 
 class PlotError(ValueError):
@@ -157,6 +161,69 @@ def ber_points(curve):
     return measured, bounds
 
 
+def search_timing(time, wave):
+    """Trim code, pedestal, ready and q of a startup run against clock cycles after the release of rstn.
+
+    The first rising edge after the release is cycle 1. Gives the traces, the cycles of the edges at which
+    ready is high and q as read at each of them.
+    """
+    supply = float(wave["v(clk)"].max())
+    rises = edges.crossings(time, wave["v(clk)"], supply / 2, 1)
+    if len(rises) < 3:
+        raise edges.MeasureError(f"{len(rises)} rising clock edges")
+    first = startup.release_edge(time, wave["v(rstn)"], rises, supply)
+    period = float(np.median(np.diff(rises)))
+    code = sum((wave[name] > supply / 2).astype(int) << (3 - index) for index, name in enumerate(startup.TRIM))
+    ready_cycles, reads = [], []
+    for index, edge in enumerate(rises):
+        read = edge - startup.BEFORE
+        if startup.logic_level(time, wave["v(ready)"], read, supply, "ready"):
+            if index < first:
+                raise edges.MeasureError("ready is high before the release of rstn")
+            ready_cycles.append(index - first + 1)
+            reads.append(startup.logic_level(time, wave["v(q)"], read, supply, "q"))
+    if not ready_cycles:
+        raise edges.MeasureError("ready never rises")
+    return {
+        "cycles": (time - rises[first]) / period + 1,
+        "release": float((edges.crossings(time, wave["v(rstn)"], supply / 2, 1)[0] - rises[first]) / period + 1),
+        "code": code,
+        "pedestal": wave["v(pedestal_logic)"] / supply,
+        "ready": wave["v(ready)"] / supply,
+        "q": wave["v(q)"] / supply,
+        "ready_cycles": ready_cycles,
+        "reads": reads,
+    }
+
+
+def plot_search_timing(run_folder, out):
+    run_folder = Path(run_folder)
+    time, wave = waveform.read_wrdata(run_folder / "startup.txt", SEARCH_COLUMNS)
+    timing = search_timing(time, wave)
+    cycles = timing["cycles"]
+
+    plt = pyplot()
+    figure, rows = plt.subplots(4, 1, sharex=True, figsize=(6, 4.2), dpi=100,
+                                gridspec_kw={"height_ratios": [2.2, 1, 1, 1]})
+    rows[0].step(cycles, timing["code"], where="post", color="C0")
+    rows[0].set_ylim(-0.5, 15.5)
+    rows[0].set_yticks([0, 4, 8, 12, 15])
+    rows[0].set_ylabel("trim")
+    for axes, name, color in zip(rows[1:], ("pedestal", "ready", "q"), ("C1", "C2", "C3")):
+        axes.plot(cycles, timing[name], color=color, linewidth=0.9)
+        axes.set_ylim(-0.2, 1.25)
+        axes.set_yticks([0, 1])
+        axes.set_ylabel(name)
+    rows[3].plot(timing["ready_cycles"], timing["reads"], "|", color="black", markersize=7)
+    for axes in rows:
+        axes.axvline(timing["release"], color="gray", linewidth=0.8, linestyle="--")
+        axes.grid(True, alpha=0.3)
+    rows[3].set_xlabel("clock cycles after the release of rstn (dashed)")
+    rows[3].set_xlim(min(-1.0, timing["release"] - 1), float(cycles[-1]))
+    rows[0].set_title(f"Start-up search, {run_folder.name}; ticks on q: edges read with ready high", fontsize=9)
+    save(figure, out)
+
+
 def plot_flatness(run_folder, out):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -270,7 +337,7 @@ def datasheet(build, out):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    usage = __doc__.strip().splitlines()[-3:]
+    usage = __doc__.strip().splitlines()[-4:]
     try:
         if len(argv) == 3 and argv[0] == "datasheet":
             out = Path(argv[2])
@@ -278,6 +345,8 @@ def main(argv=None):
             datasheet(argv[1], out)
         elif len(argv) == 3 and argv[0] == "ber":
             plot_ber(argv[1], argv[2])
+        elif len(argv) == 3 and argv[0] == "search":
+            plot_search_timing(argv[1], argv[2])
         elif len(argv) == 2:
             out = Path(argv[1])
             out.mkdir(parents=True, exist_ok=True)

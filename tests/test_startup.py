@@ -22,20 +22,20 @@ def edge_time(edge):
 
 
 def run(ready_edge=20, final=8, flips=(), shift=0, zero=3e-3, pin_delays=(0.30e-9, 0.25e-9, 0.27e-9, 0.26e-9),
-        ready_fall=None, trim_level=None, edges_kept=None):
-    """Waveforms of a run: rstn released at STARTUP.release, ready rising at E ready_edge, q taking each
-    bit's decision at its own edge (plus shift edges), flips the bits decided wrongly."""
-    count = STARTUP.count + 1 if edges_kept is None else edges_kept
-    time = np.arange(0, (STARTUP.count + 1) * STARTUP.period + STARTUP.burst + 0.2e-9, STEP)
+        ready_fall=None, trim_level=None, edges_kept=None, pattern=STARTUP):
+    """Waveforms of a run of pattern: rstn released at its release, ready rising at E ready_edge, q taking
+    each bit's decision at its own edge (plus shift edges), flips the bits decided wrongly."""
+    count = pattern.count + 1 if edges_kept is None else edges_kept
+    time = np.arange(0, (pattern.count + 1) * pattern.period + pattern.burst + 0.2e-9, STEP)
     wave = {}
 
     clock = np.zeros_like(time)
     for edge in range(count):
-        clock += step(time, edge_time(edge), 0, SUPPLY) - step(time, edge_time(edge) + STARTUP.period / 2, 0, SUPPLY)
+        clock += step(time, edge_time(edge), 0, SUPPLY) - step(time, edge_time(edge) + pattern.period / 2, 0, SUPPLY)
     wave["v(clk)"] = clock
-    wave["v(rstn)"] = step(time, STARTUP.release, 0, SUPPLY)
+    wave["v(rstn)"] = step(time, pattern.release, 0, SUPPLY)
 
-    first = STARTUP.first_edge
+    first = pattern.first_edge
     rose = first + ready_edge - 1
     ready = step(time, edge_time(rose) + 0.3e-9, 0, SUPPLY)
     if ready_fall is not None:
@@ -60,9 +60,9 @@ def run(ready_edge=20, final=8, flips=(), shift=0, zero=3e-3, pin_delays=(0.30e-
         wave[startup.CODE_PINS[index]] = pin
 
     # q holds the decision of edge k from 0.5 ns after it
-    decisions = [STARTUP.expected(bit) if bit < STARTUP.count else 0 for bit in range(STARTUP.count + 2)]
+    decisions = [pattern.expected(bit) if bit < pattern.count else 0 for bit in range(pattern.count + 2)]
     q = np.zeros_like(time)
-    for edge in range(STARTUP.count + 1):
+    for edge in range(pattern.count + 1):
         source = edge - shift
         bit = decisions[source] if 0 <= source < len(decisions) else 0
         bit ^= edge in flips
@@ -70,7 +70,7 @@ def run(ready_edge=20, final=8, flips=(), shift=0, zero=3e-3, pin_delays=(0.30e-
     wave["v(q)"] = q
     wave["v(qb)"] = SUPPLY - q
 
-    before = step(time, STARTUP.release, -5e-3, zero)
+    before = step(time, pattern.release, -5e-3, zero)
     wave["v(xdut.prep)"] = 0.3 + 0.5 * (before + step(time, edge_time(rose) + 1e-9, 0, 7e-3))
     wave["v(xdut.pren)"] = 0.3 - 0.5 * (before + step(time, edge_time(rose) + 1e-9, 0, 7e-3))
     return time, wave
