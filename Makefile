@@ -18,11 +18,16 @@ DATASHEET_CORNERS := slow_cold,tt,fast_hot
 COSIM := build/cosim/threshold_search.vvp
 STARTUP_MARGIN0 := build/startup-margin0
 
+SEARCH_SWEEPS := build/search-sweeps
+SEARCH_CONFIG := sweeps/romslicer.toml
+SEARCH_SAMPLE_CORNERS := slow_cold,fast_hot
+SEARCH_PLOT := build/search-plot
+
 FLOW := build/flow
 FLOW_GDS := $(FLOW)/results/ihp-sg13g2/threshold_search/base/6_final.gds
 
 .PHONY: prbs test model-test search check signoff stimulus layout layout-plot pending clean crossings sweeps ber \
-	datasheet flow flow-plot cosim startup-margin0
+	datasheet flow flow-plot cosim startup-margin0 search-sweeps search-plot
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -114,6 +119,36 @@ startup-margin0: layout cosim
 	rm -rf $(STARTUP_MARGIN0)
 	-signoff sim signoff/romslicer.toml startup --corner slow_cold,tt,fast_hot --at margin=0 -j 3 \
 	  --out $(STARTUP_MARGIN0)
+
+# outside CI, and every run gets its record, failures too. searchsens runs three decks at once itself.
+# The least burst at the fixed code is read from the sensitivity runs of make ber, where they exist.
+search-sweeps: layout cosim
+	rm -rf $(SEARCH_SWEEPS)
+	-signoff sim $(SEARCH_CONFIG) searchsens --corner tt,fast_hot -j 8 --out $(SEARCH_SWEEPS)/searchsens
+	-signoff sim $(SEARCH_CONFIG) startup --corner $(SEARCH_SAMPLE_CORNERS) --samples 40 -j 8 \
+	  --out $(SEARCH_SWEEPS)/samples
+	-signoff sim $(SEARCH_CONFIG) startup --corner slow_cold,tt,fast_hot --at margin=0 -j 8 \
+	  --out $(SEARCH_SWEEPS)/margin0
+	$(PYTHON) -m measure.record searchsens $(SEARCH_SWEEPS)/searchsens/spec --fixed $(BER)/spec \
+	  --corners tt,fast_hot --title "Least burst after the start-up search" \
+	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/searchsens.rst
+	$(PYTHON) -m measure.record startup-samples $(SEARCH_SWEEPS)/samples/spec --corners $(SEARCH_SAMPLE_CORNERS) \
+	  --count 40 --title "Start-up search with mismatch" \
+	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/samples.rst
+	$(PYTHON) -m measure.record startup-runs $(SEARCH_SWEEPS)/margin0/spec --at margin=0.0 \
+	  --corners slow_cold,tt,fast_hot --title "Start-up search with margin 0" \
+	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/margin0.rst
+	for part in searchsens samples margin0; do \
+	  $(PYTHON) -m measure.record section doc/sweeps.rst $(SEARCH_SWEEPS)/$$part.rst || exit 1; \
+	done
+
+# doc/search_timing.png from the startup run in RUN, or else from a typical run made here first
+search-plot: layout cosim
+ifeq ($(RUN),)
+	rm -rf $(SEARCH_PLOT)
+	$(SIM) startup --corner tt --out $(SEARCH_PLOT)
+endif
+	$(PYTHON) -m measure.plots search $(or $(RUN),$(SEARCH_PLOT)/spec/startup/tt) doc/search_timing.png
 
 pending:
 	@echo "open items (signoff/pending):"
