@@ -617,4 +617,10 @@ Plots
    The model takes its parameters from the block runs of run ber, and its noise is the comparator's input-referred noise, an estimate from .noise of the comparator alone.
    A point with no error is drawn as an upper bound at one over the number of bits. ``python3 -m measure.plots ber build/ber/ber.csv doc/ber.png`` draws it, and doc/sweeps.rst holds the record.
 
+.. figure:: search_timing.png
+
+   Trim code, pedestal, ready and q during the start-up search with margin 1 at tt, against clock cycles after the release of rstn, with a tick on q at each edge read with ready high.
+   The search finds code 7 and applies code 8 over the pedestal, ready rises at the 18th edge, and then the 16 bits at 40 mV and the 16 bits at 20 mV are read without error.
+   ``make search-plot`` at cf85453 runs the startup bench (``signoff sim signoff/romslicer.toml startup --corner tt``) on the schematic front end and the extracted core with the search logic co-simulated, and draws the plot.
+
 The plots of run sheet are drawn by ``python3 -m measure.plots datasheet build/datasheet doc`` in the same make target.

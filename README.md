@@ -182,6 +182,7 @@ The decision time is held to the specification's 1.5 ns at every corner in signo
 | feoffset | benches/feoffset.sp | squarer and level-shift offset at the preamp input with no input: offset_mv | 0.02 |
 | sensitivity | measure/sensitivity.py with benches/sensitivity_frontend.cir, sensitivity_comparator.cir, sensitivity_chain.cir and the decision deck | block runs that give the model its parameters, then the least amplitude that decodes 16 bits, on the whole chain and on the model, each bisected to 1 mV in rounds of three amplitudes run side by side: transistor_mv, model_mv, error_pct | about 20 in all, 5 to 7 minutes of wall time (tt) |
 | startup | benches/startup.sp | whole chain with the search logic co-simulated, search with margin 1 on a quiet input, then 16 bits at 40 mV and 16 bits at 20 mV: bit_errors, low_bit_errors, quiet_reads, checked_bits, code, ready_edge, zero_mv, code_delay_ns, pin_mv | 11 to 12 (see below) |
+| searchsens | measure/searchsens.py with the startup deck and benches/stimulus/search_bursts.inc, in sweeps/romslicer.toml (outside CI) | the startup deck with the level bits once after the search, at margin 1: the least amplitude that decodes, bisected to 1 mV in rounds of three runs side by side: least_mv, fail_mv, runs, code, ready_edge, zero_mv, cpu_minutes | about 8 a run, 24.5 in all at tt |
 
 The sign-off run of signoff/romslicer.toml makes about 160 CPU minutes of runs, most of them the 40 samples each of yield and offset at slow_cold and the four prbs runs.
 The yield bench is a command bench with two decks that include the same sample header, so the front end and the comparator carry one mismatch draw.
@@ -205,6 +206,20 @@ With margin 1 the search finds code 7 at every corner and applies code 8, ready 
 The zero level at the preamp input during the search is -0.14, -0.15 and -0.16 mV, and the code pins move 0.42, 0.29 and 0.21 ns after the edge at slow_cold, tt and fast_hot (0.53, 0.36 and 0.26 ns for code3, whose switch is the largest, at its first change).
 With margin 0 (`make startup-margin0`) code 7 is applied and every read is again correct.
 These figures are from `signoff sim signoff/romslicer.toml startup --corner slow_cold,tt,fast_hot -j 3` at cf7ce3e, with the schematic front end and the extracted comparator.
+
+The searchsens bench finds the least burst that decodes after the search with margin 1.
+Each trial runs the startup deck with benches/stimulus/search_bursts.inc in place of its stimulus: the same release of rstn and quiet search, then the 16 level bits once at the trial amplitude, which ends the run at 174 ns.
+The deck still calibrates its source for 40 mV, and the stimulus scales the envelope by the parameter `amplitude` over 40 mV, so one include serves every trial.
+A trial decodes when every read with ready high is right, the quiet zeros and the 16 bits alike.
+The amplitudes are bisected to 1 mV with the rounds of three runs of the sensitivity bench, and the first round is placed a millivolt either side of the figure expected for the process (10, 12 and 15 mV for ss, tt and ff).
+At tt the search finds code 7 and applies code 8 over the pedestal, ready rises at the 18th edge, and the least burst is 12 mV against 24.2 mV at the fixed code 8 with no search. At 11 mV every one of the 16 bits is read as zero.
+That bisection took 3 runs and 24.5 CPU minutes (`signoff sim sweeps/romslicer.toml searchsens --corner tt` at cf85453).
+
+`make search-sweeps` runs searchsens at tt and fast_hot, the startup bench with 40 mismatch samples at slow_cold and fast_hot (the seeds of every other 40-sample run, each sample searching for its own code), and the startup bench at margin 0 at every corner, all with `-j 8`, and writes their records into doc/sweeps.rst.
+A run without a figure is recorded with the last line of its log.
+The least burst at the fixed code is read beside each searchsens figure from the sensitivity runs of `make ber` in build/ber, and the record says "no run" where there are none.
+The sweep takes about 1050 CPU minutes, almost all of it the 85 startup runs (12.5 CPU minutes each at slow_cold), since `--samples 40` runs the nominal corner beside its samples.
+In a trial of the sample runs (`signoff sim sweeps/romslicer.toml startup --corner slow_cold --samples 2 -j 2` at cf85453), sample 1 has a zero level of -3.4 mV and applies code 7, and sample 2 has -16.0 mV, applies code 4 and raises ready one edge later, at the 19th, and both decode their 16 bits at 20 mV and at 40 mV.
 
 The startup figure is the user time of its ngspice at slow_cold (10.0 to 11.3 at tt and fast_hot), sampled from /proc in three such runs of the three corners side by side.
 On the same machine a 40 ns prbs run costs the same 2.8 CPU seconds per simulated nanosecond, and the startup run simulates 238 ns against the 514 ns of a prbs run, so in the CI run above it would cost near 6 CPU minutes a corner.
@@ -277,6 +292,8 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 | `make model-test` | compiles the model in Icarus Verilog and runs model/check_bench.sv on tests/cases/model_tt.params |
 | `make cosim` | compiles rtl/threshold_search.sv into build/cosim/threshold_search.vvp for the startup deck |
 | `make startup-margin0` | the startup bench at the three corners with a margin of 0 codes, into build/startup-margin0 (outside CI) |
+| `make search-sweeps` | searchsens at tt and fast_hot, the startup bench with 40 samples at slow_cold and fast_hot and at margin 0 at every corner, recorded in doc/sweeps.rst (outside CI) |
+| `make search-plot` | draws doc/search_timing.png from the startup run folder given as RUN, or else from a typical startup run that it makes first |
 | `make sweeps` | 40-sample yield at fast_hot and typical, recorded in doc/sweeps.rst (outside CI) |
 | `make crossings` | the corner crossings, recorded in doc/crossings.rst (outside CI) |
 | `make ber` | bit-error ratio against burst amplitude from the model at tt and fast_hot, recorded in doc/sweeps.rst (outside CI) |
