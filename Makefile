@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 MODEL := model/squarer.sv model/levelshift.sv model/comparator.sv model/romslicer.sv
 BER := build/ber
-BER_CORNERS := tt,fast_hot
+BER_CORNERS := slow_cold,tt,fast_hot
 BER_SIM := $(SIM) sensitivity noise fenoise --corner $(BER_CORNERS) -j 8 --out $(BER)
 
 CROSSINGS := slow_cold,fast_hot_vdd108_vcc260,fast_hot_vdd108_vcc280,slow_cold_bcs_passives,fast_hot_wcs_passives
@@ -95,14 +95,15 @@ ber:
 	$(PYTHON) -m measure.record section doc/sweeps.rst $(BER)/record.rst
 
 # outside CI. The codes bench runs three decks at once itself, so its corners go one at a time.
-# doc/ber.png needs build/ber/ber.csv from make ber, and the last step fails without it.
+# doc/ber.png needs build/ber/ber.csv from make ber and build/ber/ber_search.csv from make search-sweeps,
+# and the last step fails without them.
 datasheet: layout
 	signoff sim signoff/romslicer.toml yield decision --corner $(DATASHEET_CORNERS) --samples 0 -j 3 \
 	  --out $(DATASHEET)/nominal
 	signoff sim signoff/romslicer.toml offset --corner slow_cold --samples 40 -j 3 --out $(DATASHEET)/offset
 	signoff sim datasheet/romslicer.toml codes --corner $(DATASHEET_CORNERS) -j 1 --out $(DATASHEET)/codes
 	$(PYTHON) -m measure.plots datasheet $(DATASHEET) doc
-	$(PYTHON) -m measure.plots ber build/ber/ber.csv doc/ber.png
+	$(PYTHON) -m measure.plots ber build/ber/ber.csv doc/ber.png build/ber/ber_search.csv
 
 # outside CI. The last run is removed first, because the flow skips any step whose results look newer than its inputs.
 flow:
@@ -122,15 +123,16 @@ startup-margin0: layout cosim
 
 # outside CI, and every run gets its record, failures too. searchsens runs three decks at once itself.
 # The least burst at the fixed code is read from the sensitivity runs of make ber, where they exist.
+# outside CI; the search-mode bit-error record reads the runs of make ber, which must come first
 search-sweeps: layout cosim
 	rm -rf $(SEARCH_SWEEPS)
-	-signoff sim $(SEARCH_CONFIG) searchsens --corner tt,fast_hot -j 8 --out $(SEARCH_SWEEPS)/searchsens
+	-signoff sim $(SEARCH_CONFIG) searchsens --corner slow_cold,tt,fast_hot -j 8 --out $(SEARCH_SWEEPS)/searchsens
 	-signoff sim $(SEARCH_CONFIG) startup --corner $(SEARCH_SAMPLE_CORNERS) --samples 40 -j 8 \
 	  --out $(SEARCH_SWEEPS)/samples
 	-signoff sim $(SEARCH_CONFIG) startup --corner slow_cold,tt,fast_hot --at margin=0 -j 8 \
 	  --out $(SEARCH_SWEEPS)/margin0
 	$(PYTHON) -m measure.record searchsens $(SEARCH_SWEEPS)/searchsens/spec --fixed $(BER)/spec \
-	  --corners tt,fast_hot --title "Least burst after the start-up search" \
+	  --corners slow_cold,tt,fast_hot --title "Least burst after the start-up search" \
 	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/searchsens.rst
 	$(PYTHON) -m measure.record startup-samples $(SEARCH_SWEEPS)/samples/spec --corners $(SEARCH_SAMPLE_CORNERS) \
 	  --count 40 --title "Start-up search with mismatch" \
@@ -138,9 +140,11 @@ search-sweeps: layout cosim
 	$(PYTHON) -m measure.record startup-runs $(SEARCH_SWEEPS)/margin0/spec --at margin=0.0 \
 	  --corners slow_cold,tt,fast_hot --title "Start-up search with margin 0" \
 	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/margin0.rst
+	$(PYTHON) -m measure.ber $(BER) --corners $(BER_CORNERS) --margin 1 --command "$(BER_SIM)"
 	for part in searchsens samples margin0; do \
 	  $(PYTHON) -m measure.record section doc/sweeps.rst $(SEARCH_SWEEPS)/$$part.rst || exit 1; \
 	done
+	$(PYTHON) -m measure.record section doc/sweeps.rst $(BER)/record_search.rst
 
 # doc/search_timing.png from the startup run in RUN, or else from a typical run made here first
 search-plot: layout cosim

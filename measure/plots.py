@@ -2,7 +2,7 @@
 
 python3 -m measure.plots RUN_FOLDER OUT_FOLDER
 python3 -m measure.plots datasheet BUILD_FOLDER OUT_FOLDER
-python3 -m measure.plots ber BER_CSV OUT_PNG
+python3 -m measure.plots ber BER_CSV OUT_PNG [SEARCH_BER_CSV]
 python3 -m measure.plots search STARTUP_RUN_FOLDER OUT_PNG
 """
 
@@ -305,19 +305,25 @@ def plot_codes(codes_folder, levels_folder, out, margin=None):
     save(figure, out)
 
 
-def plot_ber(ber_path, out):
-    curves = read_ber(ber_path)
+def plot_ber(ber_path, out, search_path=None):
+    """Waterfalls at the fixed code, and with the start-up search (dashed) when its record is given."""
+    sets = [(read_ber(ber_path), "-", "code 8")]
+    if search_path is not None:
+        sets.append((read_ber(search_path), "--", "search"))
 
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
-    ordered = [name for name in CORNERS if name in curves] + sorted(set(curves) - set(CORNERS))
-    for index, corner in enumerate(ordered):
-        color = colors[index % len(colors)]
-        measured, bounds = ber_points(curves[corner])
-        axes.plot(*zip(*measured) if measured else ([], []), marker="o", markersize=4, color=color, label=corner)
-        if bounds:
-            axes.plot(*zip(*bounds), "v", color=color, markersize=6, markerfacecolor="none")
+    for curves, style, mode in sets:
+        ordered = [name for name in CORNERS if name in curves] + sorted(set(curves) - set(CORNERS))
+        for corner in ordered:
+            color = colors[(CORNERS.index(corner) if corner in CORNERS else len(CORNERS)) % len(colors)]
+            measured, bounds = ber_points(curves[corner])
+            label = corner if search_path is None else f"{corner}, {mode}"
+            axes.plot(*zip(*measured) if measured else ([], []), style, marker="o", markersize=4, color=color,
+                      label=label)
+            if bounds:
+                axes.plot(*zip(*bounds), "v", color=color, markersize=6, markerfacecolor="none")
     axes.plot([], [], "v", color="gray", markerfacecolor="none", label="no error, below 1/bits")
     axes.set_yscale("log")
     axes.set_xlabel("burst amplitude at the pins (mV peak)")
@@ -343,8 +349,8 @@ def main(argv=None):
             out = Path(argv[2])
             out.mkdir(parents=True, exist_ok=True)
             datasheet(argv[1], out)
-        elif len(argv) == 3 and argv[0] == "ber":
-            plot_ber(argv[1], argv[2])
+        elif len(argv) in (3, 4) and argv[0] == "ber":
+            plot_ber(argv[1], argv[2], argv[3] if len(argv) == 4 else None)
         elif len(argv) == 3 and argv[0] == "search":
             plot_search_timing(argv[1], argv[2])
         elif len(argv) == 2:

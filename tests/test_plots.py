@@ -37,6 +37,11 @@ def test_ber_plot_is_written(tmp_path):
     out = tmp_path / "ber.png"
     plots.plot_ber(CASES / "ber_small.csv", out)
     assert out.read_bytes().startswith(PNG)
+    both = tmp_path / "both.png"
+    plots.plot_ber(CASES / "ber_small.csv", both, CASES / "ber_small.csv")
+    assert both.read_bytes().startswith(PNG)
+    with pytest.raises(plots.PlotError):
+        plots.plot_ber(CASES / "ber_small.csv", tmp_path / "bad.png", CASES / "ber_garbled.csv")
 
 
 def write_log(folder, name, lines):
