@@ -14,7 +14,9 @@ let sourceamp = 0.04/pingain
 alterparam amp = $&sourceamp
 reset
 
-tran 4p $&tstop 0 4p
+* a 6 ps step reads the pin peak 0.3% low and leaves the decisions, power and common mode as a
+* 4 ps step has them, at two thirds of the time points
+tran 6p $&tstop 0 6p
 let pindiff = v(inp)-v(inn)
 meas tran pinpeak max pindiff from=$&period to=$&tstop
 let pin_mv = pinpeak*1000

@@ -77,7 +77,9 @@ alterparam amp = $&sourceamp
 alterparam calibrate = 0
 reset
 
-tran 4p $&tstop 0 4p
+* a 6 ps step reads the pin peak 0.3% low and leaves the decisions, power and common mode as a
+* 4 ps step has them, at two thirds of the time points
+tran 6p $&tstop 0 6p
 let pindiff = v(inp)-v(inn)
 meas tran highpeak max pindiff from=$&highstart to=$&lowstart
 meas tran lowpeak max pindiff from=$&lowstart to=$&tstop
