@@ -105,6 +105,31 @@ At code 8 the trip point sits in this window of levels at the preamp input at th
 The threshold LSB is about 5.0, 5.4 and 5.8 mV at the three corners (half the difference of the trip points at codes 7 and 9, decision bench on the schematic).
 Codes 1 to 3 lie within the offset spread of the front end and comparator together, so a part can decide ones with no input, and at code 0 the offset alone decides.
 
+## Start-up search
+
+With search high the logic measures each part's zero level on a quiet input and applies a trip point a pin-set margin of codes above it, with a six-code pedestal in the preamp that lowers the scale while it runs (datasheet, section Start-up threshold search).
+The startup bench runs the whole chain on transistors (schematic front end, extracted comparator) with rtl/threshold_search.sv co-simulated in Icarus Verilog through XSPICE d_cosim.
+clk, rstn, search, the code pins and q enter the logic through adc_bridge instances at vdd/2, and trim, pedestal and ready leave it through d_buffer instances at the clock-to-output of the kit's sg13g2_dfrbp_1 (0.29, 0.19 and 0.13 ns at 1.08, 1.2 and 1.32 V, picked from vdd) and dac_bridge instances with 50 ps edges.
+trim and pedestal then drive the preamp through the kit's sg13g2_buf_1, which signoff brings in as transistors from the kit's standard-cell SPICE.
+Icarus runs once in a process and XSPICE starts it again at every analysis, so the deck leaves the logic out of its AC calibration and puts it in by the reset before the transient.
+rstn is released between two edges, the input stays quiet through the search, and the first burst ends at the 26th edge after the release, two edges after the latest ready.
+From the first edge at which ready is high every q read counts: the quiet zeros and 16 bits at 40 mV in bit_errors (the row startup), and 16 bits at 20 mV in low_bit_errors (the row startup_low).
+
+| Figure (startup bench, margin 1) | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| bit_errors, quiet reads and 16 bits at 40 mV | 0 | 0 | 0 |
+| low_bit_errors, 16 bits at 20 mV | 0 | 0 | 0 |
+| applied code (c0 + 1) | 8 | 8 | 8 |
+| first edge with ready high, after the first edge after the release | 24 | 24 | 24 |
+| zero level at the preamp input during the search, mV | -0.14 | -0.15 | -0.16 |
+| delay from the clock edge to the code pins at the preamp, ns | 0.42 | 0.29 | 0.21 |
+
+The figures are from `signoff sim signoff/romslicer.toml startup --corner slow_cold,tt,fast_hot -j 3` at 3eee801, with a 4 ps step; at 6 ps the typical run reads the same bits, code and ready edge, a zero level 0.1 uV apart and a code delay 1.3 ps shorter.
+The code delay is taken at the first trim change, to the last code pin to cross vdd/2. code3, whose switch is the largest, moves 0.53, 0.36 and 0.26 ns after the edge at its first change.
+
+The least burst that decodes 16 bits after the search, bisected to 1 mV on the same chain with the logic (searchsens, `make search-sweeps`), is 11, 12 and 15 mV at slow_cold, tt and fast_hot, against 20.0, 24.2 and 30.0 mV at code 8 without the search (sensitivity bench, `make ber`).
+doc/sweeps.rst holds those records, 40 mismatch samples at slow_cold and at fast_hot that each decode 16 bits at 20 mV after their own search, the startup runs at margin 0, and the bit-error waterfall of the model in search mode.
+
 ## Mismatch, sweeps and crossings
 
 With 40 mismatch samples the whole of each sample is drawn, front end and extracted comparator together, and the comparator is then fed the worst levels of its own front end.
@@ -127,6 +152,7 @@ At the supply crossings the preamp input common mode is 0.334 V at slow_cold and
 | srlatch | cells/srlatch.sp | cross-coupled keepers set through two inverter stages, every source on a rail |
 | comparator | cells/comparator.sp | preamp, strongarm and srlatch, drawn as one core |
 | romslicer | cells/romslicer.sp | wiring of the blocks |
+| threshold_search | rtl/threshold_search.sv | start-up search logic in kit standard cells, which drives the code and pedestal pins |
 
 Each current that is copied from ibias in the vcc domain flows in an sg13_hv_nmos of 1 um length on the bias line nbh, 50 uA per 20 um of width.
 The level-shift sinks are lv NMOS self-cascodes, whose current comes from the replica. The replica senses its current with an sg13_hv_pmos mirror, which the plan did not list for that block, because a diode-connected NMOS at the bottom of the replica divider would have added a VGS term to the common mode.
@@ -155,23 +181,59 @@ The pins are labelled in the top cell:
 | q, qb | Metal3 |
 | vdd, gnd | Metal2 |
 
-The figures below are from the same CI run, `signoff run signoff/comparator.toml` on the drawn core (SIGNOFF PASS). The decision times and trip points are from the decision bench on the extracted netlist. The schematic figures beside them are from `signoff sim signoff/comparator.toml decision --schematic`, which simulates the same netlists without wire loads.
+The figures below are from `signoff run signoff/comparator.toml` on the drawn core with the pedestal (SIGNOFF PASS). The decision times and trip points at code 8 are from the decision bench on the extracted netlist. The schematic figures beside them are from `signoff sim signoff/comparator.toml decision --schematic` at a15f3a3, before the pedestal was added, which simulates the same netlists without wire loads.
 
 | Check or row | Result |
 |---|---|
 | DRC, the PDK's KLayout deck | 0 violations |
-| LVS | match, 53 devices and 12 ports |
-| wiring capacitance of the extraction (comparator.wiring_fF) | 266.2 fF |
-| area (comparator.area_um2), 61.6 by 67.6 um | 4164 um2 |
+| LVS | match, 57 devices and 13 ports |
+| wiring capacitance of the extraction (comparator.wiring_fF) | 292.1 fF |
+| area (comparator.area_um2), 69.7 by 67.6 um | 4709 um2 |
 | planted fault latch_inputs_open | caught by LVS |
 
 | Corner | decision_time, extracted, ns | schematic, ns | trip point, extracted, mV | schematic, mV |
 |---|---|---|---|---|
-| slow_cold | 0.880 | 0.669 | 40.1 | 40.0 |
+| slow_cold | 0.879 | 0.669 | 40.2 | 40.0 |
 | tt | 0.566 | 0.393 | 41.7 | 42.4 |
 | fast_hot | 0.407 | 0.303 | 45.0 | 44.8 |
 
+Before the pedestal was added the extracted core tripped at 40.14, 41.71 and 44.96 mV at code 8 (decision bench at a15f3a3), and after it at 40.17, 41.71 and 44.96 mV, so the pin mode is unchanged. The core grew from 61.6 to 69.7 um in width.
+
 The decision time is held to the specification's 1.5 ns at every corner in signoff/comparator.toml.
+
+## Search logic
+
+rtl/threshold_search.sv is the start-up search in synthesisable SystemVerilog, with the ports clk, rstn, search, code[3:0], q, trim[3:0], pedestal and ready (the sequence is in the datasheet under Start-up threshold search).
+Its release of rstn passes a two-stage synchroniser, every output comes straight from a flip-flop, and each trial settles for three periods before its two decisions are counted.
+
+The search bench (measure/searchbench.py, the `search` bench of signoff/romslicer.toml, also `make search`) compiles the logic with the real-number model and model/search_bench.sv in Icarus Verilog and runs it twice, with the parameters of tests/cases/model_tt.params and of tests/cases/model_slow_cold.params, whose bias-line kicks have opposite signs.
+It moves the zero level over plus and minus 3 sigma of the front-end offset and beyond both ends of the scale, and across every code boundary in 0.1 mV steps at margins 0 and 1. It covers margins 0 to 15, noise at 0.5 mV rms (the comparator and front-end estimate at fast_hot) and three times it, a burst at every edge of the search, a reset at every edge, a change of search while it runs, bursts on the decisions that the pipeline must leave out, and the pin mode at all 16 codes.
+From the first edge at which ready is high it checks every q read: decided with the final code, and zero on a quiet input.
+model/search_reset.sv drives every input, q included, unknown through reset, keeps q unknown for five periods after the release, and counts the unknown outputs at every edge.
+The bench prints `failures` (the failed checks of both parameter sets) and `unknown_outputs`, which the rows search_bench and search_reset hold at 0.
+
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow for ihp-sg13g2 (`make flow`, and the `flow` bench in CI), with the constraints of flow/constraint.sdc and the settings of flow/config.mk.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| clock | 4 ns, CORNERS slow and fast, derate 0.95 early and 1.05 late | 250 Mbit/s, at both kit corners |
+| q | arrives 0.41 to 0.88 ns after the clock edge, driven like an inv_1 | the SR latch's output stage |
+| trim3 to trim0, pedestal | at the preamp 0.1 to 0.5 ns after the edge; 10, 7, 5.5, 5.5 and 8.5 fF | each loads its switch and the dummy switch (1.49 fF per um of width at 0.13 um), with 4 fF of wire |
+| ready | within 2 ns of the edge; 10 fF | read by the system at the next edge |
+| search, code3 to code0, rstn | one period, no hold check | static pins set before the release; rstn clears every flip-flop directly and the release is synchronised |
+
+Port delays count from the mean arrival of the clock tree at the registers, which the comparator's clock is taken to share.
+
+| Figure of the routed block (flow bench) | slow | fast |
+|---|---|---|
+| setup slack, ns | 0.0545 | 0.3166 |
+| hold slack, ns | 0.2821 | 0.0580 |
+
+Router, antenna and placement violations are 0. The block holds 180 cells in 9435 um2 of core inside a die of 140 by 140 um, the least that the kit's power ring takes, and one flow run takes about 2.5 minutes on 2 cores.
+
+![Routed search logic](doc/search_layout.png)
+
+The plot is drawn from the flow's final GDS by `make flow-plot`.
 
 ## Benches
 
@@ -197,38 +259,6 @@ A CPU minute is one minute of one ngspice thread, read from the file times of th
 The bursts are set to 40 mV at the pins by an AC run of the same circuit before each transient, and each bench prints the pin amplitude it applied.
 The PWL envelopes in benches/stimulus are generated by `python3 -m measure.stimulus`.
 The measurements (PRBS7, bit checking, levels at the clock edges, decision time, ripple, device stress) are in the `measure` package, with tests in tests/.
-
-The startup deck runs rtl/threshold_search.sv in Icarus Verilog through an XSPICE d_cosim instance (the simulation library ivlng) inside the transistor chain of the prbs bench.
-clk, rstn, search, the margin pins and q enter the logic through adc_bridge instances at vdd/2.
-trim3 to trim0, pedestal and ready leave it through d_buffer instances set to the clock-to-output of the kit's sg13g2_dfrbp_1 at light load (0.29, 0.19 and 0.13 ns at 1.08, 1.2 and 1.32 V, picked from vdd), then dac_bridge instances with 50 ps edges.
-trim and pedestal then drive the preamp through sg13g2_buf_1, whose transistor netlist signoff takes from the kit's standard-cell SPICE when a deck instantiates a kit cell by name.
-The .vvp is built under build/cosim by `make cosim`, which `make check` runs before signoff, from the RTL as it is, with the default timescale of 1 ps given in an iverilog command file.
-Icarus can run only once in a process, and XSPICE starts it again at every analysis, so the logic is left out of the AC calibration by a parameter (`calibrate`) and put in by the reset before the transient.
-rstn is released at 7 ns, between two clock edges, and the first burst ends at the 26th edge after the release, two edges after the latest ready that the logic allows (24).
-The post step reads q just before every edge at which ready is high, from the first, and counts a burst bit that is not read with ready high as an error.
-code_delay_ns is taken from the clock edge to the last code pin crossing vdd/2 at the first trim change, which writes 7 over the reset code 0 and leaves code3 low.
-
-With margin 1 the search finds code 7 at every corner and applies code 8, ready rises at the 18th edge after the release, and the 8 quiet reads, the 16 bits at 40 mV and the 16 bits at 20 mV decode without error.
-The zero level at the preamp input during the search is -0.14, -0.15 and -0.16 mV, and the code pins move 0.42, 0.29 and 0.21 ns after the edge at slow_cold, tt and fast_hot (0.53, 0.36 and 0.26 ns for code3, whose switch is the largest, at its first change).
-With margin 0 (`make startup-margin0`) code 7 is applied and every read is again correct.
-These figures are from `signoff sim signoff/romslicer.toml startup --corner slow_cold,tt,fast_hot -j 3` at cf7ce3e, with the schematic front end and the extracted comparator.
-
-The searchsens bench finds the least burst that decodes after the search with margin 1.
-Each trial runs the startup deck with benches/stimulus/search_bursts.inc in place of its stimulus: the same release of rstn and quiet search, then the 16 level bits once at the trial amplitude, which ends the run at 174 ns.
-The deck still calibrates its source for 40 mV, and the stimulus scales the envelope by the parameter `amplitude` over 40 mV, so one include serves every trial.
-A trial decodes when every read with ready high is right, the quiet zeros and the 16 bits alike.
-The amplitudes are bisected to 1 mV with the rounds of three runs of the sensitivity bench, and the first round is placed a millivolt either side of the figure expected for the process (10, 12 and 15 mV for ss, tt and ff).
-At tt the search finds code 7 and applies code 8 over the pedestal, ready rises at the 18th edge, and the least burst is 12 mV against 24.2 mV at the fixed code 8 with no search. At 11 mV every one of the 16 bits is read as zero.
-That bisection took 3 runs and 24.5 CPU minutes (`signoff sim sweeps/romslicer.toml searchsens --corner tt` at cf85453).
-
-`make search-sweeps` runs searchsens at tt and fast_hot, the startup bench with 40 mismatch samples at slow_cold and fast_hot (the seeds of every other 40-sample run, each sample searching for its own code), and the startup bench at margin 0 at every corner, all with `-j 8`, and writes their records into doc/sweeps.rst.
-A run without a figure is recorded with the last line of its log.
-The least burst at the fixed code is read beside each searchsens figure from the sensitivity runs of `make ber` in build/ber, and the record says "no run" where there are none.
-The sweep takes about 1050 CPU minutes, almost all of it the 85 startup runs (12.5 CPU minutes each at slow_cold), since `--samples 40` runs the nominal corner beside its samples.
-In a trial of the sample runs (`signoff sim sweeps/romslicer.toml startup --corner slow_cold --samples 2 -j 2` at cf85453), sample 1 has a zero level of -3.4 mV and applies code 7, and sample 2 has -16.0 mV, applies code 4 and raises ready one edge later, at the 19th, and both decode their 16 bits at 20 mV and at 40 mV.
-
-The startup figure is the user time of its ngspice at slow_cold (10.0 to 11.3 at tt and fast_hot), sampled from /proc in three such runs of the three corners side by side.
-On the same machine a 40 ns prbs run costs the same 2.8 CPU seconds per simulated nanosecond, and the startup run simulates 238 ns against the 514 ns of a prbs run, so in the CI run above it would cost near 6 CPU minutes a corner.
 
 ## Model
 
@@ -301,9 +331,11 @@ The first bit is a lead-in zero and is not checked.
 | +max_errors=N | 0, no limit | stop once this many errors are counted |
 | +period=S, +burst=S | 4e-9, 2e-9 | bit period and burst length |
 | +levels | | print the noise-free comparator input, after its pole, at each sampling instant |
+| +pedestal=N | 0 | pedestal off (0) or on (1) |
 
 measure/model.py runs it from Python (`decodes`, `sensitivity`), and measure/ber.py makes the bit-error record of `make ber`.
-tests/cases/model_tt.params is a test input with rounded values. The model's own parameters come from the sensitivity bench, which writes them from the block runs of its corner into model.params in its run folder.
+tests/cases/model_tt.params and tests/cases/model_slow_cold.params are test inputs with values rounded from sensitivity bench runs at those corners; at slow_cold the bias line kicks the other way (bias_kick -0.0076 per unit, bias_time 1.6 ns). The model's own parameters come from the sensitivity bench, which writes them from the block runs of its corner into model.params in its run folder.
+With the search, measure/ber.py applies the code that the search settles on for the model's own quiet level (the lowest code whose trip point with the pedestal lies above shift_offset, plus the margin) with the pedestal on.
 
 ## Use
 
@@ -317,16 +349,19 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 | `make layout-plot` | draws the core and plots it into doc/comparator_layout.png |
 | `make check` | runs the tests and the model check, draws the comparator core, builds the search logic for co-simulation, then runs `signoff run` on every configuration in signoff/ |
 | `make model-test` | compiles the model in Icarus Verilog and runs model/check_bench.sv on tests/cases/model_tt.params |
+| `make search` | runs the search bench and its reset test into build/search |
+| `make flow` | takes the search logic through the kit's stock OpenROAD flow into build/flow |
+| `make flow-plot` | plots the routed search logic into doc/search_layout.png |
 | `make cosim` | compiles rtl/threshold_search.sv into build/cosim/threshold_search.vvp for the startup deck |
 | `make startup-margin0` | the startup bench at the three corners with a margin of 0 codes, into build/startup-margin0 (outside CI) |
-| `make search-sweeps` | searchsens at tt and fast_hot, the startup bench with 40 samples at slow_cold and fast_hot and at margin 0 at every corner, recorded in doc/sweeps.rst (outside CI) |
+| `make search-sweeps` | searchsens at every corner, the startup bench with 40 samples at slow_cold and fast_hot and at margin 0 at every corner, and the model's bit-error ratio with the search, recorded in doc/sweeps.rst (outside CI; needs `make ber` first) |
 | `make search-plot` | draws doc/search_timing.png from the startup run folder given as RUN, or else from a typical startup run that it makes first |
 | `make sweeps` | 40-sample yield at fast_hot and typical, recorded in doc/sweeps.rst (outside CI) |
 | `make crossings` | the corner crossings, recorded in doc/crossings.rst (outside CI) |
-| `make ber` | bit-error ratio against burst amplitude from the model at tt and fast_hot, recorded in doc/sweeps.rst (outside CI) |
-| `make datasheet` | the runs behind the datasheet plots, and the plots (outside CI; the waterfall needs `make ber` first) |
+| `make ber` | the sensitivity, noise and fenoise benches at every corner, then the bit-error ratio against burst amplitude from the model at code 8, recorded in doc/sweeps.rst (outside CI) |
+| `make datasheet` | the runs behind the datasheet plots, and the plots (outside CI; the waterfall needs `make ber` and `make search-sweeps` first) |
 
-`.ci/run` installs make, patch and iverilog from Debian and the Python packages (numpy, scipy, pytest and matplotlib from PyPI), runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL.
+`.ci/run` installs make, patch, iverilog and time from Debian and the Python packages (numpy, scipy, pytest and matplotlib from PyPI), checks for the OpenROAD flow under `$FLOW_HOME`, runs `make check`, prints its wall time and its CPU minutes (user and system time of every run), prints signoff/pending and fails on SIGNOFF FAIL.
 The corners and limits are in signoff/romslicer.limits.toml, a copy of the locked file, and the project's own rows are in signoff/romslicer.toml and signoff/comparator.toml.
-The planted faults are the matching-delay resistors drawn ten times too long (caught by one_margin), the squarer load capacitors drawn ten times too large, which puts the squarer pole near 70 MHz (caught by one_margin; the front-end block run of the sensitivity bench then gives the model a squarer_pole of 138 MHz and a squarer_gain of 74 against 437 MHz and 103, because the step no longer settles in its windows), and a via left out between the preamp outputs and the StrongARM inputs in the layout script (caught by LVS).
-Design failures and their fixes are kept in doc/failures.rst, and the reviews of the plan and of the first release in doc/design_review.rst.
+The planted faults are the matching-delay resistors drawn ten times too long (caught by one_margin), the squarer load capacitors drawn ten times too large, which puts the squarer pole near 70 MHz (caught by one_margin; the front-end block run of the sensitivity bench then gives the model a squarer_pole of 138 MHz and a squarer_gain of 74 against 437 MHz and 103, because the step no longer settles in its windows), a via left out between the preamp outputs and the StrongARM inputs in the layout script (caught by LVS), and the search logic counting q one edge early, from the edge right after it writes a trial (caught by the search bench).
+Design failures and their fixes are kept in doc/failures.rst, and the reviews of the plans and releases in doc/design_review.rst.
