@@ -344,6 +344,144 @@ The codes bench runs the comparator deck of the sensitivity bench, and at code 8
 The decision bench drives its input through 5 kohm at 0.25 V of common mode and reads 40.1, 41.7 and 45.0 mV at code 8. The yield bench bisects with the same input at both decisions and reads 39.7, 41.4 and 44.9 mV, and the one_margin and zero_margin rows use that value.
 The margins above are for nominal devices. With mismatch, every one of 40 samples decodes at code 8 at each of the three corners (yield row and doc/sweeps.rst).
 
+Start-up threshold search
+-------------------------
+
+With search high the threshold is found at start-up rather than set by the pins.
+The search logic measures the part's own zero level with the input quiet and sets the trip point a pin-set number of codes, the margin, above it.
+Because the zero level of each part is measured, the trip point no longer has to clear the spread of the zero level over mismatch and corners, which is what sets code 8 about 41 mV above a nominal zero.
+
+While search is high a pedestal current of six units flows into the other preamp load and lowers the whole code scale by six codes, so that the search can also place the trip point just above the zero level of a part with a negative offset.
+The pedestal and its switch have matching dummies on the other load, as the code array has.
+With search low the pedestal is off and every figure of the pin mode is unchanged: the trip point at code 8 is 40.17, 41.71 and 44.96 mV at slow_cold, tt and fast_hot, against 40.14, 41.71 and 44.96 mV before the pedestal was added (decision bench, extracted core).
+
+.. list-table:: Trip point with the pedestal on, mV (decision deck, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 6
+     - Code 15
+     - Code 0, pedestal off
+     - Code 15, pedestal off
+   * - slow_cold
+     - -30.07
+     - -0.43
+     - 38.53
+     - -0.43
+     - 76.27
+   * - tt
+     - -31.70
+     - -0.40
+     - 47.16
+     - -0.31
+     - 81.20
+   * - fast_hot
+     - -33.82
+     - -0.18
+     - 51.45
+     - -0.27
+     - 88.01
+
+Code 6 with the pedestal lands on the code-0 trip point within 0.1 mV, so the pedestal is six codes deep at every corner.
+At slow_cold the top of the scale is compressed with the pedestal on (38.5 mV at code 15), because the code switches lose gate drive at the higher preamp output common mode (see Pedestal at the top of the code scale in the design failures).
+
+Sequence
+~~~~~~~~
+
+The search is a successive approximation of four steps, one bit a step from code3 down.
+Each step applies a trial code with the bit under test clear and every lower bit set, and asks whether the quiet input decides zero there.
+A step counts as zero only when both of its decisions are zero, because the comparator's memory after a one makes decisions alternate for a zero level just above a trip point.
+The search finds c0, the lowest code at which both decisions are zero, and applies min(15, c0 + margin), with no wrap-around.
+
+The code path is a pipeline: a code applied after one edge reaches the preamp 0.2 to 0.5 ns later, decides at the next edge, and is read from q at the edge after that.
+Every trial settles for three periods before its first counted decision, because a code step leaves the bias line of the unit sources disturbed for several periods (see Code path through the bias line in the design failures).
+
+.. list-table:: Search with the reset released between edges; E1 is the first rising edge after the release
+   :header-rows: 1
+
+   * - Edge
+     - Action
+   * - E1, E2
+     - the release passes the two-stage synchroniser; every output holds its reset value (trim 0, pedestal off, ready low)
+   * - E3
+     - search is read, the pedestal turns on and the first trial (code 7) is applied
+   * - E6, E7
+     - the two decisions of the first trial, read from q at E7 and E8; a one in either sets code3 of the result
+   * - E8, E13, E18
+     - the trials for code2, code1 and code0 are applied, each decided at its own third and fourth edges
+   * - E23
+     - the final code is applied
+   * - E24
+     - ready rises; the decision at E24 is the first made with the final code
+   * - E25
+     - the first edge at which ready is high; q read there and at every later edge is valid
+
+The search therefore ends 24 edges after the first edge that follows the release, 96 ns at 250 MHz. A release that lands in the setup window of the synchroniser's first stage can add one edge.
+With search low, trim follows the code pins from E3, the pedestal stays off, ready rises at E4, and q is valid from E5.
+rstn low clears trim, pedestal and ready at once, whatever q is, and its release repeats the search.
+search is read once, at E3; a change while the search runs takes effect at the next reset.
+
+.. figure:: search_timing.png
+
+   Trim code, pedestal, ready and q during the start-up search with margin 1 at tt, against clock cycles after the release of rstn, with a tick on q at each edge read with ready high.
+   The search applies code 8 over the pedestal, ready rises at the 24th edge, and the quiet reads, the 16 bits at 40 mV and the 16 bits at 20 mV are read without error.
+   The run is ``signoff sim signoff/romslicer.toml startup --corner tt`` on the schematic front end and the extracted core with the search logic co-simulated, drawn by ``make search-plot``.
+
+Margin and quiet input
+~~~~~~~~~~~~~~~~~~~~~~
+
+The margin is the number of codes between c0 and the applied code.
+The trip point then lies between about margin codes less 1 mV and margin + 1 codes above the part's zero level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Trip point above the zero level at tt
+     - Use
+   * - 0
+     - 0 to 5.2 mV
+     - not for operation: a quiet input can decode ones where the zero level lies just below trip(c0)
+   * - 1
+     - 4.2 to 10.4 mV
+     - the operating margin, about ten times the noise estimate of 0.42 mV rms
+   * - 2 and more
+     - another 5.2 mV a code
+     - larger bursts (see below), at the cost of sensitivity
+
+The input must be quiet from the release of rstn until ready is high.
+A burst during the search can only raise the code, never lower it, so sensitivity is lost until the next reset, and a reset repeats the search.
+A part whose zero level lies below the bottom of the scale with the pedestal (more than 2.6 sigma low at slow_cold) finds code 0 and keeps a larger distance to its zero level.
+A part whose zero level lies above the top of the scale keeps trim at 15 and raises ready, as at code 8 without the search.
+
+With the search the trip point sits a few millivolts above the zero level, so a large one leaves enough at the next edge to be read as a one when a zero follows it.
+In the model at tt (tests/cases/model_tt.params, noise off, the 16-bit level pattern) margin 1 decodes bursts up to 82 mV and fails from 85 mV, margin 2 decodes up to 150 mV, and margin 3 and code 8 without the search decode at 500 mV.
+This limit has not been run on transistors.
+
+Sensitivity with the search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Least burst amplitude that decodes the 16-bit level pattern, mV peak differential at the pins, bisected to 1 mV
+   :header-rows: 1
+
+   * - Corner
+     - With the search, margin 1
+     - Code 8, no search
+   * - slow_cold
+     - 11
+     - 20.0
+   * - tt
+     - 12
+     - 24.2
+   * - fast_hot
+     - 15
+     - 30.0
+
+Both columns are from the whole chain on transistors (schematic front end, extracted core). The search column is from the searchsens bench of ``make search-sweeps``, which runs the start-up deck with the logic co-simulated and the 16 bits at the trial amplitude after the search. The code-8 column is from the sensitivity bench of ``make ber``.
+Each figure decodes, and the amplitude 1 mV below it fails.
+At every corner the search applies code 8 over the pedestal to the nominal part, whose zero level lies within 0.2 mV of zero.
+
 Results
 -------
 
