@@ -762,18 +762,16 @@ Plots
 
 .. figure:: comparator_layout.png
 
-   The drawn comparator core, 61.6 by 67.6 um, plotted from the layout by ``make layout-plot``.
+   The drawn comparator core with the pedestal, 69.7 by 67.6 um, plotted from the layout by ``make layout-plot``.
+
+.. figure:: search_layout.png
+
+   The search logic after the kit's stock OpenROAD flow, 180 cells in a die of 140 by 140 um, plotted from the flow's final GDS by ``make flow-plot``.
 
 .. figure:: ber.png
 
-   Bit-error ratio against burst amplitude at the pins from the model, PRBS15 at 250 Mbit/s and code 8, at tt and fast_hot.
-   The model takes its parameters from the block runs of run ber, and its noise is the comparator's input-referred noise, an estimate from .noise of the comparator alone.
-   A point with no error is drawn as an upper bound at one over the number of bits. ``python3 -m measure.plots ber build/ber/ber.csv doc/ber.png`` draws it, and doc/sweeps.rst holds the record.
-
-.. figure:: search_timing.png
-
-   Trim code, pedestal, ready and q during the start-up search with margin 1 at tt, against clock cycles after the release of rstn, with a tick on q at each edge read with ready high.
-   The search finds code 7 and applies code 8 over the pedestal, ready rises at the 18th edge, and then the 16 bits at 40 mV and the 16 bits at 20 mV are read without error.
-   ``make search-plot`` at cf85453 runs the startup bench (``signoff sim signoff/romslicer.toml startup --corner tt``) on the schematic front end and the extracted core with the search logic co-simulated, and draws the plot.
+   Bit-error ratio against burst amplitude at the pins from the model, PRBS15 at 250 Mbit/s, at code 8 (solid) and with the start-up search at margin 1 (dashed), at every corner.
+   The model takes its parameters from the block runs of run ber, and its noise is the comparator's and the front end's input-referred noise added in quadrature, both estimates from .noise.
+   A point with no error is drawn as an upper bound at one over the number of bits. ``python3 -m measure.plots ber build/ber/ber.csv doc/ber.png build/ber/ber_search.csv`` draws it, and doc/sweeps.rst holds the records.
 
 The plots of run sheet are drawn by ``python3 -m measure.plots datasheet build/datasheet doc`` in the same make target.
