@@ -482,6 +482,10 @@ Both columns are from the whole chain on transistors (schematic front end, extra
 Each figure decodes, and the amplitude 1 mV below it fails.
 At every corner the search applies code 8 over the pedestal to the nominal part, whose zero level lies within 0.2 mV of zero.
 
+With mismatch, 40 samples at slow_cold and 40 at fast_hot (``make search-sweeps``) each find their own code and then decode their 16 bits at 20 mV and at 40 mV without error.
+Their zero levels at the preamp input spread from -23.0 to 20.6 mV at slow_cold and from -22.2 to 17.9 mV at fast_hot, and the applied codes from 3 to 12 and from 3 to 11.
+The sample with the lowest zero level applies code 3 and decodes, and no sample reaches the bottom of the scale.
+
 Results
 -------
 

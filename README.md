@@ -128,7 +128,10 @@ The figures are from `signoff sim signoff/romslicer.toml startup --corner slow_c
 The code delay is taken at the first trim change, to the last code pin to cross vdd/2. code3, whose switch is the largest, moves 0.53, 0.36 and 0.26 ns after the edge at its first change.
 
 The least burst that decodes 16 bits after the search, bisected to 1 mV on the same chain with the logic (searchsens, `make search-sweeps`), is 11, 12 and 15 mV at slow_cold, tt and fast_hot, against 20.0, 24.2 and 30.0 mV at code 8 without the search (sensitivity bench, `make ber`).
-doc/sweeps.rst holds those records, 40 mismatch samples at slow_cold and at fast_hot that each decode 16 bits at 20 mV after their own search, the startup runs at margin 0, and the bit-error waterfall of the model in search mode.
+With 40 mismatch samples at slow_cold and at fast_hot (`make search-sweeps`, the seeds of every other 40-sample run) every sample decodes its quiet reads, its 16 bits at 40 mV and its 16 bits at 20 mV after its own search.
+Their zero levels spread from -23.0 to 20.6 mV at slow_cold and from -22.2 to 17.9 mV at fast_hot (10.6 and 9.9 mV sigma), the applied codes from 3 to 12 and 3 to 11, and ready is high from the 24th edge in every run. The sample with the lowest zero level, sample 34 at both corners, applies code 3 and decodes.
+At margin 0 every corner applies code 7 to the nominal part and decodes.
+doc/sweeps.rst holds those records and the bit-error waterfall of the model with the search.
 
 ## Mismatch, sweeps and crossings
 
