@@ -4,6 +4,8 @@
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 ibias 0 ibias dc 100u
+* the source's own output resistance; without it the operating point can settle with the pin diverged
+rbias ibias 0 100meg
 
 * bursts through 50 ohm a side
 bsourcep burstp 0 v=0.5*amp*v(env)*sin(2*pi*carrier*time)

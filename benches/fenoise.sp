@@ -13,6 +13,8 @@ romslicer front-end noise at the preamp input, an estimate from .noise
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 ibias 0 ibias dc 100u
+* the source's own output resistance; without it the operating point can settle with the pin diverged
+rbias ibias 0 100meg
 
 * quiet input, real 50 ohm source on each side
 vquiet quiet 0 dc 0 ac 1

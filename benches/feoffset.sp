@@ -6,6 +6,8 @@ romslicer front-end offset at the preamp input, no input
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 ibias 0 ibias dc 100u
+* the source's own output resistance; without it the operating point can settle with the pin diverged
+rbias ibias 0 100meg
 vclock clk 0 0
 rsourcep inp 0 50
 rsourcen inn 0 50

@@ -4,6 +4,8 @@ romslicer squarer flatness from 6 to 8.5 GHz
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 ibias 0 ibias dc 100u
+* the source's own output resistance; without it the operating point can settle with the pin diverged
+rbias ibias 0 100meg
 
 * carrier through 50 ohm a side, with the ac source for calibration
 vcarrierp carrierp 0 dc 0 sin(0 {amp} {freq})
@@ -21,6 +23,11 @@ rsourcen sourcen inn 50
 xdut inp inn 0 code3 code2 code1 code0 pedestal ibias q qb vcc vdd 0 romslicer
 xloadq q vdd digitalload
 xloadqb qb vdd digitalload
+
+* probes into the squarer outputs, idle during the carrier runs
+.param probe=0 step=0
+iprobep 0 xdut.sqp dc 0 ac {probe} pulse(0 {step} 5n 0.1n 0.1n 256n 1)
+iproben 0 xdut.sqn dc 0 ac {probe} 180 pulse(0 {-step} 5n 0.1n 0.1n 256n 1)
 
 .control
 set num_threads=1
@@ -63,5 +70,39 @@ end
 let one_mv = $onemv
 let shift_gain = $shiftgain
 print one_mv shift_gain
+
+* level-shift gain from the squarer outputs to the preamp inputs
+alterparam probe = 1u
+reset
+ac dec 10 100k 1g
+let shift = mag((v(xdut.prep)-v(xdut.pren))/(v(xdut.sqp)-v(xdut.sqn)))
+meas ac gain_1m find shift at=1e6
+meas ac gain_100m find shift at=1e8
+let shift_gain_1m = gain_1m
+let shift_gain_100m = gain_100m
+let shift_step_pct = 100*(gain_100m/gain_1m-1)
+let shift_flatness_pct = abs(shift_step_pct)
+print shift_gain_1m shift_gain_100m shift_step_pct shift_flatness_pct
+
+* A dense stretch of strong bursts moves the mean of the squarer outputs by about half a volt,
+* so the outputs are stepped by that for 256 ns and the preamp input is read 4 ns after the
+* step ends, where the next burst would be decided.
+alterparam probe = 0
+alterparam amp = 0
+alterparam step = 243u
+reset
+tran 20p 300n 0 50p
+let sqstep = v(xdut.sqp)-v(xdut.sqn)
+let prestep = v(xdut.prep)-v(xdut.pren)
+meas tran sqbefore find sqstep at=4n
+meas tran sqheld find sqstep at=260n
+meas tran prebefore find prestep at=4n
+meas tran preafter find prestep at=265.2n
+meas tran prelate find prestep at=300n
+let step_mv = (sqheld-sqbefore)*1000
+let tail_mv = (preafter-prebefore)*1000
+let tail_late_mv = (prelate-prebefore)*1000
+let tail_abs_mv = abs(tail_mv)
+print step_mv tail_mv tail_late_mv tail_abs_mv
 .endc
 .end

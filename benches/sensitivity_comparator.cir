@@ -9,6 +9,8 @@
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
 ibias 0 ibias dc 100u
+* the source's own output resistance; without it the operating point can settle with the pin diverged
+rbias ibias 0 100meg
 xbias ibias nbh ipre vcc vdd 0 bias
 
 * vd plus first for the first decision, vd plus above from just after it until tstep, then vd

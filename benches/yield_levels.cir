@@ -7,6 +7,8 @@
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}
 ibias 0 ibias dc 100u
+* the source's own output resistance; without it the operating point can settle with the pin diverged
+rbias ibias 0 100meg
 xbias ibias nbh ipre vcc vdd 0 bias
 
 * the levels through the output network of the level shift: follower emitter resistance, then the

@@ -1,6 +1,6 @@
-.subckt levelshift inp inn outp outn nbh vcc gnd
+.subckt levelshift inp inn outp outn nbh vcc vdd gnd
 
-* followers
+* input followers
 xfollowpa collectorp inp emitterp gnd npn13G2 Nx=1 ; 8 instances: follower vbe offset near 1 mv
 xfollowpb collectorp inp emitterp gnd npn13G2 Nx=1 ; 8 instances: follower vbe offset near 1 mv
 xfollowpc collectorp inp emitterp gnd npn13G2 Nx=1 ; 8 instances: follower vbe offset near 1 mv
@@ -17,29 +17,44 @@ xfollowne collectorn inn emittern gnd npn13G2 Nx=1 ; 8 instances: follower vbe o
 xfollownf collectorn inn emittern gnd npn13G2 Nx=1 ; 8 instances: follower vbe offset near 1 mv
 xfollowng collectorn inn emittern gnd npn13G2 Nx=1 ; 8 instances: follower vbe offset near 1 mv
 xfollownh collectorn inn emittern gnd npn13G2 Nx=1 ; 8 instances: follower vbe offset near 1 mv
-xcollectorp vcc collectorp gnd rppd w=2u l=25u ; 0.5 v drop keeps vce under 1.4 v overdriven
-xcollectorn vcc collectorn gnd rppd w=2u l=25u ; 0.5 v drop keeps vce under 1.4 v overdriven
 
-* the collectors are held for edges, since the bypass current would otherwise saturate a follower
-xholdp collectorp vcc cap_cmim w=25.8u l=25.8u ; 1 pf, 3.3 ns with the collector resistor
-xholdn collectorn vcc cap_cmim w=25.8u l=25.8u ; 1 pf, 3.3 ns with the collector resistor
+* The follower current follows the drop and changes fourfold over the corners, so a resistor
+* would move the collector. A pmos diode holds the collector a vsg below vcc, as the base
+* sits a load drop below it, and vce stays near 0.8 v for a swing of either sign.
+xcollectorp collectorp collectorp vcc vcc sg13_lv_pmos w=120u l=0.5u ng=12 ; vce 0.81 to 0.71 v, 0.3 to 1.33 v overdriven
+xcollectorn collectorn collectorn vcc vcc sg13_lv_pmos w=120u l=0.5u ng=12 ; vce 0.81 to 0.71 v, 0.3 to 1.33 v overdriven
 
-* shift resistors and bypass
-* the bottom plates sit on the emitters, away from the preamp inputs
-xshiftp1 emitterp shiftp gnd rppd w=4u l=60u ; two units, 1.2 v drop at 150 ua
-xshiftp2 shiftp outp gnd rppd w=4u l=60u ; two units, 1.2 v drop at 150 ua
-xshiftn1 emittern shiftn gnd rppd w=4u l=60u ; two units, 1.2 v drop at 150 ua
-xshiftn2 shiftn outn gnd rppd w=4u l=60u ; two units, 1.2 v drop at 150 ua
-xbypassp outp emitterp cap_cmim w=68.6u l=68.6u ; 7 pf against the sink and preamp capacitance
-xbypassn outn emittern cap_cmim w=68.6u l=68.6u ; 7 pf against the sink and preamp capacitance
+* drop resistors, unbypassed so that one path carries the envelope from dc up
+xdropp emitterp middlep gnd rppd w=2u l=22.3u ; 2.9 kohm, with the middle node a pole near 1 ghz
+xdropn emittern middlen gnd rppd w=2u l=22.3u ; 2.9 kohm, with the middle node a pole near 1 ghz
 
-* sinks
-xsinkp outp sinkgate cascodep gnd sg13_lv_nmos w=320u l=1u ng=4 ; self-cascode, lifts the output resistance
-xsinklowp cascodep sinkgate gnd gnd sg13_lv_nmos w=160u l=5u ng=4 ; 800 um2, holds the upper device saturated at hot
-xsinkn outn sinkgate cascoden gnd sg13_lv_nmos w=320u l=1u ng=4 ; self-cascode, lifts the output resistance
-xsinklown cascoden sinkgate gnd gnd sg13_lv_nmos w=160u l=5u ng=4 ; 800 um2, holds the upper device saturated at hot
+* drop sinks, the replica current times four
+xsinkp middlep sinkgate sinksourcep gnd sg13_hv_nmos w=20u l=2u ng=4 ; thick oxide, the middle node passes 1.32 v overdriven
+xsinkn middlen sinkgate sinksourcen gnd sg13_hv_nmos w=20u l=2u ng=4 ; thick oxide, the middle node passes 1.32 v overdriven
+xdegenp sinksourcep gnd gnd rppd w=1u l=2u ; 0.04 to 0.14 v, more would take the sink's headroom at fast_hot
+xdegenn sinksourcen gnd gnd rppd w=1u l=2u ; 0.04 to 0.14 v, more would take the sink's headroom at fast_hot
 
-* replica of the squarer load and follower
+* output followers, collectors on vdd so that vce never passes vdd
+xoutpa vdd middlep outp gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutpb vdd middlep outp gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutpc vdd middlep outp gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutpd vdd middlep outp gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutpe vdd middlep outp gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutpf vdd middlep outp gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutpg vdd middlep outp gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutph vdd middlep outp gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutna vdd middlen outn gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutnb vdd middlen outn gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutnc vdd middlen outn gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutnd vdd middlen outn gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutne vdd middlen outn gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutnf vdd middlen outn gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutng vdd middlen outn gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xoutnh vdd middlen outn gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
+xloadp outp loadgate gnd gnd sg13_lv_nmos w=80u l=2u ng=8 ; output resistance far above the follower's 1/gm
+xloadn outn loadgate gnd gnd sg13_lv_nmos w=80u l=2u ng=8 ; output resistance far above the follower's 1/gm
+
+* replica of the squarer load
 xload1 vcc load1 gnd rppd w=4u l=15.6u ; squarer load unit, ten in series for 50 ua
 xload2 load1 load2 gnd rppd w=4u l=15.6u ; squarer load unit, ten in series for 50 ua
 xload3 load2 load3 gnd rppd w=4u l=15.6u ; squarer load unit, ten in series for 50 ua
@@ -50,39 +65,47 @@ xload7 load6 load7 gnd rppd w=4u l=15.6u ; squarer load unit, ten in series for 
 xload8 load7 load8 gnd rppd w=4u l=15.6u ; squarer load unit, ten in series for 50 ua
 xload9 load8 load9 gnd rppd w=4u l=15.6u ; squarer load unit, ten in series for 50 ua
 xload10 load9 replicain gnd rppd w=4u l=15.6u ; squarer load unit, ten in series for 50 ua
-xreplicasink replicain nbh gnd gnd sg13_hv_nmos w=20u l=1u ng=4 ; one unit, a tenth of the squarer half tail
-xreplicaa mirrorin replicain replicaout gnd npn13G2 Nx=1 ; two instances, follower current density
-xreplicab mirrorin replicain replicaout gnd npn13G2 Nx=1 ; two instances, follower current density
-xupper1 replicaout upper1 gnd rppd w=4u l=60u ; series unit, eight make four times the shift resistor
-xupper2 upper1 upper2 gnd rppd w=4u l=60u ; series unit, eight make four times the shift resistor
-xupper3 upper2 upper3 gnd rppd w=4u l=60u ; series unit, eight make four times the shift resistor
-xupper4 upper3 upper4 gnd rppd w=4u l=60u ; series unit, eight make four times the shift resistor
-xupper5 upper4 upper5 gnd rppd w=4u l=60u ; series unit, eight make four times the shift resistor
-xupper6 upper5 upper6 gnd rppd w=4u l=60u ; series unit, eight make four times the shift resistor
-xupper7 upper6 upper7 gnd rppd w=4u l=60u ; series unit, eight make four times the shift resistor
-xupper8 upper7 replicatap gnd rppd w=4u l=60u ; series unit, eight make four times the shift resistor
-xlower replicatap gnd gnd rppd w=4u l=100u ; preamp common mode at 0.19 of the emitter
+xreplicadrop replicain replicasink gnd rppd w=1u l=115u ; 30 kohm, sink vds near the squarer tail's
+xreplicasink replicasink nbh gnd gnd sg13_hv_nmos w=20u l=1u ng=4 ; one unit, a tenth of the squarer half tail
 
-* replica current to the sinks
+* replica of one side at a quarter of its current
+xreplicaa mirrorin replicain replicaemitter gnd npn13G2 Nx=1 ; two instances, follower current density
+xreplicab mirrorin replicain replicaemitter gnd npn13G2 Nx=1 ; two instances, follower current density
+xreplicadrop1 replicaemitter replica1 gnd rppd w=2u l=22.3u ; four drop resistors in series
+xreplicadrop2 replica1 replica2 gnd rppd w=2u l=22.3u ; four drop resistors in series
+xreplicadrop3 replica2 replica3 gnd rppd w=2u l=22.3u ; four drop resistors in series
+xreplicadrop4 replica3 replicamiddle gnd rppd w=2u l=22.3u ; four drop resistors in series
+xreplicaouta replicamiddle replicamiddle floor gnd npn13G2 Nx=1 ; two instances, output follower density
+xreplicaoutb replicamiddle replicamiddle floor gnd npn13G2 Nx=1 ; two instances, output follower density
+
+* The replica ends in an nmos diode, so the drop takes all of the emitter voltage above a vbe
+* and a vgs, and the outputs sit at that vgs (0.32 to 0.24 v) with no loop.
+xfloor floor floor gnd gnd sg13_lv_nmos w=60u l=1u ng=6 ; weak inversion, 0.29 v at 37 ua
 xmirrorin mirrorin mirrorin vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ; wide, low vsg keeps the replica vce up
-xmirrorout sinkgate mirrorin vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ; copies the replica current
-xreference sinkgate sinkgate referencelow gnd sg13_lv_nmos w=80u l=1u ; one finger of the upper sink
-xreferencelow referencelow sinkgate gnd gnd sg13_lv_nmos w=40u l=5u ; one finger of the lower sink, 1:4
+xmirrorsink sinkgate mirrorin vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ; copies the replica current
+xmirrorload loadgate mirrorin vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ; copies the replica current
+xsinkreference sinkgate sinkgate sinkreferencelow gnd sg13_hv_nmos w=5u l=2u ; one finger of a drop sink
+xsinkdegen1 sinkreferencelow sinkdegen1 gnd rppd w=1u l=2u ; four degeneration resistors in series
+xsinkdegen2 sinkdegen1 sinkdegen2 gnd rppd w=1u l=2u ; four degeneration resistors in series
+xsinkdegen3 sinkdegen2 sinkdegen3 gnd rppd w=1u l=2u ; four degeneration resistors in series
+xsinkdegen4 sinkdegen3 gnd gnd rppd w=1u l=2u ; four degeneration resistors in series
+xloadreference loadgate loadgate gnd gnd sg13_lv_nmos w=20u l=2u ng=2 ; two fingers of an output sink
 
 * wiring
 xwcollectorp collectorp gnd cparasitic c=2f
 xwcollectorn collectorn gnd cparasitic c=2f
 xwemitterp emitterp gnd cparasitic c=3f
 xwemittern emittern gnd cparasitic c=3f
-xwshiftp shiftp gnd cparasitic c=1f
-xwshiftn shiftn gnd cparasitic c=1f
-xwcascodep cascodep gnd cparasitic c=2f
-xwcascoden cascoden gnd cparasitic c=2f
+xwmiddlep middlep gnd cparasitic c=3f
+xwmiddlen middlen gnd cparasitic c=3f
+xwsinksourcep sinksourcep gnd cparasitic c=1f
+xwsinksourcen sinksourcen gnd cparasitic c=1f
 xwsinkgate sinkgate gnd cparasitic c=10f
+xwloadgate loadgate gnd cparasitic c=10f
 xwreplicain replicain gnd cparasitic c=2f
-xwreplicaout replicaout gnd cparasitic c=2f
-xwreplicatap replicatap gnd cparasitic c=1f
+xwreplicaemitter replicaemitter gnd cparasitic c=2f
+xwreplicamiddle replicamiddle gnd cparasitic c=2f
+xwfloor floor gnd cparasitic c=1f
 xwmirrorin mirrorin gnd cparasitic c=2f
-xwreferencelow referencelow gnd cparasitic c=1f
 
 .ends levelshift

@@ -1,6 +1,6 @@
 .subckt romslicer inp inn clk code3 code2 code1 code0 pedestal ibias q qb vcc vdd gnd
 xsquarer inp inn sqp sqn nbh vcc gnd squarer
-xlevelshift sqp sqn prep pren nbh vcc gnd levelshift
+xlevelshift sqp sqn prep pren nbh vcc vdd gnd levelshift
 xbias ibias nbh ipre vcc vdd gnd bias
 xcomparator prep pren clk code3 code2 code1 code0 pedestal ipre q qb vdd gnd comparator
 
