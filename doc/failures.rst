@@ -281,3 +281,24 @@ Output timing of the search logic
 ---------------------------------
 With the port delays counted from the clock pin, the stock flow missed setup on trim by 0.28 ns at the slow corner, because the 0.36 ns clock tree was counted as output delay. The delays now count from the tree's mean arrival at the registers, which the comparator's clock shares.
 A hold bound of 0.2 ns on the code outputs failed by 0.05 ns at the fast corner, because padding the fast corner pushes the slow one past 0.5 ns. The early bound is 0.1 ns, which the sampling instant of the comparator (within 50 ps of the edge) still leaves clear.
+
+Zero level after strong traffic
+-------------------------------
+With the search and margin 1, 64 bits of 160 or 400 mV bursts followed by 20 mV bursts lost the first one to three weak ones at every corner, and the zeros after the stretch sat 34 to 37 mV below the quiet level, recovering over about 60 bits.
+The cause was the level shift. Each series resistor was bypassed by 7 pF and loaded by its sink's output resistance (about 50 kohm), so the shift passed 0.94 of the envelope above a few megahertz and 0.88 below, a doublet of about 50 ns.
+The squarer output limits near 1 V, so a dense stretch moves its mean by about half a volt, and the 7% step returned it late with the opposite sign. A probe of that chain at tt read the preamp input 52 mV below its level 30 bits later at the first edge after the stretch.
+The sink's output resistance cannot be raised far in the 0.3 V that it has (cascodes gave 70 to 330 kohm, falling by half from cold to hot), and a capacitive compensation would have had to follow it over the corners.
+The level shift now carries the envelope on one path from dc up. The drop resistors are unbypassed and end at a middle node near 1 V, where a thick-oxide sink has headroom, and a second follower brings that node down to the preamp. The replica ends in an NMOS diode, so the outputs sit at its VGS whatever the emitter voltage.
+In the flatness bench the gain is 0.979, 0.977 and 0.933 at slow_cold, tt and fast_hot, and its 100 MHz value lies 0.43, 0.28 and 0.26% below its 1 MHz value. In the stretch bench the zero level one bit after the stretch is 0.25, 0.05 and -0.03 mV from quiet.
+The unbypassed resistors and the second followers raise the front-end noise estimate from 0.31 to between 0.39 and 0.44 mV, and the higher dc gain raises the front-end offset at slow_cold from 10.6 to 12.1 mV sigma (fenoise and feoffset, 40 samples).
+
+Bias pin diverged in the operating point
+----------------------------------------
+With the new level shift the operating point at typical converged without a warning to ibias near -290 V and nbh near -8e17 V in some runs (one of the 40 feoffset samples, and AC decks whenever the output sinks were widened).
+The ideal 100 uA source into the reference diode lets the first Newton steps drive the pin far negative, where the models return a false solution.
+Every bench now gives the source an output resistance of 100 Mohm, which takes 9 nA, and no run since has shown the false solution.
+
+Drop-sink headroom at fast_hot
+------------------------------
+Halving the drop resistors to speed up the middle node doubled the drop current, because the replica sets the current from the drop that it needs. At fast_hot the thick-oxide sink then left saturation, with its gate near 1.5 V, and the shift gain fell to between 0.35 and 0.58.
+The resistors were kept at 2.9 kohm, and the sink has four 5 um fingers over 0.04 to 0.14 V of degeneration.

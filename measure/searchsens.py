@@ -18,6 +18,7 @@ from measure.yieldbench import BenchError, cell_includes, run_deck
 
 DECK = "benches/startup.sp"
 OWN_STIMULUS = "benches/stimulus/startup.inc"
+BODY = "benches/search.inc"
 BURSTS = "benches/stimulus/search_bursts.inc"
 PIN = re.compile(r"^low_pin_mv = (\S+)\s*$", re.M)
 SIM_ARGS = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
@@ -26,14 +27,21 @@ PIN_TOLERANCE = 0.03
 # least burst expected with margin 1, where the first round is centred
 ESTIMATES = {"ss": 0.010, "tt": 0.012, "ff": 0.015}
 
+# large bursts, each decoded once after its own search
+LARGE = (0.085, 0.16, 0.4)
+
 
 def deck_lines(text, root):
-    """The startup deck less its title, cell includes and .end, with the search bursts as its stimulus."""
+    """The startup deck less its title, cell includes and .end, with the search bursts as its stimulus and
+    its body read in, so that the logic's file can be linked."""
     root = Path(root)
     kept, swapped = [], 0
     for line in text.replace("$ROOT", str(root)).splitlines()[1:]:
         words = line.split()
         if words[:1] == [".end"] or len(words) == 2 and words[0] == ".include" and words[1].startswith("cells/"):
+            continue
+        if words == [".include", BODY]:
+            kept += (root / BODY).read_text().replace("$ROOT", str(root)).splitlines()
             continue
         if len(words) == 2 and words[0] == ".include":
             swapped += words[1] == OWN_STIMULUS
@@ -106,7 +114,19 @@ class Bench:
         return figures
 
 
-def main():
+def large(bench):
+    """Each large amplitude once, side by side: its bit errors after the search."""
+    with ThreadPoolExecutor(max_workers=sensitivity.ROUND) as pool:
+        results = dict(zip(LARGE, pool.map(bench.trial, LARGE)))
+    code, ready_edge = search_agrees(results)
+    for amplitude, figures in results.items():
+        print(f"errors_{amplitude * 1e3:.0f}mv = {figures['bit_errors'] + figures['low_bit_errors']}")
+    print(f"code = {code}")
+    print(f"ready_edge = {ready_edge}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -117,6 +137,9 @@ def main():
     common = [f".include {header}", f".include {netlist}", *cell_includes(root, netlist)]
     common += sensitivity.Bench(folder, root, common, None).stdcells()
     bench = Bench(folder, root, common, deck_lines((root / DECK).read_text(), root))
+    if argv[:1] == ["large"]:
+        large(bench)
+        return
 
     results = {}
 

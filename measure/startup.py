@@ -1,6 +1,6 @@
-"""Post step of the start-up bench: the search on a quiet input, then the reads with ready high.
+"""Post step of the start-up and stretch benches: the search on a quiet input, then the reads with ready high.
 
-python3 -m measure.startup [FOLDER]; FOLDER defaults to $SIGNOFF_DIR.
+python3 -m measure.startup [stretch | traffic] [FOLDER]; FOLDER defaults to $SIGNOFF_DIR.
 """
 
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import edges, waveform
-from measure.stimulus import STARTUP
+from measure.stimulus import STARTUP, STRETCH, TRAFFIC
 
 TRIM = ["v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)"]
 CODE_PINS = ["v(code3)", "v(code2)", "v(code1)", "v(code0)"]
@@ -140,7 +140,7 @@ def measure(time, wave, startup=STARTUP):
         "bit_errors": errors["quiet"] + errors["high"],
         "low_bit_errors": errors["low"],
         "quiet_reads": reads["quiet"],
-        "checked_bits": reads["quiet"] + len(startup.part_bits),
+        "checked_bits": reads["quiet"] + len(startup.high_bits),
         "code": codes.pop(),
         "ready_edge": first_read - first,
         "zero_mv": float(zero) * 1e3,
@@ -150,28 +150,61 @@ def measure(time, wave, startup=STARTUP):
     }
 
 
+def after_stretch(time, wave, stretch, zero_mv):
+    """Preamp input at the edges of the first weak bits: the zero right after the stretch against the quiet
+    zero level of the search, and the one right after it against the later weak ones."""
+    supply = float(wave["v(clk)"].max())
+    clock_times = clock_edges(time, wave["v(clk)"], supply, stretch)
+    difference = wave["v(xdut.prep)"] - wave["v(xdut.pren)"]
+    bits = stretch.low_bits
+    if bits[:2] != [1, 0]:
+        raise edges.MeasureError("the weak part must begin with a one and then a zero")
+    later = [index for index, bit in enumerate(bits) if bit and index > 1]
+    if not later:
+        raise edges.MeasureError("no weak one after the first two weak bits")
+
+    def level(index):
+        return edges.level_at(time, difference, clock_times[stretch.low_start + index]) * 1e3
+
+    return {
+        "zero_shift_mv": level(1) - zero_mv,
+        "one_shift_mv": level(0) - float(np.mean([level(index) for index in later])),
+    }
+
+
 FORMATS = {"bit_errors": "d", "low_bit_errors": "d", "quiet_reads": "d", "checked_bits": "d", "code": "d",
            "ready_edge": "d", "zero_mv": ".4f", "code_delay_ns": ".4f"}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    patterns = {"stretch": STRETCH, "traffic": TRAFFIC}
+    name = argv[0] if argv[:1] and argv[0] in patterns else "startup"
+    argv = argv[1:] if name in patterns else argv
+    pattern = patterns.get(name, STARTUP)
+    stretch = name == "stretch"
     folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
         print("no run folder: give one or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
         time, wave = waveform.read_wrdata(folder / "startup.txt", COLUMNS)
-        figures = measure(time, wave)
+        figures = measure(time, wave, pattern)
+        if stretch:
+            figures.update(after_stretch(time, wave, pattern, figures["zero_mv"]))
     except (edges.MeasureError, waveform.WaveformError) as error:
-        print(f"startup: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    sent = "".join(str(STARTUP.expected(bit)) for bit in range(STARTUP.count))
+    sent = "".join(str(pattern.expected(bit)) for bit in range(pattern.count))
     (folder / "decoded.txt").write_text(f"sent    {sent}\ndecoded {figures['decoded']}\n")
     for pin, (change, delay) in figures["pin_delays_ns"].items():
         print(f"* {pin} first moves {delay:.4f} ns after the edge before {change:.3f} ns", file=sys.stderr)
     for name, style in FORMATS.items():
         print(f"{name} = {figures[name]:{style}}")
+    if stretch:
+        print(f"zero_shift_mv = {figures['zero_shift_mv']:.4f}")
+        print(f"zero_shift_abs_mv = {abs(figures['zero_shift_mv']):.4f}")
+        print(f"one_shift_mv = {figures['one_shift_mv']:.4f}")
     return 0
 
 

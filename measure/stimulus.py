@@ -153,23 +153,31 @@ class Startup:
         return LEVEL_BITS[1:]
 
     @property
+    def high_bits(self):
+        return self.part_bits
+
+    @property
+    def low_bits(self):
+        return [] if self.low_mv is None else self.part_bits
+
+    @property
     def high_start(self):
         return self.quiet
 
     @property
     def low_start(self):
-        return self.quiet + len(self.part_bits)
+        return self.quiet + len(self.high_bits)
 
     @property
     def count(self):
-        return self.low_start + (0 if self.low_mv is None else len(self.part_bits))
+        return self.low_start + len(self.low_bits)
 
     @property
     def levels(self):
         """Envelope level of each bit, 1 at the high amplitude."""
-        levels = [0.0] * self.quiet + [float(bit) for bit in self.part_bits]
+        levels = [0.0] * self.quiet + [float(bit) for bit in self.high_bits]
         if self.low_mv is not None:
-            levels += [bit * self.low_mv / self.high_mv for bit in self.part_bits]
+            levels += [bit * self.low_mv / self.high_mv for bit in self.low_bits]
         return levels
 
     def part(self, bit):
@@ -181,8 +189,10 @@ class Startup:
         return "high" if bit < self.low_start else "low"
 
     def expected(self, bit):
-        self.part(bit)
-        return 0 if bit < self.high_start else self.part_bits[(bit - self.high_start) % len(self.part_bits)]
+        part = self.part(bit)
+        if part == "quiet":
+            return 0
+        return self.high_bits[bit - self.high_start] if part == "high" else self.low_bits[bit - self.low_start]
 
     @property
     def stop(self):
@@ -190,8 +200,51 @@ class Startup:
         return self.count * self.period + self.burst + 0.2e-9
 
 
+@dataclass(frozen=True)
+class Stretch(Startup):
+    """The start-up timing, then a stretch of strong ones and, from the next bit on, the level bits at
+    a weak amplitude that the deck sets as the parameter weak, so that the first weak bit is a one
+    right after the last strong one and the second a zero."""
+    strong_mv: float = 400.0
+    strong_count: int = 64
+    low_mv: float | None = None
+
+    @property
+    def high_bits(self):
+        return [1] * self.strong_count
+
+    @property
+    def low_bits(self):
+        return self.part_bits
+
+    @property
+    def levels(self):
+        """Envelope level of each bit, 1 at the calibrated amplitude; a weak one is marked -1."""
+        return ([0.0] * self.quiet + [self.strong_mv / self.high_mv] * self.strong_count
+                + [-float(bit) for bit in self.low_bits])
+
+
+@dataclass(frozen=True)
+class Traffic(Startup):
+    """The start-up bench with rstn released one bit after a stretch of strong ones, which end at edges
+    1 to strong_count."""
+    strong_mv: float = 400.0
+    strong_count: int = 64
+    release_bit: int = 65
+
+    @property
+    def levels(self):
+        levels = super().levels
+        if self.strong_count + 1 > self.release_bit:
+            raise ValueError("the stretch must end before the release of rstn")
+        strong = self.strong_mv / self.high_mv
+        return levels[:1] + [strong] * self.strong_count + levels[self.strong_count + 1:]
+
+
 STARTUP = Startup()
 SEARCH_BURSTS = Startup(low_mv=None)
+STRETCH = Stretch()
+TRAFFIC = Traffic()
 
 
 def startup_lines(startup, label, windows, value):
@@ -232,6 +285,26 @@ def search_bursts_text(startup=SEARCH_BURSTS):
     return startup_lines(startup, label, (0, startup.high_start * startup.period), lambda level: one if level else 0)
 
 
+def stretch_text(stretch=STRETCH):
+    if stretch.low_bits[:2] != [1, 0]:
+        raise ValueError("the weak part must begin with a one and then a zero")
+    bits = "".join(map(str, stretch.low_bits))
+    weak = f"{{weak/{stretch.high_mv * 1e-3:g}}}"
+    label = [f"* stretch: rstn released at {stretch.release * 1e9:g} ns, {stretch.quiet} quiet bits, "
+             f"{stretch.strong_count} ones at {stretch.strong_mv:g} mV, then {bits} at the amplitude weak"]
+    windows = (stretch.high_start * stretch.period, stretch.low_start * stretch.period)
+    return startup_lines(stretch, label, windows, lambda level: weak if level < 0 else f"{level:g}")
+
+
+def traffic_text(traffic=TRAFFIC):
+    bits = "".join(map(str, traffic.part_bits))
+    label = [f"* traffic: {traffic.strong_count} ones at {traffic.strong_mv:g} mV, rstn released at "
+             f"{traffic.release * 1e9:g} ns, quiet to bit {traffic.quiet}, {bits} at {traffic.high_mv:g} mV, "
+             f"then at {traffic.low_mv:g} mV"]
+    windows = (traffic.high_start * traffic.period, traffic.low_start * traffic.period)
+    return startup_lines(traffic, label, windows, lambda level: f"{level:g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the burst envelopes of the benches")
     parser.add_argument("--out", default="benches/stimulus")
@@ -245,6 +318,8 @@ def main(argv=None):
     (out / "yield_levels.inc").write_text(levels_text())
     (out / "startup.inc").write_text(startup_text())
     (out / "search_bursts.inc").write_text(search_bursts_text())
+    (out / "stretch.inc").write_text(stretch_text())
+    (out / "traffic.inc").write_text(traffic_text())
 
 
 if __name__ == "__main__":

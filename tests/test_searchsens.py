@@ -109,3 +109,32 @@ def test_first_round_around_the_estimate(least, runs):
     assert tried[:3] == pytest.approx([0.011, 0.012, 0.013])
     assert len(tried) == runs
     assert low < least <= high and high - low <= 0.001 + 1e-12
+
+
+def test_committed_deck_reads_its_body_in():
+    lines = searchsens.deck_lines((ROOT / searchsens.DECK).read_text(), ROOT)
+    assert not any(line.split()[:2] == [".include", searchsens.BODY] for line in lines if line.strip())
+    assert any(f"{ROOT}/build/cosim/threshold_search.vvp" in line for line in lines)
+
+
+class LargeBench:
+    def __init__(self, errors, codes):
+        self.errors, self.codes = errors, codes
+
+    def trial(self, amplitude):
+        return {"bit_errors": self.errors[amplitude], "low_bit_errors": 0, "code": self.codes[amplitude],
+                "ready_edge": 24}
+
+
+def test_large_bursts_print_each_amplitude(capsys):
+    errors = {0.085: 0, 0.16: 2, 0.4: 5}
+    searchsens.large(LargeBench(errors, {amplitude: 8 for amplitude in errors}))
+    printed = capsys.readouterr().out.split("\n")
+    assert "errors_85mv = 0" in printed and "errors_160mv = 2" in printed and "errors_400mv = 5" in printed
+    assert "code = 8" in printed
+
+
+def test_large_bursts_must_share_their_search():
+    errors = {0.085: 0, 0.16: 0, 0.4: 0}
+    with pytest.raises(BenchError, match="end the search differently"):
+        searchsens.large(LargeBench(errors, {0.085: 8, 0.16: 9, 0.4: 8}))
