@@ -1,17 +1,9 @@
-* comparator fed through the output network of the level shift: trip point after a zero and after
-* a one, then the instant at which it samples, found by stepping the input from a one to a zero
-* near the second decision
-.include benches/code.inc
-.include benches/loads.inc
+* comparator fed through the output resistance of the level shift: trip point after a zero and
+* after a one, then the instant at which it samples, found by stepping the input from a one to a
+* zero near the second decision
+.include benches/sensitivity_sampler.inc
 .param vcm=0.31 vd=0 first=0 above=0 below=0 tstep=20n
 .csparam supply={vdd}
-
-vdd vdd 0 {vdd}
-vcc vcc 0 {vcc}
-ibias 0 ibias dc 100u
-* the source's own output resistance; without it the operating point can settle with the pin diverged
-rbias ibias 0 100meg
-xbias ibias nbh ipre vcc vdd 0 bias
 
 * vd plus first for the first decision, vd plus above from just after it until tstep, then vd
 * less below. The first level ends 0.2 ns after the first edge, so the preamp has settled again
@@ -20,20 +12,6 @@ vlevelp levelp 0 pwl(0 {vcm+(vd+first)/2} 2.2n {vcm+(vd+first)/2} 2.25n {vcm+(vd
 + {tstep-10p} {vcm+(vd+above)/2} {tstep+10p} {vcm+(vd-below)/2})
 vleveln leveln 0 pwl(0 {vcm-(vd+first)/2} 2.2n {vcm-(vd+first)/2} 2.25n {vcm-(vd+above)/2}
 + {tstep-10p} {vcm-(vd+above)/2} {tstep+10p} {vcm-(vd-below)/2})
-rfollowerp levelp emitterp 150
-rfollowern leveln emittern 150
-rshiftp emitterp inp 5k
-rshiftn emittern inn 5k
-cbypassp emitterp inp 15p
-cbypassn emittern inn 15p
-
-* clock rising through mid-supply at 2 ns and 6 ns
-vclock clocksource 0 pulse(0 {vdd} 1.975n 50p 50p 1.95n 4n)
-rclock clocksource clk 50
-
-xlevel inp inn clk code3 code2 code1 code0 pedestal ipre q qb vdd 0 comparator
-xloadq q vdd digitalload
-xloadqb qb vdd digitalload
 
 .save v(q)
 
@@ -42,7 +20,9 @@ set num_threads=1
 let halfsupply = supply/2
 
 * trip point after a zero and after a one, read at the second decision, because a decision
-* leaves the next one a memory that a constant input would split between the two
+* leaves the next one a memory that a constant input would split between the two. A first
+* decision counts as wrong only where the read agrees with it, since far below or above the
+* trip point the read alone decides.
 foreach expected 0 1
   let before = 0.01*$expected - 0.005
   alterparam first = $&before
@@ -68,8 +48,10 @@ foreach expected 0 1
     end
     setplot const
     destroy all
-    if $previous != $expected
-      let wrong = wrong + 1
+    if $one = $expected
+      if $previous <> $expected
+        let wrong = wrong + 1
+      end
     end
     if $one = 1
       let high = middle

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize_scalar
+from scipy.optimize import brentq, minimize_scalar
 
 from measure import edges, model, stimulus, waveform
 from measure.yieldbench import BenchError, cell_includes, run_deck
@@ -49,6 +49,23 @@ CLOCK_TO_Q = {"ss": 0.29e-9, "tt": 0.19e-9, "ff": 0.13e-9}
 # envelope of the front-end block run, benches/sensitivity_frontend.cir
 STEP = 1.025e-9
 WINDOWS = {"none": (0.5e-9, 1.0e-9), "low": (3.5e-9, 4.5e-9), "high": (7.0e-9, 8.0e-9)}
+
+# the tail run, benches/sensitivity_tail.cir: strong bursts at the pins, and tail_time is fitted between
+# these times, an end of the range meaning that the reads do not fix it
+STRONG = 0.400
+BURST = 2e-9
+TAIL_TIMES = (0.5e-9, 500e-9)
+
+# the strong deck takes the preamp input from the start of the last strong burst to just after the next
+# edge, and places the burst's own edge on its first edge
+STRONG_TRIP = re.compile(r"^trip after strong: (\S+) mV, (\S+) first decisions wrong\s*$", re.M)
+FIRST_EDGE = 2e-9
+READ_EDGE = 6e-9
+STRONG_STEP = 5e-12
+
+# the small one of benches/sensitivity_comparator.cir, held until its step at 2.2 to 2.25 ns
+SMALL_ONE = 0.005
+SMALL_STEP = 2.225e-9
 
 
 def integral(time, value, start, stop):
@@ -136,6 +153,126 @@ def comparator_dynamics(crossings):
         raise edges.MeasureError("the earlier crossing must come from the smaller undershoot")
     tau = (late - early) / (spans[0] - spans[1])
     return tau, early + tau * spans[0]
+
+
+def quiet_edges(bits, period=PERIOD, burst=BURST):
+    """Edge of the last lead-in zero, and the edges of the quiet bits after the last one. The first edge
+    of a run is no reference, because the latch's first decisions move the quiet preamp input by a few
+    tens of microvolts."""
+    ones = [index for index, bit in enumerate(bits) if bit]
+    if not ones or ones[0] < 2 or len(bits) - ones[-1] < 3:
+        raise BenchError("a tail pattern needs two lead-in zeros, ones, and two quiet bits after the last one")
+    return (ones[0] - 1) * period + burst, [index * period + burst for index in range(ones[-1] + 1, len(bits))]
+
+
+def tail_reads(time, shifted, bits, period=PERIOD, burst=BURST):
+    """Preamp input at the quiet edges after a stretch, less its value at the edge of the last lead-in zero."""
+    quiet, instants = quiet_edges(bits, period, burst)
+    if not time[0] < quiet or instants[-1] > time[-1]:
+        raise edges.MeasureError(f"the tail run from {time[0]:g} to {time[-1]:g} s misses an edge")
+    reference = float(np.interp(quiet, time, shifted))
+    return instants, [float(np.interp(instant, time, shifted)) - reference for instant in instants]
+
+
+def squarer_drive(amplitude, gain, knee):
+    return gain * amplitude ** 2 / (1 + (amplitude / knee) ** 2)
+
+
+def burst_steps(bits, level, period=PERIOD, burst=BURST, edge=stimulus.EDGE):
+    """Steps of the model's squarer drive, at the middle of each envelope edge."""
+    steps = []
+    for index, bit in enumerate(bits):
+        if bit:
+            start = index * period
+            steps += [(start + edge / 2, level), (start + burst - edge / 2, -level)]
+    return steps
+
+
+def tail_memory(steps, tail_time, instants):
+    """The squarer's drive through one pole of time constant tail_time, at each instant."""
+    return np.array([sum(height * -math.expm1(-(instant - start) / tail_time) for start, height in steps
+                         if start < instant) for instant in instants])
+
+
+def fit_tail(instants, measured, steps, shift_gain, times=TAIL_TIMES):
+    """tail_gain and tail_time that bring the model's tail at the reads nearest the transistors', by least
+    squares. The tail is linear in tail_gain, so each trial time gets its best gain directly."""
+    if len(instants) < 2 or len(measured) != len(instants):
+        raise BenchError(f"{len(measured)} tail reads at {len(instants)} instants, need two or more")
+    measured = np.asarray(measured, dtype=float)
+
+    def solved(log_time):
+        unit = shift_gain * tail_memory(steps, math.exp(log_time), instants)
+        weight = float(unit @ unit)
+        if not weight > 0:
+            raise BenchError("the stretch leaves the model no memory at the reads")
+        gain = float(unit @ measured) / weight
+        return gain, float(np.sum((gain * unit - measured) ** 2))
+
+    grid = np.linspace(math.log(times[0]), math.log(times[1]), 241)
+    costs = [solved(log_time)[1] for log_time in grid]
+    best = int(np.argmin(costs))
+    if best in (0, len(grid) - 1):
+        raise BenchError(f"the tail's time constant lies at the end of {times[0]:g} to {times[1]:g} s")
+    found = minimize_scalar(lambda log_time: solved(log_time)[1], bounds=(grid[best - 1], grid[best + 1]),
+                            method="bounded", options={"xatol": 1e-6})
+    return solved(found.x)[0], math.exp(found.x)
+
+
+def strong_levels(time, shifted, bits, period=PERIOD, burst=BURST, step=STRONG_STEP):
+    """The preamp input around the last one of a stretch, less its value at the next edge, on the time
+    axis of the strong deck: (times, levels) from the start of the burst to just after the read edge."""
+    ones = [index for index, bit in enumerate(bits) if bit]
+    if not ones or ones[-1] + 1 >= len(bits):
+        raise BenchError("a stretch needs a quiet bit after its last one")
+    edge = ones[-1] * period + burst
+    shift = edge - FIRST_EDGE
+    times = np.arange(0.0, READ_EDGE + 0.1e-9 + step / 2, step)
+    if time[0] > shift or time[-1] < shift + times[-1]:
+        raise edges.MeasureError("the tail run does not hold the last strong burst and the edge after it")
+    reference = float(np.interp(edge + period, time, shifted))
+    return times, np.interp(times + shift, time, shifted) - reference
+
+
+def strong_levels_text(times, levels):
+    """PWL sources of the strong deck, around the parameters vcm and vd."""
+    lines = []
+    for name, sign in (("levelp", "+"), ("leveln", "-")):
+        lines.append(f"v{name} {name} 0 pwl(")
+        lines += [f"+ {instant:.6g} {{vcm{sign}(vd+{level:.7g})/2}}" for instant, level in zip(times, levels)]
+        lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def strong_trip(log_text):
+    found = STRONG_TRIP.findall(log_text)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} strong trip point lines in a comparator log")
+    value, wrong = found[0]
+    if float(wrong) != 0:
+        raise BenchError(f"{wrong} first decisions after a strong burst were not one")
+    return float(value) * 1e-3
+
+
+def strong_memory(after_one, after_strong, pole, sample_delay):
+    """What a strong burst leaves at the next decision, from the trip points after it and after the
+    small one, whose own residual through the pole is added back."""
+    share = math.exp(-2 * math.pi * pole * (READ_EDGE + sample_delay - SMALL_STEP))
+    return after_one - after_strong + SMALL_ONE * share
+
+
+def fit_limit(memory, params, amplitude=STRONG):
+    """preamp_limit at which the model keeps the given memory one period after its own strong burst."""
+    linear = 10 * (abs(params["shift_offset"]) + params["shift_gain"]
+                   * squarer_drive(amplitude, params["squarer_gain"], params["squarer_knee"]))
+    lowest = 1e-4
+    most = model.burst_memory(params, amplitude, linear)
+    least = model.burst_memory(params, amplitude, lowest)
+    if not least < memory < most:
+        raise BenchError(f"a strong burst leaves {memory * 1e3:.3f} mV, outside the model's "
+                         f"{least * 1e3:.3f} to {most * 1e3:.3f} mV")
+    return brentq(lambda limit: model.burst_memory(params, amplitude, limit) - memory, lowest, linear,
+                  xtol=1e-9)
 
 
 def interior(low, high, count):
@@ -356,6 +493,29 @@ class Bench:
         time, wave = waveform.read_wrdata(self.folder / "frontend.txt", names)
         return frontend_parameters(time, *(wave[name] for name in names))
 
+    def tail(self):
+        """Whole chain through a stretch of strong bursts and the quiet edges after it."""
+        folder = self.folder / "tail"
+        folder.mkdir(exist_ok=True)
+        run_deck(folder, "tail", ["romslicer sensitivity, tail after strong bursts", *self.common,
+                                  f".csparam strong={STRONG:.6g}",
+                                  f".include {self.root / 'benches' / 'sensitivity_tail.cir'}"])
+        names = ["pins", "squarer", "shifted"]
+        time, wave = waveform.read_wrdata(folder / "tail.txt", names)
+        return time, wave
+
+    def strong(self, common, times, levels):
+        """Trip point at the edge after the last strong burst of the tail run, fed to the comparator."""
+        folder = self.folder / "strong"
+        folder.mkdir(exist_ok=True)
+        (folder / "strong_levels.inc").write_text(strong_levels_text(times, levels))
+        log = run_deck(folder, "strong", [
+            "romslicer sensitivity, comparator after a strong burst", *self.common,
+            f".include {folder / 'strong_levels.inc'}",
+            f".include {self.root / 'benches' / 'sensitivity_strong.cir'}",
+            f".param vcm={common:.6g}"])
+        return strong_trip(log)
+
     def decision(self, code):
         """The decision bench's own deck at one code: trip point and decision time."""
         name = f"decision_code{code}"
@@ -426,29 +586,28 @@ def write_parameters(path, values):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    supply = float(os.environ["SIGNOFF_VDD"])
-    root = Path.cwd()
-    code = chosen_code(root)
-    common = [f".include {header}", f".include {netlist}", *cell_includes(root, netlist)]
-    bench = Bench(folder, root, common, supply)
+def block_parameters(bench, code, process):
+    """The model's parameters from the block runs of one corner, with the figures behind them printed."""
 
     # block runs, side by side once the front end gives its common mode
     def sampler(at_code, crossings, front):
         return bench.sampler(at_code, front.result()["common"], crossings)
 
     def code_path(deck, front):
-        return bench.code(deck, front.result()["common"], os.environ["SIGNOFF_PROCESS"])
+        return bench.code(deck, front.result()["common"], process)
+
+    def strong(front, tail):
+        time, wave = tail.result()
+        return bench.strong(front.result()["common"], *strong_levels(time, wave["shifted"], stimulus.STRETCH_BITS))
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        stretch = pool.submit(bench.tail)
         frontend = pool.submit(bench.frontend)
         chosen = pool.submit(sampler, code, True, frontend)
         lowest = pool.submit(sampler, 0, False, frontend)
         coded = {deck: pool.submit(code_path, deck, frontend) for deck in CODE_DECKS}
         decision = pool.submit(bench.decision, code)
+        after_strong = pool.submit(strong, frontend, stretch)
         front = frontend.result()
         (trips, crossings), (zero_code, _) = chosen.result(), lowest.result()
         code_trips = {}
@@ -459,6 +618,8 @@ def main():
                 code_delay, pedestal_trip = delay, pedestal
         residuals = step_residuals(code_trips)
         decision_trip, decision_time = decision.result()
+        stretch_time, stretch_wave = stretch.result()
+        strong_trip_point = after_strong.result()
     tau, sample_delay = comparator_dynamics(crossings)
     trip, offset = trips[0], zero_code[0]
     step = (trip - offset) / code
@@ -480,6 +641,20 @@ def main():
         "code_delay": code_delay,
     }
     parameters["bias_kick"], parameters["bias_time"] = fit_bias(residuals, parameters)
+
+    # the front end's tail, and the limit that leaves the model the transistors' memory of a strong burst
+    bits = stimulus.STRETCH_BITS
+    last = max(index for index, bit in enumerate(bits) if bit) * PERIOD
+    pins = amplitude_over(stretch_time, stretch_wave["pins"], (last + 0.5e-9, last + BURST - 0.1e-9))
+    strong_drive = squarer_drive(pins, front["squarer_gain"], front["squarer_knee"])
+    steps = burst_steps(bits, strong_drive)
+    instants, tail = tail_reads(stretch_time, stretch_wave["shifted"], bits)
+    parameters["tail_gain"], parameters["tail_time"] = fit_tail(instants, tail, steps, front["shift_gain"])
+    modelled_tail = parameters["tail_gain"] * front["shift_gain"] * tail_memory(steps, parameters["tail_time"],
+                                                                                instants)
+    memory = strong_memory(trips[1], strong_trip_point, parameters["comparator_pole"], sample_delay)
+    parameters["preamp_limit"] = fit_limit(memory, parameters, pins)
+    strong_times, strong_wave = strong_levels(stretch_time, stretch_wave["shifted"], bits)
     print(f"squarer_gain = {front['squarer_gain']:.4f}")
     print(f"squarer_knee_mv = {front['squarer_knee'] * 1e3:.3f}")
     print(f"squarer_pole_mhz = {front['squarer_pole'] * 1e-6:.1f}")
@@ -498,6 +673,18 @@ def main():
     print(f"code_delay_ps = {code_delay * 1e12:.1f}")
     print(f"bias_kick_pct = {parameters['bias_kick'] * 100:.4f}")
     print(f"bias_time_ns = {parameters['bias_time'] * 1e9:.3f}")
+    print(f"strong_pins_mv = {pins * 1e3:.2f}")
+    print(f"strong_level_mv = {np.interp(FIRST_EDGE, strong_times, strong_wave) * 1e3:.2f}")
+    print(f"model_strong_level_mv = {(front['shift_gain'] * strong_drive + front['shift_offset']) * 1e3:.2f}")
+    for edge, (measured, modelled) in enumerate(zip(tail, modelled_tail), 1):
+        if edge <= 4:
+            print(f"tail_edge{edge}_mv = {measured * 1e3:.4f}")
+            print(f"model_tail_edge{edge}_mv = {modelled * 1e3:.4f}")
+    print(f"tail_gain_pct = {parameters['tail_gain'] * 100:.4f}")
+    print(f"tail_time_ns = {parameters['tail_time'] * 1e9:.3f}")
+    print(f"strong_trip_mv = {strong_trip_point * 1e3:.3f}")
+    print(f"strong_memory_mv = {memory * 1e3:.3f}")
+    print(f"preamp_limit_mv = {parameters['preamp_limit'] * 1e3:.2f}")
     worst = 0.0
     for name, before, after, reads in sorted(residuals, key=lambda case: case[0]):
         measured = residuals[(name, before, after, reads)]
@@ -506,6 +693,19 @@ def main():
         print(f"code_{name}_mv = {measured * 1e3:.3f}")
         print(f"model_code_{name}_mv = {modelled * 1e3:.3f}")
     print(f"model_code_error_mv = {worst * 1e3:.3f}")
+    return parameters
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    root = Path.cwd()
+    code = chosen_code(root)
+    common = [f".include {header}", f".include {netlist}", *cell_includes(root, netlist)]
+    bench = Bench(folder, root, common, supply)
+    parameters = block_parameters(bench, code, os.environ["SIGNOFF_PROCESS"])
     parameters_path = folder / "model.params"
     write_parameters(parameters_path, parameters)
 

@@ -36,6 +36,10 @@ class Pattern:
 FRONT_END_BITS = [0, 1, 1, 0, 1, 0]
 LEVEL_BITS = [0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0]
 
+# two lead-in zeros, a stretch of strong ones, then quiet edges at which the tail is read
+STRETCH_ONES = 16
+STRETCH_BITS = [0, 0] + [1] * STRETCH_ONES + [0] * 16
+
 PATTERNS = {
     "prbs": Pattern("prbs", period=4e-9, burst=2e-9),
     "prbs400": Pattern("prbs400", period=2.5e-9, burst=1.25e-9),
@@ -242,6 +246,7 @@ def main(argv=None):
         (out / f"{pattern.name}.inc").write_text(include_text(pattern))
     (out / "yield_bursts.inc").write_text(bursts_text())
     (out / "sensitivity_bursts.inc").write_text(bursts_text(LEVEL_BITS, "sensitivity"))
+    (out / "stretch_bursts.inc").write_text(bursts_text(STRETCH_BITS, "stretch"))
     (out / "yield_levels.inc").write_text(levels_text())
     (out / "startup.inc").write_text(startup_text())
     (out / "search_bursts.inc").write_text(search_bursts_text())

@@ -17,7 +17,7 @@ module check_bench;
   localparam real BURST = 2000.0;
   localparam real ABOVE = 0.040;
   localparam real BELOW = 0.010;
-
+  localparam real STRONG = 0.400;
 
   bit watching = 0;
   always @(q or qb)
@@ -170,6 +170,77 @@ module check_bench;
     if (q !== expected || qb !== ~expected) $fatal(1, "%s: q %b qb %b, expected q %b", what, q, qb, expected);
   endtask
 
+  // The chain by numerical integration of its three poles (the squarer's, the tail's and the
+  // preamp's), with the preamp input held within the limit, as a check on the closed form: RK4 at
+  // 0.25 ps a step at most, between instants at which the drive steps.
+  real square, memory, preamp;
+
+  function automatic real limited(input real value);
+    return value > dut.slicer.limit ? dut.slicer.limit : value < -dut.slicer.limit ? -dut.slicer.limit : value;
+  endfunction
+
+  function automatic real preamp_input(input real square_value, input real memory_value);
+    return dut.shift.gain * (square_value + dut.shift.tail_gain * memory_value) + dut.shift.offset;
+  endfunction
+
+  task automatic slopes(input real drive, input real square_value, input real memory_value, input real preamp_value,
+                        output real square_slope, output real memory_slope, output real preamp_slope);
+    square_slope = 2.0 * PI * dut.front.pole * 1e-12 * (drive - square_value);
+    memory_slope = 1e-12 / dut.shift.tail_time * (drive - memory_value);
+    preamp_slope = 2.0 * PI * dut.slicer.pole * 1e-12
+                   * (limited(dut.shift.gain * square_value + dut.shift.offset)
+                      + dut.shift.gain * dut.shift.tail_gain * memory_value - preamp_value);
+  endtask
+
+  task automatic integrate(input real from, input real to, input real drive);
+    real span, s1, m1, p1, s2, m2, p2, s3, m3, p3, s4, m4, p4;
+    int pieces;
+    pieces = $rtoi((to - from) / 0.25) + 1;
+    span = (to - from) / pieces;
+    repeat (pieces) begin
+      slopes(drive, square, memory, preamp, s1, m1, p1);
+      slopes(drive, square + 0.5 * span * s1, memory + 0.5 * span * m1, preamp + 0.5 * span * p1, s2, m2, p2);
+      slopes(drive, square + 0.5 * span * s2, memory + 0.5 * span * m2, preamp + 0.5 * span * p2, s3, m3, p3);
+      slopes(drive, square + span * s3, memory + span * m3, preamp + span * p3, s4, m4, p4);
+      square += span * (s1 + 2.0 * s2 + 2.0 * s3 + s4) / 6.0;
+      memory += span * (m1 + 2.0 * m2 + 2.0 * m3 + m4) / 6.0;
+      preamp += span * (p1 + 2.0 * p2 + 2.0 * p3 + p4) / 6.0;
+    end
+  endtask
+
+  // One burst from a settled quiet input, then quiet edges, each sampled level and preamp input
+  // against the integration. Returns the level at the first edge after the burst.
+  task automatic strong_burst(input string what, input real amplitude, input int edges, output real after);
+    real start, drive, instant, since, settling;
+    logic decided;
+    settling = 40.0 * dut.shift.tail_time * 1e12;
+    if (settling < 40.0 * 1e12 / (2.0 * PI * dut.front.pole)) settling = 40.0 * 1e12 / (2.0 * PI * dut.front.pole);
+    repeat ($rtoi(settling / PERIOD) + 2) quiet_edge(code, pedestal);
+    settle();
+    square = 0.0;
+    memory = 0.0;
+    preamp = limited(dut.shift.offset);
+    drive = dut.front.gain * amplitude ** 2 / (1.0 + (amplitude / dut.front.knee) ** 2);
+    start = $realtime;
+    integrate(start, start + EDGE / 2, 0.0);
+    integrate(start + EDGE / 2, start + BURST - EDGE / 2, drive);
+    since = start + BURST - EDGE / 2;
+    for (int k = 0; k <= edges; k++) begin
+      bit_period(k == 0, amplitude, decided);
+      instant = edge_time + dut.slicer.sample_delay * 1e12;
+      integrate(since, instant, 0.0);
+      since = instant;
+      if ($abs(dut.slicer.sampled - preamp) > 1e-9)
+        $fatal(1, "%s, edge %0d after the burst: level %.12e V, integrated %.12e V", what, k, dut.slicer.sampled,
+               preamp);
+      if ($abs(dut.slicer.sampled_input - preamp_input(square, memory)) > 1e-9)
+        $fatal(1, "%s, edge %0d after the burst: preamp input %.12e V, integrated %.12e V", what, k,
+               dut.slicer.sampled_input, preamp_input(square, memory));
+      if (k == 1) after = preamp - limited(dut.shift.offset);
+    end
+    $display("%s: %.4f mV left at the next edge, closed form within 1 nV of the integration", what, after * 1e3);
+  endtask
+
   function automatic real first_one(input real amplitude);
     real target, delay;
     target = dut.front.gain * amplitude ** 2 / (1.0 + (amplitude / dut.front.knee) ** 2);
@@ -181,14 +252,21 @@ module check_bench;
   initial begin
     string path;
     int errors;
-    real level, expected, noise;
+    real level, expected, noise, limit, tail_gain, tail_time;
     bit known;
 
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE");
     read_parameters(path);
     noise = dut.slicer.noise;
+    limit = dut.slicer.limit;
+    tail_gain = dut.shift.tail_gain;
+    tail_time = dut.shift.tail_time;
     dut.set_parameter("noise", 0.0, known);
     dut.seed_noise(1);
+
+    // the closed forms of the first checks hold the two poles alone
+    dut.set_parameter("preamp_limit", 10.0, known);
+    dut.set_parameter("tail_gain", 0.0, known);
 
     // power-up: the latch holds no decision before the first edge
     #(BURST / 2);
@@ -202,6 +280,8 @@ module check_bench;
     if ($abs(level - expected) > 1e-9 * $abs(expected))
       $fatal(1, "level at the sampling instant %.12e V, closed form %.12e V", level, expected);
     $display("level at the sampling instant %.9f V, closed form %.9f V", level, expected);
+    dut.set_parameter("preamp_limit", limit, known);
+    dut.set_parameter("tail_gain", tail_gain, known);
 
     if (errors != 0) $fatal(1, "%0d errors at %g V, expected none", errors, ABOVE);
     $display("%g V: no errors", ABOVE);
@@ -301,6 +381,30 @@ module check_bench;
       $display("steps 4 to 12 and 3 with the pedestal, then 3 without: closed form within 1 nV of the integration");
       quiet_edge(8, 0);
       hold_level(offset);
+    end
+
+    // strong bursts through the limit and the tail
+    begin
+      real offset, left, linear, lowered;
+      offset = dut.shift.offset;
+      strong_burst("400 mV burst", STRONG, 3, left);
+      dut.set_parameter("preamp_limit", 10.0, known);
+      strong_burst("400 mV burst, no limit", STRONG, 1, linear);
+      if (!(linear > left + 1e-3)) $fatal(1, "the limit takes %g V from the memory of a strong burst", linear - left);
+      dut.set_parameter("preamp_limit", limit, known);
+      dut.set_parameter("tail_gain", -0.07, known);
+      dut.set_parameter("tail_time", 20e-9, known);
+      strong_burst("400 mV burst, tail of -7 percent over 20 ns", STRONG, 3, lowered);
+      if (!(lowered < left - 1e-3)) $fatal(1, "a negative tail raises the level after a strong burst");
+      dut.set_parameter("tail_gain", 0.05, known);
+      dut.set_parameter("tail_time", 3e-9, known);
+      strong_burst("400 mV burst, tail of 5 percent over 3 ns", STRONG, 3, level);
+      dut.set_parameter("tail_gain", tail_gain, known);
+      dut.set_parameter("tail_time", tail_time, known);
+      hold_level(-1.5 * limit);
+      strong_burst("400 mV burst from below the lower bound", STRONG, 2, level);
+      hold_level(offset);
+      strong_burst("burst within the limit", $sqrt(0.5 * limit / (dut.shift.gain * dut.front.gain)), 2, level);
     end
 
     dut.set_parameter("noise", noise, known);

@@ -4,6 +4,9 @@ module comparator (
     input real in,
     input real in_target,
     input real in_rate,
+    input real tail,
+    input real tail_target,
+    input real tail_rate,
     input wire clk,
     input wire [3:0] code,
     input wire pedestal,
@@ -19,12 +22,14 @@ module comparator (
   real bias_kick;
   real bias_time;
   real pole;
+  real limit;
   real sample_delay;
   real decision_time;
   real noise = 0.0;
 
-  // filtered input and trip point, without the memory term, at the last decision
+  // filtered input, input and trip point, without the memory term, at the last decision
   real sampled;
+  real sampled_input;
   real trip;
 
   // Gaussian samples by Box-Muller on a 64-bit linear congruential generator (Knuth's
@@ -62,8 +67,17 @@ module comparator (
   // after the clock edge, which may be slightly negative. The input settles toward
   // in_target at in_rate between its steps, so the pole is solved exactly over each piece,
   // and the piece before the last step is kept for a sampling instant that falls in it.
-  real start = 0.0, filtered = 0.0, level = 0.0, toward = 0.0, speed = 0.0;
-  real last_start = 0.0, last_filtered = 0.0, last_level = 0.0, last_toward = 0.0, last_speed = 0.0;
+  //
+  // Beyond limit the pair steers its whole tail current, so that part of the input enters the
+  // pole held at plus or minus limit. limit is fitted to the memory that a strong burst leaves at
+  // the next decision, not to the pair's own range, and lies well inside that range, partly
+  // because the model's squarer overstates a strong burst. The level shift's tail, which settles
+  // toward tail_target at tail_rate, is a few millivolts at most and enters the pole unlimited,
+  // which keeps both parts in closed form.
+  real start = 0.0, fast = 0.0, level = 0.0, toward = 0.0, speed = 0.0;
+  real slow = 0.0, tail_level = 0.0, tail_toward = 0.0, tail_speed = 0.0;
+  real last_start = 0.0, last_fast = 0.0, last_level = 0.0, last_toward = 0.0, last_speed = 0.0;
+  real last_slow = 0.0, last_tail_level = 0.0, last_tail_toward = 0.0, last_tail_speed = 0.0;
 
   function automatic real filtered_at(input real now, input real from, input real state, input real value,
                                       input real target, input real rate);
@@ -78,18 +92,77 @@ module comparator (
     return target + (value - target) * ratio * input_decay + (state - target - (value - target) * ratio) * state_decay;
   endfunction
 
-  // the preamp starts settled at its first input
-  always @(in or in_target or in_rate) begin
-    last_start = start;
-    last_filtered = filtered;
-    last_level = level;
-    last_toward = toward;
-    last_speed = speed;
-    filtered = $realtime == 0.0 ? in : filtered_at($realtime, start, filtered, level, toward, speed);
+  function automatic real limited(input real value);
+    return value > limit ? limit : value < -limit ? -limit : value;
+  endfunction
+
+  // The pole over a piece whose input is held within the limit. The piece is split where its
+  // input crosses a bound, which it does at most twice because it moves one way.
+  function automatic real limited_at(input real now, input real from, input real state, input real value,
+                                     input real target, input real rate);
+    real at, next, own, bound;
+    bit crossed;
+    own = 2.0 * 3.14159265358979323846 * pole * 1e-12;
+    at = from;
+    for (int piece = 0; piece < 4 && at < now; piece++) begin
+      if ((value >= limit && target >= limit) || (value <= -limit && target <= -limit)) begin
+        bound = value > 0.0 ? limit : -limit;
+        state = bound + (state - bound) * $exp(-own * (now - at));
+        at = now;
+      end
+      else if (value > limit || value < -limit) begin
+        bound = value > 0.0 ? limit : -limit;
+        next = at + $ln((value - target) / (bound - target)) / rate;
+        crossed = next <= now;
+        if (!crossed) next = now;
+        state = bound + (state - bound) * $exp(-own * (next - at));
+        value = crossed ? bound : target + (value - target) * $exp(-rate * (next - at));
+        at = next;
+      end
+      else begin
+        bound = target > 0.0 ? limit : -limit;
+        crossed = 0;
+        next = now;
+        if (target > limit || target < -limit) begin
+          next = at + $ln((value - target) / (bound - target)) / rate;
+          crossed = next <= now;
+          if (!crossed) next = now;
+        end
+        state = filtered_at(next, at, state, value, target, rate);
+        value = crossed ? bound : target + (value - target) * $exp(-rate * (next - at));
+        at = next;
+      end
+    end
+    return state;
+  endfunction
+
+  // A second change at the same instant only refreshes the piece, so that the piece before it is
+  // kept for the sampling instant. The preamp starts settled at its first input.
+  always @(in or in_target or in_rate or tail or tail_target or tail_rate or limit) begin
+    if ($realtime == 0.0) begin
+      fast = limited(in);
+      slow = tail;
+    end
+    else if ($realtime > start) begin
+      last_start = start;
+      last_fast = fast;
+      last_level = level;
+      last_toward = toward;
+      last_speed = speed;
+      last_slow = slow;
+      last_tail_level = tail_level;
+      last_tail_toward = tail_toward;
+      last_tail_speed = tail_speed;
+      fast = limited_at($realtime, start, fast, level, toward, speed);
+      slow = filtered_at($realtime, start, slow, tail_level, tail_toward, tail_speed);
+    end
     start = $realtime;
     level = in;
     toward = in_target;
     speed = in_rate;
+    tail_level = tail;
+    tail_toward = tail_target;
+    tail_speed = tail_rate;
   end
 
   // The threshold term trip_step code + pedestal_offset pedestal starts to move code_delay
@@ -215,9 +288,19 @@ module comparator (
     real instant, threshold, term;
     bit known;
     instant = edge_time + sample_delay * 1e12;
-    if (instant >= start) sampled = filtered_at(instant, start, filtered, level, toward, speed);
-    else if (instant >= last_start)
-      sampled = filtered_at(instant, last_start, last_filtered, last_level, last_toward, last_speed);
+    if (instant >= start) begin
+      sampled = limited_at(instant, start, fast, level, toward, speed)
+                + filtered_at(instant, start, slow, tail_level, tail_toward, tail_speed);
+      sampled_input = toward + (level - toward) * $exp(-speed * (instant - start))
+                      + tail_toward + (tail_level - tail_toward) * $exp(-tail_speed * (instant - start));
+    end
+    else if (instant >= last_start) begin
+      sampled = limited_at(instant, last_start, last_fast, last_level, last_toward, last_speed)
+                + filtered_at(instant, last_start, last_slow, last_tail_level, last_tail_toward, last_tail_speed);
+      sampled_input = last_toward + (last_level - last_toward) * $exp(-last_speed * (instant - last_start))
+                      + last_tail_toward
+                      + (last_tail_level - last_tail_toward) * $exp(-last_tail_speed * (instant - last_start));
+    end
     else $fatal(1, "two input steps between the sampling instant and %0t", $realtime);
 
     note_code(0);

@@ -12,11 +12,9 @@ module pattern_bench;
   `include "parameters.svh"
   `include "stimulus.svh"
 
-
-
   string path, pattern;
-  real amplitude, noise, period, burst;
-  int code_value, pedestal_value, bits, max_errors, seed;
+  real amplitude, noise, period, burst, stretch_amplitude;
+  int code_value, pedestal_value, bits, max_errors, seed, stretch;
   bit show_levels, known;
 
   bit watching = 0;
@@ -29,8 +27,9 @@ module pattern_bench;
   endfunction
 
   initial begin
-    int errors, checked;
-    bit current, previous;
+    int errors, checked, stretch_errors;
+    bit current, previous, stretched;
+    real burst_amplitude;
     bit [14:0] register;
     bit prbs;
     real period_ps, burst_ps;
@@ -45,6 +44,8 @@ module pattern_bench;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("period=%f", period)) period = 4e-9;
     if (!$value$plusargs("burst=%f", burst)) burst = 2e-9;
+    if (!$value$plusargs("stretch=%d", stretch)) stretch = 0;
+    if (!$value$plusargs("stretch_amplitude=%f", stretch_amplitude)) stretch_amplitude = 0.4;
     show_levels = $test$plusargs("levels");
 
     if (pattern != "level16" && pattern != "prbs15") $fatal(1, "unknown pattern %s", pattern);
@@ -52,6 +53,8 @@ module pattern_bench;
     if (pedestal_value != 0 && pedestal_value != 1) $fatal(1, "pedestal %0d is neither 0 nor 1", pedestal_value);
     if (bits < 1) $fatal(1, "need one bit or more");
     if (!(amplitude >= 0.0)) $fatal(1, "amplitude must not be negative");
+    if (stretch < 0) $fatal(1, "stretch %0d is negative", stretch);
+    if (!(stretch_amplitude >= 0.0)) $fatal(1, "stretch_amplitude must not be negative");
     if (!(burst > EDGE * 1e-12 && burst < period)) $fatal(1, "need 50 ps < burst < period");
 
     read_parameters(path);
@@ -72,32 +75,47 @@ module pattern_bench;
     pedestal = pedestal_value;
     $display("pattern %s amplitude %.6g V code %0d pedestal %0d seed %0d noise %.4g V period %.4g s burst %.4g s",
              pattern, amplitude, code_value, pedestal_value, seed, dut.slicer.noise, period, burst);
+    if (stretch > 0) $display("stretch of %0d ones at %.6g V ahead of the pattern", stretch, stretch_amplitude);
 
-    // Bit 0 is the lead-in zero. Bit j is decided at edge j and read at edge j + 1, where
-    // q has settled because decision_time is shorter than a period.
+    // Bit 0 is the lead-in zero, and a stretch of strong ones follows it. Bit j is decided at
+    // edge j and read at edge j + 1, where q has settled because decision_time is shorter than
+    // a period. Only the pattern's bits count in the summary.
     errors = 0;
     checked = 0;
+    stretch_errors = 0;
     previous = 0;
+    stretched = 0;
     register = 15'h7fff;
     prbs = pattern == "prbs15";
-    for (int j = 0; j <= bits + 1 && !(max_errors > 0 && errors >= max_errors); j++) begin
-      if (j == 0 || j > bits) current = 0;
-      else if (!prbs) current = LEVEL_BITS[1 + (j - 1) % 16];
+    for (int j = 0; j <= stretch + bits + 1 && !(max_errors > 0 && errors >= max_errors); j++) begin
+      stretched = j >= 1 && j <= stretch;
+      if (j == 0 || j > stretch + bits) current = 0;
+      else if (stretched) current = 1;
+      else if (!prbs) current = LEVEL_BITS[1 + (j - stretch - 1) % 16];
       else begin
         current = register[14];
         register = {register[13:0], register[14] ^ register[13]};
       end
 
-      send_burst(current, amplitude, burst_ps);
+      burst_amplitude = stretched ? stretch_amplitude : amplitude;
+      send_burst(current, burst_amplitude, burst_ps);
 
       if (j >= 1) begin
-        if (show_levels) $display("level %0d %.15e", j - 1, dut.slicer.sampled);
+        if (show_levels) begin
+          $display("level %0d %.15e", j - 1, dut.slicer.sampled);
+          $display("input %0d %.15e", j - 1, dut.slicer.sampled_input);
+        end
         if ($isunknown(q) || $isunknown(qb)) $fatal(1, "q or qb unknown after the first decision");
         watching = 1;
       end
       if (j >= 2) begin
-        checked++;
-        if (q == qb || q != previous) errors++;
+        if (j - 1 <= stretch) begin
+          if (q == qb || q != previous) stretch_errors++;
+        end
+        else begin
+          checked++;
+          if (q == qb || q != previous) errors++;
+        end
       end
       clk = 1;
       clk <= #(period_ps / 2) 0;
@@ -105,6 +123,7 @@ module pattern_bench;
       #(period_ps - burst_ps);
     end
 
+    if (stretch > 0) $display("stretch errors = %0d", stretch_errors);
     $display("bits = %0d errors = %0d", checked, errors);
     $finish;
   end

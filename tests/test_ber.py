@@ -5,7 +5,7 @@ import pytest
 from scipy.optimize import brentq
 
 from measure import ber, model
-from test_model import LEVEL_BITS, least_margin, sampled_levels
+from test_model import LEVEL_BITS, least_margin, sampled_levels, within_limit
 
 CASE = Path(__file__).parent / "cases" / "model_tt.params"
 
@@ -43,6 +43,7 @@ def test_short_sweep_falls_with_amplitude(tmp_path):
                                     margins=[0.0, 1.0, 6.0])
     params = model.read_params(CASE)
     expected = brentq(lambda amplitude: least_margin(params, amplitude), 1e-3, 0.09)
+    assert within_limit(params, expected)
     assert corner.sensitivity == pytest.approx(expected, abs=2e-5)
     assert [point.seed for point in points] == [500, 501, 502]
     by_margin = {point.margin: point for point in points}

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -185,9 +187,10 @@ def test_trips_after_a_zero_and_a_one_are_read_once():
 
 
 MEASURED = {"squarer_gain": 103.0, "squarer_knee": 0.095, "squarer_pole": 4.4e8, "shift_gain": 0.94,
-            "shift_offset": -0.0005, "trip_offset": -0.0003, "trip_step": 0.0052, "trip_memory": 0.0007,
-            "comparator_pole": 1.8e8, "sample_delay": -16e-12, "decision_time": 0.57e-9, "noise": 0.0,
-            "pedestal_offset": -0.0317, "code_delay": 0.31e-9, "bias_kick": 0.0088, "bias_time": 4.6e-9}
+            "shift_offset": -0.0005, "tail_gain": 0.0009, "tail_time": 3.9e-9, "trip_offset": -0.0003,
+            "trip_step": 0.0052, "trip_memory": 0.0007, "comparator_pole": 1.8e8, "preamp_limit": 0.066,
+            "sample_delay": -16e-12, "decision_time": 0.57e-9, "noise": 0.0, "pedestal_offset": -0.0317,
+            "code_delay": 0.31e-9, "bias_kick": 0.0088, "bias_time": 4.6e-9}
 
 
 def test_written_parameters_are_read_by_the_model(tmp_path):
@@ -198,8 +201,9 @@ def test_written_parameters_are_read_by_the_model(tmp_path):
 
 def test_an_incomplete_or_foreign_parameter_set_fails(tmp_path):
     missing = {name: value for name, value in MEASURED.items() if name != "trip_memory"}
+    untailed = {name: value for name, value in MEASURED.items() if name != "tail_time"}
     foreign = {**MEASURED, "pedestal_depth": 6.0}
-    for values in (missing, foreign):
+    for values in (missing, untailed, foreign):
         with pytest.raises(BenchError):
             sensitivity.write_parameters(tmp_path / "model.params", values)
 
@@ -348,3 +352,138 @@ def test_bias_fit_that_the_runs_cannot_fix_fails():
         sensitivity.fit_bias({case: value for case, value in residuals.items() if case[3] == 1}, MODEL)
     with pytest.raises(BenchError):
         sensitivity.fit_bias(synthetic_residuals(0.0, 4.5e-9), MODEL)
+
+
+STRETCH = [0, 0] + [1] * 4 + [0] * 5
+
+
+def tail_run(gain=0.0012, tail_time=2.7e-9, shift_gain=0.94, quiet=-0.0003):
+    """The preamp input of a tail run: the level during each burst, the drive through the tail's pole
+    after the last one, and carrier ripple inside the bursts."""
+    time = uneven_time(len(STRETCH) * 4e-9)
+    steps = sensitivity.burst_steps(STRETCH, 0.8)
+    tail = shift_gain * gain * sensitivity.tail_memory(steps, tail_time, time)
+    inside = np.zeros_like(time, dtype=bool)
+    for index, bit in enumerate(STRETCH):
+        if bit:
+            inside |= (time > index * 4e-9) & (time < index * 4e-9 + 2e-9)
+    burst = np.where(inside, shift_gain * 0.8 + 0.003 * np.cos(4 * math.pi * CARRIER * time), 0.0)
+    return time, quiet + tail + burst
+
+
+def test_tail_is_read_at_the_quiet_edges_after_the_stretch():
+    quiet, instants = sensitivity.quiet_edges(STRETCH)
+    assert quiet == pytest.approx(6e-9)
+    assert instants == pytest.approx([26e-9, 30e-9, 34e-9, 38e-9, 42e-9])
+    time, shifted = tail_run()
+    found, reads = sensitivity.tail_reads(time, shifted, STRETCH)
+    expected = 0.94 * 0.0012 * sensitivity.tail_memory(sensitivity.burst_steps(STRETCH, 0.8), 2.7e-9, instants)
+    assert found == pytest.approx(instants)
+    assert reads == pytest.approx(list(expected), rel=1e-3)
+    assert reads[0] > 0 and reads[0] > 2 * reads[1]
+
+
+def test_a_tail_pattern_without_its_parts_fails():
+    for bits in ([1, 1, 0, 0, 0], [0, 1, 1, 0, 0, 0], [0, 0, 0, 0], [0, 0, 1, 1, 0]):
+        with pytest.raises(BenchError):
+            sensitivity.quiet_edges(bits)
+    time, shifted = tail_run()
+    with pytest.raises(edges.MeasureError):
+        sensitivity.tail_reads(time[time < 40e-9], shifted[time < 40e-9], STRETCH)
+
+
+def test_drive_steps_and_memory_of_a_known_burst():
+    assert sensitivity.squarer_drive(0.04, 100.0, 0.095) == pytest.approx(0.16 / (1 + (0.04 / 0.095) ** 2))
+    steps = sensitivity.burst_steps([0, 1, 0, 1], 0.5)
+    assert [start for start, _ in steps] == pytest.approx([4.025e-9, 5.975e-9, 12.025e-9, 13.975e-9])
+    assert [height for _, height in steps] == [0.5, -0.5, 0.5, -0.5]
+    memory = sensitivity.tail_memory(steps[:2], 3e-9, [4e-9, 5e-9, 9e-9])
+    assert memory[0] == 0.0
+    assert memory[1] == pytest.approx(0.5 * (1 - math.exp(-0.975e-9 / 3e-9)), rel=1e-12)
+    expected = 0.5 * (math.exp(-(9e-9 - 5.975e-9) / 3e-9) - math.exp(-(9e-9 - 4.025e-9) / 3e-9))
+    assert memory[2] == pytest.approx(expected, rel=1e-12)
+
+
+def test_tail_fit_recovers_either_sign_in_either_order():
+    quiet, instants = sensitivity.quiet_edges(STRETCH)
+    steps = sensitivity.burst_steps(STRETCH, 0.8)
+    for gain, tail_time in ((0.0012, 2.7e-9), (-0.07, 50e-9)):
+        reads = list(0.94 * gain * sensitivity.tail_memory(steps, tail_time, instants))
+        for order in (slice(None), slice(None, None, -1)):
+            found_gain, found_time = sensitivity.fit_tail(instants[order], reads[order], steps, 0.94)
+            assert found_gain == pytest.approx(gain, rel=1e-3)
+            assert found_time == pytest.approx(tail_time, rel=1e-3)
+
+
+def test_a_tail_that_the_reads_cannot_fix_fails():
+    quiet, instants = sensitivity.quiet_edges(STRETCH)
+    steps = sensitivity.burst_steps(STRETCH, 0.8)
+    with pytest.raises(BenchError):
+        sensitivity.fit_tail(instants, [1e-4] * len(instants), steps, 0.94)
+    with pytest.raises(BenchError):
+        sensitivity.fit_tail(instants[:1], [1e-4], steps, 0.94)
+    with pytest.raises(BenchError):
+        sensitivity.fit_tail(instants, [1e-4] * 3, steps, 0.94)
+    with pytest.raises(BenchError):
+        sensitivity.fit_tail(instants, [1e-4] * len(instants), [], 0.94)
+
+
+def test_strong_levels_are_taken_around_the_last_edge():
+    time, shifted = tail_run(gain=0.0)
+    times, levels = sensitivity.strong_levels(time, shifted, STRETCH)
+    assert times[0] == 0.0 and times[-1] == pytest.approx(6.1e-9) and times[1] == pytest.approx(5e-12)
+    plateau = levels[(times > 0.1e-9) & (times < 1.9e-9)]
+    assert plateau.mean() == pytest.approx(0.94 * 0.8, rel=1e-3)
+    assert np.all(np.abs(levels[times > 2.1e-9]) < 1e-12)
+    text = sensitivity.strong_levels_text(times, levels)
+    lines = text.splitlines()
+    assert lines[0] == "vlevelp levelp 0 pwl(" and "vleveln leveln 0 pwl(" in lines
+    assert len(lines) == 2 * (len(times) + 2)
+    assert re.fullmatch(r"\+ 1e-09 \{vcm\+\(vd\+0\.7\d*\)/2\}", lines[201])
+
+
+def test_strong_levels_need_the_edge_after_the_stretch():
+    time, shifted = tail_run()
+    with pytest.raises(BenchError):
+        sensitivity.strong_levels(time, shifted, [0, 1, 1])
+    with pytest.raises(edges.MeasureError):
+        sensitivity.strong_levels(time[time < 20e-9], shifted[time < 20e-9], STRETCH)
+
+
+def test_strong_trip_is_read_once():
+    log = "trip after strong: 38.909 mV, 0 first decisions wrong\n"
+    assert sensitivity.strong_trip(log) == pytest.approx(0.038909)
+    for text in ("", log + log, log.replace("0 first", "1 first"), log.replace("38.909", "38.9.09")):
+        with pytest.raises((BenchError, ValueError)):
+            sensitivity.strong_trip(text)
+
+
+def test_strong_memory_adds_back_the_small_ones_residual():
+    share = math.exp(-2 * math.pi * 1.8e8 * (6e-9 - 16e-12 - 2.225e-9))
+    memory = sensitivity.strong_memory(0.0421, 0.0389, 1.8e8, -16e-12)
+    assert memory == pytest.approx(0.0032 + 0.005 * share, rel=1e-9)
+    assert sensitivity.strong_memory(0.0389, 0.0421, 1.8e8, -16e-12) == pytest.approx(-0.0032 + 0.005 * share)
+
+
+def test_limit_fit_recovers_a_known_limit():
+    params = {**MEASURED, "shift_offset": 0.0}
+    for limit in (0.066, 0.15):
+        memory = model.burst_memory(params, 0.4, limit)
+        assert sensitivity.fit_limit(memory, params, 0.4) == pytest.approx(limit, rel=1e-6)
+    assert model.burst_memory(params, 0.4, 0.15) > model.burst_memory(params, 0.4, 0.066)
+
+
+def test_a_memory_outside_the_models_reach_fails():
+    params = {**MEASURED, "shift_offset": 0.0}
+    linear = model.burst_memory(params, 0.4, 100.0)
+    for memory in (1.5 * linear, 0.0, -0.001):
+        with pytest.raises(BenchError):
+            sensitivity.fit_limit(memory, params, 0.4)
+
+
+def test_no_deck_compares_with_a_bang_equals():
+    """ngspice's control language reads != as never true, so such a check never fires."""
+    root = Path(__file__).resolve().parents[1] / "benches"
+    for deck in list(root.glob("*.cir")) + list(root.glob("*.sp")) + list(root.glob("*.inc")):
+        for line in deck.read_text().splitlines():
+            assert not re.match(r"\s*if\b.*!=", line), f"{deck.name}: {line.strip()}"

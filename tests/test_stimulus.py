@@ -36,7 +36,8 @@ def test_committed_includes_are_current(tmp_path):
     stimulus.main(["--out", str(tmp_path)])
     from pathlib import Path
     committed = Path(__file__).resolve().parents[1] / "benches" / "stimulus"
-    for name in list(stimulus.PATTERNS) + ["yield_bursts", "yield_levels", "sensitivity_bursts", "startup", "search_bursts"]:
+    others = ["yield_bursts", "yield_levels", "sensitivity_bursts", "stretch_bursts", "startup", "search_bursts"]
+    for name in list(stimulus.PATTERNS) + others:
         assert (tmp_path / f"{name}.inc").read_text() == (committed / f"{name}.inc").read_text()
 
 
