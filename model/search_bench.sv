@@ -22,12 +22,14 @@ module search_bench;
   localparam real OFFSET_SIGMA = 0.0106;
   localparam real NOISE_ESTIMATE = 0.0005;
   localparam real SMALL_BURST = 0.020;
+  localparam real STRONG_BURST = 0.400;
   localparam int LIMIT = 24;
   localparam int RESET_EDGES = 12;
   localparam int QUIET_READS = 20;
   localparam int PLAN = 160;
   localparam int SHOWN = 40;
   localparam int UNREAD = 3;
+  localparam int STEP_WRITE = 3;
 
   // bursts end at rising edges, so they start at the falling edge before
   always #(PERIOD / 2) clk = ~clk;
@@ -47,6 +49,10 @@ module search_bench;
 
   bit burst_plan [0:PLAN - 1];
   real burst_amplitude = 0.040;
+
+  // comparator level of the decision that q holds at each edge
+  real seen_level;
+  real seen_levels [0:PLAN - 1];
 
   always @(negedge clk)
     if (rstn && edge_index + 1 < PLAN && burst_plan[edge_index + 1]) send_burst(1, burst_amplitude, BURST);
@@ -79,6 +85,8 @@ module search_bench;
     seen_pedestal = pedestal;
     seen_ready = ready;
     seen_q = q;
+    seen_level = dut.slicer.sampled;
+    if (edge_index < PLAN) seen_levels[edge_index] = seen_level;
     read_code = decision_code;
     read_pedestal = decision_pedestal;
     decision_code = trim;
@@ -248,6 +256,92 @@ module search_bench;
     end
   endtask
 
+  // The codes that bound a search whose counted decisions saw the recorded levels. Step k's trial
+  // is written at E3 + 5k, even where it leaves trim as it was, its decisions at the third and
+  // fourth edges after are counted, and q holds each one edge later. A step can decide one where
+  // its highest level lies above the trial's trip point less the settling residual, and must where
+  // it lies above it and the memory. The search is monotonic in each step's answer, so taking
+  // every step's one where it can, or only where it must, gives the highest and the lowest code.
+  function automatic int search_bound(input bit highest);
+    int found, trial;
+    real level;
+    bit one;
+    found = 0;
+    for (int step = 0; step < 4; step++) begin
+      trial = found | ((1 << (3 - step)) - 1);
+      level = seen_levels[STEP_WRITE + 5 * step + 4] > seen_levels[STEP_WRITE + 5 * step + 5]
+              ? seen_levels[STEP_WRITE + 5 * step + 4] : seen_levels[STEP_WRITE + 5 * step + 5];
+      if (highest) one = level + 1e-3 > trip(trial, 1);
+      else one = level - 1e-5 > trip(trial, 1) + dut.slicer.trip_memory;
+      if (one) found |= 1 << (3 - step);
+    end
+    return found;
+  endfunction
+
+  // A read with ready high after a strong burst holds a decision made with the final code, and
+  // where its level lies clearly on one side of the trip point, the value that side gives.
+  task automatic judge_level(input logic [3:0] final_code);
+    real level;
+    level = trip(final_code, 1);
+    if (seen_level < level - 1e-4) judge(final_code, 1, 1'b0, 1);
+    else if (seen_level > level + dut.slicer.trip_memory + 1e-4) judge(final_code, 1, 1'b1, 1);
+    else judge(final_code, 1, 1'b0, 0);
+  endtask
+
+  // A strong burst decided at edge at of the search, with the level shift's tail set as given.
+  // The step that counts the burst, or the preamp's memory of it at the next decision, may raise
+  // the code, and the tail may lower the steps after it; the code must lie between the bounds
+  // that the levels of the counted decisions give. Once the tail has decayed, a reset repeats the
+  // quiet search.
+  int lowered = 0;
+  int raised = 0;
+
+  task automatic strong_case(input real zero, input int margin, input int at, input real tail_gain,
+                             input real tail_time, input logic [3:0] quiet);
+    int rose, quiet_edges;
+    logic [3:0] found, again;
+    int lowest, highest;
+    set_parameter("tail_gain", tail_gain);
+    set_parameter("tail_time", tail_time);
+    case_name = $sformatf("strong burst at E%0d, tail %.3g over %.3g ns, zero %.2f mV, margin %0d", at, tail_gain,
+                          tail_time * 1e9, zero * 1e3, margin);
+    cases++;
+    reset(1, margin, zero, 0.0, 1);
+    burst_amplitude = STRONG_BURST;
+    burst_plan[at] = 1;
+    for (int k = 0; k < PLAN; k++) seen_levels[k] = zero;
+    wait_ready(1, rose);
+    found = seen_trim;
+    for (int k = 0; k < writes; k++)
+      check((write_edge[k] - STEP_WRITE) % 5 == 0, $sformatf("trim written at E%0d, off the steps", write_edge[k]));
+    lowest = clamp(search_bound(0) + margin);
+    highest = clamp(search_bound(1) + margin);
+    check(found >= lowest && found <= highest,
+          $sformatf("trim %0d outside %0d to %0d, which the levels of the counted decisions give", found, lowest,
+                    highest));
+    if (tail_gain == 0.0) check(found >= quiet, $sformatf("trim %0d below the quiet search's %0d", found, quiet));
+    judge_level(found);
+    repeat (QUIET_READS - 1) begin
+      tick();
+      judge_level(found);
+    end
+    if (found < quiet) lowered++;
+    if (found > quiet) raised++;
+    burst_amplitude = 0.040;
+
+    // quiet until the comparator level is back within 10 uV of the zero level
+    quiet_edges = 0;
+    while ($abs(seen_level - zero) > 1e-5 && quiet_edges < 4000) begin
+      tick();
+      quiet_edges++;
+    end
+    check(quiet_edges < 4000, "the level does not return to the zero level");
+    $display("case %s: trim %0d against %0d, ready at E%0d, quiet after %0d more edges", case_name, found, quiet, rose,
+             quiet_edges);
+    search_case("reset after the strong burst", zero, margin, 0.0, 1, 0.0, again);
+    check(again === quiet, $sformatf("trim %0d after the reset, %0d before the burst", again, quiet));
+  endtask
+
   // rstn asserted during the search clears the outputs at once and starts it again
   task automatic reset_case(input real zero, input int margin, input int at);
     int rose;
@@ -375,6 +469,29 @@ module search_bench;
     for (int at = 3; at <= LIMIT; at++) burst_case(0.0, 1, at);
     for (int at = 3; at <= LIMIT; at++) burst_case(-0.021, 0, at);
     for (int at = 1; at <= LIMIT; at++) reset_case(0.012, 0, at);
+
+    // strong bursts with the preamp limit alone, with the file's own tail, and with tails of
+    // either sign of the size that an unflattened level shift left
+    begin
+      real own_gain, own_time;
+      int earlier;
+      logic [3:0] quiet [3];
+      own_gain = dut.shift.tail_gain;
+      own_time = dut.shift.tail_time;
+      search_case("reference", 0.0, 1, 0.0, 1, 0.0, quiet[0]);
+      search_case("reference", -0.021, 0, 0.0, 1, 0.0, quiet[1]);
+      search_case("reference", 0.012, 1, 0.0, 1, 0.0, quiet[2]);
+      for (int at = 3; at <= LIMIT; at++) strong_case(0.0, 1, at, 0.0, own_time, quiet[0]);
+      for (int at = 3; at <= LIMIT; at++) strong_case(0.0, 1, at, own_gain, own_time, quiet[0]);
+      earlier = lowered;
+      for (int at = 3; at <= LIMIT; at++) strong_case(0.0, 1, at, -0.07, 50e-9, quiet[0]);
+      for (int at = 3; at <= LIMIT; at++) strong_case(-0.021, 0, at, -0.07, 50e-9, quiet[1]);
+      check(lowered > earlier, "no strong burst with a negative tail lowers the code, so the bounds go untested");
+      for (int at = 3; at <= LIMIT; at++) strong_case(0.012, 1, at, 0.07, 50e-9, quiet[2]);
+      set_parameter("tail_gain", own_gain);
+      set_parameter("tail_time", own_time);
+      $display("strong bursts: %0d codes lowered and %0d raised against the quiet search", lowered, raised);
+    end
 
     // mode changes and the pin mode
     toggle_case(1, 0.0, 1);
