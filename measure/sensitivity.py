@@ -642,16 +642,19 @@ def block_parameters(bench, code, process):
     }
     parameters["bias_kick"], parameters["bias_time"] = fit_bias(residuals, parameters)
 
-    # the front end's tail, and the limit that leaves the model the transistors' memory of a strong burst
+    # The front end's tail, fitted to what the model's own squarer leaves the reads, and the limit that
+    # leaves the model the transistors' memory of a strong burst.
     bits = stimulus.STRETCH_BITS
     last = max(index for index, bit in enumerate(bits) if bit) * PERIOD
     pins = amplitude_over(stretch_time, stretch_wave["pins"], (last + 0.5e-9, last + BURST - 0.1e-9))
     strong_drive = squarer_drive(pins, front["squarer_gain"], front["squarer_knee"])
     steps = burst_steps(bits, strong_drive)
     instants, tail = tail_reads(stretch_time, stretch_wave["shifted"], bits)
-    parameters["tail_gain"], parameters["tail_time"] = fit_tail(instants, tail, steps, front["shift_gain"])
-    modelled_tail = parameters["tail_gain"] * front["shift_gain"] * tail_memory(steps, parameters["tail_time"],
-                                                                                instants)
+    residual = front["shift_gain"] * tail_memory(steps, 1 / (2 * math.pi * front["squarer_pole"]), instants)
+    parameters["tail_gain"], parameters["tail_time"] = fit_tail(instants, np.asarray(tail) - residual, steps,
+                                                                front["shift_gain"])
+    modelled_tail = residual + parameters["tail_gain"] * front["shift_gain"] * tail_memory(
+        steps, parameters["tail_time"], instants)
     memory = strong_memory(trips[1], strong_trip_point, parameters["comparator_pole"], sample_delay)
     parameters["preamp_limit"] = fit_limit(memory, parameters, pins)
     strong_times, strong_wave = strong_levels(stretch_time, stretch_wave["shifted"], bits)

@@ -187,7 +187,7 @@ def test_trips_after_a_zero_and_a_one_are_read_once():
 
 
 MEASURED = {"squarer_gain": 103.0, "squarer_knee": 0.095, "squarer_pole": 4.4e8, "shift_gain": 0.94,
-            "shift_offset": -0.0005, "tail_gain": 0.0009, "tail_time": 3.9e-9, "trip_offset": -0.0003,
+            "shift_offset": -0.0005, "tail_gain": 0.0008, "tail_time": 4.1e-9, "trip_offset": -0.0003,
             "trip_step": 0.0052, "trip_memory": 0.0007, "comparator_pole": 1.8e8, "preamp_limit": 0.066,
             "sample_delay": -16e-12, "decision_time": 0.57e-9, "noise": 0.0, "pedestal_offset": -0.0317,
             "code_delay": 0.31e-9, "bias_kick": 0.0088, "bias_time": 4.6e-9}
