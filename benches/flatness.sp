@@ -1,5 +1,5 @@
 romslicer squarer flatness from 6 to 8.5 GHz
-.param freq=7.25g amp=20m
+.param freq=7.25g amp=20m drive=0.5
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
@@ -10,8 +10,8 @@ rbias ibias 0 100meg
 * carrier through 50 ohm a side, with the ac source for calibration
 vcarrierp carrierp 0 dc 0 sin(0 {amp} {freq})
 vcarriern carriern 0 dc 0 sin(0 {-amp} {freq})
-vacp carrierp sourcep dc 0 ac 0.5
-vacn carriern sourcen dc 0 ac 0.5 180
+vacp carrierp sourcep dc 0 ac {drive}
+vacn carriern sourcen dc 0 ac {drive} 180
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
@@ -71,8 +71,10 @@ let one_mv = $onemv
 let shift_gain = $shiftgain
 print one_mv shift_gain
 
-* level-shift gain from the squarer outputs to the preamp inputs
+* Level-shift gain from the squarer outputs to the preamp inputs, with the input drive off: in the drawn
+* front end it couples into the level shift through wiring capacitance and would spoil the ratio.
 alterparam probe = 1u
+alterparam drive = 0
 reset
 ac dec 10 100k 1g
 let shift = mag((v(xdut.prep)-v(xdut.pren))/(v(xdut.sqp)-v(xdut.sqn)))
@@ -83,6 +85,7 @@ let shift_gain_100m = gain_100m
 let shift_step_pct = 100*(gain_100m/gain_1m-1)
 let shift_flatness_pct = abs(shift_step_pct)
 print shift_gain_1m shift_gain_100m shift_step_pct shift_flatness_pct
+set dcgain = "$&gain_1m"
 
 * A dense stretch of strong bursts moves the mean of the squarer outputs by about half a volt,
 * so the outputs are stepped by that for 256 ns and the preamp input is read 4 ns after the
@@ -99,10 +102,16 @@ meas tran sqheld find sqstep at=260n
 meas tran prebefore find prestep at=4n
 meas tran preafter find prestep at=265.2n
 meas tran prelate find prestep at=300n
+meas tran sqafter find sqstep at=265.2n
 let step_mv = (sqheld-sqbefore)*1000
 let tail_mv = (preafter-prebefore)*1000
 let tail_late_mv = (prelate-prebefore)*1000
-let tail_abs_mv = abs(tail_mv)
-print step_mv tail_mv tail_late_mv tail_abs_mv
+print step_mv tail_mv tail_late_mv
+
+* The squarer keeps a memory of its own after the step, which the shift passes at its gain, so the
+* shift's own tail is what the preamp input holds beyond that.
+let shift_tail_mv = tail_mv - $dcgain*(sqafter-sqbefore)*1000
+let shift_tail_abs_mv = abs(shift_tail_mv)
+print shift_tail_mv shift_tail_abs_mv
 .endc
 .end

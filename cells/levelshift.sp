@@ -25,14 +25,14 @@ xcollectorp collectorp collectorp vcc vcc sg13_lv_pmos w=120u l=0.5u ng=12 ; vce
 xcollectorn collectorn collectorn vcc vcc sg13_lv_pmos w=120u l=0.5u ng=12 ; vce 0.81 to 0.71 v, 0.3 to 1.33 v overdriven
 
 * drop resistors, unbypassed so that one path carries the envelope from dc up
-xdropp emitterp middlep gnd rppd w=2u l=22.3u ; 2.9 kohm, with the middle node a pole near 1 ghz
-xdropn emittern middlen gnd rppd w=2u l=22.3u ; 2.9 kohm, with the middle node a pole near 1 ghz
+xdropp emitterp middlep gnd rppd w=4u l=44.6u ; 2.9 kohm, wide: its mismatch times the drop is an offset that grows with temperature
+xdropn emittern middlen gnd rppd w=4u l=44.6u ; 2.9 kohm, wide: its mismatch times the drop is an offset that grows with temperature
 
 * drop sinks, the replica current times four
 xsinkp middlep sinkgate sinksourcep gnd sg13_hv_nmos w=20u l=2u ng=4 ; thick oxide, the middle node passes 1.32 v overdriven
 xsinkn middlen sinkgate sinksourcen gnd sg13_hv_nmos w=20u l=2u ng=4 ; thick oxide, the middle node passes 1.32 v overdriven
-xdegenp sinksourcep gnd gnd rppd w=1u l=2u ; 0.04 to 0.14 v, more would take the sink's headroom at fast_hot
-xdegenn sinksourcen gnd gnd rppd w=1u l=2u ; 0.04 to 0.14 v, more would take the sink's headroom at fast_hot
+xdegenp sinksourcep gnd gnd rppd w=4u l=8u ; 0.04 to 0.14 v, more would take the sink's headroom at fast_hot; wide for matching
+xdegenn sinksourcen gnd gnd rppd w=4u l=8u ; 0.04 to 0.14 v, more would take the sink's headroom at fast_hot; wide for matching
 
 * output followers, collectors on vdd so that vce never passes vdd
 xoutpa vdd middlep outp gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
@@ -71,10 +71,10 @@ xreplicasink replicasink nbh gnd gnd sg13_hv_nmos w=20u l=1u ng=4 ; one unit, a 
 * replica of one side at a quarter of its current
 xreplicaa mirrorin replicain replicaemitter gnd npn13G2 Nx=1 ; two instances, follower current density
 xreplicab mirrorin replicain replicaemitter gnd npn13G2 Nx=1 ; two instances, follower current density
-xreplicadrop1 replicaemitter replica1 gnd rppd w=2u l=22.3u ; four drop resistors in series
-xreplicadrop2 replica1 replica2 gnd rppd w=2u l=22.3u ; four drop resistors in series
-xreplicadrop3 replica2 replica3 gnd rppd w=2u l=22.3u ; four drop resistors in series
-xreplicadrop4 replica3 replicamiddle gnd rppd w=2u l=22.3u ; four drop resistors in series
+xreplicadrop1 replicaemitter replica1 gnd rppd w=4u l=44.6u ; four drop resistors in series
+xreplicadrop2 replica1 replica2 gnd rppd w=4u l=44.6u ; four drop resistors in series
+xreplicadrop3 replica2 replica3 gnd rppd w=4u l=44.6u ; four drop resistors in series
+xreplicadrop4 replica3 replicamiddle gnd rppd w=4u l=44.6u ; four drop resistors in series
 xreplicaouta replicamiddle replicamiddle floor gnd npn13G2 Nx=1 ; two instances, output follower density
 xreplicaoutb replicamiddle replicamiddle floor gnd npn13G2 Nx=1 ; two instances, output follower density
 
@@ -85,10 +85,10 @@ xmirrorin mirrorin mirrorin vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ; wide, low vs
 xmirrorsink sinkgate mirrorin vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ; copies the replica current
 xmirrorload loadgate mirrorin vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ; copies the replica current
 xsinkreference sinkgate sinkgate sinkreferencelow gnd sg13_hv_nmos w=5u l=2u ; one finger of a drop sink
-xsinkdegen1 sinkreferencelow sinkdegen1 gnd rppd w=1u l=2u ; four degeneration resistors in series
-xsinkdegen2 sinkdegen1 sinkdegen2 gnd rppd w=1u l=2u ; four degeneration resistors in series
-xsinkdegen3 sinkdegen2 sinkdegen3 gnd rppd w=1u l=2u ; four degeneration resistors in series
-xsinkdegen4 sinkdegen3 gnd gnd rppd w=1u l=2u ; four degeneration resistors in series
+xsinkdegen1 sinkreferencelow sinkdegen1 gnd rppd w=4u l=8u ; four degeneration resistors in series
+xsinkdegen2 sinkdegen1 sinkdegen2 gnd rppd w=4u l=8u ; four degeneration resistors in series
+xsinkdegen3 sinkdegen2 sinkdegen3 gnd rppd w=4u l=8u ; four degeneration resistors in series
+xsinkdegen4 sinkdegen3 gnd gnd rppd w=4u l=8u ; four degeneration resistors in series
 xloadreference loadgate loadgate gnd gnd sg13_lv_nmos w=20u l=2u ng=2 ; two fingers of an output sink
 
 * wiring

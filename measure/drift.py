@@ -126,13 +126,27 @@ class Part:
         return levels, found
 
 
-def main():
+def quiet_only(part):
+    """The quiet level of one part at both extremes, and its drift from cold to hot."""
+    levels = {extreme: part.quiet(extreme) for extreme in EXTREMES}
+    cold, hot = (levels[extreme][0] * 1e3 for extreme in ("cold", "hot"))
+    print(f"zero_cold_mv = {cold:.4f}")
+    print(f"zero_hot_mv = {hot:.4f}")
+    print(f"drift_mv = {hot - cold:.4f}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     process = os.environ["SIGNOFF_PROCESS"]
     root = Path.cwd()
     common = [f".include {netlist}", *cell_includes(root, netlist)]
+    if argv[:1] == ["quiet"]:
+        quiet_only(Part(folder, root, common, header, None))
+        return
+
     # the seed list runs in CI with the operating margin alone
     if "_mismatch" in header:
         seeds, margins = [None], MARGINS

@@ -72,3 +72,20 @@ def test_values_are_read_once():
         drift.one_value(drift.TRIP, "trip point = 4.25 mV\ntrip point = 4.5 mV\n", "trip point")
     with pytest.raises(BenchError):
         drift.one_value(drift.TRIP, "offset outside\n", "trip point")
+
+
+class QuietPart:
+    def __init__(self, cold, hot):
+        self.levels = {"cold": (cold, 0.3), "hot": (hot, 0.3)}
+
+    def quiet(self, extreme):
+        return self.levels[extreme]
+
+
+def test_quiet_drift_is_hot_less_cold(capsys):
+    drift.quiet_only(QuietPart(-0.0041, -0.0062))
+    printed = capsys.readouterr().out
+    assert "zero_cold_mv = -4.1000" in printed and "zero_hot_mv = -6.2000" in printed
+    assert "drift_mv = -2.1000" in printed
+    drift.quiet_only(QuietPart(0.0062, 0.0041))
+    assert "drift_mv = -2.1000" in capsys.readouterr().out
