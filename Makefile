@@ -59,9 +59,11 @@ stimulus:
 
 layout:
 	$(KLAYOUT_PYTHON) layout/comparator.py build/layout/comparator.gds
+	$(KLAYOUT_PYTHON) layout/frontend.py build/layout/frontend.gds
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png $(LAYERS)
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/frontend.gds doc/frontend_layout.png $(LAYERS)
 
 signoff: layout cosim
 	@mkdir -p build

@@ -26,13 +26,13 @@ xloadqb qb vdd digitalload
 
 * probes into the squarer outputs, idle during the carrier runs
 .param probe=0 step=0
-iprobep 0 xdut.sqp dc 0 ac {probe} pulse(0 {step} 5n 0.1n 0.1n 256n 1)
-iproben 0 xdut.sqn dc 0 ac {probe} 180 pulse(0 {-step} 5n 0.1n 0.1n 256n 1)
+iprobep 0 xdut.xfrontend.sqp dc 0 ac {probe} pulse(0 {step} 5n 0.1n 0.1n 256n 1)
+iproben 0 xdut.xfrontend.sqn dc 0 ac {probe} 180 pulse(0 {-step} 5n 0.1n 0.1n 256n 1)
 
 .control
 set num_threads=1
 option noinit
-save inp inn xdut.sqp xdut.sqn xdut.prep xdut.pren
+save inp inn xdut.xfrontend.sqp xdut.xfrontend.sqn xdut.prep xdut.pren
 
 * 40 mV peak differential at the pins at each carrier
 foreach f 6e9 6.5e9 7e9 7.25e9 7.5e9 8e9 8.5e9
@@ -48,7 +48,7 @@ foreach f 6e9 6.5e9 7e9 7.25e9 7.5e9 8e9 8.5e9
 
   * the output pole settles to 0.2% in 2 ns, then a whole number of cycles is averaged
   tran 1p 3.2n 0 2p
-  let sqdiff = v(xdut.sqp)-v(xdut.sqn)
+  let sqdiff = v(xdut.xfrontend.sqp)-v(xdut.xfrontend.sqn)
   let prediff = v(xdut.prep)-v(xdut.pren)
   let pindiff = v(inp)-v(inn)
   meas tran pinpeak max pindiff from=2n to=$average_end
@@ -75,7 +75,7 @@ print one_mv shift_gain
 alterparam probe = 1u
 reset
 ac dec 10 100k 1g
-let shift = mag((v(xdut.prep)-v(xdut.pren))/(v(xdut.sqp)-v(xdut.sqn)))
+let shift = mag((v(xdut.prep)-v(xdut.pren))/(v(xdut.xfrontend.sqp)-v(xdut.xfrontend.sqn)))
 meas ac gain_1m find shift at=1e6
 meas ac gain_100m find shift at=1e8
 let shift_gain_1m = gain_1m
@@ -92,7 +92,7 @@ alterparam amp = 0
 alterparam step = 243u
 reset
 tran 20p 300n 0 50p
-let sqstep = v(xdut.sqp)-v(xdut.sqn)
+let sqstep = v(xdut.xfrontend.sqp)-v(xdut.xfrontend.sqn)
 let prestep = v(xdut.prep)-v(xdut.pren)
 meas tran sqbefore find sqstep at=4n
 meas tran sqheld find sqstep at=260n

@@ -3,7 +3,7 @@
 .include benches/testbench.inc
 venv env 0 pwl(0 0 1n 0 1.05n 0.5 4.5n 0.5 4.55n 1 8n 1)
 
-.save v(inp) v(inn) v(xdut.sqp) v(xdut.sqn) v(xdut.prep) v(xdut.pren)
+.save v(inp) v(inn) v(xdut.xfrontend.sqp) v(xdut.xfrontend.sqn) v(xdut.prep) v(xdut.pren)
 
 .control
 set num_threads=1
@@ -20,7 +20,7 @@ reset
 
 tran 4p 8n 0 4p
 let pins = v(inp)-v(inn)
-let squarer = v(xdut.sqp)-v(xdut.sqn)
+let squarer = v(xdut.xfrontend.sqp)-v(xdut.xfrontend.sqn)
 let shifted = v(xdut.prep)-v(xdut.pren)
 let common = (v(xdut.prep)+v(xdut.pren))/2
 wrdata frontend.txt pins squarer shifted common

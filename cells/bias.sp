@@ -7,9 +7,4 @@ xgate ibias nbh gnd rppd w=1u l=7.5u ; 2 kohm to the gates, no dc so nbh equals 
 * comparator reference
 xpreamp ipre nbh gnd gnd sg13_hv_nmos w=10u l=1u ng=2 ; half a unit, 25 ua out of ipre
 
-* wiring
-xwibias ibias gnd cparasitic c=3f
-xwnbh nbh gnd cparasitic c=3f
-xwipre ipre gnd cparasitic c=2f
-
 .ends bias

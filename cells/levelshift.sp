@@ -91,21 +91,4 @@ xsinkdegen3 sinkdegen2 sinkdegen3 gnd rppd w=1u l=2u ; four degeneration resisto
 xsinkdegen4 sinkdegen3 gnd gnd rppd w=1u l=2u ; four degeneration resistors in series
 xloadreference loadgate loadgate gnd gnd sg13_lv_nmos w=20u l=2u ng=2 ; two fingers of an output sink
 
-* wiring
-xwcollectorp collectorp gnd cparasitic c=2f
-xwcollectorn collectorn gnd cparasitic c=2f
-xwemitterp emitterp gnd cparasitic c=3f
-xwemittern emittern gnd cparasitic c=3f
-xwmiddlep middlep gnd cparasitic c=3f
-xwmiddlen middlen gnd cparasitic c=3f
-xwsinksourcep sinksourcep gnd cparasitic c=1f
-xwsinksourcen sinksourcen gnd cparasitic c=1f
-xwsinkgate sinkgate gnd cparasitic c=10f
-xwloadgate loadgate gnd cparasitic c=10f
-xwreplicain replicain gnd cparasitic c=2f
-xwreplicaemitter replicaemitter gnd cparasitic c=2f
-xwreplicamiddle replicamiddle gnd cparasitic c=2f
-xwfloor floor gnd cparasitic c=1f
-xwmirrorin mirrorin gnd cparasitic c=2f
-
 .ends levelshift

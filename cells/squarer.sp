@@ -101,24 +101,4 @@ xrln vcc outn gnd rppd w=4u l=15.6u ; 1.03 kohm, 0.52 v drop at 0.5 ma
 xclp outp vcc cap_cmim w=11.6u l=11.6u ; 200 ff, 460 mhz with the quad and route
 xcln outn vcc cap_cmim w=11.6u l=11.6u ; 200 ff, 460 mhz with the quad and route
 
-* wiring
-xwinp inp gnd cparasitic c=10f ; pad route
-xwinn inn gnd cparasitic c=10f ; pad route
-xwacp inp_ac gnd cparasitic c=3f ; local
-xwacn inn_ac gnd cparasitic c=3f ; local
-xwcm common gnd cparasitic c=3f ; local
-xwqp quadp gnd cparasitic c=3f ; quad base route
-xwqn quadn gnd cparasitic c=3f ; quad base route
-xwfp followp gnd cparasitic c=2f ; local
-xwfn follown gnd cparasitic c=2f ; local
-xwlp lowp gnd cparasitic c=2f ; local
-xwln lown gnd cparasitic c=2f ; local
-xwsp sinkp gnd cparasitic c=2f ; local
-xwsn sinkn gnd cparasitic c=2f ; local
-xwep emitp gnd cparasitic c=3f ; quad emitter route
-xwen emitn gnd cparasitic c=3f ; quad emitter route
-xwtail tail gnd cparasitic c=2f ; local
-xwop outp gnd cparasitic c=3f ; local
-xwon outn gnd cparasitic c=3f ; local
-
 .ends squarer

@@ -52,8 +52,26 @@ def stress(folder, name):
     print(f"vmos_max_v = {value:.4f}")
 
 
+def skew(folder, name, wiring=Path("build/layout/frontend.wiring")):
+    """The quad base wiring resistance from the layout script, and the lag that it adds at 8.5 GHz,
+    both estimates: the quad path's delay scales with the resistance in front of the quad bases."""
+    log = folder / "run.log"
+    if not log.is_file():
+        raise logs.LogError(f"{log}: no such file")
+    if not wiring.is_file():
+        raise logs.LogError(f"{wiring}: no such file, draw the front end first")
+    run = logs.figures(log.read_text(), ["quad_delay_8g5_ps", "skew_8g5_ps"])
+    drawn = logs.figures(wiring.read_text(), ["quad_base_ohm", "delay_ohm"])
+    if drawn["delay_ohm"] <= 0:
+        raise logs.LogError(f"{wiring}: matching resistor of {drawn['delay_ohm']} ohm")
+    lag = run["quad_delay_8g5_ps"] * drawn["quad_base_ohm"] / drawn["delay_ohm"]
+    print(f"quad_base_ohm = {drawn['quad_base_ohm']:.3f}")
+    print(f"quad_wire_ps = {lag:.4f}")
+    print(f"skew_wired_8g5_ps = {run['skew_8g5_ps'] + lag:.4f}")
+
+
 STEPS = {"prbs": prbs, "prbs400": prbs, "flatness": flatness, "decision": decision,
-         "stress": stress}
+         "stress": stress, "skew": skew}
 
 
 def main(argv=None):

@@ -68,9 +68,11 @@ def run_deck(folder, name, lines):
 
 
 def cell_includes(root, netlist):
-    """The schematic wrappers that the netlist does not already hold."""
+    """The schematic files that the decks need and the netlist does not already hold. The bias cell
+    feeds ipre in the comparator's own decks, and with the front end extracted it is not a subcircuit
+    of its own."""
     text = netlist.read_text().lower()
-    wrappers = ["comparator", "romslicer"]
+    wrappers = ["comparator", "romslicer", "bias"]
     return [f".include {root / 'cells' / f'{name}.sp'}" for name in wrappers
             if not re.search(rf"^\.subckt\s+{name}\s", text, re.M)]
 

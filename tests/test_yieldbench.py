@@ -55,9 +55,9 @@ def test_failed_runs_are_caught():
 
 def test_schematic_wrappers_only_where_the_netlist_has_none(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt squarer a b\n.ends\n")
-    assert len(yieldbench.cell_includes(tmp_path, netlist)) == 2
-    netlist.write_text(".SUBCKT comparator inp inn\n.ends\n")
+    netlist.write_text(".subckt frontend a b\n.ends\n")
+    assert len(yieldbench.cell_includes(tmp_path, netlist)) == 3
+    netlist.write_text(".SUBCKT comparator inp inn\n.ends\n.subckt bias ibias nbh\n.ends\n")
     includes = yieldbench.cell_includes(tmp_path, netlist)
     assert len(includes) == 1 and includes[0].endswith("romslicer.sp")
 
