@@ -1,5 +1,5 @@
 romslicer squarer flatness from 6 to 8.5 GHz
-.param freq=7.25g amp=20m
+.param freq=7.25g amp=20m drive=0.5
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
@@ -10,8 +10,8 @@ rbias ibias 0 100meg
 * carrier through 50 ohm a side, with the ac source for calibration
 vcarrierp carrierp 0 dc 0 sin(0 {amp} {freq})
 vcarriern carriern 0 dc 0 sin(0 {-amp} {freq})
-vacp carrierp sourcep dc 0 ac 0.5
-vacn carriern sourcen dc 0 ac 0.5 180
+vacp carrierp sourcep dc 0 ac {drive}
+vacn carriern sourcen dc 0 ac {drive} 180
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
@@ -71,8 +71,10 @@ let one_mv = $onemv
 let shift_gain = $shiftgain
 print one_mv shift_gain
 
-* level-shift gain from the squarer outputs to the preamp inputs
+* Level-shift gain from the squarer outputs to the preamp inputs, with the input drive off: in the drawn
+* front end it couples into the level shift through wiring capacitance and would spoil the ratio.
 alterparam probe = 1u
+alterparam drive = 0
 reset
 ac dec 10 100k 1g
 let shift = mag((v(xdut.prep)-v(xdut.pren))/(v(xdut.xfrontend.sqp)-v(xdut.xfrontend.sqn)))
