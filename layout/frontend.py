@@ -19,7 +19,7 @@ RING = 3.15
 METAL1_OHM = 0.110
 RPPD_OHM, RPPD_HEAD = 260.0, 35.0
 
-# risers from the bottom row past the array: ground on the fourth metal, nbh on the fifth
+# risers past the arrays: ground and supply on the fourth metal, nbh on the fifth
 GROUND_X, NBH_X, SUPPLY_X = -1.2, 1.2, -3.0
 
 FRONT_LAYERS = dict(LAYERS, topvia1=(125, 0), thickgateox=(44, 0))
@@ -70,15 +70,17 @@ class Block(Sheet):
         layer = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5"}[bottom]
         self.pcell("via_stack", {"b_layer": layer, "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, x, y)
 
-    def vias(self, x, y, bottom="m1", top="m2", count=2, pitch=0.5):
-        """A row of via stacks along x, centred at (x, y), their pads joined."""
+    def vias(self, x, y, bottom="m1", top="m2", count=2, pitch=0.5, upright=False):
+        """A row of via stacks centred at (x, y), along x or upright along y, their pads joined."""
         span = (count - 1) * pitch
+        across, along = (0, span / 2) if upright else (span / 2, 0)
         for k in range(count):
-            self.via(x - span / 2 + k * pitch, y, bottom, top)
+            offset = -span / 2 + k * pitch
+            self.via(x + (0 if upright else offset), y + (offset if upright else 0), bottom, top)
         low, high = METALS.index(bottom), METALS.index(top)
         for level in range(low, high + 1):
             half = 0.155 if level in (low, high) else 0.195
-            self.box(METALS[level], x - span / 2 - half, y - half, x + span / 2 + half, y + half)
+            self.box(METALS[level], x - across - half, y - along - half, x + across + half, y + along + half)
 
     def npn(self, x, y):
         self.cell.insert(db.DCellInstArray(NPN[0].cell_index(), db.DTrans(x, y)))
@@ -153,11 +155,14 @@ class Unit:
 QUAD_ROWS = [("outn", "quadp", "emitp"), ("outp", "quadn", "emitp"), ("outp", "quadp", "emitn"), ("outn", "quadn", "emitn")]
 SIDE = {"quadp": -1, "emitp": -1, "outp": -1, "lowp": -1, "quadn": 1, "emitn": 1, "outn": 1, "lown": 1}
 # Spines beside the array, outward from its edge. The base spine is first metal, so that the quad
-# base path from the matching resistor has no via, and the emitter and collector lines cross it on
-# the second metal to spines on the third.
-SPINE = {"base": 1.55, "emitter": 3.15, "collector": 4.75}
-SPINE_LAYER = {"base": "m1", "emitter": "m3", "collector": "m3"}
+# base path from the matching resistor has no via, and the collector lines cross it on the second
+# metal to spines on the third.
+SPINE = {"base": 1.55, "collector": 4.75}
+SPINE_LAYER = {"base": "m1", "collector": "m3"}
 SPINE_WIDTH = 1.0
+# The quad emitters meet the bottom pair's collectors on straps over the array, one column boundary
+# from the axis, which keeps the emitter nodes some 15 fF lighter than spines at the edge would.
+STRAP = PITCH_X
 # corridor tracks between the bottom-pair rows and their neighbours, from the strip's row centre
 NEAR, FAR = 1.9, 2.5
 
@@ -219,13 +224,13 @@ def squarer_array(sheet, squarer):
         x = spine("collector", unit.collector)
         sheet.wire("m2", turn, y + COLLECTOR, x, y + COLLECTOR)
         sheet.vias(x, y + COLLECTOR, "m2", "m3")
-        x = spine("emitter", unit.emitter)
-        sheet.box("m2", min(x, left), y - 0.4, max(x, right), y + 0.4)
+        x = SIDE[unit.emitter] * STRAP
+        sheet.box("m2", left, y - 0.15, right, y + 0.15)
         sheet.vias(x, y, "m2", "m3")
 
     # bottom pair: emitters along the row to the tail at the axis, strips to corridor tracks
     tracks = {}
-    for number, (row, y) in enumerate(zip(rows, ys)):
+    for row, y in zip(rows, ys):
         if None not in row:
             continue
         units = [(column_x(k, columns), unit) for k, unit in enumerate(row) if unit]
@@ -242,17 +247,20 @@ def squarer_array(sheet, squarer):
     ends = {}
     for (net, y), xs in tracks.items():
         if net.startswith("emit"):
-            x = spine("emitter", net)
+            x = SIDE[net] * STRAP
             sheet.vias(x, y, "m2", "m3")
+            sheet.wire("m2", min(xs + [x]), y, max(xs + [x]), y)
         else:
             x = SIDE[net] * (edge + SPINE["collector"] + 1.8)
             ends.setdefault(net, []).append((x, y))
-        sheet.wire("m2", x, y, max(xs) if SIDE[net] < 0 else min(xs), y)
+            sheet.wire("m2", x, y, max(xs) if SIDE[net] < 0 else min(xs), y)
 
-    # spines, all of one length
+    # spines and emitter straps, each of one length
     top, bottom = ys[0] + 2.0, ys[-1] - 2.0
     for (kind, side), x in spines.items():
         sheet.box(SPINE_LAYER[kind], x - SPINE_WIDTH / 2, bottom, x + SPINE_WIDTH / 2, top)
+    for side in (-1, 1):
+        sheet.box("m3", side * STRAP - 0.25, ys[-1] - 0.2, side * STRAP + 0.25, ys[0] + 0.2)
 
     # substrate ring tied along the bottom edge
     ring = ys[-1] - (RING - 0.25)
@@ -302,7 +310,7 @@ def input_path(sheet, squarer, core, side):
     capacitor_u = units[-1] + RING + 1.05
     sheet.box("m1", *at(coupled - 0.25, coupled_end - 0.15), *at(coupled + 0.25, row_y + BASE + 0.12))
     sheet.box("m1", *at(coupled - 0.25, row_y + BASE - 0.12), *at(capacitor_u + 0.3, row_y + BASE + 0.12))
-    sheet.via(*at(capacitor_u + 0.3, row_y + BASE), "m1", "m5")
+    sheet.vias(*at(capacitor_u + 0.3, row_y + BASE), "m1", "m5", count=4, upright=True)
 
     # follower emitters down to the drop resistor and the drop capacitor's top plate
     drop_y = -2.0
@@ -329,7 +337,7 @@ def input_path(sheet, squarer, core, side):
     sheet.wire("m3", *at(low, max(tracks)), *at(low, drop_low), 0.6)
     sheet.wire("m3", *at(low, drop_low), *at(bypass_u - 0.3, drop_low), 0.6)
     sheet.vias(*at(drop_x, drop_low), "m1", "m3")
-    sheet.via(*at(bypass_u - 0.3, drop_low), "m3", "m5")
+    sheet.vias(*at(bypass_u - 0.3, drop_low), "m3", "m5", count=4, upright=True)
     sink = device("rsink")
     sink_u = low + 4.75
     (_, sink_low), (_, sink_high) = resistor(sheet, sink, sink_u, drop_low - 0.28 - sink.l, side)
