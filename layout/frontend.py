@@ -690,11 +690,10 @@ def level_shift(sheet, shift, core, supply_y):
     sheet.wire("topmetal1", found[-1]["vdd"][0], found[-1]["vdd"][1], found[1]["vdd"][0], found[1]["vdd"][1], 1.64)
     found["ground"] = ground_y
     found["reach"] = reach
-    found["top"] = ground_y + 2.0
     return found
 
 
-def replica(sheet, shift, found, supply_y):
+def replica(sheet, shift, found):
     """The level shift's replica and mirrors in two rows over the level shift's ground rail."""
     ground_y = found["ground"]
     row_a = ground_y + 2.2
@@ -909,8 +908,8 @@ def replica(sheet, shift, found, supply_y):
         height = high if k % 2 == 0 else chain_y
         sheet.box("m1", degen_x + k * step + 0.02, height - 0.15, degen_x + (k + 1) * step + degens[0].w - 0.02, height + 0.15)
     chain_end = degen_x + (len(degens) - 1) * step + degens[0].w / 2
-    mos.tap(mos.sources, (mos.bottom + mos.top) / 2)
     source_y = (mos.bottom + mos.top) / 2
+    mos.tap(mos.sources, source_y)
     sheet.wire("m2", mos.strips[0], source_y, chain_start, source_y)
     sheet.via(chain_start, chain_y)
     sheet.wire("m2", chain_start, chain_y, chain_start, source_y)
@@ -937,7 +936,7 @@ def replica(sheet, shift, found, supply_y):
     for x in ties:
         ptap(sheet, x, ground_y)
     sheet.wire("m2", found["reach"], ground_y, max(ties) + 0.5, ground_y, 1.0)
-    return {"top": placed[0].top + 2.0, "supply": mirror_middle, "nbh": nbh_y}
+    return {"supply": mirror_middle, "nbh": nbh_y}
 
 
 def main():
@@ -953,7 +952,7 @@ def main():
     middle = loads(sheet, squarer, core, paths)
     levelshift = netlist("levelshift")
     shift = level_shift(sheet, levelshift, core, middle["supply"])
-    mirrors = replica(sheet, levelshift, shift, middle["supply"])
+    mirrors = replica(sheet, levelshift, shift)
 
     # risers past the array: ground and supply up to the level shift, nbh up to the replica sink
     ground_y = bottom["ground"]
