@@ -563,13 +563,14 @@ def level_shift(sheet, shift, core, supply_y):
     rows = [bottom + 3.33 + r * PITCH_Y for r in range(len(SHIFT_ROWS))]
     spine_top = rows[-1] + 2.6
     ground_y = spine_top + 10.8
-    found = {}
+    found = {"rail": [GROUND_X]}
 
     for side in (-1, 1):
         suffix = "p" if side < 0 else "n"
         spines = {kind: side * (edge + offset) for kind, offset in SHIFT_SPINE.items()}
 
         # half rows: strips along the row, turned up to the second metal at the edge, out to the spines
+        reach = {kind: [] for kind in spines}
         for kind, y in zip(SHIFT_ROWS, rows):
             units = [side * column_x(half + k, 2 * half) for k in range(half)]
             for x in units:
@@ -582,17 +583,29 @@ def level_shift(sheet, shift, core, supply_y):
                 sheet.vias(turn, y + height, "m1", "m2")
                 sheet.wire("m2", turn, y + height, spines[terminal], y + height)
                 sheet.vias(spines[terminal], y + height, "m2", "m3")
+                reach[terminal].append(y + height)
             sheet.box("m2", side * (abs(units[0]) - 0.925), y - 0.4, spines[emitter], y + 0.4)
             sheet.vias(spines[emitter], y, "m2", "m3")
-        for kind, x in spines.items():
-            low = bottom if kind != "in" else core["ys"][0] + 2.0
-            high = spine_top if kind not in ("out", "vdd") else ground_y + 2.0
-            sheet.box("m3", x - SPINE_WIDTH / 2, low, x + SPINE_WIDTH / 2, high)
+            reach[emitter].append(y)
 
         def at(u, y):
             return side * u, y
 
-        start = edge + SHIFT_SPINE["vdd"] + 2.45
+        # drop resistor just outside the spines, emitter end on top
+        drop = shift[f"xdrop{suffix}"]
+        drop_u = edge + SHIFT_SPINE["vdd"] + 1.5
+        (drop_x, middle_low), (_, emitter_high) = resistor(sheet, drop, drop_u, bottom + 0.9, side)
+        sheet.via(drop_x, middle_low)
+        sheet.wire("m2", drop_x, middle_low, spines["middle"], middle_low)
+        sheet.via(spines["middle"], middle_low, "m2", "m3")
+        emitter_y = spine_top - 0.3
+        sheet.via(drop_x, emitter_high)
+        sheet.wire("m2", drop_x, emitter_high, drop_x, emitter_y)
+        sheet.wire("m2", drop_x, emitter_y, spines["emitter"], emitter_y)
+        sheet.via(spines["emitter"], emitter_y, "m2", "m3")
+        reach["middle"].append(middle_low)
+        reach["emitter"].append(emitter_y)
+        start = drop_u + drop.w + 1.5
 
         # collector diode in its own well, drains through the gate bar
         diode = shift[f"xcollector{suffix}"]
@@ -602,6 +615,7 @@ def level_shift(sheet, shift, core, supply_y):
         mos.drop(mos.drains, drain_y)
         sheet.wire("m2", spines["collector"], drain_y, mos.strips[-2], drain_y)
         sheet.via(spines["collector"], drain_y, "m2", "m3")
+        reach["collector"].append(drain_y)
         source_y = (mos.bottom + mos.top) / 2
         mos.tap(mos.sources, source_y)
         tie = start + mos.width + 1.3
@@ -613,20 +627,6 @@ def level_shift(sheet, shift, core, supply_y):
         sheet.via(riser, supply_y, "m2", "m3")
         sheet.box("nwell", *at(start - 0.31, mos.bottom - 0.31), *at(tie + 0.74, mos.top + 0.31))
 
-        # drop resistor outside, emitter end on top
-        drop = shift[f"xdrop{suffix}"]
-        load = shift[f"xload{suffix}"]
-        drop_u = max(tie + 1.5, start + load.ng * (load.l + 0.38) + 0.3) + 2.0
-        (drop_x, middle_low), (_, emitter_high) = resistor(sheet, drop, drop_u, bottom + 0.9, side)
-        sheet.via(drop_x, middle_low)
-        sheet.wire("m2", drop_x, middle_low, spines["middle"], middle_low)
-        sheet.via(spines["middle"], middle_low, "m2", "m3")
-        emitter_y = spine_top - 0.3
-        sheet.via(drop_x, emitter_high)
-        sheet.wire("m2", drop_x, emitter_high, drop_x, emitter_y)
-        sheet.wire("m2", drop_x, emitter_y, spines["emitter"], emitter_y)
-        sheet.via(spines["emitter"], emitter_y, "m2", "m3")
-
         # drop sink and its degeneration resistor
         sink = shift[f"xsink{suffix}"]
         sink_bottom = drain_y + 2.3
@@ -636,6 +636,7 @@ def level_shift(sheet, shift, core, supply_y):
         mos.drop(mos.drains, middle_y)
         sheet.wire("m2", spines["middle"], middle_y, mos.strips[-2], middle_y)
         sheet.via(spines["middle"], middle_y, "m2", "m3")
+        reach["middle"].append(middle_y)
         degeneration = shift[f"xdegen{suffix}"]
         degeneration_u = start + mos.width + 1.0
         (_, ground_end), (degeneration_x, source_end) = resistor(sheet, degeneration, degeneration_u, sink_bottom + 0.2, side)
@@ -645,6 +646,7 @@ def level_shift(sheet, shift, core, supply_y):
         sheet.via(degeneration_x, ground_end, "m1", "m3")
         sheet.wire("m3", degeneration_x, ground_end, degeneration_x, ground_y)
         sheet.via(degeneration_x, ground_y, "m2", "m3")
+        found["rail"].append(degeneration_x)
         ptap(sheet, side * (degeneration_u + 2.2), ground_end)
         sheet.wire("m2", side * (degeneration_u + 2.2), ground_end, degeneration_x, ground_end)
         sheet.via(degeneration_x, ground_end)
@@ -655,6 +657,7 @@ def level_shift(sheet, shift, core, supply_y):
         sheet.wire("m2", side * (start - 0.6), gate_y, mos.gates[-1], gate_y)
 
         # output load
+        load = shift[f"xload{suffix}"]
         load_bottom = gate_y + 2.3
         mos = Mos(sheet, "nmos", load.w, load.l, load.ng, start, load_bottom, side)
         load_gate = mos.gate()
@@ -662,6 +665,7 @@ def level_shift(sheet, shift, core, supply_y):
         mos.drop(mos.drains, out_y)
         sheet.wire("m2", spines["out"], out_y, mos.strips[-2], out_y)
         sheet.via(spines["out"], out_y, "m2", "m3")
+        reach["out"].append(out_y)
         source_y = (mos.bottom + mos.top) / 2
         mos.tap(mos.sources, source_y)
         sheet.wire("m2", mos.strips[0], source_y, mos.strips[-1], source_y)
@@ -669,19 +673,26 @@ def level_shift(sheet, shift, core, supply_y):
             sheet.via(x, source_y, "m2", "m3")
             sheet.wire("m3", x, source_y, x, ground_y)
             sheet.via(x, ground_y, "m2", "m3")
+            found["rail"].append(x)
         for x in mos.gates[::2]:
             sheet.via(x, load_gate)
         sheet.wire("m2", side * (start - 1.5), load_gate, mos.gates[-1], load_gate)
 
+        # spines, each as long as its own connections; the input spine continues the squarer's
+        # collector spine, and the output and supply spines run up to the pins
+        reach["in"].append(core["ys"][0] + 2.0)
+        for kind in ("out", "vdd"):
+            reach[kind].append(ground_y + 2.0)
+        for kind, x in spines.items():
+            sheet.box("m3", x - SPINE_WIDTH / 2, min(reach[kind]) - 0.5, x + SPINE_WIDTH / 2, max(reach[kind]) + 0.5)
+
         found[side] = {"sinkgate": (side * (start - 0.6), gate_y), "loadgate": (side * (start - 1.5), load_gate),
                        "out": (spines["out"], ground_y + 2.0), "vdd": (spines["vdd"], ground_y + 1.5),
-                       "outer": drop_u + drop.w}
+                       "outer": start + load.ng * (load.l + 0.38) + 0.3}
 
     # ground rail with its ties over the whole band
     reach = max(found[side]["outer"] for side in (-1, 1)) + 1.0
     sheet.wire("m2", -reach, ground_y, reach, ground_y, 1.0)
-    for k in range(int(2 * reach / 8) + 1):
-        ptap(sheet, -reach + 0.5 + 8 * k, ground_y)
     # the two supply spines of the output followers joined on the top metal
     for side in (-1, 1):
         x, y = found[side]["vdd"]
@@ -702,7 +713,10 @@ def replica(sheet, shift, found):
     def to_ground(x, y):
         sheet.via(x, y, "m2", "m3")
         sheet.wire("m3", x, y, x, ground_y)
-        sheet.via(x, ground_y, "m2", "m3")
+        # a riser that lands on another's via shares it
+        if all(abs(x - other) > 0.6 for other in found["rail"]):
+            sheet.via(x, ground_y, "m2", "m3")
+        found["rail"].append(x)
 
     # load replica chain, supply end and replica end both at the bottom
     loads = [shift[f"xload{k}"] for k in range(1, 11)]
@@ -883,9 +897,7 @@ def replica(sheet, shift, found):
     mos.tap(mos.sources, middle)
     ground_x = mos.strips[-1] + 1.0
     sheet.wire("m2", mos.strips[0], middle, ground_x, middle)
-    sheet.via(ground_x, middle, "m2", "m3")
-    sheet.wire("m3", ground_x, middle, ground_x, ground_y)
-    sheet.via(ground_x, ground_y, "m2", "m3")
+    to_ground(ground_x, middle)
     ties.append(ground_x + 1.0)
 
     # sink gate reference and its degeneration chain
@@ -933,9 +945,16 @@ def replica(sheet, shift, found):
             sheet.via(x, low, "m2", "m3")
             sheet.wire("m3", x, low, x, y)
             sheet.via(x, y, "m2", "m3")
+    # substrate ties along the rail, clear of the vias on it
+    end = max(ties) + 0.5
+    sheet.wire("m2", found["reach"], ground_y, end, ground_y, 1.0)
     for x in ties:
         ptap(sheet, x, ground_y)
-    sheet.wire("m2", found["reach"], ground_y, max(ties) + 0.5, ground_y, 1.0)
+    x = -found["reach"] + 0.5
+    while x < end:
+        if all(abs(x - other) > 1.5 for other in found["rail"] + ties):
+            ptap(sheet, x, ground_y)
+        x += 8.0
     return {"supply": mirror_middle, "nbh": nbh_y}
 
 
