@@ -161,7 +161,7 @@ SPINE = {"base": 1.55, "collector": 4.75}
 SPINE_LAYER = {"base": "m1", "collector": "m3"}
 SPINE_WIDTH = 1.0
 # The quad emitters meet the bottom pair's collectors on straps over the array, one column boundary
-# from the axis, which keeps the emitter nodes some 15 fF lighter than spines at the edge would.
+# from the axis, which keeps the emitter nodes about 11 fF lighter than spines at the edge would.
 STRAP = PITCH_X
 # corridor tracks between the bottom-pair rows and their neighbours, from the strip's row centre
 NEAR, FAR = 1.9, 2.5
@@ -805,7 +805,8 @@ def replica(sheet, shift, found):
     for k in range(len(placed) - 1):
         ntap(sheet, placed[k].right + gap / 2, middle)
     sheet.box("nwell", placed[0].left - 0.62, row_b - 0.62, placed[-1].right + 0.62, placed[0].top + 0.62)
-    # the end tie sits well inside its own well, so the buried layer grown under the wells covers its own
+    # The end tie sits deep inside its own well, so that the buried layer grown under the wells merges
+    # with the tie's own (NBL.b).
     ntap(sheet, placed[-1].right + 1.5, middle)
     sheet.box("nwell", placed[-1].right, middle - 3.0, placed[-1].right + 4.0, middle + 3.0)
     sheet.box("thickgateox", placed[0].left - 0.62, bar - 0.35, placed[-1].right + 0.62, placed[0].top + 0.62)
