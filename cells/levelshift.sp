@@ -31,8 +31,8 @@ xdropn emittern middlen gnd rppd w=4u l=44.6u ; 2.9 kohm, wide: its mismatch tim
 * drop sinks, the replica current times four
 xsinkp middlep sinkgate sinksourcep gnd sg13_hv_nmos w=20u l=2u ng=4 ; thick oxide, the middle node passes 1.32 v overdriven
 xsinkn middlen sinkgate sinksourcen gnd sg13_hv_nmos w=20u l=2u ng=4 ; thick oxide, the middle node passes 1.32 v overdriven
-xdegenp sinksourcep gnd gnd rppd w=4u l=8u ; 0.04 to 0.14 v, more would take the sink's headroom at fast_hot; wide for matching
-xdegenn sinksourcen gnd gnd rppd w=4u l=8u ; 0.04 to 0.14 v, more would take the sink's headroom at fast_hot; wide for matching
+xdegenp sinksourcep gnd gnd rppd w=4.5u l=9u ; 0.04 to 0.14 v, more would take the sink's headroom at fast_hot; wide for matching
+xdegenn sinksourcen gnd gnd rppd w=4.5u l=9u ; 0.04 to 0.14 v, more would take the sink's headroom at fast_hot; wide for matching
 
 * output followers, collectors on vdd so that vce never passes vdd
 xoutpa vdd middlep outp gnd npn13G2 Nx=1 ; 8 instances: vbe offset near 1 mv
@@ -85,10 +85,10 @@ xmirrorin mirrorin mirrorin vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ; wide, low vs
 xmirrorsink sinkgate mirrorin vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ; copies the replica current
 xmirrorload loadgate mirrorin vcc vcc sg13_hv_pmos w=100u l=2u ng=4 ; copies the replica current
 xsinkreference sinkgate sinkgate sinkreferencelow gnd sg13_hv_nmos w=5u l=2u ; one finger of a drop sink
-xsinkdegen1 sinkreferencelow sinkdegen1 gnd rppd w=4u l=8u ; four degeneration resistors in series
-xsinkdegen2 sinkdegen1 sinkdegen2 gnd rppd w=4u l=8u ; four degeneration resistors in series
-xsinkdegen3 sinkdegen2 sinkdegen3 gnd rppd w=4u l=8u ; four degeneration resistors in series
-xsinkdegen4 sinkdegen3 gnd gnd rppd w=4u l=8u ; four degeneration resistors in series
+xsinkdegen1 sinkreferencelow sinkdegen1 gnd rppd w=4.5u l=9u ; four degeneration resistors in series
+xsinkdegen2 sinkdegen1 sinkdegen2 gnd rppd w=4.5u l=9u ; four degeneration resistors in series
+xsinkdegen3 sinkdegen2 sinkdegen3 gnd rppd w=4.5u l=9u ; four degeneration resistors in series
+xsinkdegen4 sinkdegen3 gnd gnd rppd w=4.5u l=9u ; four degeneration resistors in series
 xloadreference loadgate loadgate gnd gnd sg13_lv_nmos w=20u l=2u ng=2 ; two fingers of an output sink
 
 .ends levelshift

@@ -591,21 +591,23 @@ def level_shift(sheet, shift, core, supply_y):
         def at(u, y):
             return side * u, y
 
-        # drop resistor just outside the spines, emitter end on top
+        # drop resistor just outside the spines in two pieces, both ends low; the emitter end is the
+        # outer piece, whose riser runs up over it on the third metal, clear of the second-metal feeds
         drop = shift[f"xdrop{suffix}"]
         drop_u = edge + SHIFT_SPINE["vdd"] + 1.5
-        (drop_x, middle_low), (_, emitter_high) = resistor(sheet, drop, drop_u, bottom + 0.9, side)
+        (drop_x, middle_low), (emitter_x, emitter_low) = resistor(sheet, drop, drop_u, bottom + 0.9, side, pieces=2)
         sheet.via(drop_x, middle_low)
         sheet.wire("m2", drop_x, middle_low, spines["middle"], middle_low)
         sheet.via(spines["middle"], middle_low, "m2", "m3")
         emitter_y = spine_top - 0.3
-        sheet.via(drop_x, emitter_high)
-        sheet.wire("m2", drop_x, emitter_high, drop_x, emitter_y)
-        sheet.wire("m2", drop_x, emitter_y, spines["emitter"], emitter_y)
+        sheet.via(emitter_x, emitter_low, "m1", "m3")
+        sheet.wire("m3", emitter_x, emitter_low, emitter_x, emitter_y)
+        sheet.via(emitter_x, emitter_y, "m2", "m3")
+        sheet.wire("m2", emitter_x, emitter_y, spines["emitter"], emitter_y)
         sheet.via(spines["emitter"], emitter_y, "m2", "m3")
         reach["middle"].append(middle_low)
         reach["emitter"].append(emitter_y)
-        start = drop_u + drop.w + 1.5
+        start = drop_u + 2 * drop.w + 1.0 + 1.5
 
         # collector diode in its own well, drains through the gate bar
         diode = shift[f"xcollector{suffix}"]
@@ -637,19 +639,22 @@ def level_shift(sheet, shift, core, supply_y):
         sheet.wire("m2", spines["middle"], middle_y, mos.strips[-2], middle_y)
         sheet.via(spines["middle"], middle_y, "m2", "m3")
         reach["middle"].append(middle_y)
+        # degeneration in three pieces, so that it stays as low as the sink
         degeneration = shift[f"xdegen{suffix}"]
         degeneration_u = start + mos.width + 1.0
-        (_, ground_end), (degeneration_x, source_end) = resistor(sheet, degeneration, degeneration_u, sink_bottom + 0.2, side)
+        (ground_x, ground_end), (degeneration_x, source_end) = resistor(
+            sheet, degeneration, degeneration_u, sink_bottom + 0.2, side, pieces=3)
         mos.tap(mos.sources, source_end)
         sheet.wire("m2", mos.strips[0], source_end, degeneration_x, source_end)
         sheet.via(degeneration_x, source_end)
-        sheet.via(degeneration_x, ground_end, "m1", "m3")
-        sheet.wire("m3", degeneration_x, ground_end, degeneration_x, ground_y)
-        sheet.via(degeneration_x, ground_y, "m2", "m3")
-        found["rail"].append(degeneration_x)
-        ptap(sheet, side * (degeneration_u + 2.2), ground_end)
-        sheet.wire("m2", side * (degeneration_u + 2.2), ground_end, degeneration_x, ground_end)
-        sheet.via(degeneration_x, ground_end)
+        sheet.via(ground_x, ground_end, "m1", "m3")
+        sheet.wire("m3", ground_x, ground_end, ground_x, ground_y)
+        sheet.via(ground_x, ground_y, "m2", "m3")
+        found["rail"].append(ground_x)
+        tie_u = degeneration_u + 3 * degeneration.w + 2.0 + 1.2
+        ptap(sheet, side * tie_u, ground_end)
+        sheet.wire("m2", side * tie_u, ground_end, ground_x, ground_end)
+        sheet.via(ground_x, ground_end)
         sheet.box("thickgateox", *at(start - 0.27, gate_y - 0.3), *at(start + mos.width + 0.27, mos.top + 0.52))
         sheet.box("thickgateox", *at(start - 0.27, mos.bottom - 0.52), *at(start + mos.width + 0.27, gate_y))
         for x in mos.gates:
@@ -897,9 +902,11 @@ def replica(sheet, shift, found):
     middle = (mos.bottom + mos.top) / 2
     mos.tap(mos.sources, middle)
     ground_x = mos.strips[-1] + 1.0
-    sheet.wire("m2", mos.strips[0], middle, ground_x, middle)
+    sheet.wire("m2", mos.strips[0], middle, ground_x + 1.4, middle)
     to_ground(ground_x, middle)
     ties.append(ground_x + 1.0)
+    # the diode sits more than 20 um above the rail's ties, so it has one of its own
+    ptap(sheet, ground_x + 1.4, middle)
 
     # sink gate reference and its degeneration chain
     reference = shift["xsinkreference"]

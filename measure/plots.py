@@ -307,7 +307,9 @@ def plot_codes(codes_folder, levels_folder, out, margin=None):
 
 def plot_ber(ber_path, out, search_path=None):
     """Waterfalls at the fixed code, and with the start-up search (dashed) when its record is given."""
-    sets = [(read_ber(ber_path), "-", "code 8")]
+    from measure.sensitivity import chosen_code
+
+    sets = [(read_ber(ber_path), "-", f"code {chosen_code()}")]
     if search_path is not None:
         sets.append((read_ber(search_path), "--", "search"))
 

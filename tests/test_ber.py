@@ -40,7 +40,7 @@ def test_noise_entry_is_replaced(tmp_path):
 
 def test_short_sweep_falls_with_amplitude(tmp_path):
     corner, points = ber.corner_ber("tt", CASE, 0.27, tmp_path, first_seed=500, bits=20000, errors=50,
-                                    margins=[0.0, 1.0, 6.0])
+                                    margins=[0.0, 1.0, 6.0], code=8)
     params = model.read_params(CASE)
     expected = brentq(lambda amplitude: least_margin(params, amplitude), 1e-3, 0.09)
     assert within_limit(params, expected)
