@@ -17,10 +17,11 @@ from measure.yieldbench import BenchError, cell_includes, run_deck
 
 EXTREMES = {"cold": {"temp": -20, "vdd": 1.08, "vcc": 2.6}, "hot": {"temp": 85, "vdd": 1.32, "vcc": 2.8}}
 MARGINS = (1, 2)
+DRIFT_MARGIN = 2
 
-# parts of make drift's 40 samples at each process: the lowest and highest zero level and the highest
-# code found at either extreme
-SEEDS = {"ss": (), "tt": (), "ff": ()}
+# samples of the fedrift row's 40 at every process: the highest quiet level, which also finds the highest
+# code, the largest drift up, the largest drift down and the lowest quiet level
+SEEDS = {"ss": (13, 16, 33, 40), "tt": (13, 16, 33, 40), "ff": (13, 16, 33, 40)}
 
 SECTIONS = re.compile(r"^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?\s*$", re.M)
 ZERO = re.compile(r"^zero_mv = (\S+)\s*$", re.M)
@@ -147,11 +148,11 @@ def main(argv=None):
         quiet_only(Part(folder, root, common, header, None))
         return
 
-    # the seed list runs in CI with the operating margin alone
+    # the seed list runs in CI with the margin that holds over drift alone
     if "_mismatch" in header:
         seeds, margins = [None], MARGINS
     else:
-        margins = MARGINS[:1]
+        margins = (DRIFT_MARGIN,)
         if process not in SEEDS or not SEEDS[process]:
             raise BenchError(f"no seeds for process {process!r}")
         seeds = list(SEEDS[process])
@@ -172,7 +173,7 @@ def main(argv=None):
         value, (seed, searched) = least(distances)
         print(f"distance_margin{margin}_mv = {value:.4f}")
     codes = [code for levels, found in results.values() for (searched, margin), (code, distance) in found.items()
-             if margin == 1]
+             if margin == margins[0]]
     print(f"parts = {len(results)}")
     print(f"code_max = {max(codes)}")
     print(f"code_min = {min(codes)}")
@@ -180,8 +181,8 @@ def main(argv=None):
         levels, found = next(iter(results.values()))
         print(f"zero_cold_mv = {levels['cold'][0] * 1e3:.4f}")
         print(f"zero_hot_mv = {levels['hot'][0] * 1e3:.4f}")
-        print(f"code_cold = {found[('cold', 1)][0]}")
-        print(f"code_hot = {found[('hot', 1)][0]}")
+        print(f"code_cold = {found[('cold', margins[0])][0]}")
+        print(f"code_hot = {found[('hot', margins[0])][0]}")
 
 if __name__ == "__main__":
     try:
