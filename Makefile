@@ -20,14 +20,14 @@ STARTUP_MARGIN0 := build/startup-margin0
 
 SEARCH_SWEEPS := build/search-sweeps
 SEARCH_CONFIG := sweeps/romslicer.toml
-SEARCH_SAMPLE_CORNERS := slow_cold,fast_hot
+DRIFT := build/drift
 SEARCH_PLOT := build/search-plot
 
 FLOW := build/flow
 FLOW_GDS := $(FLOW)/results/ihp-sg13g2/threshold_search/base/6_final.gds
 
 .PHONY: prbs test model-test search check signoff stimulus layout layout-plot pending clean crossings sweeps ber \
-	datasheet flow flow-plot cosim startup-margin0 search-sweeps search-plot
+	datasheet flow flow-plot cosim startup-margin0 search-sweeps search-plot drift
 
 prbs:
 	$(SIM) prbs --corner tt
@@ -123,30 +123,44 @@ startup-margin0: layout cosim
 	-signoff sim signoff/romslicer.toml startup --corner slow_cold,tt,fast_hot --at margin=0 -j 3 \
 	  --out $(STARTUP_MARGIN0)
 
-# outside CI, and every run gets its record, failures too. searchsens runs three decks at once itself.
-# The least burst at the fixed code is read from the sensitivity runs of make ber, where they exist.
-# outside CI; the search-mode bit-error record reads the runs of make ber, which must come first
+# outside CI, and every run gets its record, failures too. searchsens and largebursts run three decks at
+# once themselves. The least burst at the fixed code is read from the sensitivity runs of make ber, where
+# they exist, and the search-mode bit-error record reads the runs of make ber, which must come first.
 search-sweeps: layout cosim
 	rm -rf $(SEARCH_SWEEPS)
-	-signoff sim $(SEARCH_CONFIG) searchsens --corner slow_cold,tt,fast_hot -j 8 --out $(SEARCH_SWEEPS)/searchsens
-	-signoff sim $(SEARCH_CONFIG) startup --corner $(SEARCH_SAMPLE_CORNERS) --samples 40 -j 8 \
-	  --out $(SEARCH_SWEEPS)/samples
-	-signoff sim $(SEARCH_CONFIG) startup --corner slow_cold,tt,fast_hot --at margin=0 -j 8 \
+	-signoff sim $(SEARCH_CONFIG) searchsens largebursts --corner slow_cold,tt,fast_hot -j 6 \
+	  --out $(SEARCH_SWEEPS)/searchsens
+	-signoff sim $(SEARCH_CONFIG) stretch traffic --corner slow_cold,tt,fast_hot -j 6 --out $(SEARCH_SWEEPS)/stretch
+	-signoff sim $(SEARCH_CONFIG) startup --corner slow_cold,tt,fast_hot --at margin=0 -j 3 \
 	  --out $(SEARCH_SWEEPS)/margin0
 	$(PYTHON) -m measure.record searchsens $(SEARCH_SWEEPS)/searchsens/spec --fixed $(BER)/spec \
 	  --corners slow_cold,tt,fast_hot --title "Least burst after the start-up search" \
 	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/searchsens.rst
-	$(PYTHON) -m measure.record startup-samples $(SEARCH_SWEEPS)/samples/spec --corners $(SEARCH_SAMPLE_CORNERS) \
-	  --count 40 --title "Start-up search with mismatch" \
-	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/samples.rst
+	$(PYTHON) -m measure.record figures $(SEARCH_SWEEPS)/searchsens/spec --bench largebursts --log command.log \
+	  --figures errors_85mv,errors_160mv,errors_400mv,code --corners slow_cold,tt,fast_hot \
+	  --title "Large bursts after the start-up search" --command "make search-sweeps" > $(SEARCH_SWEEPS)/large.rst
+	$(PYTHON) -m measure.record figures $(SEARCH_SWEEPS)/stretch/spec --bench stretch \
+	  --figures bit_errors,low_bit_errors,low_pin_mv,zero_shift_mv,one_shift_mv,code --corners slow_cold,tt,fast_hot \
+	  --title "Strong stretch then weak bursts" --command "make search-sweeps" > $(SEARCH_SWEEPS)/stretch.rst
+	$(PYTHON) -m measure.record figures $(SEARCH_SWEEPS)/stretch/spec --bench traffic \
+	  --figures bit_errors,low_bit_errors,code,ready_edge,zero_mv --corners slow_cold,tt,fast_hot \
+	  --title "Search released right after strong traffic" --command "make search-sweeps" > $(SEARCH_SWEEPS)/traffic.rst
 	$(PYTHON) -m measure.record startup-runs $(SEARCH_SWEEPS)/margin0/spec --at margin=0.0 \
 	  --corners slow_cold,tt,fast_hot --title "Start-up search with margin 0" \
 	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/margin0.rst
 	$(PYTHON) -m measure.ber $(BER) --corners $(BER_CORNERS) --margin 1 --command "$(BER_SIM)"
-	for part in searchsens samples margin0; do \
+	for part in searchsens large stretch traffic margin0; do \
 	  $(PYTHON) -m measure.record section doc/sweeps.rst $(SEARCH_SWEEPS)/$$part.rst || exit 1; \
 	done
 	$(PYTHON) -m measure.record section doc/sweeps.rst $(BER)/record_search.rst
+
+# outside CI: 40 parts at every process corner, each searched at one end of the ranges and judged at the other
+drift: layout
+	rm -rf $(DRIFT)
+	-signoff sim signoff/romslicer.toml drift --corner slow_cold,tt,fast_hot --samples 40 -j 8 --out $(DRIFT)
+	$(PYTHON) -m measure.record drift $(DRIFT)/spec --corners slow_cold,tt,fast_hot --count 40 \
+	  --title "Search held over drift" --command "make drift" > $(DRIFT)/record.rst
+	$(PYTHON) -m measure.record section doc/sweeps.rst $(DRIFT)/record.rst
 
 # doc/search_timing.png from the startup run in RUN, or else from a typical run made here first
 search-plot: layout cosim

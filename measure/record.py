@@ -276,6 +276,47 @@ def startup_runs_record(folder, corners, at=(), bench="startup"):
                        "Ready edge", "Zero level, mV"], table) + failures_text(failures)
 
 
+def figures_record(folder, bench, corners, names, log):
+    """One line a corner with the named figures that a bench's log printed there."""
+    table, failures = [], []
+    for corner in corners:
+        run = Path(folder, bench, corner)
+        figures = log_figures(run / log)
+        if complete(figures, names):
+            table.append([corner, *(f"{figures[name]:.4g}" for name in names)])
+        else:
+            table.append([corner] + ["no figure"] * len(names))
+            failures.append((corner, failure(run, log)))
+    return list_table(["Corner", *names], table) + failures_text(failures)
+
+
+DRIFT = ["zero_cold_mv", "zero_hot_mv", "distance_margin1_mv", "distance_margin2_mv", "code_cold", "code_hot"]
+
+
+def drift_record(folder, corners, count):
+    """Each corner's 40 parts: the spread of the quiet level and its drift, and the least distance after
+    drift at margins 1 and 2 with the part that sets it."""
+    table, failures = [], []
+    for corner in corners:
+        runs = sample_runs(folder, "drift", corner, "command.log", count)
+        good = {number: figures for number, (_, figures) in runs.items() if complete(figures, DRIFT)}
+        failures += [(f"{corner} sample {number}", failure(run, "command.log"))
+                     for number, (run, figures) in sorted(runs.items()) if number not in good]
+        if not good:
+            table.append([corner, "0"] + ["no figure"] * 5)
+            continue
+        drifts = [one["zero_hot_mv"] - one["zero_cold_mv"] for one in good.values()]
+        cells = [corner, str(len(good)), f"{min(drifts):.2f} to {max(drifts):.2f}"]
+        for name in ("distance_margin1_mv", "distance_margin2_mv"):
+            number, figures = min(good.items(), key=lambda item: (item[1][name], item[0]))
+            below = sum(one[name] < 3.0 for one in good.values())
+            cells.append(f"{figures[name]:.2f} (sample {number}), {below} under 3 mV")
+        cells.append(code_span([one["code_cold"] for one in good.values()] + [one["code_hot"] for one in good.values()]))
+        table.append(cells)
+    return list_table(["Corner", "Parts", "Drift cold to hot, mV", "Least distance, margin 1, mV",
+                       "Least distance, margin 2, mV", "Codes applied with margin 1"], table) + failures_text(failures)
+
+
 def titles(lines, mark):
     """Indices of the section titles underlined with mark."""
     return [index for index in range(len(lines) - 1)
@@ -330,7 +371,10 @@ STARTUP_ABOUT = [
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write a sweep's record as reStructuredText")
-    parser.add_argument("kind", choices=["rows", "samples", "searchsens", "startup-samples", "startup-runs", "section"])
+    parser.add_argument("kind", choices=["rows", "samples", "searchsens", "startup-samples", "startup-runs", "section",
+                                         "figures", "drift"])
+    parser.add_argument("--figures", default="")
+    parser.add_argument("--log", default="post.log")
     parser.add_argument("source", nargs="+")
     parser.add_argument("--rows", default="")
     parser.add_argument("--bench", default="yield")
@@ -361,6 +405,10 @@ def main(argv=None):
             lines = samples_record(args.source[0], args.bench, corners, args.count)
         elif args.kind == "searchsens":
             lines = search_about(args.fixed) + searchsens_record(args.source[0], corners, args.fixed or None)
+        elif args.kind == "figures":
+            lines = figures_record(args.source[0], args.bench, corners, args.figures.split(","), args.log)
+        elif args.kind == "drift":
+            lines = drift_record(args.source[0], corners, args.count)
         elif args.kind == "startup-samples":
             lines = STARTUP_ABOUT + startup_samples_record(args.source[0], corners, args.count)
         else:

@@ -225,3 +225,42 @@ def test_new_kinds_from_the_command_line(tmp_path, capsys):
     assert record.main(["searchsens", str(tmp_path), "--corners", "tt", "--fixed", str(tmp_path / "ber"),
                         "--title", "T", "--command", "C"]) == 0
     assert f"sensitivity bench in {tmp_path / 'ber'}" in capsys.readouterr().out
+
+
+def write_log(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(text)
+
+
+def test_figures_record_reads_each_corner(tmp_path):
+    write_log(tmp_path / "traffic" / "tt", "post.log", "code = 8\nzero_mv = -0.34\n")
+    write_log(tmp_path / "traffic" / "slow_cold", "post.log", "code = 7\n")
+    lines = record.figures_record(tmp_path, "traffic", ["tt", "slow_cold", "fast_hot"], ["code", "zero_mv"], "post.log")
+    text = "\n".join(lines)
+    assert "   * - tt\n     - 8\n     - -0.34" in text
+    assert "   * - slow_cold\n     - no figure\n     - no figure" in text
+    assert "- fast_hot: ``no run``" in text and "- slow_cold: ``code = 7``" in text
+
+
+def drift_sample(tmp_path, corner, number, cold, hot, one, two, codes=(7, 7)):
+    write_log(tmp_path / "drift" / f"{corner}_sample_{number}", "command.log",
+              f"zero_cold_mv = {cold}\nzero_hot_mv = {hot}\ndistance_margin1_mv = {one}\n"
+              f"distance_margin2_mv = {two}\ncode_cold = {codes[0]}\ncode_hot = {codes[1]}\n")
+
+
+def test_drift_record_takes_the_least_distance_in_either_order(tmp_path):
+    drift_sample(tmp_path, "tt", 1, -4.0, -5.5, 2.5, 8.0, (6, 7))
+    drift_sample(tmp_path, "tt", 2, 10.0, 12.0, 6.0, 7.5, (9, 9))
+    drift_sample(tmp_path, "fast_hot", 2, 10.0, 12.0, 6.0, 7.5)
+    drift_sample(tmp_path, "fast_hot", 1, -4.0, -5.5, 2.5, 8.0)
+    text = "\n".join(record.drift_record(tmp_path, ["tt", "fast_hot"], 40))
+    assert text.count("2.50 (sample 1), 1 under 3 mV") == 2
+    assert text.count("7.50 (sample 2), 0 under 3 mV") == 2
+    assert "-1.50 to 2.00" in text and "6 to 9" in text
+
+
+def test_drift_record_lists_parts_without_figures(tmp_path):
+    drift_sample(tmp_path, "tt", 1, -4.0, -5.5, 2.5, 8.0)
+    write_log(tmp_path / "drift" / "tt_sample_2", "command.log", "drift: no seeds\n")
+    text = "\n".join(record.drift_record(tmp_path, ["tt"], 40))
+    assert "tt sample 2: ``drift: no seeds``" in text and "   * - tt\n     - 1\n" in text
