@@ -57,9 +57,13 @@ $(COSIM): rtl/threshold_search.sv
 stimulus:
 	$(PYTHON) -m measure.stimulus
 
+# The kit's PCell library writes a file of a fixed name into the temporary folder and removes it, so
+# builds that run side by side (the planted faults) each get a folder of their own.
 layout:
-	$(KLAYOUT_PYTHON) layout/comparator.py build/layout/comparator.gds
-	$(KLAYOUT_PYTHON) layout/frontend.py build/layout/frontend.gds
+	@scratch=$$(mktemp -d) && \
+	TMPDIR=$$scratch $(KLAYOUT_PYTHON) layout/comparator.py build/layout/comparator.gds && \
+	TMPDIR=$$scratch $(KLAYOUT_PYTHON) layout/frontend.py build/layout/frontend.gds; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png $(LAYERS)
