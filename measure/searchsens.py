@@ -24,8 +24,9 @@ PIN = re.compile(r"^low_pin_mv = (\S+)\s*$", re.M)
 SIM_ARGS = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")')
 PIN_TOLERANCE = 0.03
 
-# least burst expected with margin 1, where the first round is centred
-ESTIMATES = {"ss": 0.010, "tt": 0.012, "ff": 0.015}
+# least burst expected with margins 1 and 2, where the first round is centred
+ESTIMATES = {1: {"ss": 0.010, "tt": 0.012, "ff": 0.015}, 2: {"ss": 0.013, "tt": 0.015, "ff": 0.019}}
+MARGIN = re.compile(r"^\.param margin=1 ")
 
 # large bursts, each decoded once after its own search
 LARGE = (0.085, 0.16, 0.4)
@@ -114,6 +115,16 @@ class Bench:
         return figures
 
 
+def with_margin(lines, margin):
+    """The deck lines with the search margin set to margin in place of the deck's 1."""
+    found = [index for index, line in enumerate(lines) if MARGIN.match(line)]
+    if len(found) != 1:
+        raise BenchError(f"the deck sets the margin {len(found)} times, not once")
+    lines = list(lines)
+    lines[found[0]] = lines[found[0]].replace(".param margin=1 ", f".param margin={margin} ", 1)
+    return lines
+
+
 def large(bench):
     """Each large amplitude once, side by side: its bit errors after the search."""
     with ThreadPoolExecutor(max_workers=sensitivity.ROUND) as pool:
@@ -131,12 +142,13 @@ def main(argv=None):
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     process = os.environ["SIGNOFF_PROCESS"]
-    if process not in ESTIMATES:
+    margin = 2 if argv[:1] == ["margin2"] else 1
+    if process not in ESTIMATES[margin]:
         raise BenchError(f"no first estimate for process {process!r}")
     root = Path.cwd()
     common = [f".include {header}", f".include {netlist}", *cell_includes(root, netlist)]
     common += sensitivity.Bench(folder, root, common, None).stdcells()
-    bench = Bench(folder, root, common, deck_lines((root / DECK).read_text(), root))
+    bench = Bench(folder, root, common, with_margin(deck_lines((root / DECK).read_text(), root), margin))
     if argv[:1] == ["large"]:
         large(bench)
         return
@@ -149,10 +161,11 @@ def main(argv=None):
         return [decodes(one) for one in figures]
 
     with ThreadPoolExecutor(max_workers=sensitivity.ROUND) as pool:
-        low, high, tried = sensitivity.least_decoding(trial, first=sensitivity.around(ESTIMATES[process]))
+        low, high, tried = sensitivity.least_decoding(trial, first=sensitivity.around(ESTIMATES[margin][process]))
     code, ready_edge = search_agrees(results)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
+    print(f"margin = {margin}")
     print(f"runs = {len(tried)}")
     print(f"fail_mv = {low * 1e3:.3f}")
     print(f"least_mv = {high * 1e3:.3f}")

@@ -105,7 +105,7 @@ def test_first_round_around_the_estimate(least, runs):
         tried.extend(points)
         return [amplitude >= least for amplitude in points]
 
-    low, high, _ = sensitivity.least_decoding(trial, first=sensitivity.around(searchsens.ESTIMATES["tt"]))
+    low, high, _ = sensitivity.least_decoding(trial, first=sensitivity.around(searchsens.ESTIMATES[1]["tt"]))
     assert tried[:3] == pytest.approx([0.011, 0.012, 0.013])
     assert len(tried) == runs
     assert low < least <= high and high - low <= 0.001 + 1e-12
@@ -138,3 +138,18 @@ def test_large_bursts_must_share_their_search():
     errors = {0.085: 0, 0.16: 0, 0.4: 0}
     with pytest.raises(BenchError, match="end the search differently"):
         searchsens.large(LargeBench(errors, {0.085: 8, 0.16: 9, 0.4: 8}))
+
+
+def test_margin_is_set_once_in_the_committed_deck():
+    lines = searchsens.deck_lines((ROOT / searchsens.DECK).read_text(), ROOT)
+    two = searchsens.with_margin(lines, 2)
+    assert sum(line.startswith(".param margin=2 ") for line in two) == 1
+    assert not any(line.startswith(".param margin=1 ") for line in two)
+    assert searchsens.with_margin(lines, 1) == lines
+
+
+def test_margin_must_be_set_exactly_once():
+    with pytest.raises(BenchError, match="0 times"):
+        searchsens.with_margin(["* no margin"], 2)
+    with pytest.raises(BenchError, match="2 times"):
+        searchsens.with_margin([".param margin=1 calibrate=1"] * 2, 2)
