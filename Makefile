@@ -132,14 +132,17 @@ startup-margin0: layout cosim
 # they exist, and the search-mode bit-error record reads the runs of make ber, which must come first.
 search-sweeps: layout cosim
 	rm -rf $(SEARCH_SWEEPS)
-	-signoff sim $(SEARCH_CONFIG) searchsens largebursts --corner slow_cold,tt,fast_hot -j 6 \
+	-signoff sim $(SEARCH_CONFIG) searchsens searchsens2 largebursts --corner slow_cold,tt,fast_hot -j 6 \
 	  --out $(SEARCH_SWEEPS)/searchsens
 	-signoff sim $(SEARCH_CONFIG) stretch traffic --corner slow_cold,tt,fast_hot -j 6 --out $(SEARCH_SWEEPS)/stretch
 	-signoff sim $(SEARCH_CONFIG) startup --corner slow_cold,tt,fast_hot --at margin=0 -j 3 \
 	  --out $(SEARCH_SWEEPS)/margin0
 	$(PYTHON) -m measure.record searchsens $(SEARCH_SWEEPS)/searchsens/spec --fixed $(BER)/spec \
-	  --corners slow_cold,tt,fast_hot --title "Least burst after the start-up search" \
+	  --corners slow_cold,tt,fast_hot --title "Least burst after the start-up search with margin 1" \
 	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/searchsens.rst
+	$(PYTHON) -m measure.record searchsens $(SEARCH_SWEEPS)/searchsens/spec --fixed $(BER)/spec --bench searchsens2 \
+	  --corners slow_cold,tt,fast_hot --title "Least burst after the start-up search with margin 2" \
+	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/searchsens2.rst
 	$(PYTHON) -m measure.record figures $(SEARCH_SWEEPS)/searchsens/spec --bench largebursts --log command.log \
 	  --figures errors_85mv,errors_160mv,errors_400mv,code --corners slow_cold,tt,fast_hot \
 	  --title "Large bursts after the start-up search" --command "make search-sweeps" > $(SEARCH_SWEEPS)/large.rst
@@ -153,7 +156,7 @@ search-sweeps: layout cosim
 	  --corners slow_cold,tt,fast_hot --title "Start-up search with margin 0" \
 	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/margin0.rst
 	$(PYTHON) -m measure.ber $(BER) --corners $(BER_CORNERS) --margin 1 --command "$(BER_SIM)"
-	for part in searchsens large stretch traffic margin0; do \
+	for part in searchsens searchsens2 large stretch traffic margin0; do \
 	  $(PYTHON) -m measure.record section doc/sweeps.rst $(SEARCH_SWEEPS)/$$part.rst || exit 1; \
 	done
 	$(PYTHON) -m measure.record section doc/sweeps.rst $(BER)/record_search.rst

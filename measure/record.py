@@ -188,17 +188,17 @@ def failures_text(failures):
     return ["", "Runs without a figure:", ""] + [f"- {where}: ``{why}``" for where, why in failures]
 
 
-def searchsens_record(folder, corners, fixed=None):
+def searchsens_record(folder, corners, fixed=None, bench="searchsens"):
     table, failures = [], []
     for corner in corners:
-        run = Path(folder, "searchsens", corner)
+        run = Path(folder, bench, corner)
         figures = log_figures(run / "command.log")
         if complete(figures, SEARCHSENS):
             cells = [f"{figures['least_mv']:.2f}", f"{figures['fail_mv']:.2f}", f"{figures['runs']:.0f}",
                      f"{figures['code']:.0f}", f"{figures['ready_edge']:.0f}"]
         else:
             cells = ["no figure"] * len(SEARCHSENS)
-            failures.append((f"searchsens at {corner}", failure(run, "command.log")))
+            failures.append((f"{bench} at {corner}", failure(run, "command.log")))
         reference = log_figures(Path(fixed, "sensitivity", corner, "command.log")) if fixed else {}
         cells.append(f"{reference['transistor_mv']:.2f}" if "transistor_mv" in reference else "no run")
         table.append([corner, *cells])
@@ -353,7 +353,8 @@ def search_about(fixed):
     reference = (f"the transistor_mv of the sensitivity bench in {fixed}" if fixed
                  else "not given, because no sensitivity run was named")
     return [
-        "The search logic is co-simulated in Icarus Verilog with margin 1, and the 16 bursts follow a quiet search.",
+        "The search logic is co-simulated in Icarus Verilog with the margin that the title names, and the 16 bursts"
+        " follow a quiet search.",
         "The least burst is bisected to 1 mV in rounds of three runs, and the next lower amplitude tried fails.",
         f"The figure at the fixed code is {reference}.",
         "",
@@ -404,7 +405,8 @@ def main(argv=None):
         elif args.kind == "samples":
             lines = samples_record(args.source[0], args.bench, corners, args.count)
         elif args.kind == "searchsens":
-            lines = search_about(args.fixed) + searchsens_record(args.source[0], corners, args.fixed or None)
+            bench = "searchsens" if args.bench == "yield" else args.bench
+            lines = search_about(args.fixed) + searchsens_record(args.source[0], corners, args.fixed or None, bench)
         elif args.kind == "figures":
             lines = figures_record(args.source[0], args.bench, corners, args.figures.split(","), args.log)
         elif args.kind == "drift":
