@@ -4,11 +4,11 @@ romslicer datasheet
 romslicer is the energy-detection back end of an impulse-radio UWB receiver on IHP SG13G2.
 It takes the differential 6 to 8.5 GHz pulse bursts from the LNA and decides on-off-keyed bits at 250 Mbit/s.
 A Gilbert-cell squarer on npn13G2 forms the energy of each burst, and an RC pole in its loads keeps the envelope.
-An emitter-follower level shift hands the envelope from the 2.7 V domain to a clocked comparator at 1.2 V.
+A level shift of two emitter followers with an unbypassed drop between them hands the envelope from the 2.7 V domain to a clocked comparator at 1.2 V, with one gain from dc up.
 The comparator is a degenerated PMOS preamp with a 4-bit threshold current, a StrongARM latch and an SR latch, and it decides one bit at each rising clock edge.
 
-The squarer, level shift and bias are transistor schematics with junction areas and estimated wire loads.
-The comparator core is drawn, and its extracted netlist is used in every figure that names the extracted core.
+The front end (squarer, level shift and bias) and the comparator core are drawn, and their extracted netlists are used in every figure that names the extracted view.
+The comparator's noise estimate uses the preamp and latch schematics, because .noise needs them apart.
 The sensitivity is found on both, the whole chain on transistors and the real-number model, and the bit-error ratio comes from the model alone. Each figure names its view.
 
 Block diagram
@@ -18,8 +18,8 @@ Block diagram
 
                 vcc 2.7 V                                                 |  vdd 1.2 V
   inp ──Cc──┬── Rd (matching delay) ──► quad ──┐                          |
-  inn ──Cc──┤                                  ├─► RL‖CL ─► EF ─ Rsh ─────┼─► preamp ─► StrongARM ─► SR latch ──┬─► q, qb
-            └── EF ─ Rdrop ─────────► bottom pair   (460 MHz)  level shift|    ▲ code[3:0], pedestal (kit buffers)│
+  inn ──Cc──┤                                  ├─► RL‖CL ─► EF ─ R ─ EF ──┼─► preamp ─► StrongARM ─► SR latch ──┬─► q, qb
+            └── EF ─ Rdrop ─────────► bottom pair   (460 MHz) level shift |    ▲ code[3:0], pedestal (kit buffers)│
                                        1 mA tail                          |    │                                │ q
   ibias ─► bias: nbh for every vcc sink, 25 uA to the preamp reference    |  threshold_search ◄─────────────────┘
                                                                           |    ▲ clk, rstn, search, code3 to code0
@@ -144,6 +144,7 @@ Operating conditions
 
 A one is a burst and a zero is no burst.
 The clock rises at the end of each burst, and q goes high after that edge when a burst was received.
+With vdd off and vcc on, about 0.1 mA flows into vdd through the base-collector junctions of the level shift's output followers, whose collectors sit on vdd; no node passes its limits.
 
 The three corners below are used throughout.
 

@@ -174,3 +174,78 @@ The release with the model, the datasheet and the drawn comparator was reviewed 
      - Understated noise
      - The fenoise bench estimates the squarer and level-shift noise at the preamp input on a quiet input with .noise, shaped by the preamp's own response: 0.31, 0.32 and 0.32 mV rms at slow_cold, tt and fast_hot. A row of the project's own holds it to 1 mV, and the bit-error record adds it to the comparator's in quadrature.
      - project row frontend_noise; make ber; the search record of make search-sweeps
+
+Review of the search release
+----------------------------
+
+The release with the start-up search was reviewed from a clean clone, with its CI run and whole-chain runs in search mode of cases that the benches did not hold (smaller bursts, other corners and supplies, large bursts, strong stretches followed by weak bursts). The plan for holding the search over the input range and over drift was then reviewed by reading and hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The README and datasheet named search sweeps and a search-mode bit-error plot that were not in the repository, and the results table was from an older run.
+     - Claims without a record
+     - Every record that the documents name is written by a make target into doc/sweeps.rst from the runs of the design as it stands, and the results table is from the CI run of the landed commit.
+     - doc/sweeps.rst; README
+   * - R10, T1
+     - After 64 bits at 160 or 400 mV in search mode the first weak ones were lost at every corner, and the zeros sat 34 to 37 mV below quiet for about 60 bits. The level shift passed 0.94 of the envelope above a few megahertz and 0.88 below (a bypassed series resistor against the sink's output resistance), so a dense stretch that moves the limited squarer output's mean by half a volt left a 50 ns tail of the opposite sign. The model instead predicted a failure of margin 1 from 85 mV through its linear preamp pole.
+     - Breaks the mode on a strong-to-weak step; a datasheet limit from the wrong view
+     - The level shift carries the envelope on one path from dc up: unbypassed drop resistors into a middle node near 1 V with thick-oxide sinks, and second followers down to the preamp, with a replica that ends in an NMOS diode (see Zero level after strong traffic in the design failures). The model carries a front-end tail and a preamp limit, each fitted by a block run of the sensitivity bench, and the datasheet's large-burst limits are from whole-chain runs.
+     - project rows shift_tail (every corner) and stretch, stretch_low and stretch_zero (slow_cold); large-burst and stretch records of make search-sweeps
+   * - T2
+     - A search released right after strong traffic measured a zero level lowered by the tail and ended two codes low, and a strong burst during the search lowered the later steps.
+     - Breaks the mode
+     - With the tail gone the search after 64 ones at 400 mV, released 5 ns after the last one, applies the code of the quiet search at every corner, so no quiet time is needed. The search bench holds a 400 mV burst at every edge of the search with the model's own tail and with tails of plus and minus 7%, and checks that the code lies within the codes that the levels of the counted decisions allow.
+     - traffic bench of make search-sweeps; search bench
+   * - T3
+     - A strong-to-weak row at 20 mV passed by construction, because 20 mV lies well above the least burst with the search.
+     - Makes the proof false
+     - The weak bursts are the corner's least burst with the search plus 2 mV (12, 14 and 17 mV), the first one right after the last strong one, and the zero level one bit later must lie within 2 mV of quiet. The bypass capacitors that the plan's fault doubled no longer exist; the planted fault drop_bypass draws speed-up capacitors across the drop resistors instead.
+     - project rows stretch, stretch_low and stretch_zero; planted fault drop_bypass, caught by shift_tail
+   * - R11, T4
+     - A drift row that only decodes cannot fail, and the least trip-to-zero distance with margin 1 was about 4 mV before any drift.
+     - Makes the proof false; margin below the noise floor
+     - The drift bench searches a part at one end of the temperature and supply ranges and bisects the trip point of the found code at the other, both ways, on the samples with the highest and lowest quiet level and the largest drift each way. With margin 1 the least distance falls to 2.6 mV at fast_hot for the part at the bottom of the scale, because the code step changes with temperature and the parts at the ends of the scale lie furthest from the pedestal's centre, so margin 2 is the margin that holds over drift.
+     - project rows drift (margin 2) and frontend_drift; make drift
+   * - R12, T5
+     - CI took 204.4 CPU minutes, above its budget of 200, before the new benches.
+     - Budget
+     - The costliest benches were made cheaper, and the CPU minutes of each bench are in the README's bench table.
+     - CPU minutes printed by .ci/run
+
+Review of the level shift without bypass
+----------------------------------------
+
+The new level shift was reviewed before it landed, by a reviewer who saw only the requirements and the plan with the change, by hand arithmetic and small decks of the reviewer's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The quiet level drifted 2.7 times more than with the old shift between the ends of the temperature and supply ranges (2.66 mV sigma at tt over 40 parts, 6.0 mV at most), because the mismatch of the drop and degeneration resistors turns into an offset in proportion to a drop that grows from 0.27 to 0.66 V from cold to hot. About a fifth of the parts fell under the 3 mV rule with margin 1.
+     - Margin 1 fails the drift rule for many parts
+     - The drop resistors are four times the area (4 by 44.6 um) and the degeneration resistors 4.5 by 9 um, at the same values. The drift is 1.27, 1.16 and 1.01 mV sigma at slow_cold, tt and fast_hot, and margin 2 is named for operation over drift.
+     - project row frontend_drift; drift
+   * - L2
+     - The planned row on the gain at 100 MHz against 1 MHz read the middle node's own pole near 1 GHz (0.38% at slow_cold, above 0.5% with wiring), while a doublet of the old sign of up to 0.9% could pass it.
+     - A false failure on the drawn block, and a false pass
+     - The row holds the level shift's own tail 4 ns after a 256 ns step of the squarer outputs, beyond the squarer's own memory passed at the shift's gain. The gains at 1 and 100 MHz are printed beside it.
+     - project row shift_tail; planted fault drop_bypass
+   * - L3
+     - Some comparator decks still drove the comparator through the old shift's bypassed 5 kohm network.
+     - The benches no longer match the chain
+     - Every comparator deck drives its levels through 150 ohm, the output followers' emitter resistance (125 to 356 ohm over the corners).
+     - yield, sensitivity, drift

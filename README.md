@@ -3,16 +3,16 @@
 romslicer is the energy-detection back end of an impulse-radio UWB receiver, designed on IHP SG13G2.
 It takes differential 6 to 8.5 GHz pulse bursts from the LNA and delivers on-off-keyed bits at 250 Mbit/s from 40 mV peak bursts.
 A Gilbert-cell squarer on npn13G2 forms the burst energy, with matched delays in its two input paths so that it squares rather than mixes.
-An RC pole in its loads keeps the envelope, and an emitter-follower level shift hands it down to a 1.2 V clocked comparator: a degenerated PMOS preamp with a 4-bit threshold current, a StrongARM latch and an SR latch.
+An RC pole in its loads keeps the envelope, and a level shift of two emitter followers with an unbypassed drop between them hands it down to a 1.2 V clocked comparator: a degenerated PMOS preamp with a 4-bit threshold current, a StrongARM latch and an SR latch.
 A bit is decided at each rising clock edge, which the system places at the end of each burst.
-The threshold is set in one of two modes. With search low the code pins set it directly (code 8 is the product's code). With search high a start-up search measures the part's own zero level on a quiet input and sets the trip point a pin-set number of codes above it, which brings the least burst that decodes from 24 mV down to about half of that.
+The threshold is set in one of two modes. With search low the code pins set it directly (code 7 is the product's code). With search high a start-up search measures the part's own zero level on a quiet input and sets the trip point a pin-set number of codes above it, which brings the least burst that decodes from 24 mV down to about half of that.
 The datasheet is doc/datasheet.rst, and `make datasheet` (outside CI) makes the runs and plots behind it.
 
 ```
               vcc 2.7 V                                                 |  vdd 1.2 V
 inp ──Cc──┬── Rd (matching delay) ──► quad ──┐                          |
-inn ──Cc──┤                                  ├─► RL‖CL ─► EF ─ Rsh ─────┼─► preamp ─► StrongARM ─► SR latch ──┬─► q, qb
-          └── EF ─ Rdrop ─────────► bottom pair   (460 MHz)  level shift|    ▲ code[3:0], pedestal (kit buffers)│
+inn ──Cc──┤                                  ├─► RL‖CL ─► EF ─ R ─ EF ──┼─► preamp ─► StrongARM ─► SR latch ──┬─► q, qb
+          └── EF ─ Rdrop ─────────► bottom pair   (460 MHz) level shift |    ▲ code[3:0], pedestal (kit buffers)│
                                      1 mA tail                          |    │                                │ q
 ibias ─► bias: nbh for every vcc sink, 25 uA to the preamp reference    |  threshold_search ◄─────────────────┘
                                                                         |    ▲ clk, rstn, search, code3 to code0
@@ -148,7 +148,7 @@ At the supply crossings the preamp input common mode is 0.334 V at slow_cold and
 | Block | File | Contents |
 |---|---|---|
 | squarer | cells/squarer.sp | 3 pF input coupling and bias, matching delay, input followers, Gilbert cell with sixteen npn13G2 instances per quad transistor, 1 mA tail, 1.03 kohm loads with 200 fF |
-| levelshift | cells/levelshift.sp | followers with collector resistors, bypassed series resistors, self-cascode sinks, and the replica that sets their current |
+| levelshift | cells/levelshift.sp | input followers on PMOS-diode collectors, unbypassed drop resistors into a middle node with thick-oxide sinks, output followers on vdd with their sinks, and the replica that sets every current and ends in an NMOS diode |
 | bias | cells/bias.sp | reference diode for nbh, 25 uA sink for the preamp |
 | preamp | cells/preamp.sp | degenerated PMOS pair, resistive loads, binary threshold current into outn and a six-unit pedestal current into outp, each with a matching dummy on the other load |
 | strongarm | cells/strongarm.sp | PMOS-input StrongARM latch and its clock buffer |
@@ -158,8 +158,48 @@ At the supply crossings the preamp input common mode is 0.334 V at slow_cold and
 | threshold_search | rtl/threshold_search.sv | start-up search logic in kit standard cells, which drives the code and pedestal pins |
 
 Each current that is copied from ibias in the vcc domain flows in an sg13_hv_nmos of 1 um length on the bias line nbh, 50 uA per 20 um of width.
-The level-shift sinks are lv NMOS self-cascodes, whose current comes from the replica. The replica senses its current with an sg13_hv_pmos mirror, which the plan did not list for that block, because a diode-connected NMOS at the bottom of the replica divider would have added a VGS term to the common mode.
-The comparator files carry no estimated wire loads, because the drawn core's extraction provides them.
+The level shift has no loop. Its replica copies the squarer load and one side at a quarter of its current and ends in an lv NMOS diode, so the replica current is the follower emitter voltage less a VBE and a VGS over four drop resistors, and the preamp inputs sit at that VGS (0.32, 0.27 and 0.23 V at slow_cold, tt and fast_hot). An sg13_hv_pmos mirror senses the replica current and feeds the references of the drop sinks and the output sinks.
+The drop sinks are thick-oxide because the middle nodes reach 1.6 V with an overdriven input, and the output followers' collectors sit on vdd so that their VCE never exceeds vdd.
+The comparator and front-end files carry no estimated wire loads, because the drawn blocks' extraction provides them. cells/frontend.sp wires squarer, level shift and bias into the drawn front end.
+
+## Front-end layout
+
+The squarer, level shift and bias are drawn as one block by layout/frontend.py, which reads every device size from the netlists and places the PDK's PCells and the kit's fixed npn13G2 cell.
+`make layout` writes build/layout/frontend.gds beside the comparator, and `signoff run signoff/frontend.toml` checks it and holds its path skew.
+
+![Drawn front end](doc/frontend_layout.png)
+
+- Squarer: the 64 quad cells form eight rows of eight, one transistor a row, in common centroid, and the bottom pair's two Nx=4 devices sit in a 2 by 4 checkerboard in the middle. The quad emitters meet the bottom pair on straps over the array.
+- Input paths: drawn as mirror images about the vertical axis, the inp path on the left, with the coupling capacitors outside, each on its own side.
+- Level shift: above the array, the p half left and the n half right, each with its followers on the array's columns, its drop resistor in two pieces outside the spines, and its sinks beside them. The replica and the mirrors lie in two rows above.
+- Sinks and bias: below the array.
+
+| Pin | Layer |
+|---|---|
+| inp, inn | TopMetal1 |
+| outp, outn, vdd | Metal3 |
+| vcc, gnd, ibias, ipre | Metal2 |
+
+The figures below are from `signoff run signoff/frontend.toml` at a453063 (SIGNOFF PASS). The skew is the lag of the quad's differential base signal behind the bottom pair's, from the coupling capacitors on, read from the extracted netlist (capacitance only) by benches/skew.sp.
+
+| Check or row | Result |
+|---|---|
+| DRC, the PDK's KLayout deck | 0 violations |
+| LVS | match, 164 devices and 9 ports |
+| wiring capacitance of the extraction (frontend.wiring_fF) | 1212.8 fF |
+| area (frontend.area_um2) | 37902 um2 |
+| path_skew, the larger of 6 and 8.5 GHz, limit 4.9 ps (15 degrees at 8.5 GHz) | 2.72 ps at slow_cold |
+| planted fault quad_row_base, one quad row on the wrong base net | caught by LVS |
+| planted fault delay_resistor_length, the matching-delay resistors ten times too long | caught by path_skew (24.6 ps) |
+
+| Corner | Skew at 6 GHz, ps | Skew at 8.5 GHz, ps | Phase at 8.5 GHz, degrees | Base wiring lag, estimate, ps | Skew at 8.5 GHz with that lag, ps |
+|---|---|---|---|---|---|
+| slow_cold | 2.72 | 2.64 | 8.1 | 0.77 | 3.40 |
+| tt | 1.27 | 1.36 | 4.2 | 0.66 | 2.02 |
+| fast_hot | -0.24 | 0.01 | 0.0 | 0.55 | 0.56 |
+
+Extraction is capacitance only, so the resistance of the quad base wiring is an estimate from the drawn first metal: 3.7 ohm against the 40 ohm matching resistor, with no via in the path. Its lag, that resistance times the quad input capacitance, is added in the last column.
+The drawn front end loses about 15% of its one level against the schematic with estimated wire loads, mostly to the quad emitter nodes (37 fF each, 28 fF of it the kit cells' own emitter metal), and every whole-chain run takes about twice as long.
 
 ## Comparator layout
 
@@ -271,8 +311,8 @@ Its input is the peak differential burst amplitude at the pins, held constant be
 | Module | File | Equation |
 |---|---|---|
 | squarer | model/squarer.sv | target squarer_gain a^2 / (1 + (a / squarer_knee)^2), through one pole at squarer_pole |
-| levelshift | model/levelshift.sv | shift_gain times its input plus shift_offset |
-| comparator | model/comparator.sv | the input through one pole at comparator_pole (the preamp), read sample_delay after the rising clk edge; one when that value plus a Gaussian sample of rms noise exceeds trip_offset plus the threshold term, and trip_memory more after a decided one, on q and qb decision_time after the edge |
+| levelshift | model/levelshift.sv | shift_gain times its input and tail_gain m, plus shift_offset, where m is the squarer's drive through one pole of time constant tail_time |
+| comparator | model/comparator.sv | the input, its fast part held within plus and minus preamp_limit and the tail added unlimited, through one pole at comparator_pole (the preamp), read sample_delay after the rising clk edge; one when that value plus a Gaussian sample of rms noise exceeds trip_offset plus the threshold term, and trip_memory more after a decided one, on q and qb decision_time after the edge |
 | romslicer | model/romslicer.sv | the three in a chain, with the ports envelope (real), clk, code[3:0], pedestal, q and qb |
 
 Both poles are solved in closed form, so the model has no time step.
@@ -297,6 +337,9 @@ The table gives the run of `signoff sim signoff/romslicer.toml sensitivity --cor
 
 The model misses the first read after the fall by 0.22 mV and the other three reads by 0.11 mV or less.
 
+The tail and the limit come from two block runs of the sensitivity bench. The whole chain at the threshold code with the clock running takes 16 ones at 400 mV and then 16 quiet edges, and tail_gain and tail_time are fitted by least squares to the preamp input at those edges, less what the model's own squarer leaves there. The comparator alone is then driven with the chain's own preamp-input waveform of the last strong burst, its trip point is bisected at the next edge, and preamp_limit is solved so that the model's own 400 mV burst leaves the same memory.
+preamp_limit is an effective value, not the pair's own range, because the model's squarer overstates a 400 mV burst (855 against 575 mV at tt). After 64 ones at 400 mV the model's preamp input at the next four edges is within 0.08 mV of the transistors' at slow_cold and tt, and at fast_hot, where the circuit's tail changes sign, the one term misses by 0.08 mV (`python3 -m measure.model stretch PARAMS`, against the stretch runs of the schematic front end).
+
 The parameters are read from a file with one name and value a line in SI units, with comment lines beginning with #.
 Every name of the table must be given exactly once, and any other line fails the run.
 
@@ -307,11 +350,14 @@ Every name of the table must be given exactly once, and any other line fails the
 | squarer_pole | Hz | 4.4e8 |
 | shift_gain | V/V | 0.94 |
 | shift_offset | V | -0.0005 |
+| tail_gain | V/V | 0.0008 |
+| tail_time | s | 4.1e-9 |
 | trip_offset | V | -0.0003 |
 | trip_step | V per code | 0.0052 |
 | trip_memory | V | 0.0007 |
 | pedestal_offset | V | -0.0312 |
 | comparator_pole | Hz | 1.8e8 |
+| preamp_limit | V | 0.066 |
 | code_delay | s, from the clock edge | 0.29e-9 |
 | bias_kick | per unit switched | 0.012 |
 | bias_time | s | 2.5e-9 |
@@ -333,7 +379,8 @@ The first bit is a lead-in zero and is not checked.
 | +noise=V | from the file | noise rms in place of the file's entry |
 | +max_errors=N | 0, no limit | stop once this many errors are counted |
 | +period=S, +burst=S | 4e-9, 2e-9 | bit period and burst length |
-| +levels | | print the noise-free comparator input, after its pole, at each sampling instant |
+| +levels | | print the noise-free comparator input, after its pole, and the preamp input at each sampling instant |
+| +stretch=N, +stretch_amplitude=V | 0 | N ones at that amplitude before the pattern |
 | +pedestal=N | 0 | pedestal off (0) or on (1) |
 
 measure/model.py runs it from Python (`decodes`, `sensitivity`), and measure/ber.py makes the bit-error record of `make ber`.
