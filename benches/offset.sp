@@ -10,6 +10,9 @@ alterparam code = 0
 
 * read at the second decision, because the first one starts from the operating point. Eight
 * steps over 40 mV, about twelve sigma of the offset, give 0.16 mV.
+* steps of up to 20 ps leave every offset within one bisection step of 10 ps steps. At 40 ps
+* the first decision, which starts from the operating point, turned in one sample and took its
+* bisection 0.9 mV away.
 let bracket = 0.02
 let low = -bracket
 let high = bracket
@@ -18,7 +21,7 @@ while count < 8
   let mid = (low + high)/2
   alterparam vd = $&mid
   reset
-  tran 10p 7n
+  tran 10p 7n 0 20p
   let qlast = v(q)[length(v(q))-1]
   let half = v(vdd)[0]/2
   if qlast > half
