@@ -42,7 +42,10 @@ let halfsupply = supply/2
 let low = triplow
 let high = triphigh
 
-tran 20p $&leveltstop
+* the levels hold still between bit edges, so the truncation error sets the step up to 100 ps.
+* Every decision and trip point of the 40 slow_cold samples and the three corners is that of 20 ps
+* steps, at half the time points.
+tran 20p $&leveltstop 0 100p
 wrdata levels.txt v(clk) v(q) v(qb)
 setplot const
 destroy all
@@ -54,7 +57,7 @@ repeat 9
   alterparam vone = $&middle
   alterparam vzero = $&middle
   reset
-  tran 20p $&stop
+  tran 20p $&stop 0 100p
   meas tran qread find v(q) at=$&readat
   if qread > halfsupply
     set one = 1

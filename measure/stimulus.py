@@ -33,7 +33,7 @@ class Pattern:
         return len(self.bits) * self.period + self.burst + 0.2e-9
 
 
-FRONT_END_BITS = [0, 1, 1, 0, 1, 0]
+FRONT_END_BITS = [1, 1, 0, 1, 0]
 LEVEL_BITS = [0, 1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0]
 
 PATTERNS = {

@@ -31,7 +31,7 @@ def edge_levels(time, clock, difference, count, supply):
     return [edges.level_at(time, difference, edge) for edge in rises[:count]]
 
 
-def worst_levels(levels, bits, skip=1):
+def worst_levels(levels, bits, skip=0):
     """Least one and highest zero, leaving out the first skip bits."""
     if len(levels) != len(bits):
         raise edges.MeasureError(f"{len(levels)} levels for {len(bits)} bits")
@@ -96,7 +96,7 @@ def main():
     bits = stimulus.FRONT_END_BITS
     levels = edge_levels(time, wave["v(clk)"], wave["difference"], len(bits), supply)
     one, zero = worst_levels(levels, bits)
-    middle = float(np.mean(wave["common"][time > stimulus.PATTERNS["prbs"].period]))
+    middle = float(np.mean(wave["common"]))
 
     # comparator, with the trip point bracketed around both levels
     bisect = wants_trip(os.environ)

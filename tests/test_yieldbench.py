@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import edges, yieldbench
+from measure import edges, stimulus, yieldbench
 from test_edges import BURST, PERIOD, SUPPLY, clock_wave as clock
 
 
@@ -19,18 +19,28 @@ def test_too_few_edges_fail():
 
 
 def test_worst_levels_in_both_orders():
-    bits = [0, 1, 1, 0, 1, 0]
-    assert yieldbench.worst_levels([0.5, 0.080, 0.090, 0.002, 0.085, 0.001], bits) == (0.080, 0.002)
-    assert yieldbench.worst_levels([0.5, 0.090, 0.080, 0.001, 0.085, 0.002], bits) == (0.080, 0.002)
+    bits = [1, 1, 0, 1, 0]
+    assert yieldbench.worst_levels([0.080, 0.090, 0.002, 0.085, 0.001], bits) == (0.080, 0.002)
+    assert yieldbench.worst_levels([0.090, 0.080, 0.001, 0.085, 0.002], bits) == (0.080, 0.002)
 
 
-def test_lead_in_is_left_out():
-    assert yieldbench.worst_levels([-0.5, 0.08, 0.01], [1, 1, 0]) == (0.08, 0.01)
+def test_the_first_bit_counts_unless_skipped():
+    assert yieldbench.worst_levels([0.07, 0.08, 0.01], [1, 1, 0]) == (0.07, 0.01)
+    assert yieldbench.worst_levels([-0.5, 0.08, 0.01], [1, 1, 0], skip=1) == (0.08, 0.01)
+
+
+def test_front_end_pattern_holds_every_case_that_can_be_worst():
+    pattern = "".join(map(str, stimulus.FRONT_END_BITS))
+    assert pattern.startswith("11")
+    for case in ("1101", "110", "010"):
+        assert case in pattern
 
 
 def test_pattern_without_a_zero_fails():
     with pytest.raises(edges.MeasureError):
-        yieldbench.worst_levels([0.0, 0.08, 0.09], [0, 1, 1])
+        yieldbench.worst_levels([0.08, 0.09, 0.07], [1, 1, 1])
+    with pytest.raises(edges.MeasureError):
+        yieldbench.worst_levels([0.0, 0.08, 0.09], [0, 1, 1], skip=1)
     with pytest.raises(edges.MeasureError):
         yieldbench.worst_levels([0.0, 0.08], [0, 1, 1])
 
