@@ -41,9 +41,15 @@ xloadqb qb vdd digitalload
 set num_threads=1
 let halfsupply = supply/2
 
-* trip point after a zero and after a one, read at the second decision, because a decision
-* leaves the next one a memory that a constant input would split between the two
-foreach expected 0 1
+* trip point after a zero and, where the crossings follow, after a one, read at the second
+* decision, because a decision leaves the next one a memory that a constant input would split
+* between the two
+if crossings > 0
+  set expectations = ( 0 1 )
+else
+  set expectations = ( 0 )
+end
+foreach expected $expectations
   let before = 0.01*$expected - 0.005
   alterparam first = $&before
   let wrong = 0

@@ -142,19 +142,35 @@ def interior(low, high, count):
     return [low + (high - low) * k / (count + 1) for k in range(1, count + 1)]
 
 
-def least_decoding(trial, high=HIGHEST, resolution=RESOLUTION, count=ROUND, first=None):
+def walk_points(low, high, verified, resolution, count):
+    """The next count amplitudes a resolution apart: up from the highest failure while nothing decodes,
+    down from the least decoding amplitude while nothing fails, and none once both are known."""
+    if not verified:
+        return sorted({min(low + k * resolution, high) for k in range(1, count + 1)})
+    if low > 0:
+        return []
+    return [amplitude for amplitude in (high - k * resolution for k in range(count, 0, -1))
+            if amplitude > resolution * 1e-6]
+
+
+def least_decoding(trial, high=HIGHEST, resolution=RESOLUTION, count=ROUND, first=None, walk=False):
     """Bracket the least decoding amplitude in rounds of count trials, to within resolution.
 
     No burst decodes a pattern with ones, so zero is the failing end. The first round tries the
-    given amplitudes, or else the top and the points below it. Returns the failing and decoding
+    given amplitudes, or else the top and the points below it. With walk, a first round that does
+    not bracket the threshold is followed by rounds that step a resolution at a time from it, so a
+    close guess never costs a round spread over the whole range. Returns the failing and decoding
     ends and every trial.
     """
     low, verified, tried = 0.0, False, {}
     while not verified or high - low > resolution * (1 + 1e-9):
+        steps = walk_points(low, high, verified, resolution, count) if walk and tried else []
         if first:
             points, first = sorted(first), None
             if not (0 < points[0] and points[-1] <= high):
                 raise BenchError(f"first amplitudes {points} outside 0 to {high:g} V")
+        elif steps:
+            points = steps
         elif verified:
             points = interior(low, high, count)
         else:
@@ -205,16 +221,16 @@ def step_crossings(log_text):
     return {STEPS[below]: float(value) * 1e-12 for below, value in found}
 
 
-def trips_after(log_text):
-    """Trip points after a zero and after a one, each bisected with its first decision as intended."""
+def trips_after(log_text, previous=(0, 1)):
+    """Trip points after each previous decision, each bisected with its first decision as intended."""
     found = TRIP_AFTER.findall(log_text)
-    if sorted(previous for previous, _, _ in found) != ["0", "1"]:
+    if sorted(int(decision) for decision, _, _ in found) != sorted(previous):
         raise BenchError(f"trip point lines {found} in a comparator log")
     trips = {}
-    for previous, value, wrong in found:
+    for decision, value, wrong in found:
         if float(wrong) != 0:
-            raise BenchError(f"{wrong} first decisions were not {previous} while the trip point after {previous} was bisected")
-        trips[int(previous)] = float(value) * 1e-3
+            raise BenchError(f"{wrong} first decisions were not {decision} while the trip point after {decision} was bisected")
+        trips[int(decision)] = float(value) * 1e-3
     return trips
 
 
@@ -370,8 +386,8 @@ class Bench:
         return trip_point(log), edges.decision_time(time, wave["v(clk)"], wave["v(q)"], self.supply)
 
     def sampler(self, code, common, crossings):
-        """Trip points after a zero and after a one through the level-shift network at the chain's common
-        mode, and the step crossings."""
+        """Trip point after a zero through the level-shift network at the chain's common mode, and with
+        crossings the trip point after a one and the step crossings that start from it."""
         name = f"sampler_code{code}"
         folder = self.folder / name
         folder.mkdir(exist_ok=True)
@@ -379,7 +395,7 @@ class Bench:
             f"romslicer sensitivity, comparator at code {code}", *self.common,
             f".include {self.root / 'benches' / 'sensitivity_comparator.cir'}",
             f".param code={code} vcm={common:.6g}", f".csparam crossings={int(crossings)}"])
-        return trips_after(log), step_crossings(log) if crossings else {}
+        return trips_after(log, (0, 1) if crossings else (0,)), step_crossings(log) if crossings else {}
 
     def code(self, deck, common, process):
         """One code-path deck of CODE_DECKS: its trip points, and with extras the code delay and the pedestal."""
@@ -516,11 +532,13 @@ def main():
     model_low, model_high, _ = least_decoding(
         lambda points: [model.decodes(parameters_path, amplitude, model_folder, code) for amplitude in points])
 
-    # The whole chain is tried first a millivolt either side of the model's figure. A result outside
-    # that bracket carries on in rounds from there, so the figure rests on transistor runs alone.
-    with ThreadPoolExecutor(max_workers=ROUND) as pool:
+    # The whole chain is tried first at the model's figure and a millivolt below it, which brackets
+    # the threshold when the two agree. Otherwise it steps a millivolt at a time from there, so the
+    # figure rests on transistor runs alone.
+    first = [model_high - RESOLUTION, model_high]
+    with ThreadPoolExecutor(max_workers=len(first)) as pool:
         low, high, tried = least_decoding(lambda points: list(pool.map(bench.chain, points)),
-                                          first=around(model_high))
+                                          count=len(first), first=first, walk=True)
     print(f"transistor_runs = {len(tried)}")
     print(f"transistor_fail_mv = {low * 1e3:.3f}")
     print(f"transistor_mv = {high * 1e3:.3f}")

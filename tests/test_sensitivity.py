@@ -184,6 +184,15 @@ def test_trips_after_a_zero_and_a_one_are_read_once():
             sensitivity.trips_after(text)
 
 
+
+def test_a_sampler_without_crossings_reads_the_trip_after_a_zero_alone():
+    log = "trip after 0: -0.2613 mV, 0 first decisions wrong\n"
+    assert sensitivity.trips_after(log, (0,)) == {0: pytest.approx(-0.0002613)}
+    both = log + "trip after 1: 0.45 mV, 0 first decisions wrong\n"
+    for text in (both, "trip after 1: 0.45 mV, 0 first decisions wrong\n", "", log.replace("0 first", "1 first")):
+        with pytest.raises(BenchError):
+            sensitivity.trips_after(text, (0,))
+
 MEASURED = {"squarer_gain": 103.0, "squarer_knee": 0.095, "squarer_pole": 4.4e8, "shift_gain": 0.94,
             "shift_offset": -0.0005, "trip_offset": -0.0003, "trip_step": 0.0052, "trip_memory": 0.0007,
             "comparator_pole": 1.8e8, "sample_delay": -16e-12, "decision_time": 0.57e-9, "noise": 0.0,
@@ -241,6 +250,39 @@ def test_a_guess_too_low_or_too_high_still_finds_the_threshold():
         (low, high, tried), calls = bisect_at(threshold, first=sensitivity.around(0.0240))
         assert low < threshold <= high and high - low <= 0.001 + 1e-12
         assert len(calls) > 1
+
+
+def walk_from(threshold, guess=0.0240):
+    return bisect_at(threshold, count=2, first=[guess - 0.001, guess], walk=True)
+
+
+def test_a_guess_that_agrees_takes_one_round_of_two():
+    for threshold in (0.02305, 0.0240, 0.02395):
+        (low, high, tried), calls = walk_from(threshold)
+        assert (low, high) == pytest.approx((0.023, 0.024))
+        assert calls == [pytest.approx([0.023, 0.024])]
+
+
+def test_a_walk_steps_a_millivolt_at_a_time_both_ways():
+    (low, high, tried), calls = walk_from(0.0253)
+    assert (low, high) == pytest.approx((0.025, 0.026))
+    assert calls[1] == pytest.approx([0.025, 0.026])
+
+    (low, high, tried), calls = walk_from(0.0207)
+    assert (low, high) == pytest.approx((0.020, 0.021))
+    assert calls[1] == pytest.approx([0.021, 0.022]) and calls[2] == pytest.approx([0.019, 0.020])
+    assert all(len(points) == 2 for points in calls)
+
+
+def test_a_walk_far_from_the_guess_still_brackets_the_threshold():
+    for threshold in (0.0061, 0.0387):
+        (low, high, tried), calls = walk_from(threshold)
+        assert low < threshold <= high and high - low <= 0.001 + 1e-12
+
+
+def test_a_walk_that_reaches_the_top_without_a_decode_fails():
+    with pytest.raises(BenchError):
+        walk_from(0.0450)
 
 
 def test_a_guess_outside_the_range_fails():
