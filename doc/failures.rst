@@ -275,7 +275,8 @@ With the halves driven differentially the estimate is 0.32 mV.
 Yield pattern one bit short
 ---------------------------
 The yield bench's front-end pattern was cut from 0110100 to 01100 to save run time, and the lowest one at slow_cold rose from 166.9 to 167.3 mV, because the worst one follows a 110 and that case was gone.
-The pattern is now 011010, which keeps every case of the old one that can be the worst, and the run stops just after its last clock edge.
+The pattern became 011010, which keeps every case of the old one that can be the worst, and the run stops just after its last clock edge.
+Its lead-in zero was dropped later, because no figure reads its edge. The first burst now starts at the operating point, and over the 40 slow_cold samples and the three corners the worst levels moved by 0.016 mV at most.
 
 Output timing of the search logic
 ---------------------------------
