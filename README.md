@@ -242,26 +242,67 @@ The plot is drawn from the flow's final GDS by `make flow-plot`.
 
 | Bench | Deck | Figures | CPU minutes a run |
 |---|---|---|---|
-| prbs | benches/prbs.sp | whole chain, PRBS7 with 127 checked bits at 250 Mbit/s: bit_errors, power_mw, preamp_cm_v, preamp_cm_min_v, pin_mv | 12.4 |
-| prbs400 | benches/prbs400.sp | the same at 400 Mbit/s with 1.25 ns bursts (typical) | 7.5 |
-| flatness | benches/flatness.sp | whole chain with the clock low, 40 mV at the pins from 6 to 8.5 GHz: ripple_db (by the post step), one_mv, shift_gain | 1.4 |
-| offset | benches/offset.sp | comparator trip point at code 0 by bisection: offset_mv | 0.6 |
-| yield | measure/yieldbench.py with benches/yield_frontend.cir and benches/yield_levels.cir | front end of one sample with 40 mV bursts, then 16 bits of its worst levels into its comparator, and the trip point by bisection: decoded, one_mv, zero_mv, trip_mv, one_margin_mv, zero_margin_mv | 1.4 |
-| decision | benches/decision.sp | trip point, then 1 mV of overdrive after an opposite decision: tdec_ns | 0.8 |
+| prbs | benches/prbs.sp | whole chain, PRBS7 with 127 checked bits at 250 Mbit/s: bit_errors, power_mw, preamp_cm_v, preamp_cm_min_v, pin_mv | 7.9 (slow_cold), 7.2 (tt), 5.6 (fast_hot) |
+| prbs400 | benches/prbs400.sp | the same at 400 Mbit/s with 1.25 ns bursts (typical) | 4.5 |
+| flatness | benches/flatness.sp | whole chain with the clock low, 40 mV at the pins from 6 to 8.5 GHz: ripple_db (by the post step), one_mv, shift_gain | 1.0 (tt), 2.1 (fast_hot) |
+| offset | benches/offset.sp | comparator trip point at code 0 by bisection: offset_mv | 0.19 |
+| yield | measure/yieldbench.py with benches/yield_frontend.cir and benches/yield_levels.cir | front end of one sample with the bursts 11010 at 40 mV, then 16 bits of its worst levels into its comparator, and in a nominal run the trip point by bisection: decoded, one_mv, zero_mv, trip_mv, one_margin_mv, zero_margin_mv | 0.36 a sample, 0.48 nominal |
+| decision | benches/decision.sp | trip point, then 1 mV of overdrive after an opposite decision: tdec_ns | 0.42 (slow_cold) |
 | noise | benches/noise.sp | static trip point at the chosen code, then input-referred comparator noise, an estimate from .noise: vn_mv | 0.02 |
-| stress | benches/stress.sp | whole chain with one burst ten times overdriven, devices of the IP only: vce_max_v, vmos_max_v | 0.6 |
-| feoffset | benches/feoffset.sp | squarer and level-shift offset at the preamp input with no input: offset_mv | 0.02 |
-| sensitivity | measure/sensitivity.py with benches/sensitivity_frontend.cir, sensitivity_comparator.cir, sensitivity_code.cir, sensitivity_chain.cir and the decision deck | block runs that give the model its parameters, then the least amplitude that decodes 16 bits, on the whole chain and on the model, each bisected to 1 mV in rounds of three amplitudes run side by side: transistor_mv, model_mv, error_pct | about 29 in all, 10 minutes of wall time (tt) |
-| startup | benches/startup.sp | whole chain with the search logic co-simulated, search with margin 1 on a quiet input, then 16 bits at 40 mV and 16 bits at 20 mV: bit_errors, low_bit_errors, quiet_reads, checked_bits, code, ready_edge, zero_mv, code_delay_ns, pin_mv | 11 to 12 (see below) |
+| stress | benches/stress.sp | whole chain with one burst ten times overdriven, devices of the IP only: vce_max_v, vmos_max_v | 0.27 |
+| feoffset | benches/feoffset.sp | squarer and level-shift offset at the preamp input with no input: offset_mv | 0.013 |
+| sensitivity | measure/sensitivity.py with benches/sensitivity_frontend.cir, sensitivity_comparator.cir, sensitivity_code.cir, sensitivity_chain.cir and the decision deck | block runs that give the model its parameters, then the least amplitude that decodes 16 bits, on the model bisected to 1 mV in rounds of three, and on the whole chain at the model's figure and a millivolt below it, then in millivolt steps until one decodes and the next lower fails: transistor_mv, model_mv, error_pct | 11.6 in all (tt), of which 1.0 a chain run |
+| startup | benches/startup.sp | whole chain with the search logic co-simulated, search with margin 1 on a quiet input, then 16 bits at 40 mV and 16 bits at 20 mV: bit_errors, low_bit_errors, quiet_reads, checked_bits, code, ready_edge, zero_mv, code_delay_ns, pin_mv | 2.3 to 2.4 |
 | searchsens | measure/searchsens.py with the startup deck and benches/stimulus/search_bursts.inc, in sweeps/romslicer.toml (outside CI) | the startup deck with the level bits once after the search, at margin 1: the least amplitude that decodes, bisected to 1 mV in rounds of three runs side by side: least_mv, fail_mv, runs, code, ready_edge, zero_mv, cpu_minutes | about 8 a run, 24.5 in all at tt |
 
-The sign-off run of signoff/romslicer.toml makes about 160 CPU minutes of runs, most of them the 40 samples each of yield and offset at slow_cold and the four prbs runs.
 The yield bench is a command bench with two decks that include the same sample header, so the front end and the comparator carry one mismatch draw.
 The comparator deck drives its levels through the level shift's output network (150 ohm, then 5 kohm bypassed by 15 pF on each side), because the front-end run already holds the memory of the real chain.
-A CPU minute is one minute of one ngspice thread, read from the file times of the run folders of the same CI run at slow_cold, with all eight cores busy.
 The bursts are set to 40 mV at the pins by an AC run of the same circuit before each transient, and each bench prints the pin amplitude it applied.
 The PWL envelopes in benches/stimulus are generated by `python3 -m measure.stimulus`.
 The measurements (PRBS7, bit checking, levels at the clock edges, decision time, ripple, device stress) are in the `measure` package, with tests in tests/.
+
+### CPU budget
+
+CI must land within 120 minutes on a 2-core machine, so the runs of `make check` are held under 200 CPU minutes as `.ci/run` counts them.
+A CPU minute here is one minute of user and system time.
+The figures are from `make check` at 45dd7ca held to two cores of an 8-core machine that other work shared (`taskset` to two cores, `signoff run -j 2`, NUM_CORES=2 for the flow), which took 81.2 CPU minutes and 42 minutes of wall time.
+Each run's share is read from the file times of its run folder and scaled so that the runs add up to the measured total, and the column for 6a5669e applies to those shares the ratios of the paired runs in the table after it.
+The CI run of 15c3620 counted 204.4 CPU minutes with all eight cores of its machine busy, about 2.2 times the same work here, so the two counts compare only as ratios.
+
+| Bench | Rows | Runs | CPU minutes at 6a5669e | now |
+|---|---|---|---|---|
+| prbs | prbs_tt, prbs, power, preamp_cm, preamp_cm_low | 3 | 20.7 | 20.7 |
+| yield | yield, one_margin, zero_margin | 43 | 19.9 | 15.8 |
+| sensitivity | model_agreement | 1 | 13.0 | 11.6 |
+| offset | offset_sigma | 40 | 11.4 | 7.8 |
+| startup | startup, startup_low | 3 | 7.0 | 7.0 |
+| planted faults | one_margin at every corner for each of the two circuit faults, search_bench | 7 | 5.2 | 3.0 |
+| prbs400 | prbs400 | 1 | 4.5 | 4.5 |
+| flatness | flatness, shift_flatness | 3 | 4.0 | 4.0 |
+| decision | decision_time, here and in signoff/comparator.toml | 4 | 1.8 | 1.8 |
+| flow | flow_violations, flow_setup, flow_hold | 1 | 1.6 | 1.6 |
+| stress | npn_vce, thin_oxide | 3 | 0.8 | 0.8 |
+| feoffset, fenoise, noise, search | frontend_offset, frontend_noise, noise, search_bench, search_reset | 47 | 0.8 | 0.8 |
+| tests, model check, layout, extraction, DRC and LVS | | | 1.9 | 1.9 |
+| total | | | 92.5 | 81.2 |
+
+Each cut was run before and after on the same seeds and corners, and the figures that it feeds were compared.
+
+| Bench | Change | Run compared | CPU minutes before | after | Figures |
+|---|---|---|---|---|---|
+| offset | bisection runs with steps of up to 20 ps in place of 10 ps | 40 samples at slow_cold | 14.2 | 9.8 | every offset of the 40 samples at slow_cold and of 10 samples each at tt and fast_hot within one bisection step (0.16 mV), four of the 60 moved by one step, sigma 1.833 and 1.840 mV at slow_cold |
+| yield | front-end pattern 11010 without its lead-in zero, comparator steps of up to 100 ps | 40 samples at slow_cold and the nominal run of each corner | 31.1 | 24.7 | every decision the same (39 of 40 samples decode before and after), trip points and margins equal at the three corners, worst one levels within 0.016 mV and zero levels within 0.0003 mV |
+| sensitivity | the whole chain first at the model's figure and a millivolt below it, and the code-0 sampler without the trip after a one, which no parameter reads | tt | 14.3 | 12.8 | every figure and every model parameter equal, with 2 chain runs in place of 3 and 12 comparator runs in place of 24 |
+
+The sensitivity figures are the first cut's run (13.2 CPU minutes) with the chain run that it saved (1.1) added, and with the 12 comparator runs of the second cut (about 0.5) taken off, because the runs of both cuts together were timed while other work loaded the same cores.
+At slow_cold and fast_hot the sensitivity bench makes the same runs in the same order, so its cuts leave the figures there equal as well.
+The planted faults rerun the nominal yield runs, so they gain the yield cut as well.
+An offset step of 40 ps would have saved a third more, but in one sample the first decision, which starts from the operating point, then turned and took the bisection 0.9 mV away, so the bench stays at 20 ps.
+The whole-chain benches keep their steps. At slow_cold the one level at the preamp input is already 1.1% under that of 4 ps steps at 6 ps and 2.7% under it at 8 ps, and a larger bound on the step lets the truncation error pass a loss of about 5%.
+
+After the cuts the whole-chain runs at fixed steps take most of the budget: prbs (25%), yield's front ends (about 15%), sensitivity (14%, of which the comparator block runs that give the model its parameters are about 80%), startup (9%) and prbs400 (6%).
+signoff starts the runs in the order of the rows that need them, the rows of the locked limits file first, so the order of the [[bench]] entries sets nothing.
+On two cores the runs above overlapped to the end, and the last of them ended 38 minutes after the first began.
 
 ## Model
 
