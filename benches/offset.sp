@@ -10,9 +10,8 @@ alterparam code = 0
 
 * read at the second decision, because the first one starts from the operating point. Eight
 * steps over 40 mV, about twelve sigma of the offset, give 0.16 mV.
-* steps of up to 20 ps leave every offset within one bisection step of 10 ps steps. At 40 ps
-* the first decision, which starts from the operating point, turned in one sample and took its
-* bisection 0.9 mV away.
+* time steps of up to 20 ps leave every offset within one bisection step of 10 ps time steps.
+* At 40 ps the first decision turned in one sample and moved its offset by 0.9 mV.
 let bracket = 0.02
 let low = -bracket
 let high = bracket
