@@ -273,7 +273,7 @@ The CI run of 15c3620 counted 204.4 CPU minutes with all eight cores of its mach
 |---|---|---|---|---|
 | prbs | prbs_tt, prbs, power, preamp_cm, preamp_cm_low | 3 | 20.7 | 20.7 |
 | yield | yield, one_margin, zero_margin | 43 | 19.9 | 15.8 |
-| sensitivity | model_agreement | 1 | 13.0 | 11.6 |
+| sensitivity | model_agreement | 1 | 13.2 | 11.6 |
 | offset | offset_sigma | 40 | 11.4 | 7.8 |
 | startup | startup, startup_low | 3 | 7.0 | 7.0 |
 | planted faults | one_margin at every corner for each of the two circuit faults, search_bench | 7 | 5.2 | 3.0 |
@@ -284,7 +284,7 @@ The CI run of 15c3620 counted 204.4 CPU minutes with all eight cores of its mach
 | stress | npn_vce, thin_oxide | 3 | 0.8 | 0.8 |
 | feoffset, fenoise, noise, search | frontend_offset, frontend_noise, noise, search_bench, search_reset | 47 | 0.8 | 0.8 |
 | tests, model check, layout, extraction, DRC and LVS | | | 1.9 | 1.9 |
-| total | | | 92.5 | 81.2 |
+| total | | | 92.7 | 81.2 |
 
 Each cut was run before and after on the same seeds and corners, and the figures that it feeds were compared.
 
@@ -292,10 +292,9 @@ Each cut was run before and after on the same seeds and corners, and the figures
 |---|---|---|---|---|---|
 | offset | bisection runs with steps of up to 20 ps in place of 10 ps | 40 samples at slow_cold | 14.2 | 9.8 | every offset of the 40 samples at slow_cold and of 10 samples each at tt and fast_hot within one bisection step (0.16 mV), four of the 60 moved by one step, sigma 1.833 and 1.840 mV at slow_cold |
 | yield | front-end pattern 11010 without its lead-in zero, comparator steps of up to 100 ps | 40 samples at slow_cold and the nominal run of each corner | 31.1 | 24.7 | every decision the same (39 of 40 samples decode before and after), trip points and margins equal at the three corners, worst one levels within 0.016 mV and zero levels within 0.0003 mV |
-| sensitivity | the whole chain first at the model's figure and a millivolt below it, and the code-0 sampler without the trip after a one, which no parameter reads | tt | 14.3 | 12.8 | every figure and every model parameter equal, with 2 chain runs in place of 3 and 12 comparator runs in place of 24 |
+| sensitivity | the whole chain first at the model's figure and a millivolt below it, and the code-0 sampler without the trip after a one, which no parameter reads | fast_hot, the two runs side by side, and tt | 12.0 | 10.5 | every figure and every model parameter equal at both corners, with 2 chain runs in place of 3 and 12 comparator runs in place of 24 |
 
-The sensitivity figures are the first cut's run (13.2 CPU minutes) with the chain run that it saved (1.1) added, and with the 12 comparator runs of the second cut (about 0.5) taken off, because the runs of both cuts together were timed while other work loaded the same cores.
-At slow_cold and fast_hot the sensitivity bench makes the same runs in the same order, so its cuts leave the figures there equal as well.
+At slow_cold the sensitivity bench makes the same runs in the same order, so its cuts leave the figures there equal as well.
 The planted faults rerun the nominal yield runs, so they gain the yield cut as well.
 An offset step of 40 ps would have saved a third more, but in one sample the first decision, which starts from the operating point, then turned and took the bisection 0.9 mV away, so the bench stays at 20 ps.
 The whole-chain benches keep their steps. At slow_cold the one level at the preamp input is already 1.1% under that of 4 ps steps at 6 ps and 2.7% under it at 8 ps, and a larger bound on the step lets the truncation error pass a loss of about 5%.
