@@ -294,7 +294,7 @@ Each cut was run before and after on the same seeds and corners, and the figures
 | yield | front-end pattern 11010 without its lead-in zero, comparator steps of up to 100 ps | 40 samples at slow_cold and the nominal run of each corner | 31.1 | 24.7 | every decision the same (39 of 40 samples decode before and after), trip points and margins equal at the three corners, worst one levels within 0.016 mV and zero levels within 0.0003 mV |
 | sensitivity | the whole chain first at the model's figure and a millivolt below it, and the code-0 sampler without the trip after a one, which no parameter reads | fast_hot, the two runs side by side, and tt | 12.0 | 10.5 | every figure and every model parameter equal at both corners, with 2 chain runs in place of 3 and 12 comparator runs in place of 24 |
 
-At slow_cold the sensitivity bench makes the same runs in the same order, so its cuts leave the figures there equal as well.
+Wherever the model's figure brackets the chain's threshold, as at tt and fast_hot, the chain runs that fix the sensitivity are the same ones as before, and elsewhere the walk keeps its resolution of 1 mV.
 The planted faults rerun the nominal yield runs, so they gain the yield cut as well.
 An offset step of 40 ps would have saved a third more, but in one sample the first decision, which starts from the operating point, then turned and took the bisection 0.9 mV away, so the bench stays at 20 ps.
 The whole-chain benches keep their steps. At slow_cold the one level at the preamp input is already 1.1% under that of 4 ps steps at 6 ps and 2.7% under it at 8 ps, and a larger bound on the step lets the truncation error pass a loss of about 5%.
