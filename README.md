@@ -296,7 +296,7 @@ Each cut was run before and after on the same seeds and corners, and the figures
 
 Wherever the model's figure brackets the chain's threshold, as at tt and fast_hot, the chain runs that fix the sensitivity are the same ones as before, and elsewhere the walk keeps its resolution of 1 mV.
 The planted faults rerun the nominal yield runs, so they gain the yield cut as well.
-An offset step of 40 ps would have saved a third more, but in one sample the first decision, which starts from the operating point, then turned and took the bisection 0.9 mV away, so the bench stays at 20 ps.
+With steps of up to 40 ps the offset bench took 7.6 CPU minutes, but in one sample the first decision, which starts from the operating point, then turned and took the bisection 0.9 mV away, so the bench stays at 20 ps.
 The whole-chain benches keep their steps. At slow_cold the one level at the preamp input is already 1.1% under that of 4 ps steps at 6 ps and 2.7% under it at 8 ps, and a larger bound on the step lets the truncation error pass a loss of about 5%.
 
 After the cuts the whole-chain runs at fixed steps take most of the budget: prbs (25%), yield's front ends (about 15%), sensitivity (14%, of which the comparator block runs that give the model its parameters are about 80%), startup (9%) and prbs400 (6%).
