@@ -19,11 +19,16 @@ vleveln leveln 0 pwl(0 {vcm-(vd+first)/2} 2.2n {vcm-(vd+first)/2} 2.25n {vcm-(vd
 set num_threads=1
 let halfsupply = supply/2
 
-* trip point after a zero and after a one, read at the second decision, because a decision
-* leaves the next one a memory that a constant input would split between the two. A first
-* decision counts as wrong only where the read agrees with it, since far below or above the
-* trip point the read alone decides.
-foreach expected 0 1
+* trip point after a zero and, where the crossings follow, after a one, read at the second
+* decision, because a decision leaves the next one a memory that a constant input would split
+* between the two. A first decision counts as wrong only where the read agrees with it, since far
+* below or above the trip point the read alone decides.
+if crossings > 0
+  set expectations = ( 0 1 )
+else
+  set expectations = ( 0 )
+end
+foreach expected $expectations
   let before = 0.01*$expected - 0.005
   alterparam first = $&before
   let wrong = 0
