@@ -87,10 +87,11 @@ crossings:
 	  --rows $(CROSSING_ROWS) --corners $(CROSSINGS) --title "Corner crossings" \
 	  --command "make crossings" > doc/crossings.rst
 
+# outside CI: the pin-mode yield where the one margin is least
 sweeps:
-	-YIELD_SAMPLE_TRIP=1 signoff sim signoff/romslicer.toml yield --corner fast_hot,tt --samples 40 -j 8 --out build/sweeps
-	$(PYTHON) -m measure.record samples build/sweeps/spec --bench yield --corners fast_hot,tt --count 40 \
-	  --title "Yield with mismatch at fast_hot and typical" --command "make sweeps" > build/sweeps/record.rst
+	-YIELD_SAMPLE_TRIP=1 signoff sim signoff/romslicer.toml yield --corner fast_hot --samples 40 -j 8 --out build/sweeps
+	$(PYTHON) -m measure.record samples build/sweeps/spec --bench yield --corners fast_hot --count 40 \
+	  --title "Yield with mismatch at fast_hot" --command "make sweeps" > build/sweeps/record.rst
 	$(PYTHON) -m measure.record section doc/sweeps.rst build/sweeps/record.rst
 
 # outside CI, and the last run is removed first because signoff refuses an output folder with other files in it

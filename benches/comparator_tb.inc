@@ -4,11 +4,11 @@
 vdd vdd 0 {vdd}
 iref ipre 0 25u
 
-* input through the level-shift impedance, stepped after the second decision
+* input through the output followers' emitter resistance, stepped after the second decision
 vsourcep sourcep 0 pwl(0 {cm+(vd-step)/2} 6n {cm+(vd-step)/2} 6.1n {cm+(vd+step)/2})
 vsourcen sourcen 0 pwl(0 {cm-(vd-step)/2} 6n {cm-(vd-step)/2} 6.1n {cm-(vd+step)/2})
-rsourcep sourcep inp 5k
-rsourcen sourcen inn 5k
+rsourcep sourcep inp 150
+rsourcen sourcen inn 150
 
 * clock, 250 MHz
 vclock clocksource 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)

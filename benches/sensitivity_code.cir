@@ -17,12 +17,8 @@ xbias ibias nbh ipre vcc vdd 0 bias
 .param moveat={2.2n+4n*(reads-1)}
 vlevelp levelp 0 pwl(0 {vcm+(vd+first)/2} {moveat} {vcm+(vd+first)/2} {moveat+50p} {vcm+vd/2})
 vleveln leveln 0 pwl(0 {vcm-(vd+first)/2} {moveat} {vcm-(vd+first)/2} {moveat+50p} {vcm-vd/2})
-rfollowerp levelp emitterp 150
-rfollowern leveln emittern 150
-rshiftp emitterp inp 5k
-rshiftn emittern inn 5k
-cbypassp emitterp inp 15p
-cbypassn emittern inn 15p
+rfollowerp levelp inp 150
+rfollowern leveln inn 150
 
 * clock rising through mid-supply at 2, 6 and 10 ns
 vclock clocksource 0 pulse(0 {vdd} 1.975n 50p 50p 1.95n 4n)

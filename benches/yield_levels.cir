@@ -11,16 +11,9 @@ ibias 0 ibias dc 100u
 rbias ibias 0 100meg
 xbias ibias nbh ipre vcc vdd 0 bias
 
-* the levels through the output network of the level shift: follower emitter resistance, then the
-* shift resistance with its bypass. A bare 5 kohm left a 0.9 ns memory with the preamp input
-* capacitance that the bypassed shift does not have, and counted again the memory that the
-* front-end run already measures.
-rfollowerp levelp emitterp 150
-rfollowern leveln emittern 150
-rshiftp emitterp inp 5k
-rshiftn emittern inn 5k
-cbypassp emitterp inp 15p
-cbypassn emittern inn 15p
+* the levels through the output followers' emitter resistance (125 to 360 ohm over the corners)
+rfollowerp levelp inp 150
+rfollowern leveln inn 150
 
 vclock clocksource 0 pulse(0 {vdd} {burst-25p} 50p 50p {period/2-50p} {period})
 rclock clocksource clk 50
