@@ -6,7 +6,7 @@ romslicer start-up search, a stretch of 64 strong bursts, then weak bursts right
 
 * The weak bursts are the least that decodes after the search at each corner, plus 2 mV, picked by
 * vdd alone because each corner has its own supply.
-.param weak={vdd < 1.14 ? 12e-3 : (vdd > 1.26 ? 17e-3 : 14e-3)}
+.param weak={vdd < 1.14 ? 13e-3 : (vdd > 1.26 ? 18.5e-3 : 15e-3)}
 
 .include benches/search.inc
 .end
