@@ -4,7 +4,7 @@
 .include benches/testbench.inc
 .csparam edgetstop={edgetstop}
 
-.save v(inp) v(inn) v(xdut.sqp) v(xdut.sqn) v(xdut.prep) v(xdut.pren)
+.save v(inp) v(inn) v(xdut.xfrontend.sqp) v(xdut.xfrontend.sqn) v(xdut.prep) v(xdut.pren)
 
 .control
 set num_threads=1
@@ -21,7 +21,7 @@ reset
 
 tran 4p $&edgetstop 0 4p
 let pins = v(inp)-v(inn)
-let squarer = v(xdut.sqp)-v(xdut.sqn)
+let squarer = v(xdut.xfrontend.sqp)-v(xdut.xfrontend.sqn)
 let shifted = v(xdut.prep)-v(xdut.pren)
 wrdata tail.txt pins squarer shifted
 .endc
