@@ -10,7 +10,7 @@ BER_CORNERS := slow_cold,tt,fast_hot
 BER_SIM := $(SIM) sensitivity noise fenoise --corner $(BER_CORNERS) -j 8 --out $(BER)
 
 CROSSINGS := slow_cold,fast_hot_vdd108_vcc260,fast_hot_vdd108_vcc280,slow_cold_bcs_passives,fast_hot_wcs_passives
-CROSSING_ROWS := flatness,one_margin,zero_margin,decision_time,npn_vce,thin_oxide
+CROSSING_ROWS := flatness,shift_tail,one_margin,zero_margin,decision_time,npn_vce,thin_oxide
 
 DATASHEET := build/datasheet
 DATASHEET_CORNERS := slow_cold,tt,fast_hot
