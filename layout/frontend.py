@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from comparator import LAYERS, METALS, Mos, Sheet, ntap, ptap, um
+from sheet import LAYERS, METALS, Mos, Sheet, ntap, ptap, um
 import klayout.db as db
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
