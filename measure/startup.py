@@ -139,6 +139,7 @@ def measure(time, wave, startup=STARTUP):
     return {
         "bit_errors": errors["quiet"] + errors["high"],
         "low_bit_errors": errors["low"],
+        "quiet_errors": errors["quiet"],
         "quiet_reads": reads["quiet"],
         "checked_bits": reads["quiet"] + len(startup.high_bits),
         "code": codes.pop(),

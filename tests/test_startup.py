@@ -119,6 +119,14 @@ def test_one_read_as_zero_and_zero_read_as_one():
     assert (figures["bit_errors"], figures["low_bit_errors"]) == (0, 1)
     figures = startup.measure(*run(flips=(high_edge(-1), low_edge(0))))
     assert (figures["bit_errors"], figures["low_bit_errors"]) == (1, 1)
+    # the edge before the first burst decides the last quiet bit
+    assert figures["quiet_errors"] == 1
+
+
+def test_quiet_errors_count_apart_from_the_bursts():
+    # ready rose at E20, so the quiet bit decided at E22 is read with ready high
+    figures = startup.measure(*run(flips=(STARTUP.first_edge + 20, high_edge(0))))
+    assert (figures["quiet_errors"], figures["bit_errors"], figures["low_bit_errors"]) == (1, 2, 0)
 
 
 def test_q_and_qb_alike_is_an_error():

@@ -36,7 +36,7 @@ def test_committed_includes_are_current(tmp_path):
     stimulus.main(["--out", str(tmp_path)])
     from pathlib import Path
     committed = Path(__file__).resolve().parents[1] / "benches" / "stimulus"
-    others = ["yield_bursts", "yield_levels", "sensitivity_bursts", "stretch_bursts", "startup", "search_bursts"]
+    others = ["yield_bursts", "yield_levels", "sensitivity_bursts", "stretch_bursts", "startup", "search_bursts", "held"]
     for name in list(stimulus.PATTERNS) + others:
         assert (tmp_path / f"{name}.inc").read_text() == (committed / f"{name}.inc").read_text()
 
@@ -109,3 +109,19 @@ def test_search_bursts_scale_with_the_amplitude_parameter():
     assert "+ 1.0805e-07 {amplitude/0.04}" in text and "tstop=1.742e-07" in text
     with pytest.raises(ValueError):
         stimulus.search_bursts_text(stimulus.STARTUP)
+
+
+def test_held_pattern_is_quiet_then_the_level_bits_once():
+    held = stimulus.HELD
+    assert held.quiet == 17 and held.count == 33 and held.bits[:17] == [0] * 17
+    assert held.bits[17:] == stimulus.LEVEL_BITS[1:]
+    assert held.stop == pytest.approx(33 * 4e-9 + 2.2e-9)
+
+
+def test_held_bursts_scale_with_the_amplitude_parameter():
+    text = stimulus.held_text()
+    ones = [line for line in text.splitlines() if line.startswith("+ ") and line.endswith(" {amplitude/0.04}")]
+    assert len(ones) == 2 * sum(stimulus.LEVEL_BITS)
+    # the first burst is bit 17, from 68 ns, where the deck starts to read the pin peak
+    assert ".param burststart=6.8e-08" in text and "+ 6.805e-08 {amplitude/0.04}" in text
+    assert "tstop=1.342e-07" in text and "rstn" not in text

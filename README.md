@@ -294,6 +294,7 @@ The plot is drawn from the flow's final GDS by `make flow-plot`.
 | sensitivity | measure/sensitivity.py with benches/sensitivity_frontend.cir, sensitivity_comparator.cir, sensitivity_code.cir, sensitivity_chain.cir and the decision deck | block runs that give the model its parameters, then the least amplitude that decodes 16 bits, on the model bisected to 1 mV in rounds of three, and on the whole chain at the model's figure and a millivolt below it, then in millivolt steps until one decodes and the next lower fails: transistor_mv, model_mv, error_pct | 11.6 in all (tt), of which 1.0 a chain run |
 | startup | benches/startup.sp | whole chain with the search logic co-simulated, search with margin 1 on a quiet input, then 16 bits at 40 mV and 16 bits at 20 mV: bit_errors, low_bit_errors, quiet_reads, checked_bits, code, ready_edge, zero_mv, code_delay_ns, pin_mv | 2.3 to 2.4 |
 | searchsens | measure/searchsens.py with the startup deck and benches/stimulus/search_bursts.inc, in sweeps/romslicer.toml (outside CI) | the startup deck with the level bits once after the search, at margin 1: the least amplitude that decodes, bisected to 1 mV in rounds of three runs side by side: least_mv, fail_mv, runs, code, ready_edge, zero_mv, cpu_minutes | about 8 a run, 24.5 in all at tt |
+| driftchain | measure/driftchain.py with the startup deck, benches/held.inc and benches/stimulus/held.inc, in sweeps/romslicer.toml (outside CI) | one part searched by the logic with margin 2 at one extreme of temperature and supplies and then given the level bits once, and at the other extreme the same chain with that code and the pedestal held at the buffer inputs, 16 quiet reads and the level bits once. The part, the extreme of the search and the amplitude are given as `--at part=13` (or `part=nominal`), `--at searched=cold` (or `hot`) and `--at amplitude_mv=18`, and the run fails without them. The part is not `--at seed`, because signoff passes the sample seed under that name: code, quiet_errors, bit_errors, amplitude_mv, zero_mv, searched_quiet_errors, searched_bit_errors, searched_zero_mv, ready_edge, cpu_minutes | 5.7 a part at tt |
 
 The yield bench is a command bench with two decks that include the same sample header, so the front end and the comparator carry one mismatch draw.
 The comparator deck drives its levels through the level shift's output network (150 ohm, then 5 kohm bypassed by 15 pF on each side), because the front-end run already holds the memory of the real chain.
