@@ -276,18 +276,25 @@ def startup_runs_record(folder, corners, at=(), bench="startup"):
                        "Ready edge", "Zero level, mV"], table) + failures_text(failures)
 
 
-def figures_record(folder, bench, corners, names, log):
-    """One line a corner with the named figures that a bench's log printed there."""
+def figures_record(folders, bench, corners, names, log):
+    """One line a corner with the named figures that a bench's log printed there. Several run folders
+    pair one to one with the corners, and each line is named by its run, the parent of its spec folder."""
+    if len(folders) == 1:
+        runs = [(corner, Path(folders[0], bench, corner)) for corner in corners]
+    elif len(folders) == len(corners):
+        runs = [(f"{Path(folder).parent.name}, {corner}", Path(folder, bench, corner))
+                for folder, corner in zip(folders, corners)]
+    else:
+        raise RecordError(f"{len(folders)} run folders for {len(corners)} corners")
     table, failures = [], []
-    for corner in corners:
-        run = Path(folder, bench, corner)
+    for where, run in runs:
         figures = log_figures(run / log)
         if complete(figures, names):
-            table.append([corner, *(f"{figures[name]:.4g}" for name in names)])
+            table.append([where, *(f"{figures[name]:.4g}" for name in names)])
         else:
-            table.append([corner] + ["no figure"] * len(names))
-            failures.append((corner, failure(run, log)))
-    return list_table(["Corner", *names], table) + failures_text(failures)
+            table.append([where] + ["no figure"] * len(names))
+            failures.append((where, failure(run, log)))
+    return list_table(["Run" if len(folders) > 1 else "Corner", *names], table) + failures_text(failures)
 
 
 DRIFT = ["zero_cold_mv", "zero_hot_mv", "distance_margin1_mv", "distance_margin2_mv", "code_cold", "code_hot"]
@@ -408,7 +415,7 @@ def main(argv=None):
             bench = "searchsens" if args.bench == "yield" else args.bench
             lines = search_about(args.fixed) + searchsens_record(args.source[0], corners, args.fixed or None, bench)
         elif args.kind == "figures":
-            lines = figures_record(args.source[0], args.bench, corners, args.figures.split(","), args.log)
+            lines = figures_record(args.source, args.bench, corners, args.figures.split(","), args.log)
         elif args.kind == "drift":
             lines = drift_record(args.source[0], corners, args.count)
         elif args.kind == "startup-samples":

@@ -235,12 +235,23 @@ def write_log(folder, name, text):
 def test_figures_record_reads_each_corner(tmp_path):
     write_log(tmp_path / "traffic" / "tt", "post.log", "code = 8\nzero_mv = -0.34\n")
     write_log(tmp_path / "traffic" / "slow_cold", "post.log", "code = 7\n")
-    lines = record.figures_record(tmp_path, "traffic", ["tt", "slow_cold", "fast_hot"], ["code", "zero_mv"], "post.log")
+    lines = record.figures_record([tmp_path], "traffic", ["tt", "slow_cold", "fast_hot"], ["code", "zero_mv"], "post.log")
     text = "\n".join(lines)
     assert "   * - tt\n     - 8\n     - -0.34" in text
     assert "   * - slow_cold\n     - no figure\n     - no figure" in text
     assert "- fast_hot: ``no run``" in text and "- slow_cold: ``code = 7``" in text
 
+
+def test_figures_record_names_each_run_folder(tmp_path):
+    write_log(tmp_path / "ss_part_16_hot" / "spec" / "driftchain" / "slow_cold", "command.log", "bit_errors = 0\n")
+    write_log(tmp_path / "tt_part_33_cold" / "spec" / "driftchain" / "tt", "command.log", "bit_errors = 3\n")
+    folders = [tmp_path / "ss_part_16_hot" / "spec", tmp_path / "tt_part_33_cold" / "spec"]
+    text = "\n".join(record.figures_record(folders, "driftchain", ["slow_cold", "tt"], ["bit_errors"], "command.log"))
+    assert "   * - Run\n" in text
+    assert "   * - ss_part_16_hot, slow_cold\n     - 0" in text
+    assert "   * - tt_part_33_cold, tt\n     - 3" in text
+    with pytest.raises(record.RecordError):
+        record.figures_record(folders, "driftchain", ["tt"], ["bit_errors"], "command.log")
 
 def drift_sample(tmp_path, corner, number, cold, hot, one, two, codes=(7, 7)):
     write_log(tmp_path / "drift" / f"{corner}_sample_{number}", "command.log",
