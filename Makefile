@@ -21,6 +21,10 @@ STARTUP_MARGIN0 := build/startup-margin0
 SEARCH_SWEEPS := build/search-sweeps
 SEARCH_CONFIG := sweeps/romslicer.toml
 DRIFT := build/drift
+# corner:part:searched:amplitude_mv, the part of least distance with margin 2 at each process in the drift
+# record, searched at the end where it found that distance and judged at the other with the least burst at
+# margin 2 of the corner nearest that end plus 2 mV
+DRIFT_CHAIN := slow_cold:13:hot:16 tt:36:hot:16 fast_hot:28:hot:16
 SEARCH_PLOT := build/search-plot
 
 FLOW := build/flow
@@ -156,7 +160,7 @@ search-sweeps: layout cosim
 	$(PYTHON) -m measure.record startup-runs $(SEARCH_SWEEPS)/margin0/spec --at margin=0.0 \
 	  --corners slow_cold,tt,fast_hot --title "Start-up search with margin 0" \
 	  --command "make search-sweeps" > $(SEARCH_SWEEPS)/margin0.rst
-	$(PYTHON) -m measure.ber $(BER) --corners $(BER_CORNERS) --margin 1 --command "$(BER_SIM)"
+	$(PYTHON) -m measure.ber $(BER) --corners $(BER_CORNERS) --margin 2 --command "$(BER_SIM)"
 	for part in searchsens searchsens2 large stretch traffic margin0; do \
 	  $(PYTHON) -m measure.record section doc/sweeps.rst $(SEARCH_SWEEPS)/$$part.rst || exit 1; \
 	done
@@ -169,6 +173,17 @@ drift: layout
 	$(PYTHON) -m measure.record drift $(DRIFT)/spec --corners slow_cold,tt,fast_hot --count 40 \
 	  --title "Search held over drift" --command "make drift" > $(DRIFT)/record.rst
 	$(PYTHON) -m measure.record section doc/sweeps.rst $(DRIFT)/record.rst
+	folders=; corners=; for part in $(DRIFT_CHAIN); do \
+	  set -- $$(echo $$part | tr : ' '); \
+	  run=$(DRIFT)/chain/$$1_part_$$2_searched_$$3; \
+	  signoff sim sweeps/romslicer.toml driftchain --corner $$1 --at part=$$2 --at searched=$$3 \
+	    --at amplitude_mv=$$4 --out $$run; \
+	  folders="$$folders $$run/spec"; corners="$$corners,$$1"; \
+	done; \
+	$(PYTHON) -m measure.record figures $$folders --bench driftchain --log command.log --corners $${corners#,} \
+	  --figures code,quiet_errors,bit_errors,amplitude_mv,zero_mv,searched_zero_mv \
+	  --title "Search held over drift on the whole chain" --command "make drift" > $(DRIFT)/chain.rst
+	$(PYTHON) -m measure.record section doc/sweeps.rst $(DRIFT)/chain.rst
 
 # doc/search_timing.png from the startup run in RUN, or else from a typical run made here first
 search-plot: layout cosim
