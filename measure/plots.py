@@ -311,7 +311,7 @@ def plot_ber(ber_path, out, search_path=None):
 
     sets = [(read_ber(ber_path), "-", f"code {chosen_code()}")]
     if search_path is not None:
-        sets.append((read_ber(search_path), "--", "search"))
+        sets.append((read_ber(search_path), "--", "search, margin 2"))
 
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -330,7 +330,7 @@ def plot_ber(ber_path, out, search_path=None):
     axes.set_yscale("log")
     axes.set_xlabel("burst amplitude at the pins (mV peak)")
     axes.set_ylabel("bit-error rate")
-    axes.set_title("Model, PRBS15, comparator and front-end noise estimated from .noise", fontsize=10)
+    axes.set_title("Model, PRBS15, noise estimated from .noise", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="center", fontsize=8)
     save(figure, out)
