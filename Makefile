@@ -178,7 +178,7 @@ drift: layout
 	  run=$(DRIFT)/chain/$$1_part_$$2_searched_$$3; \
 	  signoff sim sweeps/romslicer.toml driftchain --corner $$1 --at part=$$2 --at searched=$$3 \
 	    --at amplitude_mv=$$4 --out $$run; \
-	  folders="$$folders $$run/spec"; corners="$$corners,$$1"; \
+	  folders="$$folders $$run/spec"; corners="$$corners,$$(basename $$run/spec/driftchain/$$1_*)"; \
 	done; \
 	$(PYTHON) -m measure.record figures $$folders --bench driftchain --log command.log --corners $${corners#,} \
 	  --figures code,quiet_errors,bit_errors,amplitude_mv,zero_mv,searched_zero_mv \

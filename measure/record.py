@@ -278,12 +278,11 @@ def startup_runs_record(folder, corners, at=(), bench="startup"):
 
 def figures_record(folders, bench, corners, names, log):
     """One line a corner with the named figures that a bench's log printed there. Several run folders
-    pair one to one with the corners, and each line is named by its run, the parent of its spec folder."""
+    pair one to one with the corners, whose names then tell the runs apart."""
     if len(folders) == 1:
         runs = [(corner, Path(folders[0], bench, corner)) for corner in corners]
     elif len(folders) == len(corners):
-        runs = [(f"{Path(folder).parent.name}, {corner}", Path(folder, bench, corner))
-                for folder, corner in zip(folders, corners)]
+        runs = [(corner, Path(folder, bench, corner)) for folder, corner in zip(folders, corners)]
     else:
         raise RecordError(f"{len(folders)} run folders for {len(corners)} corners")
     table, failures = [], []

@@ -243,13 +243,14 @@ def test_figures_record_reads_each_corner(tmp_path):
 
 
 def test_figures_record_names_each_run_folder(tmp_path):
-    write_log(tmp_path / "ss_part_16_hot" / "spec" / "driftchain" / "slow_cold", "command.log", "bit_errors = 0\n")
-    write_log(tmp_path / "tt_part_33_cold" / "spec" / "driftchain" / "tt", "command.log", "bit_errors = 3\n")
-    folders = [tmp_path / "ss_part_16_hot" / "spec", tmp_path / "tt_part_33_cold" / "spec"]
-    text = "\n".join(record.figures_record(folders, "driftchain", ["slow_cold", "tt"], ["bit_errors"], "command.log"))
+    write_log(tmp_path / "a" / "spec" / "driftchain" / "slow_cold_part_16", "command.log", "bit_errors = 0\n")
+    write_log(tmp_path / "b" / "spec" / "driftchain" / "tt_part_33", "command.log", "bit_errors = 3\n")
+    folders = [tmp_path / "a" / "spec", tmp_path / "b" / "spec"]
+    text = "\n".join(record.figures_record(folders, "driftchain", ["slow_cold_part_16", "tt_part_33"], ["bit_errors"],
+                                            "command.log"))
     assert "   * - Run\n" in text
-    assert "   * - ss_part_16_hot, slow_cold\n     - 0" in text
-    assert "   * - tt_part_33_cold, tt\n     - 3" in text
+    assert "   * - slow_cold_part_16\n     - 0" in text
+    assert "   * - tt_part_33\n     - 3" in text
     with pytest.raises(record.RecordError):
         record.figures_record(folders, "driftchain", ["tt"], ["bit_errors"], "command.log")
 
