@@ -181,7 +181,7 @@ drift: layout
 	  folders="$$folders $$run/spec"; corners="$$corners,$$(basename $$run/spec/driftchain/$$1_*)"; \
 	done; \
 	$(PYTHON) -m measure.record figures $$folders --bench driftchain --log command.log --corners $${corners#,} \
-	  --figures code,quiet_errors,bit_errors,amplitude_mv,zero_mv,searched_zero_mv \
+	  --figures code,quiet_errors,bit_errors,amplitude_mv,zero_mv,searched_zero_mv,searched_bit_errors \
 	  --title "Search held over drift on the whole chain" --command "make drift" > $(DRIFT)/chain.rst
 	$(PYTHON) -m measure.record section doc/sweeps.rst $(DRIFT)/chain.rst
 
