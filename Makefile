@@ -151,7 +151,7 @@ search-sweeps: layout cosim
 	$(PYTHON) -m measure.record figures $(SEARCH_SWEEPS)/searchsens/spec --bench largebursts --log command.log \
 	  --figures errors_85mv,errors_160mv,errors_400mv,code --corners slow_cold,tt,fast_hot \
 	  --title "Large bursts after the start-up search" --command "make search-sweeps" > $(SEARCH_SWEEPS)/large.rst
-	$(PYTHON) -m measure.record figures $(SEARCH_SWEEPS)/stretch/spec --bench stretch \
+	$(PYTHON) -m measure.record figures $(SEARCH_SWEEPS)/stretch/spec --bench stretch --log post.log,run.log \
 	  --figures bit_errors,low_bit_errors,low_pin_mv,zero_shift_mv,one_shift_mv,code --corners slow_cold,tt,fast_hot \
 	  --title "Strong stretch then weak bursts" --command "make search-sweeps" > $(SEARCH_SWEEPS)/stretch.rst
 	$(PYTHON) -m measure.record figures $(SEARCH_SWEEPS)/stretch/spec --bench traffic \

@@ -277,7 +277,8 @@ def startup_runs_record(folder, corners, at=(), bench="startup"):
 
 
 def figures_record(folders, bench, corners, names, log):
-    """One line a corner with the named figures that a bench's log printed there. Several run folders
+    """One line a corner with the named figures that a bench's logs printed there (log may name several,
+    comma-separated, the later ones winning). Several run folders
     pair one to one with the corners, whose names then tell the runs apart."""
     if len(folders) == 1:
         runs = [(corner, Path(folders[0], bench, corner)) for corner in corners]
@@ -287,12 +288,14 @@ def figures_record(folders, bench, corners, names, log):
         raise RecordError(f"{len(folders)} run folders for {len(corners)} corners")
     table, failures = [], []
     for where, run in runs:
-        figures = log_figures(run / log)
+        figures = {}
+        for name in log.split(","):
+            figures |= log_figures(run / name)
         if complete(figures, names):
             table.append([where, *(f"{figures[name]:.4g}" for name in names)])
         else:
             table.append([where] + ["no figure"] * len(names))
-            failures.append((where, failure(run, log)))
+            failures.append((where, failure(run, log.split(",")[0])))
     return list_table(["Run" if len(folders) > 1 else "Corner", *names], table) + failures_text(failures)
 
 

@@ -254,6 +254,15 @@ def test_figures_record_names_each_run_folder(tmp_path):
     with pytest.raises(record.RecordError):
         record.figures_record(folders, "driftchain", ["tt"], ["bit_errors"], "command.log")
 
+def test_figures_record_merges_the_logs_it_is_given(tmp_path):
+    write_log(tmp_path / "stretch" / "tt", "post.log", "bit_errors = 0\n")
+    write_log(tmp_path / "stretch" / "tt", "run.log", "low_pin_mv = 1.49e+01\n")
+    text = "\n".join(record.figures_record([tmp_path], "stretch", ["tt"], ["bit_errors", "low_pin_mv"],
+                                            "post.log,run.log"))
+    assert "   * - tt\n     - 0\n     - 14.9" in text
+    text = "\n".join(record.figures_record([tmp_path], "stretch", ["tt"], ["bit_errors", "low_pin_mv"], "post.log"))
+    assert "   * - tt\n     - no figure" in text
+
 def drift_sample(tmp_path, corner, number, cold, hot, one, two, codes=(7, 7)):
     write_log(tmp_path / "drift" / f"{corner}_sample_{number}", "command.log",
               f"zero_cold_mv = {cold}\nzero_hot_mv = {hot}\ndistance_margin1_mv = {one}\n"
