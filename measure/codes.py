@@ -1,7 +1,7 @@
 """Trip point of the comparator at each threshold code, by bisection.
 
 Run by signoff as a command bench, once for each corner. Each code is the comparator run of the
-sensitivity bench, through the level shift's output network at the common mode of the front end.
+sensitivity bench, driven through 150 ohm at the common mode of the front end.
 The trip point of a code is the one after a zero decision; the memory is how much higher it lies
 after a one.
 """
@@ -38,7 +38,8 @@ def main():
     bench = Bench(folder, root, [f".include {header}", f".include {netlist}", *cell_includes(root, netlist)],
                   float(os.environ["SIGNOFF_VDD"]))
     common = bench.frontend()["common"]
-    trips = sweep(lambda code: bench.sampler(code, common, False)[0])
+    # the trip after a one needs the crossings run of the sampler deck as well
+    trips = sweep(lambda code: bench.sampler(code, common, True)[0])
     print(f"common_v = {common:.4f}")
     for code, found in trips.items():
         print(f"trip_code_{code}_mv = {found[0] * 1e3:.4f}")
