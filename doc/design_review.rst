@@ -207,13 +207,13 @@ The release with the start-up search was reviewed from a clean clone, with its C
    * - T3
      - A strong-to-weak row at 20 mV passed by construction, because 20 mV lies well above the least burst with the search.
      - Makes the proof false
-     - The weak bursts are the corner's least burst with the search plus 2 mV (12, 14 and 17 mV), the first one right after the last strong one, and the zero level one bit later must lie within 2 mV of quiet. The bypass capacitors that the plan's fault doubled no longer exist; the planted fault drop_bypass draws speed-up capacitors across the drop resistors instead.
+     - The weak bursts are the corner's least burst with the search at margin 1 plus 2 mV (13, 15 and 18.5 mV on the drawn front end), the first one right after the last strong one, and the zero level one bit later must lie within 2 mV of quiet. The bypass capacitors that the plan's fault doubled no longer exist; the planted fault drop_bypass draws speed-up capacitors across the drop resistors instead.
      - project rows stretch, stretch_low and stretch_zero; planted fault drop_bypass, caught by shift_tail
    * - R11, T4
      - A drift row that only decodes cannot fail, and the least trip-to-zero distance with margin 1 was about 4 mV before any drift.
      - Makes the proof false; margin below the noise floor
-     - The drift bench searches a part at one end of the temperature and supply ranges and bisects the trip point of the found code at the other, both ways, on the samples with the highest and lowest quiet level and the largest drift each way. With margin 1 the least distance falls to 2.6 mV at fast_hot for the part at the bottom of the scale, because the code step changes with temperature and the parts at the ends of the scale lie furthest from the pedestal's centre, so margin 2 is the margin that holds over drift.
-     - project rows drift (margin 2) and frontend_drift; make drift
+     - The drift bench searches a part at one end of the temperature and supply ranges and bisects the trip point of the found code at the other, both ways, on the samples with the highest and lowest quiet level and the largest drift each way. With margin 1 the least distance falls to 2.61 mV for one part of 120 (ff, code 1 at the bottom of the scale, searched at -20 C and judged at 85 C), because the code step changes with temperature and the parts at the ends of the scale lie furthest from the pedestal's centre, so margin 2 is the margin that holds over drift, with at least 7.47 mV. Whole-chain runs of the three parts of least distance with margin 2, searched by the logic at one end and run at the other with the code held, decode their quiet zeros and 16 bits at 16 mV.
+     - project rows drift (margin 2) and frontend_drift; make drift, with its whole-chain runs
    * - R12, T5
      - CI took 204.4 CPU minutes, above its budget of 200, before the new benches.
      - Budget

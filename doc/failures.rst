@@ -303,3 +303,17 @@ Drop-sink headroom at fast_hot
 ------------------------------
 Halving the drop resistors to speed up the middle node doubled the drop current, because the replica sets the current from the drop that it needs. At fast_hot the thick-oxide sink then left saturation, with its gate near 1.5 V, and the shift gain fell to between 0.35 and 0.58.
 The resistors were kept at 2.9 kohm, and the sink has four 5 um fingers over 0.04 to 0.14 V of degeneration.
+
+One margin with the drawn front end
+-----------------------------------
+With the front end drawn and extracted, code 8 left a one margin of 31.8 mV at fast_hot against the 30 mV of the row.
+The drawn blocks pass 15 to 18% less envelope than their schematics without wire loads (one level at the preamp input 152.9, 114.5 and 76.9 mV against 178.9, 136.8 and 94.3 mV at slow_cold, tt and fast_hot, nominal yield runs at code 7), mostly lost to the quad emitter nodes (37 fF each, of which 28 fF is the kit cells' own emitter metal). The one margin is least at fast_hot, where the envelope is smallest.
+The product's code is now 7, whose least margin over the corners is 34.8 mV (zero at slow_cold) against 31.8 mV at code 8 and 29.9 mV at code 6, from nominal yield runs with both blocks extracted.
+At code 7 the planted fault that draws the squarer load capacitors at three times their area takes the one margin at fast_hot from 37.4 to 33.0 mV, which no longer fails the row, so that fault is listed as a miss.
+
+Trip point against the zero level over drift
+--------------------------------------------
+A part keeps the code that it found at start-up, and with margin 1 the drift bench found 2.6 mV left between the trip point and the zero level at ff for the part at the bottom of the scale (code 1), searched at -20 C with vdd 1.08 V and judged at 85 C with vdd 1.32 V.
+The code step follows the unit current, which changes with temperature, and the parts at the ends of the scale lie furthest from the pedestal's centre, so the steps between them and the pedestal move the most.
+Larger drop and degeneration resistors in the level shift brought the quiet-level drift down to 1.27, 1.16 and 1.01 mV sigma at slow_cold, tt and fast_hot, but did not close the distance at margin 1.
+Margin 2 is the operating margin. Over 40 samples at each process (make drift) it leaves at least 7.47, 7.89 and 8.32 mV at ss, tt and ff, at the cost of about 3 mV of least burst.

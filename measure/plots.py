@@ -233,9 +233,9 @@ def plot_flatness(run_folder, out):
         axes.plot([f for f, _ in points], [v for _, v in points], marker="o", label=corner)
     axes.set_xlabel("carrier (GHz)")
     axes.set_ylabel("squarer DC output (mV)")
-    axes.set_title("40 mV peak at the pins, schematic")
+    axes.set_title("40 mV peak at the pins, front end extracted")
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="center right")
+    axes.legend(loc="center left", bbox_to_anchor=(0.02, 0.68), fontsize=8)
     save(figure, out)
 
 
