@@ -82,6 +82,8 @@ The schematic column gives the same row with both blocks as schematics without w
 | stretch_zero, zero level one bit after the stretch against quiet, mV | 2 or less | 0.466 |  |  |  | extracted | met |
 | drift, least trip-to-zero distance after drift with margin 2, mV (4) | 3 or more | 7.47 | 10.78 | 8.53 |  | extracted | met |
 
+Drawing and extracting the blocks moved most the rows that the envelope and the latch speed set: the one margin at fast_hot fell from 54.9 to 37.4 mV, the ripple across the band rose from 0.61 to 1.29 dB, the decision time at slow_cold rose from 0.66 to 0.87 ns, and the highest thin-oxide voltage at fast_hot from 1.360 to 1.388 V. The preamp common mode, the power and the npn VCE moved by a few percent or less.
+
 (1) From 40 mismatch samples at slow_cold. The offset is the trip point at code 0, found by bisection in each run.
 
 (2) Open and listed in signoff/pending. At fast_hot vdd is itself 1.32 V, so a node that passes either rail by any amount breaks the limit, and every CMOS edge of useful speed does by a few tens of millivolts. Each attempt that did not close the row is recorded in doc/attempts, and doc/failures.rst describes them under Rail excursions at fast_hot and Inverter input beside its output.
