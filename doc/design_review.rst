@@ -217,7 +217,7 @@ The release with the start-up search was reviewed from a clean clone, with its C
    * - R12, T5
      - CI took 204.4 CPU minutes, above its budget of 200, before the new benches.
      - Budget
-     - The costliest benches were made cheaper, and the CPU minutes of each bench are in the README's bench table.
+     - The offset, yield and sensitivity benches were made cheaper (from 57.3 to 45.0 CPU minutes on the same seeds and corners, every figure they feed unchanged or within one bisection step), and the CPU minutes of each bench are in the README's bench table. With the drawn front end and the new rows, .ci/run counted 182.2 CPU minutes at 7b30465 on two cores.
      - CPU minutes printed by .ci/run
 
 Review of the level shift without bypass
