@@ -486,7 +486,7 @@ Search held over drift
 
 The drift bench takes a part at one end of the temperature and supply ranges (-20 C with vdd 1.08 V and vcc 2.6 V, or 85 C with vdd 1.32 V and vcc 2.8 V), finds the code that the search applies there from the decisions of its four steps at the part's quiet level, and bisects the trip point of that code with the pedestal on at the other end, against the same part's quiet level there.
 The process stays with the part, and both directions are run.
-The distance that remains must be 3 mV or more, about 7 sigma of the comparator and front-end noise estimate (0.42 mV rms together at fast_hot).
+The distance that remains must be 3 mV or more, 5 to 7 sigma of the comparator and front-end noise estimate (0.44, 0.50 and 0.58 mV rms together at slow_cold, tt and fast_hot).
 
 .. list-table:: Least trip-to-zero distance after drift, mV, 40 mismatch samples at each process (make drift)
    :header-rows: 1

@@ -141,7 +141,7 @@ The startup bench runs the whole chain on transistors with rtl/threshold_search.
 The operating margin is 2 codes.
 A part keeps the code that it finds at start-up while temperature and supplies move, so its trip point must stay clear of its own zero level when they do.
 The drift bench searches a part at one end of the ranges (-20 C with vdd 1.08 V and vcc 2.6 V, or 85 C with vdd 1.32 V and vcc 2.8 V) and bisects the trip point of the found code at the other, both ways.
-Over 40 mismatch samples at each process (`make drift`), margin 1 leaves 2.61 mV for one part of 120, under the 3 mV (7 sigma of the comparator and front-end noise estimate) that a distance needs, and margin 2 leaves at least 7.47 mV. The row drift holds margin 2 at 3 mV or more in CI, on four parts at each process.
+Over 40 mismatch samples at each process (`make drift`), margin 1 leaves 2.61 mV for one part of 120, under the 3 mV (5 to 7 sigma of the comparator and front-end noise estimate) that a distance needs, and margin 2 leaves at least 7.47 mV. The row drift holds margin 2 at 3 mV or more in CI, on four parts at each process.
 Margin 1 holds at a fixed temperature and supply and gives the least burst of all.
 
 | Least burst that decodes 16 bits, mV at the pins | slow_cold | tt | fast_hot |
