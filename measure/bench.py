@@ -32,13 +32,6 @@ def flatness(folder, name):
     print(f"ripple_db = {edges.ripple_db([level for _, level in points]):.4f}")
 
 
-def decision(folder, name):
-    time, wave = waveform.read_wrdata(folder / "decision.txt", ["v(clk)", "v(q)"])
-    supply = float(wave["v(clk)"].max())
-    tdec = edges.decision_time(time, wave["v(clk)"], wave["v(q)"], supply)
-    print(f"tdec_ns = {tdec * 1e9:.4f}")
-
-
 def stress(folder, name):
     # the testbench's own load inverters are not part of the IP
     devices = netlist.inside(netlist.flatten(folder / "run.sp"), "xdut")
@@ -70,8 +63,7 @@ def skew(folder, name, wiring=Path("build/layout/frontend.wiring")):
     print(f"skew_wired_8g5_ps = {run['skew_8g5_ps'] + lag:.4f}")
 
 
-STEPS = {"prbs": prbs, "prbs400": prbs, "flatness": flatness, "decision": decision,
-         "stress": stress, "skew": skew}
+STEPS = {"prbs": prbs, "prbs400": prbs, "flatness": flatness, "stress": stress, "skew": skew}
 
 
 def main(argv=None):

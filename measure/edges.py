@@ -1,4 +1,4 @@
-"""Crossings, bit decisions and decision time."""
+"""Crossings, bit decisions and ripple."""
 
 import numpy as np
 
@@ -51,24 +51,6 @@ def bit_errors(decided, expected, skip):
     if not 0 <= skip < len(expected):
         raise MeasureError("nothing left to check")
     return sum(1 for got, want in zip(decided[skip:], expected[skip:]) if got != want)
-
-
-def decision_time(time, clock, q, supply):
-    """Time from the last rising clock edge to q rising through supply / 2.
-
-    q must be low at the edge: a q already high has crossed before the clock.
-    """
-    edges = crossings(time, clock, supply / 2, 1)
-    if len(edges) == 0:
-        raise MeasureError("no rising clock edge")
-    edge = edges[-1]
-    if level_at(time, q, edge) > supply / 2:
-        raise MeasureError("q is high at the clock edge")
-    rises = crossings(time, q, supply / 2, 1)
-    rises = rises[rises > edge]
-    if len(rises) == 0:
-        raise MeasureError("q does not rise after the clock edge")
-    return float(rises[0] - edge)
 
 
 def ripple_db(levels):

@@ -4,6 +4,7 @@ python3 -m measure.plots RUN_FOLDER OUT_FOLDER
 python3 -m measure.plots datasheet BUILD_FOLDER OUT_FOLDER
 python3 -m measure.plots ber BER_CSV OUT_PNG [SEARCH_BER_CSV]
 python3 -m measure.plots search STARTUP_RUN_FOLDER OUT_PNG
+python3 -m measure.plots decision RUN_FOLDER OUT_PNG
 """
 
 import csv
@@ -23,6 +24,8 @@ CODES = range(16)
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 BER_COLUMNS = ("corner", "amplitude_mv", "bits", "errors", "seed")
+# timed run, legend, height of its arrow as a share of the supply
+DECISION_SENSES = (("rise", "q after zeros", 0.62), ("fall", "q after ones", 0.3))
 SEARCH_COLUMNS = ["v(clk)", "v(rstn)", "v(q)", "v(ready)", *startup.TRIM, "v(pedestal_logic)"]
 
 
@@ -240,27 +243,40 @@ def plot_flatness(run_folder, out):
 
 
 def plot_decision(run_folder, out, corner="slow_cold"):
-    time, wave = waveform.read_wrdata(Path(run_folder) / "decision" / corner / "decision.txt", ["v(clk)", "v(q)"])
-    supply = float(wave["v(clk)"].max())
-    edge = float(edges.crossings(time, wave["v(clk)"], supply / 2, 1)[-1])
-    tdec = edges.decision_time(time, wave["v(clk)"], wave["v(q)"], supply)
-    shown = (time > edge - 1e-9) & (time < edge + tdec + 1.5e-9)
+    """Both timed decisions of the decision bench, marked with the times that the deck measured."""
+    folder = Path(run_folder) / "decision" / corner
+    figures = run_figures(folder)
+    runs = []
+    for sense, label, height in DECISION_SENSES:
+        time, wave = waveform.read_wrdata(folder / f"decision_{sense}.txt", ["v(clk)", "v(q)"])
+        supply = float(wave["v(clk)"].max())
+        rising = edges.crossings(time, wave["v(clk)"], supply / 2, 1)
+        if len(rising) == 0:
+            raise PlotError(f"{folder}: no rising clock edge in the {sense} run")
+        tdec = figure_of(figures, f"tdec_{sense}_ns", folder) * 1e-9
+        runs.append((time, wave, supply, float(rising[-1]), tdec, label, height))
+    edge = runs[0][3]
+    latest = max(run[3] + run[4] for run in runs)
 
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot(time[shown] * 1e9, wave["v(clk)"][shown], label="clk")
-    axes.plot(time[shown] * 1e9, wave["v(q)"][shown], label="q")
-    axes.axhline(supply / 2, color="gray", linewidth=0.6, linestyle=":")
-    for when in (edge, edge + tdec):
-        axes.axvline(when * 1e9, color="gray", linewidth=0.8, linestyle="--")
-    axes.annotate("", xy=(edge * 1e9, 0.8 * supply), xytext=((edge + tdec) * 1e9, 0.8 * supply),
-                  arrowprops={"arrowstyle": "<->", "color": "gray"})
-    axes.text((edge + tdec / 2) * 1e9, 0.84 * supply, f"{tdec * 1e9:.3f} ns", ha="center", fontsize=9)
+    for index, (time, wave, supply, start, tdec, label, height) in enumerate(runs):
+        shown = (time > edge - 1e-9) & (time < latest + 1.5e-9)
+        if index == 0:
+            axes.plot(time[shown] * 1e9, wave["v(clk)"][shown], color="gray", label="clk")
+            axes.axhline(supply / 2, color="gray", linewidth=0.6, linestyle=":")
+            axes.axvline(start * 1e9, color="gray", linewidth=0.8, linestyle="--")
+        line, = axes.plot(time[shown] * 1e9, wave["v(q)"][shown], label=label)
+        axes.axvline((start + tdec) * 1e9, color=line.get_color(), linewidth=0.8, linestyle="--")
+        axes.annotate("", xy=(start * 1e9, height * supply), xytext=((start + tdec) * 1e9, height * supply),
+                      arrowprops={"arrowstyle": "<->", "color": line.get_color()})
+        axes.text((start + tdec / 2) * 1e9, (height + 0.04) * supply, f"{tdec * 1e9:.3f} ns", ha="center",
+                  fontsize=9, color=line.get_color())
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("voltage (V)")
     axes.set_title(f"1 mV overdrive, {corner}, extracted core")
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="center right")
+    axes.legend(loc="center right", fontsize=8)
     save(figure, out)
 
 
@@ -345,7 +361,7 @@ def datasheet(build, out):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    usage = __doc__.strip().splitlines()[-4:]
+    usage = __doc__.strip().splitlines()[-5:]
     try:
         if len(argv) == 3 and argv[0] == "datasheet":
             out = Path(argv[2])
@@ -355,6 +371,8 @@ def main(argv=None):
             plot_ber(argv[1], argv[2], argv[3] if len(argv) == 4 else None)
         elif len(argv) == 3 and argv[0] == "search":
             plot_search_timing(argv[1], argv[2])
+        elif len(argv) == 3 and argv[0] == "decision":
+            plot_decision(argv[1], argv[2])
         elif len(argv) == 2:
             out = Path(argv[1])
             out.mkdir(parents=True, exist_ok=True)

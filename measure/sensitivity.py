@@ -23,7 +23,7 @@ RESOLUTION = 0.001
 ROUND = 3
 WORKERS = 6
 CODE = re.compile(r"^\.param\s+code\s*=\s*(\d+)\s*$", re.M)
-TRIP = re.compile(r"^trip_mv = (\S+)\s*$", re.M)
+DECISION_FIGURES = ("trip_after_zero_mv", "trip_after_one_mv", "tdec_ns")
 TRIP_AFTER = re.compile(r"^trip after ([01]): (\S+) mV, (\S+) first decisions wrong\s*$", re.M)
 CROSSING = re.compile(r"^crossing below (\S+): (\S+) ps\s*$", re.M)
 STEPS = {"5m": (0.005, 0.005), "15m": (0.005, 0.015)}
@@ -491,11 +491,18 @@ def fit_bias(residuals, params, period=PERIOD, times=BIAS_TIMES):
     return solved(found.x)[0], math.exp(found.x)
 
 
-def trip_point(log_text):
-    found = TRIP.findall(log_text)
-    if len(found) != 1:
-        raise BenchError(f"{len(found)} trip point lines in a comparator log")
-    return float(found[0]) * 1e-3
+def decision_figures(log_text):
+    """Trip points after zeros and after ones, and the slower decision time, of the decision deck."""
+    found = {}
+    for name in DECISION_FIGURES:
+        values = re.findall(rf"^{name} = (\S+)\s*$", log_text, re.M)
+        if len(values) != 1:
+            raise BenchError(f"{len(values)} {name} lines in a decision log")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise BenchError(f"{name}: {values[0]!r} is not a number") from None
+    return found["trip_after_zero_mv"] * 1e-3, found["trip_after_one_mv"] * 1e-3, found["tdec_ns"] * 1e-9
 
 
 class Bench:
@@ -533,7 +540,7 @@ class Bench:
         return strong_trip(log)
 
     def decision(self, code):
-        """The decision bench's own deck at one code: trip point and decision time."""
+        """The decision bench's own deck at one code: its trip points and the slower decision time."""
         name = f"decision_code{code}"
         folder = self.folder / name
         folder.mkdir(exist_ok=True)
@@ -542,8 +549,7 @@ class Bench:
         at = own.index(".include benches/comparator_tb.inc") + 1
         log = run_deck(folder, name, [f"romslicer sensitivity, decision at code {code}", *self.common,
                                       *own[:at], f".param code={code}", *own[at:]])
-        time, wave = waveform.read_wrdata(folder / "decision.txt", ["v(clk)", "v(q)"])
-        return trip_point(log), edges.decision_time(time, wave["v(clk)"], wave["v(q)"], self.supply)
+        return decision_figures(log)
 
     def sampler(self, code, common, crossings):
         """Trip point after a zero through the level-shift network at the chain's common mode, and with
@@ -633,7 +639,7 @@ def block_parameters(bench, code, process):
             if CODE_DECKS[deck][3]:
                 code_delay, pedestal_trip = delay, pedestal
         residuals = step_residuals(code_trips)
-        decision_trip, decision_time = decision.result()
+        decision_zero, decision_one, decision_time = decision.result()
         stretch_time, stretch_wave = stretch.result()
         strong_trip_point = after_strong.result()
     tau, sample_delay = comparator_dynamics(crossings)
@@ -685,7 +691,8 @@ def block_parameters(bench, code, process):
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"comparator_pole_mhz = {parameters['comparator_pole'] * 1e-6:.1f}")
     print(f"sample_delay_ps = {sample_delay * 1e12:.1f}")
-    print(f"decision_trip_mv = {decision_trip * 1e3:.3f}")
+    print(f"decision_trip_after_zero_mv = {decision_zero * 1e3:.3f}")
+    print(f"decision_trip_after_one_mv = {decision_one * 1e3:.3f}")
     print(f"decision_ns = {decision_time * 1e9:.4f}")
     print(f"pedestal_mv = {parameters['pedestal_offset'] * 1e3:.3f}")
     print(f"pedestal_codes = {parameters['pedestal_offset'] / -step:.3f}")

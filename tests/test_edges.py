@@ -94,30 +94,6 @@ def test_length_mismatch_fails():
         edges.bit_errors([0, 1], [0, 1, 1], 1)
 
 
-def decision_case(q_rise):
-    time = np.arange(0, 8e-9, 1e-12)
-    clock = clock_wave(time, 2)
-    q = SUPPLY * np.clip((time - q_rise) / 40e-12 + 0.5, 0, 1) if q_rise is not None else np.zeros_like(time)
-    return time, clock, q
-
-
-def test_decision_time_known_answer():
-    time, clock, q = decision_case(BURST + PERIOD + 0.7e-9)
-    assert edges.decision_time(time, clock, q, SUPPLY) == pytest.approx(0.7e-9, abs=2e-12)
-
-
-def test_decision_time_fails_on_stuck_q():
-    time, clock, q = decision_case(None)
-    with pytest.raises(edges.MeasureError):
-        edges.decision_time(time, clock, q, SUPPLY)
-
-
-def test_decision_time_fails_on_crossing_before_clock():
-    time, clock, q = decision_case(BURST + PERIOD - 0.1e-9)
-    with pytest.raises(edges.MeasureError):
-        edges.decision_time(time, clock, q, SUPPLY)
-
-
 def test_ripple_of_a_factor_of_two():
     assert edges.ripple_db([1.0, 2.0, 1.5]) == pytest.approx(6.0206, abs=1e-4)
     assert edges.ripple_db([2.0, 1.5, 1.0]) == pytest.approx(6.0206, abs=1e-4)

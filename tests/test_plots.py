@@ -114,20 +114,37 @@ def test_margin_bound_is_the_rows_own(tmp_path):
         plots.margin_bound(config)
 
 
-def test_decision_plot_marks_the_timed_decision(tmp_path):
+def write_decision_run(folder, q_rise, q_fall, figures):
     time = np.arange(0, 12e-9, 5e-12)
     clock = clock_wave(time, 3)
-    q = np.where(time > 10.4e-9, SUPPLY, 0.0)
+    for sense, q in (("rise", np.where(time > q_rise, SUPPLY, 0.0)), ("fall", np.where(time > q_fall, 0.0, SUPPLY))):
+        lines = ["time v(clk) v(q)"] + [f"{t:.6e} {c:.6e} {v:.6e}" for t, c, v in zip(time, clock, q)]
+        (folder / f"decision_{sense}.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(figures)
+
+
+def test_decision_plot_marks_both_timed_decisions(tmp_path):
     folder = tmp_path / "decision" / "slow_cold"
     folder.mkdir(parents=True)
-    lines = ["time v(clk) v(q)"] + [f"{t:.6e} {c:.6e} {v:.6e}" for t, c, v in zip(time, clock, q)]
-    (folder / "decision.txt").write_text("\n".join(lines) + "\n")
+    write_decision_run(folder, 10.4e-9, 10.6e-9, "tdec_rise_ns = 0.9\ntdec_fall_ns = 1.1\ntdec_ns = 1.1\n")
     out = tmp_path / "decision.png"
-    plots.plot_decision(tmp_path, out)
+    assert plots.main(["decision", str(tmp_path), str(out)]) == 0
     assert out.read_bytes().startswith(PNG)
-    (folder / "decision.txt").write_text("time v(clk)\n0 0\n1e-9 1\n")
+
+
+def test_decision_plot_without_a_figure_or_a_wave_fails(tmp_path):
+    folder = tmp_path / "decision" / "slow_cold"
+    folder.mkdir(parents=True)
+    out = tmp_path / "decision.png"
+    write_decision_run(folder, 10.4e-9, 10.6e-9, "tdec_rise_ns = 0.9\ntdec_ns = 0.9\n")
+    with pytest.raises(plots.PlotError):
+        plots.plot_decision(tmp_path, out)
+    assert plots.main(["decision", str(tmp_path), str(out)]) == 1
+    write_decision_run(folder, 10.4e-9, 10.6e-9, "tdec_rise_ns = 0.9\ntdec_fall_ns = 1.1\n")
+    (folder / "decision_fall.txt").write_text("time v(clk)\n0 0\n1e-9 1\n")
     with pytest.raises(plots.waveform.WaveformError):
         plots.plot_decision(tmp_path, out)
+    assert not out.exists()
 
 
 def test_ber_file_with_its_generator_line(tmp_path):

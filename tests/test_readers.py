@@ -98,18 +98,8 @@ def test_bench_without_folder_fails(tmp_path, capsys):
 
 
 def test_bench_with_garbled_wave_fails(tmp_path):
-    (tmp_path / "decision.txt").write_text((CASES / "wave_garbled.txt").read_text())
-    assert bench.main(["decision", str(tmp_path)]) == 1
-
-
-def test_bench_decision_prints_the_figure(tmp_path, capsys):
-    time = np.arange(0, 4e-9, 1e-12)
-    clock = 1.2 * np.clip((time - 2e-9) / 50e-12 + 0.5, 0, 1)
-    q = 1.2 * np.clip((time - 2.9e-9) / 40e-12 + 0.5, 0, 1)
-    rows = "\n".join(f"{t:.6e} {c:.6f} {v:.6f}" for t, c, v in zip(time, clock, q))
-    (tmp_path / "decision.txt").write_text(" time v(clk) v(q)\n" + rows + "\n")
-    assert bench.main(["decision", str(tmp_path)]) == 0
-    assert "tdec_ns = 0.9000" in capsys.readouterr().out
+    (tmp_path / "chain.txt").write_text(" time v(clk) v(q) v(qb)\n0 0 0 1.2\n1e-9 0.6 abc 1.2\n2e-9 1.2 1.2 0\n")
+    assert bench.main(["prbs", str(tmp_path)]) == 1
 
 
 FLATNESS_LOG = ("noise\ncarrier 6e9 Hz, pins 40.01 mV peak: squarer 95.5 mV, level shift 87.4 mV\n"

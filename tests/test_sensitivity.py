@@ -131,14 +131,30 @@ def test_a_short_answer_fails():
         sensitivity.least_decoding(lambda points: [True])
 
 
-def test_code_and_trip_point_are_read_once():
+def test_code_is_read_once():
     assert sensitivity.threshold_code("* code\n.param code=8\nvcode3 code3 0 1\n") == 8
     for text in ("no code\n", ".param code=8\n.param code=9\n", ".param code=0\n"):
         with pytest.raises(BenchError):
             sensitivity.threshold_code(text)
-    assert sensitivity.trip_point("x\ntrip_mv = 41.7114\n") == pytest.approx(0.0417114)
-    with pytest.raises(BenchError):
-        sensitivity.trip_point("trip_mv = \n")
+
+
+DECISION_LOG = ("trip after zeros: 33.71 mV, 0 earlier decisions wrong\ntrip_after_zero_mv = 33.71\n"
+                "tdec_rise_ns = 0.948\ntrip_after_one_mv = 34.94\ntdec_fall_ns = 1.02\ntdec_ns = 1.02\n")
+
+
+def test_decision_figures_known_answer():
+    zero, one, seconds = sensitivity.decision_figures(DECISION_LOG)
+    assert zero == pytest.approx(0.03371)
+    assert one == pytest.approx(0.03494)
+    assert seconds == pytest.approx(1.02e-9)
+
+
+def test_decision_log_without_a_figure_or_with_two_fails():
+    for text in (DECISION_LOG.replace("tdec_ns = 1.02\n", ""),
+                 DECISION_LOG + "tdec_ns = 0.9\n",
+                 DECISION_LOG.replace("trip_after_one_mv = 34.94", "trip_after_one_mv = nan?")):
+        with pytest.raises(BenchError):
+            sensitivity.decision_figures(text)
 
 
 def step_time(above, below, tau, delay):
