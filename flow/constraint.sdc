@@ -28,8 +28,8 @@ set_load 0.0100 [get_ports ready]
 set outside [at_mean_arrival clk]
 
 # comparator decision
-set_input_delay {*}$outside -min 0.41 [get_ports q]
-set_input_delay {*}$outside -max 0.88 [get_ports q]
+set_input_delay {*}$outside -min 0.40 [get_ports q]
+set_input_delay {*}$outside -max 1.10 [get_ports q]
 
 # The new code must be at the preamp within 0.5 ns of the edge, and never before the
 # comparator has sampled with the old one. A flip-flop and a buffer span 0.15 ns at the
