@@ -656,9 +656,9 @@ An empty cell is a corner at which the row is not judged, and a row of the searc
      -
      -
      - met
-   * - decision_time, ns at 1 mV overdrive
+   * - decision_time, ns at 1 mV overdrive (5)
      - 1.5 or less
-     - 0.865
+     - 1.091
      -
      -
      - met
@@ -710,13 +710,13 @@ An empty cell is a corner at which the row is not judged, and a row of the searc
      - 0
      -
      - met
-   * - flow_setup, setup slack, ns
+   * - flow_setup, setup slack, ns (6)
      - 0 or more
      -
-     - 0.054
+     - 0.056
      -
      - met
-   * - flow_hold, hold slack, ns
+   * - flow_hold, hold slack, ns (6)
      - 0 or more
      -
      - 0.058
@@ -809,6 +809,10 @@ An empty cell is a corner at which the row is not judged, and a row of the searc
 
 (4) Four parts at each process, searched at one end of the temperature and supply ranges and judged at the other (section Search held over drift).
 
+(5) The slower of two decisions, each 1 mV beyond the trip point of its own sense after two decisions 1 mV on the other side: q rising after zeros and q falling after ones. q falling sets the figure at every corner, 1.091, 0.637 and 0.462 ns at slow_cold, tt and fast_hot, where q rises in 0.965, 0.559 and 0.404 ns (run sheet).
+
+(6) From ``make flow`` at 14bdf78, with q arriving 0.40 to 1.10 ns after the clock edge.
+
 The front end alone is held to its flatness, its level-shift tail and its path skew in signoff/frontend.toml, and the comparator core alone to its decision time in signoff/comparator.toml (run ci, section Layout).
 
 .. list-table::
@@ -823,7 +827,7 @@ The front end alone is held to its flatness, its level-shift tail and its path s
      - ``.ci/run`` on a clean clone of 7b30465 held to two cores, SIGNOFF OPEN for romslicer and SIGNOFF PASS for the two blocks
    * - sheet
      - ``make datasheet``
-     - the nominal yield and decision runs and the offset run at 2c5f161, and the codes run at 1c8fae1
+     - the nominal yield runs and the offset run at 2c5f161, the codes run at 1c8fae1, and the nominal decision runs at 953fd1a (the first command of the target with the decision bench alone)
    * - ber
      - ``make ber``
      - the sensitivity, noise and fenoise benches at every corner at 567fa28, then the model
@@ -921,7 +925,7 @@ The squarer gives squarer_gain a^2 / (1 + (a / squarer_knee)^2) through one pole
 q and qb change decision_time after the edge, and are unknown until the first decision.
 
 The sensitivity bench takes every parameter from block runs at its own corner: the front end with the clock held low at no input, 20 mV and 40 mV (gain, knee, pole, shift gain and offset), the comparator driven through 150 ohm (trip points after a zero and after a one at code 0 and at the product's code, and two input steps across the trip point after a one that give the preamp pole and the sampling instant), the decision bench's deck (decision time), the code path through kit buffers (code_delay and the bias line), and a strong stretch on the whole chain (tail and limit). doc/model.md gives the equations and the fits.
-The values of run ber are below. A negative sample_delay is an effective sampling instant before the clock crosses mid-supply, because the latch starts to evaluate on the early part of the 50 ps clock edge and one pole describes the preamp only approximately. The noise entry is 0 in the sensitivity comparison, because transient runs in ngspice are noiseless, and the bit-error record replaces it with the comparator and front-end noise estimates added in quadrature.
+The values of run ber are below, except decision_time, which is the decision time of run sheet at each corner, q falling after ones. The sensitivity bench reads it from the same deck, and with it the model's sensitivity at tt stays 24.2 mV (``signoff sim signoff/romslicer.toml sensitivity --corner tt`` at 953fd1a). A negative sample_delay is an effective sampling instant before the clock crosses mid-supply, because the latch starts to evaluate on the early part of the 50 ps clock edge and one pole describes the preamp only approximately. The noise entry is 0 in the sensitivity comparison, because transient runs in ngspice are noiseless, and the bit-error record replaces it with the comparator and front-end noise estimates added in quadrature.
 At slow_cold the fit of the bias line returns a kick of -0.58 with a time constant of 0.10 ns, which has died out by the next edge, so the code path there settles within a period.
 
 .. list-table::
@@ -1003,9 +1007,9 @@ At slow_cold the fit of the bias line returns a kick of -0.58 with a time consta
      - -81
      - ps
    * - decision_time
-     - 0.865
-     - 0.530
-     - 0.404
+     - 1.091
+     - 0.637
+     - 0.462
      - ns
    * - noise, for the bit-error record
      - 0.44
@@ -1030,8 +1034,8 @@ Plots
 
 .. figure:: decision.png
 
-   Clock and q around the timed decision at 1 mV overdrive, at slow_cold, with the decision time marked.
-   The decision bench of run sheet (``signoff sim signoff/romslicer.toml yield decision --corner slow_cold,tt,fast_hot --samples 0``) simulates the extracted core.
+   Clock and q around the two timed decisions at 1 mV overdrive, at slow_cold, each with its decision time marked: q rising after zeros and q falling after ones, which sets the decision_time row.
+   The decision bench of run sheet (``signoff sim signoff/romslicer.toml decision --corner slow_cold,tt,fast_hot --samples 0``) simulates the extracted core, and ``python3 -m measure.plots decision build/datasheet/nominal/spec doc/decision.png`` draws the plot.
 
 .. figure:: offset.png
 
@@ -1049,7 +1053,7 @@ Plots
 
 .. figure:: search_layout.png
 
-   The search logic after the kit's stock OpenROAD flow, 180 cells in a die of 140 by 140 um, plotted from the flow's final GDS by ``make flow-plot``.
+   The search logic after the kit's stock OpenROAD flow, 179 cells in a die of 140 by 140 um, plotted from the flow's final GDS by ``make flow-plot`` (``make flow`` at 14bdf78).
 
 .. figure:: ber.png
 

@@ -174,6 +174,11 @@ The release with the model, the datasheet and the drawn comparator was reviewed 
      - Understated noise
      - The fenoise bench estimates the squarer and level-shift noise at the preamp input on a quiet input with .noise, shaped by the preamp's own response: 0.31, 0.32 and 0.32 mV rms at slow_cold, tt and fast_hot. A row of the project's own holds it to 1 mV, and the bit-error record adds it to the comparator's in quadrature.
      - project row frontend_noise; make ber; the search record of make search-sweeps
+   * - R13
+     - The trip point was read after a one and q timed rising after a zero, at 2.2 mV overdrive; q falling was never timed.
+     - Understated figure
+     - Each sense bisected and timed after the other; q falling sets 1.091 ns.
+     - decision_time
 
 Review of the search release
 ----------------------------

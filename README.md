@@ -47,6 +47,7 @@ All figures are from ngspice 45 with the PDK's devices, except the model's sensi
 The table gives each row of the specification and of the project at the three corners: slow_cold (ss, vdd 1.08 V, vcc 2.6 V, -20 C, worst-case passives and npn13G2), tt (1.2 V, 2.7 V, 27 C) and fast_hot (ff, 1.32 V, 2.8 V, 85 C, best-case passives and npn13G2).
 The figures are from the run of `.ci/run` on a clean clone of 7b30465 held to two cores of this machine (`signoff run signoff/romslicer.toml`, SIGNOFF OPEN, with signoff/frontend.toml and signoff/comparator.toml SIGNOFF PASS), which took 98.5 minutes of wall time and 182.2 CPU minutes.
 The schematic column gives the same row with both blocks as schematics without wire loads (`signoff sim signoff/romslicer.toml prbs flatness yield stress decision --corner slow_cold,tt,fast_hot --samples 0 --schematic` at f82a163), at the corner where the row is least met.
+The rows decision_time, flow_setup and flow_hold come from later runs, named in notes (5) and (6).
 
 | Row | Limit | slow_cold | tt | fast_hot | Schematic | View | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,7 +58,7 @@ The schematic column gives the same row with both blocks as schematics without w
 | flatness, ripple of the squarer DC output from 6 to 8.5 GHz, dB | 3 or less | 1.12 | 1.18 | 1.29 | 0.61 (slow_cold) | extracted | met |
 | offset_sigma, comparator offset, mV sigma (1) | 8 or less | 1.95 |  |  |  | extracted | met |
 | yield, share of 40 samples decoding 16 bits of their worst levels (1) | 0.95 or more | 1.000 |  |  |  | extracted | met |
-| decision_time, ns at 1 mV overdrive | 1.5 or less | 0.865 |  |  | 0.658 (slow_cold) | extracted | met |
+| decision_time, ns at 1 mV overdrive (5) | 1.5 or less | 1.091 |  |  | 0.712 (slow_cold) | extracted | met |
 | model_agreement, sensitivity of the model against the transistors, % (3) | 15 or less |  | 0.00 |  |  | model against both blocks extracted | met |
 | noise (stretch), comparator noise, mV rms, estimate from .noise | 1 or less | 0.223 | 0.266 | 0.386 |  | preamp and latch schematics | met |
 | prbs400 (stretch), bit errors at 400 Mbit/s | 0 |  | 0 |  |  | extracted | met |
@@ -66,8 +67,8 @@ The schematic column gives the same row with both blocks as schematics without w
 | search_bench, failed checks of the logic around the model | 0 |  | 0 |  |  | logic and model | met |
 | search_reset, unknown outputs after reset | 0 |  | 0 |  |  | logic | met |
 | flow_violations, after the kit's OpenROAD flow | 0 |  | 0 |  |  | routed logic | met |
-| flow_setup, setup slack, ns | 0 or more |  | 0.054 |  |  | routed logic | met |
-| flow_hold, hold slack, ns | 0 or more |  | 0.058 |  |  | routed logic | met |
+| flow_setup, setup slack, ns (6) | 0 or more |  | 0.056 |  |  | routed logic | met |
+| flow_hold, hold slack, ns (6) | 0 or more |  | 0.058 |  |  | routed logic | met |
 | preamp_cm_low, least preamp input common mode, V | 0.20 or more | 0.319 | 0.276 | 0.238 | 0.229 (fast_hot) | extracted | met |
 | npn_vce, highest npn13G2 VCE with an overdriven burst, V | 1.4 or less | 1.286 | 1.216 | 1.280 | 1.313 (slow_cold) | extracted | met |
 | thin_oxide, highest thin-oxide MOS voltage with an overdriven burst, V (2) | 1.32 or less | 1.164 | 1.278 | 1.387 | 1.360 (fast_hot) | extracted | open, missed at fast_hot (2) |
@@ -82,7 +83,7 @@ The schematic column gives the same row with both blocks as schematics without w
 | stretch_zero, zero level one bit after the stretch against quiet, mV | 2 or less | 0.466 |  |  |  | extracted | met |
 | drift, least trip-to-zero distance after drift with margin 2, mV (4) | 3 or more | 7.47 | 10.78 | 8.53 |  | extracted | met |
 
-Drawing and extracting the blocks moved most the rows that the envelope and the latch speed set: the one margin at fast_hot fell from 54.9 to 37.4 mV, the ripple across the band rose from 0.61 to 1.29 dB, the decision time at slow_cold rose from 0.66 to 0.87 ns, and the highest thin-oxide voltage at fast_hot from 1.360 to 1.388 V. The preamp common mode, the power and the npn VCE moved by a few percent or less.
+Drawing and extracting the blocks moved most the rows that the envelope and the latch speed set: the one margin at fast_hot fell from 54.9 to 37.4 mV, the ripple across the band rose from 0.61 to 1.29 dB, the decision time at slow_cold rose from 0.71 to 1.09 ns, and the highest thin-oxide voltage at fast_hot from 1.360 to 1.388 V. The preamp common mode, the power and the npn VCE moved by a few percent or less.
 
 (1) From 40 mismatch samples at slow_cold. The offset is the trip point at code 0, found by bisection in each run.
 
@@ -91,6 +92,10 @@ Drawing and extracting the blocks moved most the rows that the envelope and the 
 (3) Judged at tt, and run at every corner by `make ber`.
 
 (4) Parts of the fedrift samples at every process, searched at one end of the temperature and supply ranges and judged at the other (section Start-up search below).
+
+(5) The slower of q rising after zeros and q falling after ones, each timed 1 mV beyond the trip point of its own sense after two decisions 1 mV on the other side. q falling sets the figure at every corner of the extracted core (1.091, 0.637 and 0.462 ns against 0.965, 0.559 and 0.404 ns for q rising at slow_cold, tt and fast_hot). On the schematic the two senses lie within 2 ps of each other. From the decision bench at 953fd1a (`signoff sim signoff/romslicer.toml decision --corner slow_cold,tt,fast_hot --samples 0`, and with `--schematic` for the schematic column).
+
+(6) From `make flow` at 14bdf78, after the input delay of q was set to the decision times of note (5).
 
 ![Squarer DC output against carrier frequency](doc/flatness.png)
 
@@ -191,10 +196,10 @@ The drawings are written to build/layout and never committed; `make layout-plot`
 | LVS | match, 164 devices and 9 ports | match, 57 devices and 13 ports |
 | wiring capacitance of the extraction | 1212.8 fF | 292.1 fF |
 | area | 37902 um2 | 4709 um2 (69.7 by 67.6 um) |
-| own rows | path_skew 2.72, 1.36 and 0.24 ps at slow_cold, tt and fast_hot (4.9 or less); frontend_flatness 1.12, 1.18 and 1.29 dB and frontend_shift_tail 0.038, 0.084 and 0.042 mV, the flatness and shift_tail rows on the front end alone | decision_time 0.865, 0.530 and 0.404 ns (1.5 or less) |
+| own rows | path_skew 2.72, 1.36 and 0.24 ps at slow_cold, tt and fast_hot (4.9 or less); frontend_flatness 1.12, 1.18 and 1.29 dB and frontend_shift_tail 0.038, 0.084 and 0.042 mV, the flatness and shift_tail rows on the front end alone | decision_time 1.091, 0.637 and 0.462 ns (1.5 or less), set by q falling |
 | planted faults | quad_row_base (a quad row on the wrong base net), caught by LVS; delay_resistor_length (the matching-delay resistors ten times too long), caught by path_skew at 24.6 ps | latch_inputs_open (a via left out between the preamp and the StrongARM), caught by LVS |
 
-The figures are from the same CI run, SIGNOFF PASS for both.
+The figures are from the same CI run, SIGNOFF PASS for both, except decision_time, which is from the decision bench at 953fd1a (note (5) of Results).
 In the front end the 64 quad cells form eight rows of eight in common centroid with the bottom pair's checkerboard in the middle, and the two input paths and the two halves of the level shift are mirror images about the vertical axis, each coupling and drop element on its own side. The array has no dummy cells at its edges, and its two outer rows hold the same quad transistor.
 The path skew is the lag of the quad's differential base signal behind the bottom pair's at 6 and 8.5 GHz (benches/skew.sp), held at 4.9 ps (15 degrees at 8.5 GHz).
 Extraction is capacitance only, so the resistance of the quad base wiring is estimated from the drawn first metal: 3.7 ohm against the 40 ohm matching resistor, which adds about 0.8 ps of lag at slow_cold, still within the limit.
@@ -209,7 +214,7 @@ The datasheet gives the layout of each block (section Layout).
 | flatness | benches/flatness.sp | whole chain with the clock low, 40 mV at the pins from 6 to 8.5 GHz: ripple_db, one_mv, shift_gain; the level shift's gain at 1 and 100 MHz and its tail 4 ns after a 256 ns step of the squarer outputs: shift_tail_abs_mv | 10.9 for 3 runs, and 6.0 in signoff/frontend.toml |
 | offset | benches/offset.sp | comparator trip point at code 0 by bisection: offset_mv | 6.9 for 40 runs |
 | yield | measure/yieldbench.py with benches/yield_frontend.cir and benches/yield_levels.cir | front end of one sample with the bursts 11010 at 40 mV, then 16 bits of its worst levels into its comparator, and in a nominal run the trip point by bisection: decoded, one_margin_mv, zero_margin_mv | 30.8 for 40 samples and 3 nominal runs |
-| decision | benches/decision.sp | trip point, then 1 mV of overdrive after an opposite decision: tdec_ns | 0.5, and 2.1 for 3 runs in signoff/comparator.toml |
+| decision | benches/decision.sp | trip points after zeros and after ones, then each sense 1 mV beyond its own trip point after two decisions on the other side: tdec_rise_ns, tdec_fall_ns, and tdec_ns, the slower | 1.4, and 3.6 for 3 runs in signoff/comparator.toml |
 | stress | benches/stress.sp | whole chain with one burst ten times overdriven, devices of the IP only: vce_max_v, vmos_max_v | 2.0 for 3 runs |
 | noise, fenoise | benches/noise.sp, benches/fenoise.sp | comparator and front-end noise at the preamp input, estimates from .noise: vn_mv | 0.3 for 6 runs |
 | feoffset | benches/feoffset.sp | squarer and level-shift offset at the preamp input with no input: offset_mv | 1.3 for 40 runs |
@@ -224,7 +229,7 @@ The datasheet gives the layout of each block (section Layout).
 
 Each whole-chain deck sets its burst to 40 mV at the pins by an AC run of the same circuit before the transient, and prints the pin amplitude it applied.
 The PWL envelopes in benches/stimulus are generated by `python3 -m measure.stimulus`, and the measurements are in the `measure` package, with tests in tests/.
-The minutes are read from the file times of each run folder of the CI run above, which ran two runs at a time on two cores, so they stand for CPU minutes. With the planted faults (11.7 for drop_bypass, 4.5 for squarer_load_capacitor, 0.2 for the rest) they add up to 187 minutes of run slots, against the 182.2 CPU minutes that `.ci/run` counted for all of its work, because a run on a shared core also waits.
+The minutes are read from the file times of each run folder of the CI run above, which ran two runs at a time on two cores, so they stand for CPU minutes. The decision bench's are from its run at 953fd1a on this machine, since it now bisects and times both senses, and its runs in CI take about 4 CPU minutes more than before. In the CI run, with the planted faults (11.7 for drop_bypass, 4.5 for squarer_load_capacitor, 0.2 for the rest), the runs added up to 187 minutes of run slots, against the 182.2 CPU minutes that `.ci/run` counted for all of its work, because a run on a shared core also waits.
 On two cores `.ci/run` took 98.5 minutes and 182.2 CPU minutes, within CI's 120 minutes and 200 CPU minutes.
 On all eight cores of this machine, on a clean clone of bbcb676 with every figure the same, it took 48.0 minutes and counted 204.5 CPU minutes, so it misses both the 30 minutes and the 200 CPU minutes aimed at for eight cores. With every core busy the same work counts about 12% more CPU time than on two. signoff starts the runs in the order of the rows, the locked ones first, so the stretch run at slow_cold (20 CPU minutes) starts about 21 minutes in and ends last, and the three configurations run one after another.
 

@@ -14,19 +14,19 @@ The bench prints `failures` (the failed checks of both parameter sets) and `unkn
 | Constraint | Value | Reason |
 |---|---|---|
 | clock | 4 ns, CORNERS slow and fast, derate 0.95 early and 1.05 late | 250 Mbit/s, at both kit corners |
-| q | arrives 0.41 to 0.88 ns after the clock edge, driven like an inv_1 | the SR latch's output stage |
+| q | arrives 0.40 to 1.10 ns after the clock edge, driven like an inv_1 | the SR latch's output stage; q rises 0.404 ns after the edge at fast_hot and falls 1.091 ns after it at slow_cold (decision bench, extracted core) |
 | trim3 to trim0, pedestal | at the preamp 0.1 to 0.5 ns after the edge; 10, 7, 5.5, 5.5 and 8.5 fF | each loads its switch and the dummy switch (1.49 fF per um of width at 0.13 um), with 4 fF of wire |
 | ready | within 2 ns of the edge; 10 fF | read by the system at the next edge |
 | search, code3 to code0, rstn | one period, no hold check | static pins set before the release; rstn clears every flip-flop directly and the release is synchronised |
 
 Port delays count from the mean arrival of the clock tree at the registers, which the comparator's clock is taken to share.
 
-| Figure of the routed block (flow bench) | slow | fast |
+| Figure of the routed block (`make flow` at 14bdf78) | slow | fast |
 |---|---|---|
-| setup slack, ns | 0.0545 | 0.3166 |
-| hold slack, ns | 0.2821 | 0.0580 |
+| setup slack, ns | 0.0555 | 0.3184 |
+| hold slack, ns | 0.2829 | 0.0583 |
 
-Router, antenna and placement violations are 0. The block holds 180 cells in 9435 um2 of core inside a die of 140 by 140 um, the least that the kit's power ring takes, and one flow run takes about 2.5 minutes on 2 cores.
+Router, antenna and placement violations are 0. The block holds 179 cells in 9435 um2 of core inside a die of 140 by 140 um, the least that the kit's power ring takes, and one flow run takes about 2.5 minutes on 2 cores.
 
 ![Routed search logic](doc/search_layout.png)
 
