@@ -145,6 +145,7 @@ Operating conditions
 A one is a burst and a zero is no burst.
 The clock rises at the end of each burst, and q goes high after that edge when a burst was received.
 With vdd off and vcc on, about 0.1 mA flows into vdd through the base-collector junctions of the level shift's output followers, whose collectors sit on vdd; no node passes its limits.
+After the supplies reach their range, decisions can be wrong until the input coupling has charged, for up to 106 ns at slow_cold, 82 ns at tt and 58 ns at fast_hot (record Decisions after power-up in doc/sweeps.rst).
 
 The three corners below are used throughout.
 
