@@ -16,6 +16,7 @@ let good = 0
 * q rising after zeros, then q falling after ones
 foreach sense 1 -1
   let direction = $sense
+  let shift = 0.001*direction
   let low = -0.02
   let high = 0.12
   let steps = 12
@@ -31,8 +32,7 @@ foreach sense 1 -1
   let count = 0
   while count < steps
     let mid = (low + high)/2
-    let offset = mid - 0.001*direction
-    let shift = 0.001*direction
+    let offset = mid - shift
     alterparam vd = $&offset
     alterparam step = $&shift
     reset
@@ -82,7 +82,6 @@ foreach sense 1 -1
   end
 
   * two decisions 1 mV on the other side of the trip point, then the timed one 1 mV beyond it
-  let shift = 0.001*direction
   alterparam vd = $&trip
   alterparam step = $&shift
   reset
