@@ -27,8 +27,9 @@ set_load 0.0100 [get_ports ready]
 # tree is built (before it, from the ideal clock).
 set outside [at_mean_arrival clk]
 
-# comparator decision
-set_input_delay {*}$outside -min 0.40 [get_ports q]
+# comparator decision: q rises 0.26 ns after the edge at fast_hot with an overdriven burst, and
+# falls 1.09 ns after it at slow_cold with 1 mV of overdrive
+set_input_delay {*}$outside -min 0.25 [get_ports q]
 set_input_delay {*}$outside -max 1.10 [get_ports q]
 
 # The new code must be at the preamp within 0.5 ns of the edge, and never before the
