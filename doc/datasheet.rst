@@ -812,7 +812,7 @@ An empty cell is a corner at which the row is not judged, and a row of the searc
 
 (5) The slower of two decisions, each 1 mV beyond the trip point of its own sense after two decisions 1 mV on the other side: q rising after zeros and q falling after ones. q falling sets the figure at every corner, 1.091, 0.637 and 0.462 ns at slow_cold, tt and fast_hot, where q rises in 0.965, 0.559 and 0.404 ns (run sheet).
 
-(6) From ``make flow`` at 14bdf78, with q arriving 0.40 to 1.10 ns after the clock edge.
+(6) From ``make flow`` at e379598, with q arriving 0.25 to 1.10 ns after the clock edge.
 
 The front end alone is held to its flatness, its level-shift tail and its path skew in signoff/frontend.toml, and the comparator core alone to its decision time in signoff/comparator.toml (run ci, section Layout).
 

@@ -95,7 +95,7 @@ Drawing and extracting the blocks moved most the rows that the envelope and the 
 
 (5) The slower of q rising after zeros and q falling after ones, each timed 1 mV beyond the trip point of its own sense after two decisions 1 mV on the other side. q falling sets the figure at every corner of the extracted core (1.091, 0.637 and 0.462 ns against 0.965, 0.559 and 0.404 ns for q rising at slow_cold, tt and fast_hot). On the schematic the two senses lie within 2 ps of each other. From the decision bench at 953fd1a (`signoff sim signoff/romslicer.toml decision --corner slow_cold,tt,fast_hot --samples 0`, and with `--schematic` for the schematic column).
 
-(6) From `make flow` at 14bdf78, after the input delay of q was set to the decision times of note (5).
+(6) From `make flow` at e379598, with q arriving 0.25 to 1.10 ns after the clock edge (doc/search_logic.md).
 
 ![Squarer DC output against carrier frequency](doc/flatness.png)
 

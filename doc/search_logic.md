@@ -14,14 +14,14 @@ The bench prints `failures` (the failed checks of both parameter sets) and `unkn
 | Constraint | Value | Reason |
 |---|---|---|
 | clock | 4 ns, CORNERS slow and fast, derate 0.95 early and 1.05 late | 250 Mbit/s, at both kit corners |
-| q | arrives 0.40 to 1.10 ns after the clock edge, driven like an inv_1 | the SR latch's output stage; q rises 0.404 ns after the edge at fast_hot and falls 1.091 ns after it at slow_cold (decision bench, extracted core) |
+| q | arrives 0.25 to 1.10 ns after the clock edge, driven like an inv_1 | the SR latch's output stage; on the extracted core q rises 0.260 ns after the edge at fast_hot with an overdriven burst (stress bench) and falls 1.091 ns after it at slow_cold with 1 mV of overdrive (decision bench) |
 | trim3 to trim0, pedestal | at the preamp 0.1 to 0.5 ns after the edge; 10, 7, 5.5, 5.5 and 8.5 fF | each loads its switch and the dummy switch (1.49 fF per um of width at 0.13 um), with 4 fF of wire |
 | ready | within 2 ns of the edge; 10 fF | read by the system at the next edge |
 | search, code3 to code0, rstn | one period, no hold check | static pins set before the release; rstn clears every flip-flop directly and the release is synchronised |
 
 Port delays count from the mean arrival of the clock tree at the registers, which the comparator's clock is taken to share.
 
-| Figure of the routed block (`make flow` at 14bdf78) | slow | fast |
+| Figure of the routed block (`make flow` at e379598) | slow | fast |
 |---|---|---|
 | setup slack, ns | 0.0555 | 0.3184 |
 | hold slack, ns | 0.2829 | 0.0583 |
