@@ -30,7 +30,7 @@ SEARCH_PLOT := build/search-plot
 FLOW := build/flow
 FLOW_GDS := $(FLOW)/results/ihp-sg13g2/threshold_search/base/6_final.gds
 
-.PHONY: prbs test model-test search check signoff stimulus layout layout-plot pending clean crossings sweeps ber \
+.PHONY: prbs test model-test search check signoff stimulus layout latchup layout-plot pending clean crossings sweeps ber \
 	datasheet flow flow-plot cosim startup-margin0 search-sweeps search-plot drift
 
 prbs:
@@ -69,6 +69,11 @@ layout:
 	TMPDIR=$$scratch $(KLAYOUT_PYTHON) layout/frontend.py build/layout/frontend.gds; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
+# every part of N+ Activ in the substrate within the kit's latch-up distance of a substrate tie (rule LU.b as the
+# kit states it; its deck passes a shape that has any part within that distance)
+latchup: layout
+	$(PYTHON) -m measure.latchup build/layout/frontend.gds build/layout/comparator.gds
+
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/comparator.gds doc/comparator_layout.png $(LAYERS)
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/frontend.gds doc/frontend_layout.png $(LAYERS)
@@ -81,7 +86,7 @@ signoff: layout cosim
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; exit $$status
 
-check: test model-test cosim signoff
+check: test model-test cosim latchup signoff
 
 # outside CI: a row that misses still gets its record, so the sweep's own status is not fatal
 crossings:

@@ -858,6 +858,8 @@ Both analog blocks are drawn by short KLayout scripts from their netlists (``mak
      - 57, 13
 
 Both pass the PDK's KLayout DRC deck with no violation and match their schematics in LVS (``signoff run signoff/frontend.toml`` and ``signoff run signoff/comparator.toml``, run ci).
+In both, every part of N+ Activ in the substrate lies within 20 um of a substrate tie, the PDK's latch-up rule LU.b as the rule states it (``make latchup``).
+The PDK's deck flags an N+ Activ shape only when no part of it comes within that distance, so this is read apart from it.
 
 .. figure:: frontend_layout.png
 
@@ -867,7 +869,7 @@ In the front end the 64 quad cells form eight rows of eight, one transistor a ro
 The array has no dummy cells at its edges, and both outer rows hold the same quad transistor, so an edge effect on the outer cells is not cancelled by the centroid.
 The quad emitters meet the bottom pair on straps over the array, and each quad collector reaches its load over a spine of one length.
 The two input paths are mirror images about the vertical axis, the inp path on the left, each with its matching-delay resistor, followers and coupling capacitor on its own side.
-The level shift lies above the array, its p half on the left and its n half on the right, each with its followers on the array's columns, its drop resistor in two pieces outside the spines and its sinks beside them. The replica and the mirrors lie in two rows above it, and the squarer's sinks and the bias below the array.
+The level shift lies above the array, its p half on the left and its n half on the right, each with its followers on the array's columns, its drop resistor in two pieces outside the spines and its sinks beside them, the drop sink with a substrate tie under its degeneration resistor's ground end and another beyond it. The replica and the mirrors lie in two rows above it, and the squarer's sinks and the bias below the array.
 
 .. list-table:: Front-end pins
    :header-rows: 1

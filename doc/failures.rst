@@ -317,3 +317,9 @@ A part keeps the code that it found at start-up, and with margin 1 the drift ben
 The code step follows the unit current, which changes with temperature, and the parts at the ends of the scale lie furthest from the pedestal's centre, so the steps between them and the pedestal move the most.
 Larger drop and degeneration resistors in the level shift brought the quiet-level drift down to 1.27, 1.16 and 1.01 mV sigma at slow_cold, tt and fast_hot, but did not close the distance at margin 1.
 Margin 2 is the operating margin. Over 40 samples at each process (make drift) it leaves at least 7.47, 7.89 and 8.32 mV at ss, tt and ff, at the cost of about 3 mV of least burst.
+
+Drop sink beyond the latch-up distance
+--------------------------------------
+The drawn front end had one substrate tie for each thick-oxide drop sink, beyond its degeneration resistor, which left the sink's inner lower corner 21.1 um from the nearest tie against the 20 um of the PDK's rule LU.b.
+The PDK's KLayout deck did not flag it, because it passes an N+ Activ shape that has any part within the distance.
+A second tie now sits under each degeneration resistor's ground end, 14 um from that corner, and ``make latchup`` reads the distance of every part of N+ Activ in both blocks.

@@ -655,6 +655,12 @@ def level_shift(sheet, shift, core, supply_y):
         ptap(sheet, side * tie_u, ground_end)
         sheet.wire("m2", side * tie_u, ground_end, ground_x, ground_end)
         sheet.via(ground_x, ground_end)
+        # a second tie under the degeneration's ground end, clear of the diode's well: the sink's inner
+        # lower corner lies 14 um from it, within the kit's 20 um latch-up distance (rule LU.b), and
+        # 21 um from every other tie
+        near_x, near_y = ground_x + side * 1.2, ground_end - 1.6
+        ptap(sheet, near_x, near_y)
+        sheet.wire("m2", near_x, near_y, near_x, ground_end)
         sheet.box("thickgateox", *at(start - 0.27, gate_y - 0.3), *at(start + mos.width + 0.27, mos.top + 0.52))
         sheet.box("thickgateox", *at(start - 0.27, mos.bottom - 0.52), *at(start + mos.width + 0.27, gate_y))
         for x in mos.gates:

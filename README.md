@@ -109,8 +109,9 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 | Command | What it does |
 |---|---|
 | `make` | runs the prbs bench at typical and prints the decoded bits and the errors |
-| `make check` | the tests, the model check, both layouts, the search logic for co-simulation, then `signoff run` on every configuration in signoff/ (the test command of CI) |
+| `make check` | the tests, the model check, the search logic for co-simulation, both layouts with their latch-up distance, then `signoff run` on every configuration in signoff/ (the test command of CI) |
 | `make layout`, `make layout-plot` | draws both blocks into build/layout, and plots them into doc/ |
+| `make latchup` | draws both blocks and finds every part of N+ Activ in the substrate farther than 20 um from a substrate tie (measure/latchup.py); any such part fails |
 | `make model-test`, `make search`, `make cosim` | the model's own check, the search bench with its reset test, and the search logic compiled for the startup deck |
 | `make flow`, `make flow-plot` | the search logic through the kit's stock OpenROAD flow, and its plot |
 | `make ber` | the sensitivity, noise and fenoise benches at every corner, then the model's bit-error ratio at code 7 |
@@ -120,7 +121,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOF
 | `make datasheet`, `make search-plot` | the runs and plots behind the datasheet (needs `make ber` and `make search-sweeps`) |
 
 The targets marked in the Makefile as outside CI write their records into doc/sweeps.rst and doc/crossings.rst.
-`.ci/run` installs make, patch, iverilog and time from Debian and numpy, scipy, pytest and matplotlib from PyPI, runs `make check`, prints its wall time and CPU minutes (user and system time of every run), prints signoff/pending and fails on SIGNOFF FAIL.
+`.ci/run` installs make, patch, iverilog and time from Debian and numpy, scipy, pytest, matplotlib and klayout from PyPI, runs `make check`, prints its wall time and CPU minutes (user and system time of every run), prints signoff/pending and fails on SIGNOFF FAIL.
 The corners and limits are in signoff/romslicer.limits.toml, a copy of the locked file. The project's own rows are in signoff/romslicer.toml, signoff/comparator.toml and signoff/frontend.toml.
 
 ## Threshold code
@@ -193,6 +194,7 @@ The drawings are written to build/layout and never committed; `make layout-plot`
 | Check or row | Front end (signoff/frontend.toml) | Comparator core (signoff/comparator.toml) |
 |---|---|---|
 | DRC, the PDK's KLayout deck | 0 violations | 0 violations |
+| latch-up distance, every part of N+ Activ in the substrate within 20 um of a substrate tie (`make latchup`) | 0 parts beyond | 0 parts beyond |
 | LVS | match, 164 devices and 9 ports | match, 57 devices and 13 ports |
 | wiring capacitance of the extraction | 1212.8 fF | 292.1 fF |
 | area | 37902 um2 | 4709 um2 (69.7 by 67.6 um) |
