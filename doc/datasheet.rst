@@ -858,8 +858,9 @@ Both analog blocks are drawn by short KLayout scripts from their netlists (``mak
      - 57, 13
 
 Both pass the PDK's KLayout DRC deck with no violation and match their schematics in LVS (``signoff run signoff/frontend.toml`` and ``signoff run signoff/comparator.toml``, run ci).
-In both, every part of N+ Activ in the substrate lies within 20 um of a substrate tie, the PDK's latch-up rule LU.b as the rule states it (``make latchup``).
+In both, every part of N+ Activ in the substrate lies within 20 um of a substrate tie, the PDK's latch-up rule LU.b as the rule states it (``make latchup`` at 535ef74).
 The PDK's deck flags an N+ Activ shape only when no part of it comes within that distance, so this is read apart from it.
+The front end of run ci had one substrate tie beside each drop sink; at 535ef74 it has a second, and its figures in the table above are the same there (``signoff run signoff/frontend.toml``, the same run as in the README's Layout section).
 
 .. figure:: frontend_layout.png
 

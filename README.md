@@ -202,6 +202,7 @@ The drawings are written to build/layout and never committed; `make layout-plot`
 | planted faults | quad_row_base (a quad row on the wrong base net), caught by LVS; delay_resistor_length (the matching-delay resistors ten times too long), caught by path_skew at 24.6 ps | latch_inputs_open (a via left out between the preamp and the StrongARM), caught by LVS |
 
 The figures are from the same CI run, SIGNOFF PASS for both, except decision_time, which is from the decision bench at 953fd1a (note (5) of Results).
+The front end of that run had one substrate tie beside each drop sink, and the front end of 535ef74 has a second one under the sink's degeneration resistor, which the latch-up row needs. At 535ef74 the front end's DRC, LVS, wiring capacitance and area and its three own rows at every corner are the same as in the table (`signoff run signoff/frontend.toml`, SIGNOFF PASS, in a run of `.ci/run` on a clean clone of 535ef74 held to two cores, stopped after that configuration), and the latch-up row is from `make latchup` in that run.
 In the front end the 64 quad cells form eight rows of eight in common centroid with the bottom pair's checkerboard in the middle, and the two input paths and the two halves of the level shift are mirror images about the vertical axis, each coupling and drop element on its own side. The array has no dummy cells at its edges, and its two outer rows hold the same quad transistor.
 The path skew is the lag of the quad's differential base signal behind the bottom pair's at 6 and 8.5 GHz (benches/skew.sp), held at 4.9 ps (15 degrees at 8.5 GHz).
 Extraction is capacitance only, so the resistance of the quad base wiring is estimated from the drawn first metal: 3.7 ohm against the 40 ohm matching resistor, which adds about 0.8 ps of lag at slow_cold, still within the limit.
