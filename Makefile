@@ -69,8 +69,7 @@ layout:
 	TMPDIR=$$scratch $(KLAYOUT_PYTHON) layout/frontend.py build/layout/frontend.gds; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
-# every part of N+ Activ in the substrate within the kit's latch-up distance of a substrate tie (rule LU.b as the
-# kit states it; its deck passes a shape that has any part within that distance)
+# every part of N+ Activ in the substrate within the kit's latch-up distance of a substrate tie (rule LU.b)
 latchup: layout
 	$(PYTHON) -m measure.latchup build/layout/frontend.gds build/layout/comparator.gds
 

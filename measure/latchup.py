@@ -30,10 +30,7 @@ def far_parts(gds, distance=DISTANCE_UM):
     radius = distance / layout.dbu
     circle = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / SIDES)),
                                   round(radius * math.sin(2 * math.pi * k / SIDES))) for k in range(SIDES)])
-    reach = db.Region()
-    for tie in ties.each():
-        reach += db.Region(tie).minkowski_sum(circle)
-    far = (activ - psd - nwell) - reach
+    far = (activ - psd - nwell) - ties.minkowski_sum(circle)
     return [tuple(round(value * layout.dbu, 3) for value in (box.left, box.bottom, box.right, box.top))
             for box in (polygon.bbox() for polygon in far.each())]
 
